@@ -1,0 +1,44 @@
+#pragma once
+
+#include <map>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace sm::arcs {
+
+struct FunctionError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// Liberty function syntax: ! ' & * space | + ^ ( ) 0 1 and pin names
+struct Expr;
+using ExprPtr = std::shared_ptr<const Expr>;
+
+ExprPtr parse(const std::string &text);  // throws FunctionError naming the text and position
+bool evaluate(const ExprPtr &expr, const std::map<std::string, bool> &values);  // throws on an unset pin
+std::vector<std::string> pins(const ExprPtr &expr);  // sorted, unique
+
+enum class Sense { PositiveUnate, NegativeUnate, NonUnate };
+std::string liberty_name(Sense sense);  // positive_unate, negative_unate, non_unate
+
+struct SideState {
+  std::map<std::string, bool> others;  // every input of the cell but the related pin
+  bool output_follows_input = true;    // true: output rises when the related pin rises
+  std::string label() const;           // "B=1" style, "" for none
+  std::string when() const;            // Liberty when, "B" / "!B&C"; "" for none
+};
+
+struct Arc {
+  std::string output;
+  std::string related_pin;
+  Sense sense = Sense::PositiveUnate;
+  std::vector<SideState> states;
+};
+
+// every arc of a combinational function; an input that the output does not depend on gives none
+std::vector<Arc> find_arcs(const std::string &output, const std::string &function,
+                           const std::vector<std::string> &inputs);
+
+}  // namespace sm::arcs
