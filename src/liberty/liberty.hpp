@@ -29,6 +29,7 @@ struct Group {
   std::vector<Attribute> attributes;
   std::vector<Group> groups;
   int line = 0;
+  std::string source;  // file or label it was parsed from; set on the top-level group only
 
   const Attribute *attribute(const std::string &name) const;  // first, or nullptr
   const Group *group(const std::string &type, const std::string &arg = "") const;

@@ -3,6 +3,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace sm::measure {
@@ -18,6 +19,7 @@ struct Expectation {
   int points = 0;                          // lines point=0 .. points-1, each exactly once
   std::vector<std::string> keys;           // every key each point must print, finite
   std::vector<std::string> positive_keys;  // slews and capacitances: must also be above zero
+  std::map<std::string, std::pair<double, double>> ranges;  // key -> [least, greatest], both inclusive
 };
 
 // the SM lines of a log, in point order; throws MeasureError naming the point and key

@@ -45,9 +45,11 @@ std::string ngspice_version(const std::string &ngspice);
 std::vector<std::string> init_files(const std::string &ngspice, const std::string &run_folder);
 
 // SHA-256 over the deck, every file it reads through .include and .lib (recursively),
-// the version text and the init files; throws when an included file is missing
+// the version text and the init files; throws when an included file is missing.
+// Relative includes of the deck itself are resolved from deck_folder, where it runs.
 std::string cache_key(const std::string &deck, const std::string &version,
-                      const std::vector<std::string> &init_files);
+                      const std::vector<std::string> &init_files,
+                      const std::string &deck_folder = ".");
 
 class Cache {
  public:

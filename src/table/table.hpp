@@ -3,11 +3,16 @@
 #include <array>
 #include <functional>
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
 
 namespace sm::table {
+
+struct TableError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
 
 // index_1 is input slew (ns), index_2 is load (pF); values are row-major, index_1 outer
 struct Table {
@@ -45,7 +50,7 @@ struct RefineOptions {
 };
 
 struct Residual {
-  double error = 0.0;      // ns, worst |centre - bilinear| of the final grid
+  double error = 0.0;      // ns, |centre - bilinear| at the centre whose error over bound is worst
   double relative = 0.0;   // that error over |centre|
   double bound = 0.0;      // ns, the bound at that centre
   std::string figure;      // which of the four tables
@@ -67,5 +72,8 @@ struct RefineResult {
 double centre_bound(const RefineOptions &options, double value);
 
 RefineResult refine(const Grid &start, const Evaluator &evaluate, const RefineOptions &options = {});
+
+// slowest side state at one point: each delay is the largest over the states, with that state's slew
+Values slowest(const std::vector<Values> &states);
 
 }  // namespace sm::table

@@ -1,1 +1,184 @@
-int main() { return 0; }
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include <CLI/CLI.hpp>
+#include <nlohmann/json.hpp>
+
+#include "char/characterise.hpp"
+#include "char/library.hpp"
+#include "deck/deck.hpp"
+#include "liberty/liberty.hpp"
+#include "pool/pool.hpp"
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+std::string pdk_root() {
+  const char *root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
+  return root;
+}
+
+void write_file(const fs::path &path, const std::string &text) {
+  if (path.has_parent_path()) fs::create_directories(path.parent_path());
+  auto temporary = path;
+  temporary += ".part";
+  {
+    std::ofstream file(temporary, std::ios::binary);
+    if (!file) throw std::runtime_error("cannot write " + temporary.string());
+    file << text;
+    if (!file) throw std::runtime_error("cannot write " + temporary.string());
+  }
+  fs::rename(temporary, path);
+}
+
+json read_json(const std::string &path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error("cannot read " + path);
+  return json::parse(file);
+}
+
+int conventions(const std::string &kit, const std::string &corner, const std::string &library_path,
+                const std::string &out) {
+  auto library = sm::character::read_library(library_path);
+  auto kit_path = sm::liberty::kit_liberty_path(kit, corner, pdk_root());
+  auto kit_library = sm::liberty::parse_file(kit_path);
+  auto conventions = sm::liberty::read_conventions(kit_library, kit, corner, library.twins);
+  json document;
+  document["conventions"] = sm::liberty::to_json(conventions);
+  document["twins"] = sm::character::twin_descriptions(kit_path, library.twins);
+  write_file(out, document.dump(1) + "\n");
+  return 0;
+}
+
+int run(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
+        const std::string &library_path, const std::string &decks, const std::string &frag_dir,
+        const sm::pool::Options &options) {
+  auto library = sm::character::read_library(library_path);
+  auto document = read_json(conventions_path);
+  auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
+
+  sm::character::CornerSetup setup;
+  setup.corner = corner;
+  setup.section = sm::character::process_section(corner);
+  setup.conventions = sm::liberty::conventions_from_json(document.at("conventions"));
+  if (setup.conventions.corner != corner)
+    throw std::runtime_error(conventions_path + " holds corner " + setup.conventions.corner + ", not " + corner);
+  setup.vdd = setup.conventions.oc_voltage;
+  setup.temperature = setup.conventions.oc_temperature;
+  setup.models = sm::deck::model_lines(pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice", setup.section);
+  setup.arc_template = sm::deck::read_text(decks + "/arc.sp");
+  setup.pincap_template = sm::deck::read_text(decks + "/pincap.sp");
+
+  auto outcome = sm::character::characterise(cell, setup, {cell.settle_kohm, cell.edge_kohm, cell.edge_gain}, options);
+
+  fs::path folder = frag_dir;
+  std::string csv = sm::character::csv_header() + "\n";
+  for (const auto &row : outcome.csv_rows) csv += row + "\n";
+  auto lib_path = folder / (cell_name + ".lib");
+  if (outcome.written) {
+    csv += "result," + cell_name + "," + corner + ",,,written,1,,\n";
+    write_file(lib_path, sm::liberty::write_cell(outcome.model, setup.conventions));
+  } else {
+    csv += "result," + cell_name + "," + corner + ",,,omitted,0,,\"" + outcome.omitted_reason + "\"\n";
+    fs::remove(lib_path);
+  }
+  json stats = {{"cell", cell_name},
+                {"corner", corner},
+                {"library", cell.library},
+                {"written", outcome.written},
+                {"decks", outcome.counts.decks},
+                {"points", outcome.counts.points},
+                {"cached_decks", outcome.counts.cached_decks},
+                {"ngspice_cpu_seconds", outcome.counts.ngspice_cpu_seconds}};
+  write_file(folder / (cell_name + ".stats.json"), stats.dump() + "\n");
+  write_file(folder / (cell_name + ".csv"), csv);
+
+  std::cout << "smchar: " << cell_name << " at " << corner << ": " << (outcome.written ? "written" : "left out")
+            << ", " << outcome.counts.decks << " decks (" << outcome.counts.cached_decks << " cached), "
+            << outcome.counts.points << " points, ngspice " << outcome.counts.ngspice_cpu_seconds << " s CPU\n";
+  if (!outcome.written) std::cout << "smchar: " << cell_name << " at " << corner << ": " << outcome.omitted_reason << "\n";
+  return 0;
+}
+
+int merge(const std::string &conventions_path, const std::string &library_name, const std::string &out,
+          const std::vector<std::string> &fragments) {
+  auto document = read_json(conventions_path);
+  auto conventions = sm::liberty::conventions_from_json(document.at("conventions"));
+  std::vector<std::string> texts;
+  for (const auto &fragment : fragments) {
+    auto csv = sm::deck::read_text(fragment);
+    bool written = csv.find("\nresult,") != std::string::npos && csv.find(",written,1,") != std::string::npos;
+    bool omitted = csv.find(",omitted,0,") != std::string::npos;
+    if (written == omitted) throw std::runtime_error(fragment + " states neither written nor left out");
+    if (omitted) {
+      std::cout << "smchar: merge leaves out the cell of " << fragment << "\n";
+      continue;
+    }
+    auto lib = fs::path(fragment).replace_extension(".lib").string();
+    texts.push_back(sm::deck::read_text(lib));
+  }
+  write_file(out, sm::liberty::merge_library(library_name, conventions, texts));
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  CLI::App app{"smchar: characterise cells with ngspice and write Liberty"};
+  app.require_subcommand(1);
+
+  std::string kit = "sky130hd", corner, library = "cells/library.toml", out;
+  auto *conventions_command = app.add_subcommand("conventions", "read a corner's conventions and grids from the kit");
+  conventions_command->add_option("--kit", kit);
+  conventions_command->add_option("--corner", corner)->required();
+  conventions_command->add_option("--library", library);
+  conventions_command->add_option("--out", out)->required();
+
+  std::string cell, conventions_path, decks = "decks", frag_dir, launcher;
+  sm::pool::Options options;
+  auto *run_command = app.add_subcommand("run", "characterise one cell at one corner");
+  run_command->add_option("--corner", corner)->required();
+  run_command->add_option("--cell", cell)->required();
+  run_command->add_option("--conventions", conventions_path)->required();
+  run_command->add_option("--library", library);
+  run_command->add_option("--decks", decks);
+  run_command->add_option("--frag-dir", frag_dir)->required();
+  run_command->add_option("--jobs", options.jobs, "ngspice runs at once outside make (0: cores)");
+  run_command->add_option("--cache", options.cache_dir);
+  run_command->add_option("--run-root", options.run_root);
+  run_command->add_option("--ngspice", options.ngspice);
+  run_command->add_option("--launcher", launcher, "prefix for each ngspice run, such as 'srun -n1 -c1'");
+
+  std::string library_name;
+  std::vector<std::string> fragments;
+  auto *merge_command = app.add_subcommand("merge", "merge cell fragments under a corner's header");
+  merge_command->add_option("--conventions", conventions_path)->required();
+  merge_command->add_option("--library-name", library_name)->required();
+  merge_command->add_option("--out", out)->required();
+  merge_command->add_option("fragments", fragments, "the cells' CSV files");
+
+  CLI11_PARSE(app, argc, argv);
+
+  try {
+    if (*conventions_command) return conventions(kit, corner, library, out);
+    if (*run_command) {
+      std::istringstream words(launcher);
+      for (std::string word; words >> word;) options.launcher.push_back(word);
+      return run(corner, cell, conventions_path, library, decks, frag_dir, options);
+    }
+    if (*merge_command) return merge(conventions_path, library_name, out, fragments);
+  } catch (const sm::pool::JobFailed &error) {
+    std::cerr << "smchar: deck " << error.deck << " failed: " << error.why << "\n";
+    return 1;
+  } catch (const std::exception &error) {
+    std::cerr << "smchar: " << error.what() << "\n";
+    return 1;
+  }
+  return 1;
+}

@@ -1,0 +1,76 @@
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+OWN_LIBRARY := sm_cells
+TWIN_LIBRARY := sm_twins
+OWN_CELLS := sm_inv_2 sm_nand2_1
+TWIN_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1
+KIT := sky130hd
+
+JOBS ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS)
+
+CMAKE_DIR := build/cmake
+SMCHAR := $(CMAKE_DIR)/bin/smchar
+CACHE ?= build/cache
+FRAG_ROOT ?= build/frag
+RUN_ROOT ?= build/run
+DECKS := decks/arc.sp decks/pincap.sp
+LIBRARY_SPEC := cells/library.toml
+
+CELLS := $(OWN_CELLS) $(TWIN_CELLS)
+FRAGMENTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
+LIBRARIES := $(foreach corner,$(CORNERS),build/lib/$(OWN_LIBRARY)__$(corner).lib build/lib/$(TWIN_LIBRARY)__$(corner).lib)
+
+.PHONY: all build conventions frag lib test check signoff bench clean
+.DELETE_ON_ERROR:
+
+all: lib
+
+build:
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) -j$(JOBS)
+
+$(SMCHAR): build
+
+conventions: $(foreach corner,$(CORNERS),build/conventions/$(corner).json)
+
+build/conventions/%.json: $(LIBRARY_SPEC) | build
+	$(SMCHAR) conventions --kit $(KIT) --corner $* --library $(LIBRARY_SPEC) --out $@
+
+.SECONDEXPANSION:
+
+# one cell at one corner; '+' hands make's jobserver to the pool
+$(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIBRARY_SPEC) $(DECKS) $(wildcard cells/*.spice) | build
+	+$(SMCHAR) run --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*)) \
+	  --conventions $< --library $(LIBRARY_SPEC) --frag-dir $(dir $@) \
+	  --cache $(CACHE) --run-root $(RUN_ROOT)/$*
+
+frag: $(FRAGMENTS)
+
+# each fragment's CSV says whether its cell was written or left out
+define merge_rule
+build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(foreach cell,$(3),build/frag/$(2)/$(cell).csv) | build
+	$(SMCHAR) merge --conventions build/conventions/$(2).json --library-name $(1)__$(2) --out $$@ \
+	  $(foreach cell,$(3),build/frag/$(2)/$(cell).csv)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call merge_rule,$(OWN_LIBRARY),$(corner),$(OWN_CELLS))))
+$(foreach corner,$(CORNERS),$(eval $(call merge_rule,$(TWIN_LIBRARY),$(corner),$(TWIN_CELLS))))
+
+lib: $(LIBRARIES)
+
+test: build
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
+
+signoff: lib
+	signoff run signoff/sampledmacro.toml
+
+# the characterisation comes first, because some tests read its results
+check: lib
+	$(MAKE) test
+	$(MAKE) signoff
+
+# a benchmark, not a timed test: a cold cache, then a warm re-run
+bench: build conventions
+	src/tools/bench.sh build/bench
+
+clean:
+	rm -rf build

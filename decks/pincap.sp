@@ -1,0 +1,19 @@
+* sampledmacro pin capacitance {title}
+{models}
+.include {netlist}
+
+.temp {temp}
+.option method=gear reltol=1e-4 num_threads=1
+
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+{side_sources}
+vin {pin} 0 pwl(0 0 1 0)
+xdut {connections} {subckt}
+cload {output} 0 {load}
+
+.control
+set noaskquit
+{points}
+.endc
+.end

@@ -1,0 +1,272 @@
+Characterisation
+================
+
+The characteriser ``smchar`` reads each corner's conventions from the kit's Liberty header, characterises one cell at one corner at a time and writes a Liberty fragment for it. Make then merges the fragments of a library and corner under a header made from that corner's conventions. Every value comes from ngspice decks filled from the templates in ``decks/``, run in parallel by a job pool and kept in a cache. A cell's arcs follow from its function in ``cells/library.toml``, its tables start on the twin's own grid and are refined where interpolation misses, and its pin capacitance is measured as settled charge over swing.
+
+Flow
+----
+
+``make`` builds the libraries, and ``make check`` also runs the unit tests and the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Target
+     - What it does
+   * - ``build``
+     - Configures and builds the programs with cmake under ``build/cmake``.
+   * - ``conventions``
+     - Runs ``smchar conventions`` for each corner, which reads the kit header and the twins' grids.
+   * - ``frag``
+     - Runs ``smchar run`` for every cell at every corner.
+   * - ``lib``
+     - Runs ``smchar merge`` for each library and corner. This is the default target.
+   * - ``test``
+     - Runs the unit tests with ``ctest``.
+   * - ``signoff``
+     - Runs ``signoff run signoff/sampledmacro.toml`` on the written libraries.
+   * - ``check``
+     - Brings the libraries up to date, then runs ``test`` and ``signoff``. The characterisation comes first because some tests read its results.
+   * - ``bench``
+     - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks and points, the wall time, the CPU time of the run and the CPU time of its ngspice processes. It is a benchmark and is not part of ``check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - File
+     - Contents
+   * - ``build/conventions/CORNER.json``
+     - The corner's conventions and the twins' index grids, as read from the kit.
+   * - ``build/frag/CORNER/CELL.lib``
+     - The cell group, without a header. It is written only when every table of the cell meets the refinement bound.
+   * - ``build/frag/CORNER/CELL.csv``
+     - The cell's records (see below), ending in a ``result`` record that says whether the cell was written or left out, with the reason.
+   * - ``build/frag/CORNER/CELL.stats.json``
+     - Counts of decks, points and cached decks, the ngspice CPU time and whether the cell was written.
+   * - ``build/lib/LIBRARY__CORNER.lib``
+     - The merged library, ``sm_cells`` for the own cells and ``sm_twins`` for the twins.
+   * - ``build/run/CORNER/CELL/wN``
+     - The run folder of worker N.
+   * - ``build/cache``
+     - The result cache.
+
+.. list-table:: Records of the fragment CSV
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Record
+     - Name
+     - Value
+   * - ``refinement``
+     - ``residual_TABLE``
+     - The worst centre error of the arc's final grid, in ns, with its relative value, its bound and its point.
+   * - ``refinement``
+     - ``grid``
+     - The final grid size, with the number of passes, points simulated and side states.
+   * - ``max_capacitance``
+     - ``max_capacitance``
+     - The output's max_capacitance in pF.
+   * - ``capacitance``
+     - ``rise_capacitance``, ``fall_capacitance``
+     - An input's capacitance in pF, with the side state, slew and load at which it was measured.
+   * - ``result``
+     - ``written`` or ``omitted``
+     - Whether the cell goes into the library. The merge leaves out a cell marked ``omitted``.
+
+Times are kept in ns and capacitances in pF inside the characteriser, and the writer converts them to the units of the kit header.
+
+Options
+~~~~~~~
+
+.. list-table:: Make variables
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Variable
+     - Default
+     - Meaning
+   * - ``JOBS``
+     - the number of cores
+     - The ngspice runs of the whole build at once, through make's jobserver.
+   * - ``CACHE``
+     - ``build/cache``
+     - The cache folder.
+   * - ``FRAG_ROOT``
+     - ``build/frag``
+     - The folder of the fragments.
+   * - ``RUN_ROOT``
+     - ``build/run``
+     - The folder of the run folders.
+
+.. list-table:: Options of ``smchar run``
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--corner``, ``--cell``
+     - required
+     - The corner and the cell to characterise.
+   * - ``--conventions``
+     - required
+     - The corner's conventions file.
+   * - ``--frag-dir``
+     - required
+     - The folder that receives the fragment, CSV and statistics.
+   * - ``--library``
+     - ``cells/library.toml``
+     - The library description.
+   * - ``--decks``
+     - ``decks``
+     - The folder of the deck templates.
+   * - ``--jobs``
+     - 0 (the number of cores)
+     - The number of workers when no jobserver is passed.
+   * - ``--cache``
+     - ``build/cache``
+     - The cache folder.
+   * - ``--run-root``
+     - ``build/run``
+     - The parent of the run folders.
+   * - ``--ngspice``
+     - ``ngspice``
+     - The ngspice program.
+   * - ``--launcher``
+     - none
+     - A prefix for every ngspice run (for example ``srun -n1 -c1``).
+
+``smchar conventions`` takes ``--kit`` (only ``sky130hd``), ``--corner``, ``--library`` and ``--out``. ``smchar merge`` takes ``--conventions``, ``--library-name``, ``--out`` and the fragments' CSV files.
+
+Conventions
+-----------
+
+The conventions are read from the header of the kit's Liberty file for the corner and are never assumed. A convention missing from the header fails the run and is named. The written library repeats every one of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Convention
+     - Read from
+   * - Delay thresholds
+     - input_threshold_pct_rise, input_threshold_pct_fall, output_threshold_pct_rise, output_threshold_pct_fall
+   * - Slew thresholds
+     - slew_lower_threshold_pct_rise, slew_lower_threshold_pct_fall, slew_upper_threshold_pct_rise, slew_upper_threshold_pct_fall
+   * - Slew derate
+     - slew_derate_from_library
+   * - Units
+     - time_unit, voltage_unit, current_unit, capacitive_load_unit, pulling_resistance_unit, leakage_power_unit
+   * - Operating conditions
+     - the operating_conditions group (process, voltage, temperature, tree type), nom_process, nom_voltage, nom_temperature and voltage_map
+   * - Defaults
+     - default_max_transition and the other default attributes of the header
+   * - Index grids
+     - the index_1 (input slew) and index_2 (load) of each twin's first cell_rise table
+
+The kit's templates hold only placeholder indices, so each grid is taken from the twin's own table at that corner, and every corner keeps its own grid. An own cell starts on its twin's grid. The supply and temperature of the decks are those of the operating conditions.
+
+Each deck loads the corner's models from the section of ``sky130.lib.spice`` in the kit's ``libs.tech/combined`` folder that names the process. The deck generator writes that section's ``.param`` and ``.include`` lines into the deck instead of a ``.lib`` line, because ngspice's own ``.lib`` handling is slow for this model library. The deck then names every model file, which the cache key needs as well.
+
+Stimulus
+--------
+
+The input is a straight ramp whose time between the lower and upper slew thresholds, divided by the derate, equals the index slew. The full swing therefore takes slew × derate / ((upper − lower) / 100), with the rise and fall thresholds applied to their own edges. The ramp and the thresholds follow the Liberty conventions read from the kit, and the written library states the ramp in its normalized_driver_waveform.
+
+The input starts low and rises once, 0.1 ns into the run, to bring the cell to its start state. This preceding input change leaves the internal nodes (such as the NAND's series node) charged as they are in use, which a DC start does not. The measured fall follows, and then the measured rise. Each of the three segments lasts the ramp plus a settling time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Setting
+     - Value
+   * - Settling time after each ramp
+     - 0.2 ns plus six time constants of settle_kohm times the external load
+   * - settle_kohm
+     - 10 kΩ, in the ``[deck]`` table of ``cells/library.toml``, an upper bound on the output resistance of any cell at any corner
+   * - Settled output
+     - within 1% of the supply from its rail at the end of each measured segment, or the characterisation stops
+   * - Maximum time step
+     - a twentieth of the faster of the two input ramps
+   * - Integration method
+     - gear, with reltol 1e-4
+   * - Threads
+     - ``num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment
+
+Delay is measured from the input's delay threshold to the output's delay threshold on each measured edge. Output slew is the time between the output's slew thresholds, divided by the derate. The other inputs are held at their rails by DC sources, and the output is loaded by a capacitor whose value is the index load.
+
+An arc deck runs up to twelve points of one side state in a single ngspice session. For each point the ``.control`` block alters the load and the input source, runs the transient, measures both edges and prints one line with every value by name.
+
+Arcs
+----
+
+Arcs follow from the function strings of ``cells/library.toml``, and for the twins from the kit's Liberty. For an output and an input, a side state is an assignment of the other inputs under which a change of the input changes the output. The sense follows from the direction of that change. Each side state of an arc is simulated in decks of its own.
+
+An arc is written without a when condition. At each point it takes, for each output edge, the larger delay over its side states together with the slew of that same state. The rising and falling edges are chosen separately, and a tie keeps the first state.
+
+Grid refinement
+---------------
+
+The twin's grid is kept, and points are added where bilinear interpolation between them misses. After the grid is simulated, the centre of every grid cell is simulated as well and compared with the bilinear value of its four corners (their mean) in all four tables. The bound at a centre is half the arc bound, 2.5% of the simulated value or 1 ps, whichever is larger.
+
+For each grid cell that misses, the midpoints of its four edges are simulated. The axis whose edge midpoints miss their linear interpolation by more (relative to the same bound) is split at that cell's midpoint, and a slew split is chosen on a tie. The new index value applies to the whole table, so the new row or column is simulated across every load or slew. This is repeated until a pass inserts nothing, for at most four passes, so the last pass has simulated the centre of every cell of the final grid. No point is simulated twice.
+
+The worst centre error of the final grid is written to the fragment's CSV as the refinement residual. A table that still misses after the fourth pass leaves its cell out of the library. Its reason and error stand in the fragment's CSV and on the output of ``smchar``, and the cell must be listed in ``signoff/pending`` by name with that error.
+
+Pin capacitance
+---------------
+
+Pin capacitance is charge over swing. The current of the input's source is integrated from the start of its ramp until the start of the next segment, when the output has settled, and divided by the supply. The integral must not stop at the end of the ramp, because part of the charge arrives after it.
+
+The rising edge gives rise_capacitance, the falling edge gives fall_capacitance, and capacitance is their mean. Each input is measured in one deck, under the following conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Side state
+     - the slowest side state of the pin's slowest arc, where the slowest arc has the largest mean delay over its grid and the slowest state the largest summed delay
+   * - Output load
+     - the first load index of the grid, on that arc's output
+   * - Input slew
+     - the middle slew of the twin's grid
+
+max_capacitance
+---------------
+
+An output's max_capacitance is the load at which the larger of its rise and fall output slews, at the largest input slew, reaches the header's default_max_transition. It is interpolated linearly between the two loads around that crossing. When the slew never reaches the limit, the last load is written, and when the first load already exceeds it, the first. Every arc of the output must allow the limit, so the output takes the smallest value over its arcs.
+
+Job pool
+--------
+
+The pool runs the decks of one cell and corner in parallel, with as many workers as it has job slots. Under make it takes its slots from make's jobserver, holding one implicit slot and one token for every further worker, so ``make JOBS=N`` bounds the ngspice processes of all targets together at N. Outside make, ``--jobs`` sets the count.
+
+Each worker owns a run folder ``wN`` under the run root and runs ``ngspice -b`` there on the deck, behind the launcher prefix when one is given. A batch system can therefore run the same jobs with a prefix such as ``srun -n1 -c1`` and a cache folder on a shared file system. Only a local stand-in launcher is tested. Jobs start longest first, estimated by the stop time over the time step summed over their points, and the results are returned in their original order.
+
+There are no time-outs and no retries, and every limit is a count, such as the four refinement passes. A job fails in any of these cases:
+
+* ngspice exits with a status other than zero,
+* the log reports a convergence failure (timestep too small, singular matrix, no convergence), even when ngspice exits with zero,
+* a point or a value that the deck must print is missing, printed twice or not finite,
+* a slew or a capacitance is zero or less,
+* a file that the deck reads is missing,
+* a cache entry cannot be read.
+
+A failed job keeps its deck and log in its run folder and writes nothing to the cache. The pool starts no further job and lets the running ones finish, and ``smchar`` exits with the name of the deck and the reason. A job that succeeds removes its deck and log. The characteriser also stops, naming the deck, when the output has not settled at the end of a measured segment. No value is defaulted or carried over.
+
+Cache
+~~~~~
+
+The cache key is the SHA-256 of the following:
+
+* the filled deck text,
+* the contents of every file that the deck reads, found by following ``.include`` and ``.lib`` lines recursively, the cell netlists among them,
+* the whole output of ``ngspice -v``,
+* the contents of the spinit file and of the .spiceinit files in the home folder and the run folder.
+
+An edited model parameter or a new ngspice version therefore misses the cache. The whole version output is used because its first line is only asterisks, and when it names no ngspice version, ``smchar`` stops before any deck is run. An entry holds the measurement lines of the deck and is written to a temporary file and renamed, so a crash never leaves half an entry.

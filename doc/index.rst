@@ -1,0 +1,54 @@
+sampledmacro
+============
+
+sampledmacro writes Liberty timing models for the sky130 cells of its own library ``sm_cells`` from ngspice runs on the kit's device models. Every delay, slew and capacitance in a written library comes from a deck of the project's own, run by the characteriser ``smchar``. Each own cell has a kit cell that it is modelled on (its twin). The twins are characterised by the same code from the kit's SPICE netlists, written to the library ``sm_twins`` and compared with the kit's own tables, which calibrates the method. ``signoff`` simulates every written library again before it is accepted.
+
+The cells ``sm_inv_2`` and ``sm_nand2_1`` and their twins are characterised at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Pins
+     - Twin
+   * - sm_inv_2
+     - Y = !A
+     - A, Y
+     - sky130_fd_sc_hd__inv_2
+   * - sm_nand2_1
+     - Y = !(A&B)
+     - A, B, Y
+     - sky130_fd_sc_hd__nand2_1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Kit Liberty
+   * - tt_025C_1v80
+     - tt
+     - 1.80 V
+     - 25 C
+     - sky130_fd_sc_hd__tt_025C_1v80
+   * - ss_100C_1v60
+     - ss
+     - 1.60 V
+     - 100 C
+     - sky130_fd_sc_hd__ss_100C_1v60
+   * - ff_n40C_1v95
+     - ff
+     - 1.95 V
+     - −40 C
+     - sky130_fd_sc_hd__ff_n40C_1v95
+
+The macro ``sampledmacro``, the compact delay models and the effective-capacitance engine are not built yet. The compact models and Ceff will follow sections 3.5 and 3.6 of "Cell delay models", chapter 3 of a static timing analysis text.
+
+.. toctree::
+   :maxdepth: 2
+
+   characterisation
+   design_review

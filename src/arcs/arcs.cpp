@@ -1,0 +1,311 @@
+#include "arcs/arcs.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <set>
+#include <utility>
+
+namespace sm::arcs {
+
+enum class Kind { Constant, Pin, Not, And, Or, Xor };
+
+struct Expr {
+  Kind kind = Kind::Constant;
+  bool constant = false;
+  std::string pin;
+  std::vector<ExprPtr> operands;
+};
+
+namespace {
+
+ExprPtr make_constant(bool value) {
+  auto expr = std::make_shared<Expr>();
+  expr->kind = Kind::Constant;
+  expr->constant = value;
+  return expr;
+}
+
+ExprPtr make_pin(const std::string &name) {
+  auto expr = std::make_shared<Expr>();
+  expr->kind = Kind::Pin;
+  expr->pin = name;
+  return expr;
+}
+
+ExprPtr make_operation(Kind kind, std::vector<ExprPtr> operands) {
+  auto expr = std::make_shared<Expr>();
+  expr->kind = kind;
+  expr->operands = std::move(operands);
+  return expr;
+}
+
+bool is_name_start(char c) { return std::isalpha(static_cast<unsigned char>(c)) || c == '_'; }
+bool is_name_char(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; }
+bool is_space(char c) { return std::isspace(static_cast<unsigned char>(c)) != 0; }
+
+// precedence, highest first: ! and ', then ^, then & * and juxtaposition, then | +
+class Parser {
+ public:
+  explicit Parser(const std::string &text) : text_(text) {}
+
+  ExprPtr run() {
+    skip_space();
+    if (at_end()) fail("empty function");
+    ExprPtr expr = parse_or();
+    skip_space();
+    if (!at_end()) {
+      if (text_[position_] == ')') fail("unbalanced ')'");
+      fail(std::string("unexpected '") + text_[position_] + "'");
+    }
+    return expr;
+  }
+
+ private:
+  const std::string &text_;
+  std::size_t position_ = 0;
+
+  [[noreturn]] void fail(const std::string &reason) const {
+    throw FunctionError("function \"" + text_ + "\": " + reason + " at position " +
+                        std::to_string(position_));
+  }
+
+  bool at_end() const { return position_ >= text_.size(); }
+
+  void skip_space() {
+    while (!at_end() && is_space(text_[position_])) ++position_;
+  }
+
+  char peek() {
+    skip_space();
+    return at_end() ? '\0' : text_[position_];
+  }
+
+  bool starts_operand(char c) const {
+    return c == '!' || c == '(' || is_name_start(c) || std::isdigit(static_cast<unsigned char>(c));
+  }
+
+  ExprPtr parse_or() {
+    std::vector<ExprPtr> operands{parse_and()};
+    while (peek() == '|' || peek() == '+') {
+      ++position_;
+      operands.push_back(parse_and());
+    }
+    return operands.size() == 1 ? operands.front() : make_operation(Kind::Or, std::move(operands));
+  }
+
+  ExprPtr parse_and() {
+    std::vector<ExprPtr> operands{parse_xor()};
+    while (true) {
+      char next = peek();
+      if (next == '&' || next == '*') {
+        ++position_;
+      } else if (!starts_operand(next)) {
+        break;
+      }
+      operands.push_back(parse_xor());
+    }
+    return operands.size() == 1 ? operands.front() : make_operation(Kind::And, std::move(operands));
+  }
+
+  ExprPtr parse_xor() {
+    std::vector<ExprPtr> operands{parse_unary()};
+    while (peek() == '^') {
+      ++position_;
+      operands.push_back(parse_unary());
+    }
+    return operands.size() == 1 ? operands.front() : make_operation(Kind::Xor, std::move(operands));
+  }
+
+  ExprPtr parse_unary() {
+    if (peek() == '!') {
+      ++position_;
+      return make_operation(Kind::Not, {parse_unary()});
+    }
+    ExprPtr expr = parse_primary();
+    while (peek() == '\'') {
+      ++position_;
+      expr = make_operation(Kind::Not, {expr});
+    }
+    return expr;
+  }
+
+  ExprPtr parse_primary() {
+    char next = peek();
+    if (at_end()) fail("missing operand");
+
+    if (next == '(') {
+      ++position_;
+      if (peek() == ')') fail("empty parentheses");
+      ExprPtr inner = parse_or();
+      if (peek() != ')') fail("unbalanced '('");
+      ++position_;
+      return inner;
+    }
+
+    if (is_name_start(next)) {
+      std::size_t start = position_;
+      while (!at_end() && is_name_char(text_[position_])) ++position_;
+      return make_pin(text_.substr(start, position_ - start));
+    }
+
+    if (std::isdigit(static_cast<unsigned char>(next))) {
+      std::size_t start = position_;
+      while (!at_end() && is_name_char(text_[position_])) ++position_;
+      std::string word = text_.substr(start, position_ - start);
+      if (word == "0") return make_constant(false);
+      if (word == "1") return make_constant(true);
+      position_ = start;
+      fail("bad constant '" + word + "'");
+    }
+
+    if (next == ')') fail("unbalanced ')'");
+    fail(std::string("unexpected '") + next + "'");
+  }
+};
+
+void collect_pins(const ExprPtr &expr, std::set<std::string> &names) {
+  if (expr->kind == Kind::Pin) names.insert(expr->pin);
+  for (const auto &operand : expr->operands) collect_pins(operand, names);
+}
+
+}  // namespace
+
+ExprPtr parse(const std::string &text) { return Parser(text).run(); }
+
+bool evaluate(const ExprPtr &expr, const std::map<std::string, bool> &values) {
+  if (!expr) throw FunctionError("evaluate: no expression");
+
+  switch (expr->kind) {
+    case Kind::Constant:
+      return expr->constant;
+    case Kind::Pin: {
+      auto found = values.find(expr->pin);
+      if (found == values.end()) throw FunctionError("evaluate: pin " + expr->pin + " has no value");
+      return found->second;
+    }
+    case Kind::Not:
+      return !evaluate(expr->operands.front(), values);
+    case Kind::And:
+      return std::all_of(expr->operands.begin(), expr->operands.end(),
+                         [&](const ExprPtr &operand) { return evaluate(operand, values); });
+    case Kind::Or:
+      return std::any_of(expr->operands.begin(), expr->operands.end(),
+                         [&](const ExprPtr &operand) { return evaluate(operand, values); });
+    case Kind::Xor: {
+      bool result = false;
+      for (const auto &operand : expr->operands) result ^= evaluate(operand, values);
+      return result;
+    }
+  }
+  throw FunctionError("evaluate: unknown expression kind");
+}
+
+std::vector<std::string> pins(const ExprPtr &expr) {
+  if (!expr) throw FunctionError("pins: no expression");
+  std::set<std::string> names;
+  collect_pins(expr, names);
+  return {names.begin(), names.end()};
+}
+
+std::string liberty_name(Sense sense) {
+  switch (sense) {
+    case Sense::PositiveUnate:
+      return "positive_unate";
+    case Sense::NegativeUnate:
+      return "negative_unate";
+    case Sense::NonUnate:
+      return "non_unate";
+  }
+  throw FunctionError("unknown sense");
+}
+
+std::string SideState::label() const {
+  std::string text;
+  for (const auto &[name, value] : others) {
+    if (!text.empty()) text += ' ';
+    text += name + (value ? "=1" : "=0");
+  }
+  return text;
+}
+
+std::string SideState::when() const {
+  std::string text;
+  for (const auto &[name, value] : others) {
+    if (!text.empty()) text += '&';
+    text += (value ? "" : "!") + name;
+  }
+  return text;
+}
+
+std::vector<Arc> find_arcs(const std::string &output, const std::string &function,
+                           const std::vector<std::string> &inputs) {
+  ExprPtr expr = parse(function);
+
+  // check the input list
+  std::set<std::string> declared;
+  for (const auto &input : inputs) {
+    if (!declared.insert(input).second)
+      throw FunctionError("output " + output + ": input " + input + " is listed twice");
+  }
+  for (const auto &name : pins(expr)) {
+    if (!declared.count(name))
+      throw FunctionError("output " + output + ": function \"" + function + "\" names " + name +
+                          ", which is not an input of the cell");
+  }
+
+  // a side state count of 2^20 is far beyond any cell
+  if (inputs.size() > 21)
+    throw FunctionError("output " + output + ": too many inputs (" +
+                        std::to_string(inputs.size()) + ")");
+
+  std::vector<Arc> arcs;
+  for (const auto &related : inputs) {
+    std::vector<std::string> others;
+    for (const auto &input : inputs)
+      if (input != related) others.push_back(input);
+
+    Arc arc;
+    arc.output = output;
+    arc.related_pin = related;
+
+    // first other input is the most significant bit
+    std::size_t count = std::size_t{1} << others.size();
+    for (std::size_t number = 0; number < count; ++number) {
+      std::map<std::string, bool> values;
+      for (std::size_t position = 0; position < others.size(); ++position)
+        values[others[position]] = (number >> (others.size() - 1 - position)) & 1;
+
+      values[related] = false;
+      bool low = evaluate(expr, values);
+      values[related] = true;
+      bool high = evaluate(expr, values);
+      if (low == high) continue;
+
+      SideState state;
+      values.erase(related);
+      state.others = values;
+      state.output_follows_input = high;
+      arc.states.push_back(state);
+    }
+    if (arc.states.empty()) continue;
+
+    // sense from the directions
+    bool any_follows = false;
+    bool any_inverts = false;
+    for (const auto &state : arc.states) {
+      if (state.output_follows_input)
+        any_follows = true;
+      else
+        any_inverts = true;
+    }
+    if (any_follows && any_inverts)
+      arc.sense = Sense::NonUnate;
+    else
+      arc.sense = any_follows ? Sense::PositiveUnate : Sense::NegativeUnate;
+
+    arcs.push_back(std::move(arc));
+  }
+  return arcs;
+}
+
+}  // namespace sm::arcs

@@ -1,0 +1,47 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+namespace sm::character {
+
+struct SpecError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct CellSpec {
+  std::string name;
+  std::string library;                       // sm_cells or the twins' library
+  std::string netlist;                       // expanded path
+  double area = 0;
+  std::vector<std::string> inputs;
+  std::map<std::string, std::string> functions;  // output -> Liberty function
+  std::string twin;                          // own cells: the kit cell whose grid they use
+  bool is_twin = false;
+  double settle_kohm = 0;                    // upper bound on output resistance, for stop times
+  double edge_kohm = 0;                      // lower bound, for the largest time step
+  double edge_gain = 0;                      // upper bound on the gain from input ramp to output edge
+};
+
+struct LibrarySpec {
+  std::string own_library;
+  std::string twin_library;
+  std::string twin_netlist;
+  std::vector<CellSpec> own;
+  std::vector<std::string> twins;            // kit cell names
+};
+
+// cells/library.toml; a garbled function or a missing key throws naming the cell
+LibrarySpec read_library(const std::string &path);
+
+// twins' pins, functions and areas, read from the kit's Liberty at conventions time
+nlohmann::json twin_descriptions(const std::string &kit_liberty_path, const std::vector<std::string> &twins);
+
+// the spec of one cell, own or twin
+CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, const std::string &name);
+
+}  // namespace sm::character

@@ -1,0 +1,12 @@
+rc with a runaway current source that stops the transient
+V1 in 0 PULSE(0 1 10p 1p 1p 1n 2n)
+R1 in out 1k
+C1 out 0 10f
+B1 0 out I = v(in) > 0.5 ? 1e3*exp(40*v(out)) : 0
+.control
+tran 0.1p 100p
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo SM point=0 delay=$&delay slew=1e-11
+echo SM point=1 delay=$&delay slew=1e-11
+.endc
+.end

@@ -1,0 +1,9 @@
+rc that prints no points
+V1 in 0 PULSE(0 1 10p 1p 1p 1n 2n)
+R1 in out 1k
+C1 out 0 10f
+.control
+tran 0.1p 100p
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+.endc
+.end

@@ -1,0 +1,221 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "arcs/arcs.hpp"
+
+using Catch::Matchers::ContainsSubstring;
+using namespace sm::arcs;
+
+namespace {
+
+bool value_of(const std::string &text, const std::map<std::string, bool> &values) {
+  return evaluate(parse(text), values);
+}
+
+// compares the function with a reference over every assignment of its pins
+template <typename Reference>
+void check_truth_table(const std::string &text, const std::vector<std::string> &names,
+                       Reference reference) {
+  ExprPtr expr = parse(text);
+  for (unsigned number = 0; number < (1u << names.size()); ++number) {
+    std::map<std::string, bool> values;
+    std::vector<bool> bits;
+    for (std::size_t position = 0; position < names.size(); ++position) {
+      bool bit = (number >> position) & 1;
+      values[names[position]] = bit;
+      bits.push_back(bit);
+    }
+    INFO(text << " at assignment " << number);
+    CHECK(evaluate(expr, values) == reference(bits));
+  }
+}
+
+}  // namespace
+
+TEST_CASE("parse and evaluate liberty functions", "[arcs][parse]") {
+  check_truth_table("!A", {"A"}, [](auto v) { return !v[0]; });
+  check_truth_table("A'", {"A"}, [](auto v) { return !v[0]; });
+  check_truth_table("A''", {"A"}, [](auto v) { return bool(v[0]); });
+  check_truth_table("A&B", {"A", "B"}, [](auto v) { return v[0] && v[1]; });
+  check_truth_table("A*B", {"A", "B"}, [](auto v) { return v[0] && v[1]; });
+  check_truth_table("A B", {"A", "B"}, [](auto v) { return v[0] && v[1]; });
+  check_truth_table("A B'", {"A", "B"}, [](auto v) { return v[0] && !v[1]; });
+  check_truth_table("A|B", {"A", "B"}, [](auto v) { return v[0] || v[1]; });
+  check_truth_table("A+B", {"A", "B"}, [](auto v) { return v[0] || v[1]; });
+  check_truth_table("A^B", {"A", "B"}, [](auto v) { return v[0] != v[1]; });
+  check_truth_table("(A&B)'", {"A", "B"}, [](auto v) { return !(v[0] && v[1]); });
+  check_truth_table("!((A1&A2)|B1)", {"A1", "A2", "B1"},
+                    [](auto v) { return !((v[0] && v[1]) || v[2]); });
+  check_truth_table("(A0&!S)|(A1&S)", {"A0", "A1", "S"},
+                    [](auto v) { return v[2] ? bool(v[1]) : bool(v[0]); });
+  check_truth_table("A1 A2 + B1'", {"A1", "A2", "B1"},
+                    [](auto v) { return (v[0] && v[1]) || !v[2]; });
+  check_truth_table("  A_1  (B|C)  ", {"A_1", "B", "C"},
+                    [](auto v) { return v[0] && (v[1] || v[2]); });
+
+  CHECK(value_of("1", {}));
+  CHECK_FALSE(value_of("0", {}));
+  CHECK_FALSE(value_of("A&0", {{"A", true}}));
+  CHECK(value_of("A|1", {{"A", false}}));
+}
+
+TEST_CASE("precedence is ! and ' first, then ^, then &, then |", "[arcs][parse]") {
+  // ^ binds tighter than &: (A^B)&C is 0 here, A^(B&C) would be 1
+  CHECK_FALSE(value_of("A^B&C", {{"A", true}, {"B", false}, {"C", false}}));
+  CHECK_FALSE(value_of("C&A^B", {{"A", true}, {"B", false}, {"C", false}}));
+
+  // & binds tighter than |: A|(B&C) is 1 here, (A|B)&C would be 0
+  CHECK(value_of("A|B&C", {{"A", true}, {"B", false}, {"C", false}}));
+  CHECK(value_of("A|B C", {{"A", true}, {"B", false}, {"C", false}}));
+
+  // ! binds tighter than &: (!A)&B is 0 here, !(A&B) would be 1
+  CHECK_FALSE(value_of("!A&B", {{"A", false}, {"B", false}}));
+  CHECK_FALSE(value_of("A'&B", {{"A", false}, {"B", false}}));
+
+  // ^ binds looser than !: (!A)^B is 1 here
+  CHECK(value_of("!A^B", {{"A", false}, {"B", false}}));
+}
+
+TEST_CASE("pins are sorted and unique", "[arcs][parse]") {
+  CHECK(pins(parse("B&A|!B^C1")) == std::vector<std::string>{"A", "B", "C1"});
+  CHECK(pins(parse("1")).empty());
+}
+
+TEST_CASE("evaluation of an unset pin throws", "[arcs][parse]") {
+  CHECK_THROWS_WITH(evaluate(parse("A&B"), {{"A", true}}), ContainsSubstring("B"));
+}
+
+TEST_CASE("garbled functions fail with their text", "[arcs][parse]") {
+  for (std::string text : {"(A&B", "A&B)", "A&", "A|", "!", "A#B", "", "   ", "()", "A|&B", "2",
+                           "A&(B|)", "A^", "10", "'A"}) {
+    INFO("function \"" << text << "\"");
+    CHECK_THROWS_AS(parse(text), FunctionError);
+    CHECK_THROWS_WITH(parse(text), ContainsSubstring("\"" + text + "\""));
+  }
+}
+
+TEST_CASE("sense names", "[arcs]") {
+  CHECK(liberty_name(Sense::PositiveUnate) == "positive_unate");
+  CHECK(liberty_name(Sense::NegativeUnate) == "negative_unate");
+  CHECK(liberty_name(Sense::NonUnate) == "non_unate");
+}
+
+TEST_CASE("inverter", "[arcs][find]") {
+  auto arcs = find_arcs("Y", "!A", {"A"});
+  REQUIRE(arcs.size() == 1);
+  CHECK(arcs[0].output == "Y");
+  CHECK(arcs[0].related_pin == "A");
+  CHECK(arcs[0].sense == Sense::NegativeUnate);
+  REQUIRE(arcs[0].states.size() == 1);
+  CHECK(arcs[0].states[0].others.empty());
+  CHECK_FALSE(arcs[0].states[0].output_follows_input);
+  CHECK(arcs[0].states[0].when() == "");
+  CHECK(arcs[0].states[0].label() == "");
+}
+
+TEST_CASE("nand2", "[arcs][find]") {
+  auto arcs = find_arcs("Y", "!(A&B)", {"A", "B"});
+  REQUIRE(arcs.size() == 2);
+
+  CHECK(arcs[0].related_pin == "A");
+  CHECK(arcs[0].sense == Sense::NegativeUnate);
+  REQUIRE(arcs[0].states.size() == 1);
+  CHECK(arcs[0].states[0].others == std::map<std::string, bool>{{"B", true}});
+  CHECK(arcs[0].states[0].when() == "B");
+  CHECK(arcs[0].states[0].label() == "B=1");
+
+  CHECK(arcs[1].related_pin == "B");
+  CHECK(arcs[1].sense == Sense::NegativeUnate);
+  REQUIRE(arcs[1].states.size() == 1);
+  CHECK(arcs[1].states[0].when() == "A");
+}
+
+TEST_CASE("a21oi", "[arcs][find]") {
+  auto arcs = find_arcs("Y", "!((A1&A2)|B1)", {"A1", "A2", "B1"});
+  REQUIRE(arcs.size() == 3);
+
+  CHECK(arcs[0].related_pin == "A1");
+  CHECK(arcs[0].sense == Sense::NegativeUnate);
+  REQUIRE(arcs[0].states.size() == 1);
+  CHECK(arcs[0].states[0].when() == "A2&!B1");
+  CHECK(arcs[0].states[0].label() == "A2=1 B1=0");
+
+  CHECK(arcs[1].related_pin == "A2");
+  REQUIRE(arcs[1].states.size() == 1);
+  CHECK(arcs[1].states[0].when() == "A1&!B1");
+
+  // A1A2 counted as a binary number, A1 most significant
+  const Arc &b1 = arcs[2];
+  CHECK(b1.related_pin == "B1");
+  CHECK(b1.sense == Sense::NegativeUnate);
+  REQUIRE(b1.states.size() == 3);
+  CHECK(b1.states[0].when() == "!A1&!A2");
+  CHECK(b1.states[1].when() == "!A1&A2");
+  CHECK(b1.states[2].when() == "A1&!A2");
+  CHECK(b1.states[0].label() == "A1=0 A2=0");
+  CHECK(b1.states[1].label() == "A1=0 A2=1");
+  CHECK(b1.states[2].label() == "A1=1 A2=0");
+  for (const auto &state : b1.states) CHECK_FALSE(state.output_follows_input);
+}
+
+TEST_CASE("mux2", "[arcs][find]") {
+  auto arcs = find_arcs("X", "(A0&!S)|(A1&S)", {"A0", "A1", "S"});
+  REQUIRE(arcs.size() == 3);
+
+  CHECK(arcs[0].related_pin == "A0");
+  CHECK(arcs[0].sense == Sense::PositiveUnate);
+  REQUIRE(arcs[0].states.size() == 2);
+  CHECK(arcs[0].states[0].when() == "!A1&!S");
+  CHECK(arcs[0].states[1].when() == "A1&!S");
+  CHECK(arcs[0].states[0].output_follows_input);
+  CHECK(arcs[0].states[1].output_follows_input);
+
+  CHECK(arcs[1].related_pin == "A1");
+  CHECK(arcs[1].sense == Sense::PositiveUnate);
+  REQUIRE(arcs[1].states.size() == 2);
+  CHECK(arcs[1].states[0].when() == "!A0&S");
+  CHECK(arcs[1].states[1].when() == "A0&S");
+
+  const Arc &select = arcs[2];
+  CHECK(select.related_pin == "S");
+  CHECK(select.sense == Sense::NonUnate);
+  REQUIRE(select.states.size() == 2);
+  CHECK(select.states[0].when() == "!A0&A1");
+  CHECK(select.states[0].output_follows_input);
+  CHECK(select.states[1].when() == "A0&!A1");
+  CHECK_FALSE(select.states[1].output_follows_input);
+}
+
+TEST_CASE("xor2 is non-unate on both inputs", "[arcs][find]") {
+  auto arcs = find_arcs("X", "A^B", {"A", "B"});
+  REQUIRE(arcs.size() == 2);
+  for (const auto &arc : arcs) {
+    CHECK(arc.sense == Sense::NonUnate);
+    CHECK(arc.states.size() == 2);
+  }
+}
+
+TEST_CASE("an input the output does not depend on gives no arc", "[arcs][find]") {
+  // C is an input of the cell but absent from the function
+  auto arcs = find_arcs("Y", "!A", {"A", "C"});
+  REQUIRE(arcs.size() == 1);
+  CHECK(arcs[0].related_pin == "A");
+  REQUIRE(arcs[0].states.size() == 2);
+  CHECK(arcs[0].states[0].when() == "!C");
+  CHECK(arcs[0].states[1].when() == "C");
+
+  // B is named but redundant
+  arcs = find_arcs("X", "A|(A&B)", {"A", "B"});
+  REQUIRE(arcs.size() == 1);
+  CHECK(arcs[0].related_pin == "A");
+  CHECK(arcs[0].sense == Sense::PositiveUnate);
+
+  CHECK(find_arcs("Y", "1", {"A"}).empty());
+}
+
+TEST_CASE("a pin missing from the input list throws naming it", "[arcs][find]") {
+  CHECK_THROWS_AS(find_arcs("Y", "!(A&B)", {"A"}), FunctionError);
+  CHECK_THROWS_WITH(find_arcs("Y", "!(A&Bogus)", {"A"}), ContainsSubstring("Bogus"));
+  CHECK_THROWS_AS(find_arcs("Y", "!(A&", {"A"}), FunctionError);
+  CHECK_THROWS_AS(find_arcs("Y", "!A", {"A", "A"}), FunctionError);
+}

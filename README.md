@@ -1,0 +1,42 @@
+# sampledmacro
+
+sampledmacro characterises the sky130 cells of its own library `sm_cells`, and later the small hard block `sampledmacro` built from them, with ngspice on the kit's device models. Every delay, slew and capacitance in the written Liberty comes from a deck of the project's own, run by the characteriser `smchar`, and every written library is simulated again by `signoff` before it is accepted. The kit cells that the own cells are modelled on (the twins) are characterised by the same code from the kit's SPICE netlists and compared with the kit's own tables, which calibrates the method.
+
+## Set-up and use
+
+Two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make` | builds the programs, reads each corner's conventions from the kit, characterises every cell at every corner and writes `build/lib/LIBRARY__CORNER.lib` |
+| `make check` | brings the characterisation up to date, builds and runs the tests (`ctest`, some of which read its results), then runs `signoff run signoff/sampledmacro.toml` |
+
+`.ci/run` installs the Debian packages and calls `make check`, then prints `signoff/pending`.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation |
+| `$PDK_ROOT` with sky130A | device models (`libs.tech/combined`), the kit's SPICE netlists and Liberty files |
+| OpenSTA (`sta`), Yosys | read the written Liberty |
+| `signoff` | the project's sign-off |
+| cmake, g++, Catch2, toml++, nlohmann-json, CLI11, OpenSSL, Eigen | build and tests (Debian packages) |
+
+The last line of `signoff run` decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of figures not yet met and parts not yet built, which CI prints.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `cells/` | one subckt a file, and `library.toml` with pins, functions, areas and twins |
+| `decks/` | SPICE deck templates (`arc.sp`, `pincap.sp`) |
+| `src/` | the characteriser: deck generator, job pool and cache, measurement reader, Liberty reader and writer, arc finder, tables and refinement |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `lib/` | a committed sample of the written Liberty, compared with each fresh build |
+| `tests/` | unit tests (`unit/`), inputs the project writes (`cases/`), files from elsewhere (`fixtures/`) |
+| `doc/` | the reference manual |
+
+## Options
+
+`make JOBS=N` bounds the ngspice runs of the whole build at N (default: the number of cores), through make's jobserver. `make CACHE=DIR` moves the result cache, which is keyed by the deck, every file it reads and the ngspice version. `make bench` characterises every cell from a cold cache and again from a warm one, and prints the CPU time of the run beside that of its ngspice processes.
