@@ -128,10 +128,12 @@ class Refiner {
                                     edge_miss({slew_middle, load_hi}, {slew_lo, load_hi}, {slew_hi, load_hi}));
         double load_miss = std::max(edge_miss({slew_lo, load_middle}, {slew_lo, load_lo}, {slew_lo, load_hi}),
                                     edge_miss({slew_hi, load_middle}, {slew_hi, load_lo}, {slew_hi, load_hi}));
-        if (slew_miss >= load_miss)
-          new_slews.insert(slew_middle);
-        else
-          new_loads.insert(load_middle);
+        // where exactly one axis's edge midpoints miss, that axis is split; where both or
+        // neither do, the edges do not explain the miss alone, so both are split
+        bool slew_alone = slew_miss > 1.0 && !(load_miss > 1.0);
+        bool load_alone = load_miss > 1.0 && !(slew_miss > 1.0);
+        if (!load_alone) new_slews.insert(slew_middle);
+        if (!slew_alone) new_loads.insert(load_middle);
       }
 
       // insert the chosen midpoints

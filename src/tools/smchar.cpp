@@ -123,6 +123,12 @@ int merge(const std::string &conventions_path, const std::string &library_name, 
     auto lib = fs::path(fragment).replace_extension(".lib").string();
     texts.push_back(sm::deck::read_text(lib));
   }
+  // a library whose cells were all left out is not written, so sign-off sees no such file
+  if (texts.empty()) {
+    fs::remove(out);
+    std::cout << "smchar: " << library_name << " is not written, because every cell of it was left out\n";
+    return 0;
+  }
   write_file(out, sm::liberty::merge_library(library_name, conventions, texts));
   return 0;
 }

@@ -263,7 +263,7 @@ TEST_CASE("the axis with the curvature is split", "[table][refine]") {
     CHECK(result.grid.loads == std::vector<double>{0.0, 0.5, 1.0});
   }
 
-  SECTION("a tie goes to slew") {
+  SECTION("edges of both axes missing split both") {
     options.max_passes = 2;
     Recorder recorder;
     recorder.function = [](double slew, double load) {
@@ -271,7 +271,36 @@ TEST_CASE("the axis with the curvature is split", "[table][refine]") {
     };
     RefineResult result = refine(unit_grid(), recorder.evaluator(), options);
     CHECK(result.grid.slews == std::vector<double>{0.0, 0.5, 1.0});
-    CHECK(result.grid.loads == std::vector<double>{0.0, 1.0});
+    CHECK(result.grid.loads == std::vector<double>{0.0, 0.5, 1.0});
+  }
+
+  SECTION("a miss that no edge shows splits both") {
+    // zero on every edge, 0.002 at the centre
+    options.max_passes = 2;
+    Recorder recorder;
+    recorder.function = [](double slew, double load) {
+      return same(0.032 * slew * (1.0 - slew) * load * (1.0 - load));
+    };
+    RefineResult result = refine(unit_grid(), recorder.evaluator(), options);
+    CHECK(result.grid.slews == std::vector<double>{0.0, 0.5, 1.0});
+    CHECK(result.grid.loads == std::vector<double>{0.0, 0.5, 1.0});
+  }
+
+  SECTION("an edge just past its bound is split alone, one just under it is not") {
+    options.max_passes = 2;
+    for (double share : {1.001, 0.999}) {
+      // slew edges miss by share times the bound, load edges are linear, the centre misses by more
+      Recorder recorder;
+      recorder.function = [share](double slew, double load) {
+        return same(4 * 0.001 * share * slew * (1.0 - slew) + 0.004 * slew * (1.0 - slew) * load * (1.0 - load) * 16);
+      };
+      RefineResult result = refine(unit_grid(), recorder.evaluator(), options);
+      CHECK(result.grid.slews == std::vector<double>{0.0, 0.5, 1.0});
+      if (share > 1.0)
+        CHECK(result.grid.loads == std::vector<double>{0.0, 1.0});
+      else
+        CHECK(result.grid.loads == std::vector<double>{0.0, 0.5, 1.0});
+    }
   }
 
   SECTION("only missing cells are split") {
