@@ -25,21 +25,27 @@ LIBRARIES := $(foreach corner,$(CORNERS),build/lib/$(OWN_LIBRARY)__$(corner).lib
 
 all: lib
 
+SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.hpp')
+
 build:
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j$(JOBS)
 
-$(SMCHAR): build
+# a changed characteriser remakes every fragment; unchanged decks come from the cache
+$(SMCHAR): $(SOURCES)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) --target smchar -j$(JOBS)
+	touch $@
 
 conventions: $(foreach corner,$(CORNERS),build/conventions/$(corner).json)
 
-build/conventions/%.json: $(LIBRARY_SPEC) | build
+build/conventions/%.json: $(LIBRARY_SPEC) $(SMCHAR)
 	$(SMCHAR) conventions --kit $(KIT) --corner $* --library $(LIBRARY_SPEC) --out $@
 
 .SECONDEXPANSION:
 
 # one cell at one corner; '+' hands make's jobserver to the pool
-$(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIBRARY_SPEC) $(DECKS) $(wildcard cells/*.spice) | build
+$(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIBRARY_SPEC) $(DECKS) $(wildcard cells/*.spice) $(SMCHAR)
 	+$(SMCHAR) run --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*)) \
 	  --conventions $< --library $(LIBRARY_SPEC) --frag-dir $(dir $@) \
 	  --cache $(CACHE) --run-root $(RUN_ROOT)/$*
@@ -48,7 +54,7 @@ frag: $(FRAGMENTS)
 
 # each fragment's CSV says whether its cell was written or left out
 define merge_rule
-build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(foreach cell,$(3),build/frag/$(2)/$(cell).csv) | build
+build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(foreach cell,$(3),build/frag/$(2)/$(cell).csv) $(SMCHAR)
 	$(SMCHAR) merge --conventions build/conventions/$(2).json --library-name $(1)__$(2) --out $$@ \
 	  $(foreach cell,$(3),build/frag/$(2)/$(cell).csv)
 endef
@@ -69,7 +75,7 @@ check: lib
 	$(MAKE) signoff
 
 # a benchmark, not a timed test: a cold cache, then a warm re-run
-bench: build conventions
+bench: $(SMCHAR) conventions
 	src/tools/bench.sh build/bench
 
 clean:

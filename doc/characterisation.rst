@@ -186,15 +186,19 @@ The input starts low and rises once, 0.1 ns into the run, to bring the cell to i
    * - Settling time after each ramp
      - 0.2 ns plus six time constants of settle_kohm times the external load
    * - settle_kohm
-     - 10 kΩ, in the ``[deck]`` table of ``cells/library.toml``, an upper bound on the output resistance of any cell at any corner
+     - an upper bound on the cell's output resistance at every corner (6 kΩ for sm_inv_2, 12 kΩ for sm_nand2_1), set for each cell in ``cells/library.toml`` and taken by its twin
    * - Settled output
-     - within 1% of the supply from its rail at the end of each measured segment, or the characterisation stops
+     - within 1% of the supply from its rail at the end of each measured segment, or the deck fails before its result is cached
+   * - Fastest output edge
+     - 5 ps plus edge_kohm (0.5 kΩ) times the load, and no less than the input ramp over edge_gain (20), both from the ``[deck]`` table
    * - Maximum time step
-     - a twentieth of the faster of the two input ramps
+     - a twentieth of the faster of the input ramp and that output edge
    * - Integration method
      - gear, with reltol 1e-4
    * - Threads
      - ``num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment
+
+The step limit follows the output edge as well as the input, because a light load with a slow input gives an output edge far faster than the ramp. Bounding it by the ramp alone left cell_fall of sm_inv_2 at tt 0.6% low at slew 1.39 ns and load 0.167 pF, and fall_transition about 1.5% high, as a hand-written deck with a four times finer step showed at that point (the deck of the residual test under ``tests/cases/built/``).
 
 Delay is measured from the input's delay threshold to the output's delay threshold on each measured edge. Output slew is the time between the output's slew thresholds, divided by the derate. The other inputs are held at their rails by DC sources, and the output is loaded by a capacitor whose value is the index load.
 
@@ -212,9 +216,9 @@ Grid refinement
 
 The twin's grid is kept, and points are added where bilinear interpolation between them misses. After the grid is simulated, the centre of every grid cell is simulated as well and compared with the bilinear value of its four corners (their mean) in all four tables. The bound at a centre is half the arc bound, 2.5% of the simulated value or 1 ps, whichever is larger.
 
-For each grid cell that misses, the midpoints of its four edges are simulated. The axis whose edge midpoints miss their linear interpolation by more (relative to the same bound) is split at that cell's midpoint, and a slew split is chosen on a tie. The new index value applies to the whole table, so the new row or column is simulated across every load or slew. This is repeated until a pass inserts nothing, for at most four passes, so the last pass has simulated the centre of every cell of the final grid. No point is simulated twice.
+For each grid cell that misses, the midpoints of its four edges are simulated and compared with linear interpolation along their edges, under the same bound. Where the edge midpoints of exactly one axis miss, that axis is split at the cell's midpoint. Where the edges of both axes miss, or of neither, the edges do not account for the miss alone, and both axes are split. Splitting one axis in those cases, as the first plan did, left a twisted cell near the zero crossing of cell_fall at large slews and small loads missing after four passes, because its load axis was split three times while the error lay along slew. In the first full ``make lib`` with that rule, sm_inv_2 at ff_n40C_1v95 missed by 1.15 ps against a bound of 1 ps, and five of the twelve cell and corner pairs were left out. With the rule above the same run leaves none out. The new index value applies to the whole table, so the new row or column is simulated across every load or slew. This is repeated until a pass inserts nothing, for at most four passes, so the last pass only checks the centres of the final grid. No point is simulated twice.
 
-The worst centre error of the final grid is written to the fragment's CSV as the refinement residual. A table that still misses after the fourth pass leaves its cell out of the library. Its reason and error stand in the fragment's CSV and on the output of ``smchar``, and the cell must be listed in ``signoff/pending`` by name with that error.
+The centre error of the final grid that is largest against its bound is written to the fragment's CSV as the refinement residual. A table that still misses after the fourth pass leaves its cell out of the library. Its reason and error stand in the fragment's CSV and on the output of ``smchar``, and the cell must be listed in ``signoff/pending`` by name with that error.
 
 Pin capacitance
 ---------------
@@ -254,10 +258,11 @@ There are no time-outs and no retries, and every limit is a count, such as the f
 * the log reports a convergence failure (timestep too small, singular matrix, no convergence), even when ngspice exits with zero,
 * a point or a value that the deck must print is missing, printed twice or not finite,
 * a slew or a capacitance is zero or less,
+* the output has not settled within 1% of its rail at the end of a measured segment,
 * a file that the deck reads is missing,
 * a cache entry cannot be read.
 
-A failed job keeps its deck and log in its run folder and writes nothing to the cache. The pool starts no further job and lets the running ones finish, and ``smchar`` exits with the name of the deck and the reason. A job that succeeds removes its deck and log. The characteriser also stops, naming the deck, when the output has not settled at the end of a measured segment. No value is defaulted or carried over.
+A failed job keeps its deck and log in its run folder and writes nothing to the cache. The pool starts no further job and lets the running ones finish, and ``smchar`` exits with the name of the deck and the reason. A job that succeeds removes its deck and log. The settled-output check is part of each deck's expectation, so a deck whose output has not settled fails like any other and leaves nothing in the cache. No value is defaulted or carried over.
 
 Cache
 ~~~~~

@@ -51,7 +51,7 @@ TEST_CASE("edges follow one another with settling time that grows with the load"
   CHECK(heavy.stop - heavy.edge_b > light.stop - light.edge_b);
   CHECK(heavy.edge_b - heavy.edge_a == Approx(heavy.ramp_fall + 0.2e-9 + 6 * 10e3 * 0.3e-12));
   // the output edge is the faster at a light load, the input ramp at a heavy one
-  CHECK(light.max_step == Approx((5e-12 + 0.5e3 * 0.001e-12) / 20));
+  CHECK(plan_edges(kit_like(), 0.01, 0.001, {10, 0.5, 20}).max_step == Approx((5e-12 + 0.5e3 * 0.001e-12) / 20));
   auto slow = plan_edges(kit_like(), 1.5, 0.001, {10, 0.5, 20});
   CHECK(slow.max_step == Approx(1.5e-9 / 0.6 / 20 / 20));
   CHECK(plan_edges(kit_like(), 0.05, 0.3, {10, 0.5, 20}).max_step == Approx(0.05e-9 / 0.6 / 20));
