@@ -74,7 +74,7 @@ A second reading of the plan found three more cases. Their rules are now part of
    * - 1
      - The Ceff and path checks named no external load on Y. At ff with Y falling, a route of 0.75 kΩ and 120 fF and a user load of 500 fF, the Elmore term overstates the wire's delay, because the 50% delay of the network is nearer 0.69RC than RC. The predicted stage delay comes out about 20% to 30% too large.
      - Stages and paths are checked at Y loads from the first index point up to max_capacitance. The wire term is the 50% delay of the driver's ramp through the RC network, not the Elmore delay.
-     - Not built yet, and nothing has been simulated (``miss:ceff:y_load``).
+     - A deck at ff (``tests/cases/review/y_load_elmore.sp``, run by its script) gives 112 ps from A to the pin, 390 ps from the pin to the far end and an Elmore term of 477 ps for Y falling, so the predicted stage delay is 17% too large. For Y rising it gives 212 ps, 548 ps and 477 ps, and the prediction is 9% too small. The far-end slew (20% to 80%) is 767 ps falling and 1.20 ns rising. The case holds in sign for Y falling, but the error is below the 20% to 30% stated. The rule waits for the Ceff engine (``miss:ceff:y_load``).
    * - 2
      - SDF and SPEF passed whenever OpenSTA could read them, whatever values they held. An IOPATH with rise and fall swapped, ns values under a ps timescale or a SPEF capacitance in the wrong unit would all have passed.
      - After OpenSTA has read each file, one IOPATH pair with unequal rise and fall and one INTERCONNECT delay are compared with the Ceff results, and the total capacitance and resistance of each SPEF net with the macro netlist. These comparisons are gated.

@@ -175,24 +175,25 @@ double mean_delay(const std::array<table::Table, 4> &tables) {
 }
 
 std::size_t slowest_state(const ArcContext &context, const table::Grid &grid) {
-  std::size_t best = 0;
-  double best_delay = -1e300;
-  for (std::size_t state = 0; state < context.arc->states.size(); ++state) {
-    double sum = 0;
+  std::vector<double> sums(context.arc->states.size(), 0.0);
+  for (std::size_t state = 0; state < sums.size(); ++state)
     for (double slew : grid.slews)
       for (double load : grid.loads) {
         const auto &values = context.by_state.at({slew, load}).at(state);
-        sum += std::max(values[table::CellRise], values[table::CellFall]);
+        sums[state] += std::max(values[table::CellRise], values[table::CellFall]);
       }
-    if (sum > best_delay) {
-      best_delay = sum;
-      best = state;
-    }
-  }
-  return best;
+  return first_greatest(sums);
 }
 
 }  // namespace
+
+std::size_t first_greatest(const std::vector<double> &values) {
+  if (values.empty()) throw std::runtime_error("no value to pick the greatest from");
+  std::size_t best = 0;
+  for (std::size_t i = 1; i < values.size(); ++i)
+    if (values[i] > values[best]) best = i;
+  return best;
+}
 
 std::string process_section(const std::string &corner) {
   auto section = corner.substr(0, corner.find('_'));
@@ -313,12 +314,15 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
   double slew = start.slews[start.slews.size() / 2];
   double load = start.loads.front();
   for (const auto &input : cell.inputs) {
-    const Done *slowest = nullptr;
+    std::vector<const Done *> arcs_of_pin;
+    std::vector<double> delays;
     for (const auto &item : done)
-      if (item.arc.related_pin == input &&
-          (!slowest || mean_delay(item.result.tables) > mean_delay(slowest->result.tables)))
-        slowest = &item;
-    if (!slowest) throw std::runtime_error("cell " + cell.name + ": input " + input + " has no arc");
+      if (item.arc.related_pin == input) {
+        arcs_of_pin.push_back(&item);
+        delays.push_back(mean_delay(item.result.tables));
+      }
+    if (arcs_of_pin.empty()) throw std::runtime_error("cell " + cell.name + ": input " + input + " has no arc");
+    const Done *slowest = arcs_of_pin[first_greatest(delays)];
     const auto &state = slowest->arc.states[slowest->slowest];
     auto edges = plan_edges(thresholds_now, slew, load, drive);
     pool::Job job;

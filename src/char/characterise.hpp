@@ -45,6 +45,9 @@ struct Outcome {
 // the first point is already above it
 double max_capacitance(const table::Table &rise_transition, const table::Table &fall_transition, double limit);
 
+// index of the greatest value, the first on a tie; throws on an empty list
+std::size_t first_greatest(const std::vector<double> &values);
+
 Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
                      const pool::Options &options);
 

@@ -3,6 +3,8 @@
 #include <cstdlib>
 #include <filesystem>
 #include <functional>
+#include <map>
+#include <mutex>
 #include <optional>
 #include <regex>
 #include <set>
@@ -88,71 +90,110 @@ std::vector<std::string> netlist_words(const std::string &line) {
   return words;
 }
 
+using Include = std::pair<fs::path, std::optional<std::string>>;
+
+// a file's contents digest and the files it includes, in order
+struct FileSummary {
+  std::string digest;
+  std::vector<Include> includes;
+};
+
+fs::path resolve(const std::string &name, const fs::path &folder) {
+  fs::path path = name;
+  const char *home = std::getenv("HOME");
+  if (name.rfind("~/", 0) == 0 && home) path = fs::path(home) / name.substr(2);
+  if (path.is_relative()) path = folder / path;
+  return fs::absolute(path).lexically_normal();
+}
+
+// a section name selects the lines between .lib NAME and .endl, as ngspice does
+std::vector<Include> includes_of(const std::string &text, const fs::path &folder, const std::string &origin,
+                                 const std::optional<std::string> &section) {
+  std::vector<Include> out;
+  bool in_block = false;
+  std::string block;
+  bool found = false;
+
+  std::istringstream lines(text);
+  std::string line;
+  while (std::getline(lines, line)) {
+    auto words = netlist_words(line);
+    if (words.empty()) continue;
+    auto directive = lower(words.front());
+
+    // section bounds
+    if (directive == ".lib" && words.size() == 2) {
+      in_block = true;
+      block = lower(words[1]);
+      if (section && block == *section) found = true;
+      continue;
+    }
+    if (directive == ".endl") {
+      in_block = false;
+      continue;
+    }
+    bool active = section ? in_block && block == *section : !in_block;
+    if (!active) continue;
+
+    // included files
+    if (directive.rfind(".inc", 0) == 0 && words.size() >= 2)
+      out.emplace_back(resolve(words[1], folder), std::nullopt);
+    else if (directive == ".lib" && words.size() >= 3)
+      out.emplace_back(resolve(words[1], folder), lower(words[2]));
+  }
+
+  if (section && !found) throw std::runtime_error("library section " + *section + " not found in " + origin);
+  return out;
+}
+
+// model files are read by every deck, so each is read and parsed once while its size and time hold
+FileSummary summarise(const fs::path &path, const std::optional<std::string> &section) {
+  static std::mutex lock;
+  static std::map<std::string, FileSummary> known;
+
+  auto stamp = fs::last_write_time(path).time_since_epoch().count();
+  auto key = path.string() + "\n" + section.value_or("") + "\n" + std::to_string(fs::file_size(path)) + "\n" +
+             std::to_string(stamp);
+  {
+    std::lock_guard<std::mutex> guard(lock);
+    auto found = known.find(key);
+    if (found != known.end()) return found->second;
+  }
+
+  auto contents = read_text(path.string());
+  Sha256 digest;
+  digest.field("contents", contents);
+  FileSummary summary{digest.hex(), includes_of(contents, path.parent_path(), path.string(), section)};
+
+  std::lock_guard<std::mutex> guard(lock);
+  known[key] = summary;
+  return summary;
+}
+
 class IncludeWalker {
  public:
   explicit IncludeWalker(Sha256 &hash) : hash_(hash) {}
 
-  // a section name selects the lines between .lib NAME and .endl, as ngspice does
   void walk(const std::string &text, const fs::path &folder, const std::string &origin,
             const std::optional<std::string> &section) {
-    bool in_block = false;
-    std::string block;
-    bool found = false;
-
-    std::istringstream lines(text);
-    std::string line;
-    while (std::getline(lines, line)) {
-      auto words = netlist_words(line);
-      if (words.empty()) continue;
-      auto directive = lower(words.front());
-
-      // section bounds
-      if (directive == ".lib" && words.size() == 2) {
-        in_block = true;
-        block = lower(words[1]);
-        if (section && block == *section) found = true;
-        continue;
-      }
-      if (directive == ".endl") {
-        in_block = false;
-        continue;
-      }
-      bool active = section ? in_block && block == *section : !in_block;
-      if (!active) continue;
-
-      // included files
-      if (directive.rfind(".inc", 0) == 0 && words.size() >= 2)
-        follow(words[1], folder, origin, std::nullopt);
-      else if (directive == ".lib" && words.size() >= 3)
-        follow(words[1], folder, origin, lower(words[2]));
-    }
-
-    if (section && !found)
-      throw std::runtime_error("library section " + *section + " not found in " + origin);
+    for (const auto &include : includes_of(text, folder, origin, section)) follow(include, origin);
   }
 
  private:
-  void follow(const std::string &name, const fs::path &folder, const std::string &origin,
-              const std::optional<std::string> &section) {
-    fs::path path = name;
-    const char *home = std::getenv("HOME");
-    if (name.rfind("~/", 0) == 0 && home) path = fs::path(home) / name.substr(2);
-    if (path.is_relative()) path = folder / path;
-    path = fs::absolute(path).lexically_normal();
-
+  void follow(const Include &include, const std::string &origin) {
+    const auto &[path, section] = include;
     std::error_code error;
     if (!fs::is_regular_file(path, error))
-      throw std::runtime_error("included file missing: " + path.string() + " (from " + origin +
-                               ")");
+      throw std::runtime_error("included file missing: " + path.string() + " (from " + origin + ")");
 
     auto visit = path.string() + "\n" + section.value_or("");
     if (!visited_.insert(visit).second) return;
 
-    auto contents = read_text(path.string());
+    auto summary = summarise(path, section);
     hash_.field("file", path.string());
     hash_.field("section", section.value_or(""));
-    hash_.field("contents", contents);
-    walk(contents, path.parent_path(), path.string(), section);
+    hash_.field("contents", summary.digest);
+    for (const auto &child : summary.includes) follow(child, path.string());
   }
 
   Sha256 &hash_;

@@ -109,3 +109,11 @@ TEST_CASE("corner names give the process section") {
   CHECK(process_section("ss_100C_1v60") == "ss");
   CHECK_THROWS(process_section("xx_025C_1v80"));
 }
+
+TEST_CASE("the greatest is picked in either order, the first on a tie") {
+  CHECK(first_greatest({0.2, 0.3}) == 1);
+  CHECK(first_greatest({0.3, 0.2}) == 0);
+  CHECK(first_greatest({0.3, 0.3, 0.1}) == 0);
+  CHECK(first_greatest({0.1, 0.3, 0.3}) == 1);
+  CHECK_THROWS(first_greatest({}));
+}
