@@ -274,4 +274,4 @@ The cache key is the SHA-256 of the following:
 * the whole output of ``ngspice -v``,
 * the contents of the spinit file and of the .spiceinit files in the home folder and the run folder.
 
-An edited model parameter or a new ngspice version therefore misses the cache. The whole version output is used because its first line is only asterisks, and when it names no ngspice version, ``smchar`` stops before any deck is run. An entry holds the measurement lines of the deck and is written to a temporary file and renamed, so a crash never leaves half an entry.
+Each deck reads the same model files, so a file's digest and the list of files it includes are kept in memory while its size and modification time stay the same, and every deck hashes the digest in place of the contents. An edited model parameter or a new ngspice version therefore misses the cache. The whole version output is used because its first line is only asterisks, and when it names no ngspice version, ``smchar`` stops before any deck is run. An entry holds the measurement lines of the deck and is written to a temporary file and renamed, so a crash never leaves half an entry.

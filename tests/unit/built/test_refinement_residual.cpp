@@ -13,53 +13,10 @@
 
 #include <nlohmann/json.hpp>
 
-#include "deck/deck.hpp"
 #include "fragment.hpp"
+#include "point_run.hpp"
 
 namespace fs = std::filesystem;
-
-namespace {
-
-class TemporaryFolder {
- public:
-  TemporaryFolder() {
-    auto pattern = (fs::temp_directory_path() / "sm_built_XXXXXX").string();
-    if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a folder from " + pattern);
-    path_ = pattern;
-  }
-  ~TemporaryFolder() {
-    std::error_code error;
-    fs::remove_all(path_, error);
-  }
-  const fs::path &path() const { return path_; }
-
- private:
-  fs::path path_;
-};
-
-void write_text(const fs::path &path, const std::string &text) {
-  std::ofstream file(path);
-  file << text;
-  if (!file) throw std::runtime_error("cannot write " + path.string());
-}
-
-// name = value lines printed by .meas
-std::map<std::string, double> measures(const std::string &log) {
-  static const std::regex line(R"(^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)(\s|$))", std::regex::icase);
-  std::map<std::string, double> out;
-  std::istringstream lines(log);
-  std::string text;
-  std::smatch match;
-  while (std::getline(lines, text))
-    if (std::regex_search(text, match, line)) {
-      auto name = match[1].str();
-      std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
-      if (auto value = built::number(match[2].str())) out[name] = *value;
-    }
-  return out;
-}
-
-}  // namespace
 
 TEST_CASE("a second simulation of sm_inv_2 repeats the worst refinement residual of arc A to Y") {
   // residual row
@@ -121,19 +78,11 @@ TEST_CASE("a second simulation of sm_inv_2 repeats the worst refinement residual
   CHECK(std::fabs(*simulated - *bilinear) == Catch::Approx(*error).margin(rounding));
 
   // second simulation
-  TemporaryFolder folder;
-  auto combined = sm::deck::expand_environment("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice");
-  write_text(folder.path() / "models.sp", sm::deck::model_lines(combined, "tt"));
-  write_text(folder.path() / "point.sp", ".param slew_ns=" + slew_text + " load_pf=" + load_text + "\n");
-  fs::copy_file(built::kSourceDir + "/cells/sm_inv_2.spice", folder.path() / "sm_inv_2.spice");
-  fs::copy_file(built::kSourceDir + "/tests/cases/built/sm_inv_2_point.sp", folder.path() / "sm_inv_2_point.sp");
-  auto command = "cd '" + folder.path().string() + "' && ngspice -b sm_inv_2_point.sp > run.log 2>&1";
-  int status = std::system(command.c_str());
-  auto log = sm::deck::read_text((folder.path() / "run.log").string());
+  auto [status, log] = built::run_point(slew_text, load_text);
   INFO("ngspice log\n" << log.substr(log.size() > 3000 ? log.size() - 3000 : 0));
   REQUIRE(status == 0);
 
-  auto values = measures(log);
+  auto values = built::measures(log);
   for (auto name : {"y_at_fall", "y_at_rise", "y_at_finish", figure.c_str()}) REQUIRE(values.count(name) == 1);
   CHECK(std::fabs(values["y_at_fall"]) < 0.018);
   CHECK(std::fabs(values["y_at_rise"] - 1.8) < 0.018);
