@@ -275,3 +275,73 @@ The cache key is the SHA-256 of the following:
 * the contents of the spinit file and of the .spiceinit files in the home folder and the run folder.
 
 Each deck reads the same model files, so a file's digest and the list of files it includes are kept in memory while its size and modification time stay the same, and every deck hashes the digest in place of the contents. An edited model parameter or a new ngspice version therefore misses the cache. The whole version output is used because its first line is only asterisks, and when it names no ngspice version, ``smchar`` stops before any deck is run. An entry holds the measurement lines of the deck and is written to a temporary file and renamed, so a crash never leaves half an entry.
+
+Run time
+--------
+
+``make bench`` at commit 6450395 characterised sm_inv_2, sm_nand2_1 and their twins at the three corners from a cold cache and again from a warm one. The run on two cores overlapped a CI run on the other six cores for its first 13 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Run
+     - Decks
+     - Points
+     - Wall
+     - CPU of the run
+     - ngspice CPU
+   * - cold, 8 cores
+     - 1105
+     - 12409
+     - 354.7 s
+     - 2738.4 s
+     - 2730.3 s
+   * - warm, 8 cores
+     - 1105 cached
+     - 12409
+     - 0.9 s
+     - 6.0 s
+     - 0
+   * - cold, ``taskset -c 0,1``
+     - 1105
+     - 12409
+     - 1383.0 s
+     - 2736.0 s
+     - 2728.1 s
+   * - warm, ``taskset -c 0,1``
+     - 1105 cached
+     - 12409
+     - 3.2 s
+     - 5.8 s
+     - 0
+
+The pipeline adds less than 0.5% of CPU to ngspice's own. A refined arc holds about 1000 points at each corner, and a point costs about 0.22 s of ngspice CPU, which is well above the plan's estimate and is listed in ``signoff/pending`` as ``miss:budget:characterisation``.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/sampledmacro.toml`` in a CI run of ``.ci/run`` on a clean clone of commit 6450395. Every own cell and twin is written at every corner, OpenSTA reads each library with no complaint and Yosys reads it, and all 144 delay and slew items of signoff's arcs check pass, at grid points and between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Kit median error of the twins
+     - Worst arcs item, own cells
+     - Worst arcs item, twins
+   * - tt_025C_1v80
+     - 6.34%
+     - 1.73% (sm_nand2_1)
+     - 1.78% (nand2_1)
+   * - ss_100C_1v60
+     - 13.76%
+     - 3.46% (sm_nand2_1)
+     - 2.27% (nand2_1)
+   * - ff_n40C_1v95
+     - 14.26%
+     - 1.96% (sm_nand2_1)
+     - 3.03% (nand2_1)
+
+The median bound for plain netlists is 25%, and the arcs bound is 5% or 2 ps. The worst item, sm_nand2_1's B to Y fall at ss between grid points (slew 325 ps, load 3.6 fF), gives 122.6 ps against ngspice's 127.0 ps. That is above the 2.5% that refinement holds at the centre of every grid cell, so either the interpolation error away from the centres or a difference between signoff's stimulus and the project's reaches about 1% there. Which of the two it is has not been measured.
