@@ -344,4 +344,4 @@ The figures below come from ``signoff run signoff/sampledmacro.toml`` in a CI ru
      - 1.96% (sm_nand2_1)
      - 3.03% (nand2_1)
 
-The median bound for plain netlists is 25%, and the arcs bound is 5% or 2 ps. The worst item, sm_nand2_1's B to Y fall at ss between grid points (slew 325 ps, load 3.6 fF), gives 122.6 ps against ngspice's 127.0 ps. That is above the 2.5% that refinement holds at the centre of every grid cell, so either the interpolation error away from the centres or a difference between signoff's stimulus and the project's reaches about 1% there. Which of the two it is has not been measured.
+The median bound for plain netlists is 25%, and the arcs bound is 5% or 2 ps. The worst item, sm_nand2_1's B to Y fall at ss between grid points (slew 325 ps, load 3.6 fF), gives 122.6 ps against ngspice's 127.0 ps. A hand-written deck with the project's stimulus at that point (``tests/cases/review/nand2_ss_between.sp``, run by its script) gives 125.2 ps. The table's interpolation there is therefore 2.1% low, within the 2.5% that refinement holds at cell centres, and signoff's simulation lies 1.4% above the project's own, which suggests that its start state or stimulus differs for this arc.

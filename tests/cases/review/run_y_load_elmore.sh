@@ -9,6 +9,5 @@ trap 'rm -rf "$work"' EXIT
 
 sed "s|PDK_ROOT|$PDK_ROOT|g" "$here/y_load_elmore.sp" > "$work/y_load_elmore.sp"
 
-# one core, to stay clear of the benchmark on the others
 cd "$work"
-taskset -c 7 ngspice -b y_load_elmore.sp 2>&1
+ngspice -b y_load_elmore.sp 2>&1
