@@ -52,7 +52,7 @@ $(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIB
 
 frag: $(FRAGMENTS)
 
-# each fragment's CSV says whether its cell was written or left out
+# each fragment's .stats.json says whether its cell was written or left out
 define merge_rule
 build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(foreach cell,$(3),build/frag/$(2)/$(cell).csv) $(SMCHAR)
 	$(SMCHAR) merge --conventions build/conventions/$(2).json --library-name $(1)__$(2) --out $$@ \

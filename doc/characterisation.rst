@@ -73,7 +73,7 @@ Flow
      - An input's capacitance in pF, with the side state, slew and load at which it was measured.
    * - ``result``
      - ``written`` or ``omitted``
-     - Whether the cell goes into the library. The merge leaves out a cell marked ``omitted``.
+     - Whether the cell goes into the library, with the reason when it is left out. The merge takes the same flag from the cell's ``.stats.json``.
 
 Times are kept in ns and capacitances in pF inside the characteriser, and the writer converts them to the units of the kit header.
 

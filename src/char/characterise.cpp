@@ -3,8 +3,11 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <filesystem>
 #include <map>
 #include <sstream>
+
+#include <nlohmann/json.hpp>
 
 #include "arcs/arcs.hpp"
 #include "char/stimulus.hpp"
@@ -219,6 +222,24 @@ double max_capacitance(const table::Table &rise_transition, const table::Table &
     }
   }
   return loads.back();
+}
+
+bool fragment_written(const std::string &csv_path) {
+  auto path = std::filesystem::path(csv_path);
+  auto cell = path.stem().string();
+  auto stats_path = (path.parent_path() / (cell + ".stats.json")).string();
+  nlohmann::json stats;
+  try {
+    stats = nlohmann::json::parse(deck::read_text(stats_path));
+  } catch (const nlohmann::json::exception &error) {
+    throw std::runtime_error(stats_path + ": " + error.what());
+  }
+  if (!stats.is_object() || !stats.contains("cell") || !stats["cell"].is_string() || !stats.contains("written") ||
+      !stats["written"].is_boolean())
+    throw std::runtime_error(stats_path + " states no cell or no written flag");
+  if (stats["cell"].get<std::string>() != cell)
+    throw std::runtime_error(stats_path + " is the record of " + stats["cell"].get<std::string>() + ", not " + cell);
+  return stats["written"].get<bool>();
 }
 
 std::string csv_header() { return "record,cell,corner,output,related_pin,name,value,unit,note"; }

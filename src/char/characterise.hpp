@@ -53,4 +53,8 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
 
 std::string csv_header();
 
+// whether the run behind a fragment's CSV wrote its cell, read from the CELL.stats.json beside it;
+// a missing or garbled file, or one of another cell, throws
+bool fragment_written(const std::string &csv_path);
+
 }  // namespace sm::character

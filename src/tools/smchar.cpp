@@ -112,11 +112,7 @@ int merge(const std::string &conventions_path, const std::string &library_name, 
   auto conventions = sm::liberty::conventions_from_json(document.at("conventions"));
   std::vector<std::string> texts;
   for (const auto &fragment : fragments) {
-    auto csv = sm::deck::read_text(fragment);
-    bool written = csv.find("\nresult,") != std::string::npos && csv.find(",written,1,") != std::string::npos;
-    bool omitted = csv.find(",omitted,0,") != std::string::npos;
-    if (written == omitted) throw std::runtime_error(fragment + " states neither written nor left out");
-    if (omitted) {
+    if (!sm::character::fragment_written(fragment)) {
       std::cout << "smchar: merge leaves out the cell of " << fragment << "\n";
       continue;
     }

@@ -117,3 +117,13 @@ TEST_CASE("the greatest is picked in either order, the first on a tie") {
   CHECK(first_greatest({0.1, 0.3, 0.3}) == 1);
   CHECK_THROWS(first_greatest({}));
 }
+
+TEST_CASE("a fragment is merged only as its run's record says") {
+  auto folder = std::string(SM_SOURCE_DIR) + "/tests/cases/char/stats/";
+  CHECK(fragment_written(folder + "sm_inv_2.csv"));
+  CHECK_FALSE(fragment_written(folder + "sm_nand2_1.csv"));
+  CHECK_THROWS_WITH(fragment_written(folder + "sm_other_1.csv"), ContainsSubstring("not sm_other_1"));
+  CHECK_THROWS_WITH(fragment_written(folder + "sm_flagless_1.csv"), ContainsSubstring("no written flag"));
+  CHECK_THROWS(fragment_written(folder + "sm_garbled_1.csv"));
+  CHECK_THROWS_WITH(fragment_written(folder + "sm_missing_1.csv"), ContainsSubstring("cannot read"));
+}
