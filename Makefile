@@ -20,7 +20,7 @@ CELLS := $(OWN_CELLS) $(TWIN_CELLS)
 FRAGMENTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
 LIBRARIES := $(foreach corner,$(CORNERS),build/lib/$(OWN_LIBRARY)__$(corner).lib build/lib/$(TWIN_LIBRARY)__$(corner).lib)
 
-.PHONY: all build conventions frag lib test check signoff bench clean
+.PHONY: all build conventions frag lib test convergence check signoff bench clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -48,7 +48,7 @@ build/conventions/%.json: $(LIBRARY_SPEC) $(SMCHAR)
 $(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIBRARY_SPEC) $(DECKS) $(wildcard cells/*.spice) $(SMCHAR)
 	+$(SMCHAR) run --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*)) \
 	  --conventions $< --library $(LIBRARY_SPEC) --frag-dir $(dir $@) \
-	  --cache $(CACHE) --run-root $(RUN_ROOT)/$*
+	  --cache $(CACHE) --run-root $(RUN_ROOT)/$* --jobs $(JOBS)
 
 frag: $(FRAGMENTS)
 
@@ -66,12 +66,17 @@ lib: $(LIBRARIES)
 test: build
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
 
+# every cell's reference runs, written beside its fragment; fails when a value moved past the bound
+convergence: frag
+	$(SMCHAR) convergence $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).convergence.csv))
+
 signoff: lib
 	signoff run signoff/sampledmacro.toml
 
 # the characterisation comes first, because some tests read its results
 check: lib
 	$(MAKE) test
+	$(MAKE) convergence
 	$(MAKE) signoff
 
 # a benchmark, not a timed test: a cold cache, then a warm re-run

@@ -3,7 +3,7 @@
 .include {netlist}
 
 .temp {temp}
-.option method=gear reltol=1e-4 num_threads=1
+.option method=gear reltol={reltol} num_threads=1
 
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0

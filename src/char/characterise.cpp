@@ -5,11 +5,14 @@
 #include <cmath>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <sstream>
+#include <thread>
 
 #include <nlohmann/json.hpp>
 
 #include "arcs/arcs.hpp"
+#include "char/convergence.hpp"
 #include "char/stimulus.hpp"
 #include "deck/deck.hpp"
 
@@ -21,8 +24,18 @@ using table::Values;
 
 namespace {
 
-constexpr std::size_t kBlockPoints = 12;
 constexpr double kSettledShare = 0.01;
+constexpr double kReltol = 1e-4;
+
+// the convergence reference: a quarter of the step cap and reltol ten times tighter
+constexpr double kReferenceShare = 0.25;
+constexpr double kReferenceReltol = 1e-5;
+
+// time points a deck should carry at least, about ten times its model load of 0.3 s
+constexpr double kDeckSteps = 40000;
+
+// the deck prints its plan to six digits
+constexpr double kPlanAgreement = 1e-5;
 
 std::string node(const std::string &pin) { return "n_" + pin; }
 
@@ -85,8 +98,8 @@ struct ArcContext {
   int batch = 0;
 };
 
-// the output must sit within 1% of its rail at the end of each segment, checked before the cache keeps it
-std::map<std::string, std::pair<double, double>> settled(double vdd) {
+// the output must sit within 1% of its rail at the end of each settling run, checked before the cache keeps it
+std::map<std::string, std::pair<double, double>> settled_ranges(double vdd) {
   return {{"rise_end", {vdd * (1 - kSettledShare), vdd * (1 + kSettledShare)}},
           {"fall_end", {-vdd * kSettledShare, vdd * kSettledShare}}};
 }
@@ -100,74 +113,186 @@ Values point_values(const measure::PointValues &line, double derate) {
   return values;
 }
 
-std::map<Point, Values> evaluate(ArcContext &context, const std::vector<Point> &wanted) {
-  auto points = wanted;
-  std::sort(points.begin(), points.end());
+std::size_t slots(const pool::Options &options) {
+  if (options.jobs > 0) return static_cast<std::size_t>(options.jobs);
+  return std::max(1u, std::thread::hardware_concurrency());
+}
+
+std::string state_label(const arcs::SideState &state) {
+  return state.label().empty() ? std::string("no side inputs") : state.label();
+}
+
+pool::Job arc_job(const ArcContext &context, std::size_t state, const std::string &kind, const std::string &tag,
+                  double reltol, const std::string &body, int points, double cost) {
   const auto &setup = *context.setup;
   const auto &arc = *context.arc;
-  ++context.batch;
+  auto title = context.cell->name + " " + arc.related_pin + " to " + arc.output + " " +
+               state_label(arc.states[state]) + " " + setup.corner + " " + kind;
+  pool::Job job;
+  job.name = job_tag(context.cell->name + "_" + arc.related_pin + "_" + arc.output + "_s" + std::to_string(state) +
+                     "_p" + std::to_string(context.batch) + "_" + tag);
+  job.deck = deck::fill(setup.arc_template, {{"title", title},
+                                             {"models", setup.models},
+                                             {"netlist", context.cell->netlist},
+                                             {"temp", format_number(setup.temperature)},
+                                             {"reltol", format_number(reltol)},
+                                             {"vdd", format_number(setup.vdd)},
+                                             {"side_sources", side_sources(arc.states[state], setup.vdd)},
+                                             {"pin", node(arc.related_pin)},
+                                             {"connections", context.connections},
+                                             {"subckt", context.subckt},
+                                             {"output", node(arc.output)},
+                                             {"points", body}});
+  job.expect.points = points;
+  job.cost = cost;
+  return job;
+}
 
+Nodes nodes_of(const ArcContext &context, std::size_t state) {
+  return {node(context.arc->related_pin), node(context.arc->output),
+          context.arc->states[state].output_follows_input};
+}
+
+void tally(Counts &counts, const pool::Result &result, int points) {
+  counts.decks += 1;
+  counts.points += points;
+  counts.cached_decks += result.cached ? 1 : 0;
+  counts.ngspice_cpu_seconds += result.ngspice_cpu_seconds;
+  for (const auto &line : result.points) counts.steps += line.at("steps_a") + line.at("steps_b");
+}
+
+// settling and edge runs at the points of each side state; share and reltol are those of the
+// tables or of the convergence reference
+std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vector<Point> &points,
+                                             const std::vector<std::size_t> &states, double share, double reltol,
+                                             Counts &counts, const std::string &tag) {
+  const auto &setup = *context.setup;
   std::vector<pool::Job> jobs;
-  std::vector<std::pair<std::size_t, std::vector<Point>>> plan;  // state, block points
-  for (std::size_t state = 0; state < arc.states.size(); ++state) {
-    for (std::size_t first = 0; first < points.size(); first += kBlockPoints) {
-      std::vector<Point> block(points.begin() + first,
-                               points.begin() + std::min(points.size(), first + kBlockPoints));
+  std::vector<std::pair<std::size_t, std::vector<Point>>> plan;
+  for (std::size_t position = 0; position < states.size(); ++position) {
+    auto state = states[position];
+    std::vector<std::array<SettleRun, 2>> runs;
+    std::vector<double> costs;
+    for (const auto &[slew, load] : points) {
+      auto falling = plan_settle(context.thresholds, false, slew, load, context.drive.settle_kohm);
+      auto rising = plan_settle(context.thresholds, true, slew, load, context.drive.settle_kohm);
+      runs.push_back({falling, rising});
+      costs.push_back(estimate_cost(falling, rising, load, context.drive.settle_kohm));
+    }
+    auto groups = pack_points(costs, slots(*context.options), kDeckSteps);
+    for (std::size_t group = 0; group < groups.size(); ++group) {
       std::string body;
+      std::vector<Point> block;
       double cost = 0;
-      for (std::size_t k = 0; k < block.size(); ++k) {
-        auto [slew, load] = block[k];
-        auto edges = plan_edges(context.thresholds, slew, load, context.drive);
-        body += arc_point({static_cast<int>(k), slew, load}, edges, context.thresholds, setup.vdd,
-                          node(arc.related_pin), node(arc.output), arc.states[state].output_follows_input);
-        cost += edges.stop / edges.max_step;
+      for (auto index : groups[group]) {
+        auto [slew, load] = points[index];
+        body += arc_point({static_cast<int>(block.size()), slew, load}, runs[index][0], runs[index][1], share,
+                          context.thresholds, setup.vdd, nodes_of(context, state));
+        block.push_back(points[index]);
+        cost += costs[index];
       }
-      auto title = context.cell->name + " " + arc.related_pin + " to " + arc.output + " " +
-                   (arc.states[state].label().empty() ? std::string("no side inputs") : arc.states[state].label()) +
-                   " " + setup.corner;
-      pool::Job job;
-      job.name = job_tag(context.cell->name + "_" + arc.related_pin + "_" + arc.output + "_s" +
-                         std::to_string(state) + "_p" + std::to_string(context.batch) + "_b" +
-                         std::to_string(first / kBlockPoints));
-      job.deck = deck::fill(setup.arc_template, {{"title", title},
-                                                 {"models", setup.models},
-                                                 {"netlist", context.cell->netlist},
-                                                 {"temp", format_number(setup.temperature)},
-                                                 {"vdd", format_number(setup.vdd)},
-                                                 {"side_sources", side_sources(arc.states[state], setup.vdd)},
-                                                 {"pin", node(arc.related_pin)},
-                                                 {"connections", context.connections},
-                                                 {"subckt", context.subckt},
-                                                 {"output", node(arc.output)},
-                                                 {"points", body}});
-      job.expect.points = static_cast<int>(block.size());
-      job.expect.keys = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_end", "fall_end"};
-      job.expect.positive_keys = {"rise_transition", "fall_transition"};
-      job.expect.ranges = settled(setup.vdd);
-      job.cost = cost;
+      auto job = arc_job(context, state, tag, tag + "_b" + std::to_string(group), reltol, body,
+                         static_cast<int>(block.size()), cost);
+      for (const auto *prefix : {"rise", "fall"})
+        for (const auto *key : {"_transition", "_last", "_edge", "_end", "_cap", "_stop"})
+          job.expect.keys.push_back(prefix + std::string(key));
+      job.expect.keys.insert(job.expect.keys.end(), {"cell_rise", "cell_fall", "steps_a", "steps_b"});
+      job.expect.positive_keys = {"rise_transition", "fall_transition", "rise_last", "fall_last",
+                                  "rise_edge",       "fall_edge",       "rise_cap",  "fall_cap"};
+      job.expect.ranges = settled_ranges(setup.vdd);
       jobs.push_back(job);
-      plan.emplace_back(state, block);
+      plan.emplace_back(position, block);
     }
   }
 
   auto results = pool::run(jobs, *context.options);
-
+  std::vector<std::map<Point, Values>> out(states.size());
   for (std::size_t j = 0; j < results.size(); ++j) {
-    auto &[state, block] = plan[j];
-    context.counts->decks += 1;
-    context.counts->points += static_cast<int>(block.size());
-    context.counts->cached_decks += results[j].cached ? 1 : 0;
-    context.counts->ngspice_cpu_seconds += results[j].ngspice_cpu_seconds;
+    const auto &[position, block] = plan[j];
+    bool follows = context.arc->states[states[position]].output_follows_input;
+    tally(counts, results[j], static_cast<int>(block.size()));
     for (std::size_t k = 0; k < block.size(); ++k) {
-      auto &states = context.by_state[block[k]];
-      states.resize(arc.states.size());
-      states[state] = point_values(results[j].points[k], context.thresholds.derate);
+      const auto &line = results[j].points[k];
+      auto where = "deck " + jobs[j].name + " point " + std::to_string(k);
+      check_plan(line, follows ? "fall" : "rise", ramp_fall(context.thresholds, block[k].first) * 1e-9, share, where);
+      check_plan(line, follows ? "rise" : "fall", ramp_rise(context.thresholds, block[k].first) * 1e-9, share, where);
+      out[position][block[k]] = point_values(line, context.thresholds.derate);
     }
+  }
+  return out;
+}
+
+ArcContext arc_context(const CellSpec &cell, const CornerSetup &setup, const arcs::Arc &arc, const DriveBounds &drive,
+                       const pool::Options &options, Counts &counts) {
+  ArcContext context;
+  auto subckt = deck::find_subckt(cell.netlist, cell.name);
+  context.cell = &cell;
+  context.setup = &setup;
+  context.arc = &arc;
+  context.connections = connections(cell, subckt);
+  context.subckt = subckt.name;
+  context.thresholds = thresholds(setup.conventions);
+  context.drive = drive;
+  context.options = &options;
+  context.counts = &counts;
+  return context;
+}
+
+std::vector<std::size_t> every_state(const arcs::Arc &arc) {
+  std::vector<std::size_t> states(arc.states.size());
+  for (std::size_t state = 0; state < states.size(); ++state) states[state] = state;
+  return states;
+}
+
+std::map<Point, Values> evaluate(ArcContext &context, const std::vector<Point> &wanted) {
+  auto points = wanted;
+  std::sort(points.begin(), points.end());
+  ++context.batch;
+  auto states = every_state(*context.arc);
+
+  auto measured = measure(context, points, states, 1.0, kReltol, *context.counts, "edges");
+  for (const auto &point : points) {
+    auto &values = context.by_state[point];
+    values.resize(states.size());
+    for (auto state : states) values[state] = measured[state].at(point);
   }
 
   std::map<Point, Values> out;
   for (const auto &point : points) out[point] = table::slowest(context.by_state.at(point));
   return out;
+}
+
+// the reference run at the sample points of every side state of a refined arc
+std::vector<ConvergenceRow> convergence(ArcContext &context, const table::Grid &grid, Counts &counts) {
+  ++context.batch;
+  auto states = every_state(*context.arc);
+  std::vector<std::vector<Point>> samples;
+  for (auto state : states)
+    samples.push_back(convergence_points(
+        grid, [&](const Point &point) { return context.by_state.at(point)[state]; },
+        (context.thresholds.upper_rise - context.thresholds.lower_rise) / 100.0));
+
+  std::vector<ConvergenceRow> rows;
+  for (auto state : states) {
+    auto reference = measure(context, samples[state], {state}, kReferenceShare, kReferenceReltol, counts,
+                             "reference")[0];
+    for (const auto &point : samples[state])
+      for (int figure = 0; figure < 4; ++figure) {
+        ConvergenceRow row;
+        row.cell = context.cell->name;
+        row.corner = context.setup->corner;
+        row.output = context.arc->output;
+        row.related_pin = context.arc->related_pin;
+        row.state = state_label(context.arc->states[state]);
+        row.slew = point.first;
+        row.load = point.second;
+        row.figure = table::kFigureNames[figure];
+        row.value = context.by_state.at(point)[state][figure];
+        row.reference = reference.at(point)[figure];
+        rows.push_back(row);
+      }
+  }
+  return rows;
 }
 
 double mean_delay(const std::array<table::Table, 4> &tables) {
@@ -196,6 +321,51 @@ std::size_t first_greatest(const std::vector<double> &values) {
   for (std::size_t i = 1; i < values.size(); ++i)
     if (values[i] > values[best]) best = i;
   return best;
+}
+
+void check_plan(const measure::PointValues &line, const std::string &prefix, double ramp, double share,
+                const std::string &where) {
+  auto value_of = [&](const std::string &key) {
+    auto found = line.find(prefix + key);
+    if (found == line.end()) throw std::runtime_error(where + ": no " + prefix + key);
+    return found->second;
+  };
+  auto expected = plan_edge(ramp, {value_of("_last"), value_of("_edge")}, share);
+  for (const auto &[key, value] : {std::pair<std::string, double>{"_cap", expected.cap}, {"_stop", expected.stop}}) {
+    double printed = value_of(key);
+    if (std::abs(printed - value) > kPlanAgreement * std::abs(value))
+      throw std::runtime_error(where + ": the deck's " + prefix + key + " " + format_number(printed) +
+                               " is not the plan's " + format_number(value));
+  }
+}
+
+std::vector<std::vector<std::size_t>> pack_points(const std::vector<double> &costs, std::size_t slots,
+                                                  double least) {
+  if (slots == 0) throw std::invalid_argument("packing needs at least one slot");
+  if (!(least > 0)) throw std::invalid_argument("packing needs a least cost above zero");
+  double total = 0;
+  for (double cost : costs) {
+    if (!std::isfinite(cost) || cost < 0) throw std::invalid_argument("a deck cost is not finite or below zero");
+    total += cost;
+  }
+  if (costs.empty()) return {};
+
+  auto count = static_cast<std::size_t>(std::floor(total / least));
+  count = std::max<std::size_t>(1, std::min({count, slots, costs.size()}));
+
+  std::vector<std::size_t> order(costs.size());
+  for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+  std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return costs[a] > costs[b]; });
+
+  std::vector<std::vector<std::size_t>> groups(count);
+  std::vector<double> loads(count, 0.0);
+  for (auto index : order) {
+    auto lightest = static_cast<std::size_t>(std::min_element(loads.begin(), loads.end()) - loads.begin());
+    groups[lightest].push_back(index);
+    loads[lightest] += costs[index];
+  }
+  for (auto &group : groups) std::sort(group.begin(), group.end());
+  return groups;
 }
 
 std::string process_section(const std::string &corner) {
@@ -275,18 +445,12 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     pin.name = output;
     pin.function = function;
     for (const auto &arc : arcs::find_arcs(output, function, cell.inputs)) {
-      ArcContext context;
-      context.cell = &cell;
-      context.setup = &setup;
-      context.arc = &arc;
-      context.connections = wiring;
-      context.subckt = subckt.name;
-      context.thresholds = thresholds_now;
-      context.drive = drive;
-      context.options = &options;
-      context.counts = &outcome.counts;
+      auto context = arc_context(cell, setup, arc, drive, options, outcome.counts);
+      outcome.side_states += static_cast<int>(arc.states.size());
 
       auto result = table::refine(start, [&](const std::vector<Point> &points) { return evaluate(context, points); });
+      for (const auto &line : convergence(context, result.grid, outcome.convergence_counts))
+        outcome.convergence_rows.push_back(line);
       const auto &residual = result.residual;
       row({"refinement", cell.name, output, arc.related_pin, "residual_" + residual.figure,
            format_number(residual.error), "ns",
@@ -345,7 +509,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     if (arcs_of_pin.empty()) throw std::runtime_error("cell " + cell.name + ": input " + input + " has no arc");
     const Done *slowest = arcs_of_pin[first_greatest(delays)];
     const auto &state = slowest->arc.states[slowest->slowest];
-    auto edges = plan_edges(thresholds_now, slew, load, drive);
+    Nodes nodes{node(input), node(slowest->arc.output), state.output_follows_input};
     pool::Job job;
     job.name = job_tag(cell.name + "_" + input + "_pincap");
     job.deck = deck::fill(setup.pincap_template,
@@ -353,6 +517,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
                            {"models", setup.models},
                            {"netlist", cell.netlist},
                            {"temp", format_number(setup.temperature)},
+                           {"reltol", format_number(kReltol)},
                            {"vdd", format_number(setup.vdd)},
                            {"side_sources", side_sources(state, setup.vdd)},
                            {"pin", node(input)},
@@ -360,13 +525,11 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
                            {"subckt", subckt.name},
                            {"output", node(slowest->arc.output)},
                            {"load", format_number(load * 1e-12)},
-                           {"points", pincap_point(edges, setup.vdd, node(input), node(slowest->arc.output),
-                                                   state.output_follows_input)}});
+                           {"points", pincap_point(thresholds_now, slew, load, drive, setup.vdd, nodes)}});
     job.expect.points = 1;
     job.expect.keys = {"rise_capacitance", "fall_capacitance", "rise_end", "fall_end"};
     job.expect.positive_keys = {"rise_capacitance", "fall_capacitance"};
-    job.expect.ranges = settled(setup.vdd);
-    job.cost = edges.stop / edges.max_step;
+    job.expect.ranges = settled_ranges(setup.vdd);
     jobs.push_back(job);
     job_pins.push_back(input + " " + state.label() + " output " + slowest->arc.output);
   }
@@ -392,6 +555,44 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
 
   outcome.written = true;
   return outcome;
+}
+
+Sample sample(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive, const pool::Options &options,
+              const std::string &related_pin, const std::string &output, const std::string &state,
+              std::vector<Point> points, bool reference) {
+  auto function = cell.functions.find(output);
+  if (function == cell.functions.end()) throw std::runtime_error("cell " + cell.name + " has no output " + output);
+  std::optional<arcs::Arc> chosen;
+  for (const auto &arc : arcs::find_arcs(output, function->second, cell.inputs))
+    if (arc.related_pin == related_pin) chosen = arc;
+  if (!chosen) throw std::runtime_error("cell " + cell.name + " has no arc from " + related_pin + " to " + output);
+  std::optional<std::size_t> index;
+  for (std::size_t k = 0; k < chosen->states.size(); ++k)
+    if (chosen->states[k].label() == state) index = k;
+  if (!index) throw std::runtime_error("arc " + related_pin + " to " + output + " of " + cell.name +
+                                       " has no side state '" + state + "'");
+
+  if (points.empty()) {
+    auto grid = setup.conventions.grids.find(cell.twin);
+    if (grid == setup.conventions.grids.end())
+      throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
+    const auto &slews = grid->second.slews;
+    const auto &loads = grid->second.loads;
+    for (double slew : slews)
+      for (double load : loads) points.emplace_back(slew, load);
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+      for (std::size_t j = 0; j + 1 < loads.size(); ++j)
+        points.emplace_back((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2);
+  }
+  std::sort(points.begin(), points.end());
+  points.erase(std::unique(points.begin(), points.end()), points.end());
+
+  Sample out;
+  auto context = arc_context(cell, setup, *chosen, drive, options, out.counts);
+  auto values = measure(context, points, {*index}, reference ? kReferenceShare : 1.0,
+                        reference ? kReferenceReltol : kReltol, out.counts, reference ? "reference" : "edges")[0];
+  for (const auto &point : points) out.values.emplace_back(point, values.at(point));
+  return out;
 }
 
 }  // namespace sm::character

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "char/convergence.hpp"
 #include "char/library.hpp"
 #include "char/stimulus.hpp"
 #include "liberty/liberty.hpp"
@@ -27,8 +28,9 @@ std::string process_section(const std::string &corner);
 
 struct Counts {
   int decks = 0;
-  int points = 0;
+  int points = 0;  // points of the tables and pin capacitances; each is settled once and measured once
   int cached_decks = 0;
+  double steps = 0;  // time points of every run that was simulated or read from the cache
   double ngspice_cpu_seconds = 0;
 };
 
@@ -38,6 +40,9 @@ struct Outcome {
   liberty::CellModel model;
   std::vector<std::string> csv_rows;
   Counts counts;
+  int side_states = 0;
+  std::vector<ConvergenceRow> convergence_rows;
+  Counts convergence_counts;  // the reference runs alone
 };
 
 // the load at which the larger output slew at the largest input slew reaches the limit,
@@ -50,6 +55,28 @@ std::size_t first_greatest(const std::vector<double> &values);
 
 Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
                      const pool::Options &options);
+
+// groups of indices into costs, to be run as one deck each: as many groups as the total cost
+// allows at about least a group, and no more than slots, each cost placed on the lightest group
+// in order of falling cost (a tie keeps the earlier index and the earlier group); every group
+// lists its indices in rising order
+std::vector<std::vector<std::size_t>> pack_points(const std::vector<double> &costs, std::size_t slots, double least);
+
+// the edge-run plan that a deck printed for one output edge (keys PREFIX_last, _edge, _cap and
+// _stop), against plan_edge on the settling values it printed; throws naming where on a difference
+// beyond the printed digits or on a missing key
+void check_plan(const measure::PointValues &line, const std::string &prefix, double ramp, double share,
+                const std::string &where);
+
+// one side state of one arc at given points, with the tables' settings or the convergence
+// reference's; no points means the twin's grid and the centres of its cells
+struct Sample {
+  std::vector<std::pair<table::Point, table::Values>> values;
+  Counts counts;
+};
+Sample sample(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive, const pool::Options &options,
+              const std::string &related_pin, const std::string &output, const std::string &state,
+              std::vector<table::Point> points, bool reference);
 
 std::string csv_header();
 

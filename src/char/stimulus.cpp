@@ -1,7 +1,9 @@
 #include "char/stimulus.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <sstream>
+#include <stdexcept>
 
 #include "deck/deck.hpp"
 
@@ -11,18 +13,101 @@ using deck::format_number;
 
 namespace {
 
-constexpr double kPrepare = 0.1e-9;
 constexpr double kSettleFloor = 0.2e-9;
 constexpr double kSettleTimeConstants = 6.0;
 constexpr double kFastestOutputEdge = 5e-12;
+constexpr double kStepsPerEdge = 20.0;
+constexpr double kSettleSteps = 50.0;
 
-double settle_time(double load_farads, double settle_kohm) {
-  return kSettleFloor + kSettleTimeConstants * settle_kohm * 1e3 * load_farads;
+// the edge run goes this far past the output's last slew threshold, in transitions and caps,
+// because the settling run places that crossing only to its own looser step
+constexpr double kPastTransition = 0.1;
+constexpr double kPastCaps = 4.0;
+
+// time points of a settling run, about what the inverter and the NAND take at three corners
+constexpr double kSettleCost = 90.0;
+
+// ngspice must reach the stop time itself, so each run goes a little further
+constexpr double kRunPast = 1.01;
+
+struct OutputEdge {
+  std::string prefix, direction;
+  double delay_level, first_level, second_level;
+};
+
+OutputEdge output_edge(bool rises, const Thresholds &thresholds, double vdd) {
+  if (rises)
+    return {"rise", "rise", vdd * thresholds.output_rise / 100.0, vdd * thresholds.lower_rise / 100.0,
+            vdd * thresholds.upper_rise / 100.0};
+  return {"fall", "fall", vdd * thresholds.output_fall / 100.0, vdd * thresholds.upper_fall / 100.0,
+          vdd * thresholds.lower_fall / 100.0};
 }
 
-// the fastest output edge that the load and the input ramp allow
-double output_edge(double load_farads, double ramp, const DriveBounds &drive) {
-  return std::max(kFastestOutputEdge + drive.edge_kohm * 1e3 * load_farads, ramp / drive.edge_gain);
+std::string pwl(bool input_rises, double ramp, double stop, double vdd) {
+  auto first = format_number(input_rises ? 0.0 : vdd);
+  auto second = format_number(input_rises ? vdd : 0.0);
+  std::ostringstream out;
+  out << "[ 0 " << first << " " << format_number(kLead) << " " << first << " " << format_number(kLead + ramp) << " "
+      << second << " " << format_number(stop) << " " << second << " ]";
+  return out.str();
+}
+
+// a measured value outlives its plot as a variable of the same name; the variable is cleared
+// before each run, so that a failed measure prints nothing rather than the last point's value
+std::string keep(const std::string &name) { return "set " + name + " = \"$&" + name + "\"\n"; }
+std::string clear(const std::string &names) { return "unset " + names + "\n"; }
+
+// settling run, plan and edge run of one input edge; the plan's lines follow plan_edge
+std::string edge_runs(const std::string &tag, const SettleRun &run, double share, bool input_rises,
+                      const OutputEdge &edge, const Thresholds &thresholds, double vdd, const Nodes &nodes) {
+  std::ostringstream out;
+  auto end = run.stop * kRunPast;
+  auto ramp = format_number(run.ramp);
+  auto ramp_end = format_number(kLead + run.ramp);
+  auto input_level = vdd * (input_rises ? thresholds.input_rise : thresholds.input_fall) / 100.0;
+  auto names = {"last", "edge", "end", "cap", "stop", "delay", "slew", "settled", "steps"};
+  std::string all;
+  for (const auto *name : names) all += std::string(all.empty() ? "" : " ") + name + "_" + tag;
+  out << clear(all);
+
+  // settling run
+  out << "alter @vin[pwl] = " << pwl(input_rises, run.ramp, end, vdd) << "\n";
+  out << "tran " << format_number(run.step) << " " << format_number(end) << "\n";
+  out << "meas tran last_" << tag << " when v(" << nodes.output << ")=" << format_number(edge.second_level) << " "
+      << edge.direction << "=1\n";
+  out << "meas tran edge_" << tag << " trig v(" << nodes.output << ") val=" << format_number(edge.first_level) << " "
+      << edge.direction << "=1 targ v(" << nodes.output << ") val=" << format_number(edge.second_level) << " "
+      << edge.direction << "=1\n";
+  out << "meas tran end_" << tag << " find v(" << nodes.output << ") at=" << format_number(run.stop) << "\n";
+  out << "let settled_" << tag << " = length(time)\n";
+
+  // plan
+  out << "let cap_" << tag << " = edge_" << tag << "\n";
+  out << "if " << ramp << " < cap_" << tag << "\n  let cap_" << tag << " = " << ramp << "\nend\n";
+  out << "let cap_" << tag << " = cap_" << tag << " / " << format_number(kStepsPerEdge) << " * "
+      << format_number(share) << "\n";
+  out << "let stop_" << tag << " = last_" << tag << " + " << format_number(kPastTransition) << " * edge_" << tag
+      << "\n";
+  out << "if stop_" << tag << " < " << ramp_end << "\n  let stop_" << tag << " = " << ramp_end << "\nend\n";
+  out << "let stop_" << tag << " = stop_" << tag << " + " << format_number(kPastCaps) << " * cap_" << tag << "\n";
+  for (const auto *name : {"last", "edge", "end", "cap", "stop", "settled"}) out << keep(name + std::string("_") + tag);
+
+  // edge run
+  out << "tran $cap_" << tag << " $stop_" << tag << " 0 $cap_" << tag << "\n";
+  out << "meas tran delay_" << tag << " trig v(" << nodes.input << ") val=" << format_number(input_level) << " "
+      << (input_rises ? "rise" : "fall") << "=1 targ v(" << nodes.output << ") val=" << format_number(edge.delay_level)
+      << " " << edge.direction << "=1\n";
+  out << "meas tran slew_" << tag << " trig v(" << nodes.output << ") val=" << format_number(edge.first_level) << " "
+      << edge.direction << "=1 targ v(" << nodes.output << ") val=" << format_number(edge.second_level) << " "
+      << edge.direction << "=1\n";
+  out << "let steps_" << tag << " = $settled_" << tag << " + length(time)\n";
+  out << keep("delay_" + tag) << keep("slew_" + tag) << keep("steps_" + tag);
+  out << "destroy all\n";
+  return out.str();
+}
+
+void check_positive(double value, const std::string &what) {
+  if (!std::isfinite(value) || !(value > 0)) throw std::invalid_argument(what + " must be finite and above zero");
 }
 
 }  // namespace
@@ -49,105 +134,88 @@ double ramp_fall(const Thresholds &thresholds, double slew) {
   return slew * thresholds.derate / ((thresholds.upper_fall - thresholds.lower_fall) / 100.0);
 }
 
-std::string EdgePlan::pwl(double vdd) const {
+SettleRun plan_settle(const Thresholds &thresholds, bool input_rises, double slew, double load, double settle_kohm) {
+  SettleRun run;
+  run.ramp = (input_rises ? ramp_rise(thresholds, slew) : ramp_fall(thresholds, slew)) * 1e-9;
+  run.stop = kLead + run.ramp + kSettleFloor + kSettleTimeConstants * settle_kohm * 1e3 * load * 1e-12;
+  run.step = run.stop / kSettleSteps;
+  return run;
+}
+
+EdgeRun plan_edge(double ramp, const Settled &settled, double share) {
+  check_positive(ramp, "the input ramp");
+  check_positive(settled.last, "the output's last slew crossing");
+  check_positive(settled.transition, "the output transition");
+  check_positive(share, "the share of the step cap");
+  EdgeRun run;
+  run.ramp = ramp;
+  run.cap = std::min(ramp, settled.transition) / kStepsPerEdge * share;
+  run.stop = std::max(kLead + ramp, settled.last + kPastTransition * settled.transition) + kPastCaps * run.cap;
+  return run;
+}
+
+double step_limit(const SettleRun &settle, const EdgeRun &edge, double t) {
+  if (t <= edge.stop) return edge.cap;
+  return settle.step;
+}
+
+double edge_cost(const EdgeRun &run) { return run.stop / run.cap; }
+
+double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, double settle_kohm) {
+  double cost = 0;
+  for (const auto *run : {&falling, &rising}) {
+    double transition = std::max(run->ramp / 10, 0.7 * settle_kohm * 1e3 * load * 1e-12);
+    cost += kSettleCost + edge_cost(plan_edge(run->ramp, {kLead + run->ramp + transition, transition}));
+  }
+  return cost;
+}
+
+std::string arc_point(const ArcPoint &point, const SettleRun &falling, const SettleRun &rising, double share,
+                      const Thresholds &thresholds, double vdd, const Nodes &nodes) {
+  auto edge_a = output_edge(!nodes.output_follows_input, thresholds, vdd);
+  auto edge_b = output_edge(nodes.output_follows_input, thresholds, vdd);
   std::ostringstream out;
-  auto v = format_number(vdd);
-  out << "[ 0 0 " << format_number(prepare) << " 0 " << format_number(prepare + ramp_rise) << " " << v << " "
-      << format_number(edge_a) << " " << v << " " << format_number(edge_a + ramp_fall) << " 0 "
-      << format_number(edge_b) << " 0 " << format_number(edge_b + ramp_rise) << " " << v << " "
-      << format_number(stop) << " " << v << " ]";
-  return out.str();
-}
-
-EdgePlan plan_edges(const Thresholds &thresholds, double slew, double load, const DriveBounds &drive) {
-  EdgePlan plan;
-  plan.ramp_rise = ramp_rise(thresholds, slew) * 1e-9;
-  plan.ramp_fall = ramp_fall(thresholds, slew) * 1e-9;
-  auto settle = settle_time(load * 1e-12, drive.settle_kohm);
-  plan.prepare = kPrepare;
-  plan.edge_a = plan.prepare + plan.ramp_rise + settle;
-  plan.edge_b = plan.edge_a + plan.ramp_fall + settle;
-  plan.stop = plan.edge_b + plan.ramp_rise + settle;
-  auto ramp = std::min(plan.ramp_rise, plan.ramp_fall);
-  plan.max_step = std::min(ramp, output_edge(load * 1e-12, ramp, drive)) / 20.0;
-  return plan;
-}
-
-namespace {
-
-struct EdgeKeys {
-  std::string delay, transition, end, direction;
-  double delay_level, first_level, second_level;
-};
-
-// output edge caused by an input edge
-EdgeKeys output_edge(bool output_rises, const Thresholds &thresholds, double vdd) {
-  if (output_rises)
-    return {"cell_rise", "rise_transition", "rise_end", "rise", vdd * thresholds.output_rise / 100.0,
-            vdd * thresholds.lower_rise / 100.0, vdd * thresholds.upper_rise / 100.0};
-  return {"cell_fall", "fall_transition", "fall_end", "fall", vdd * thresholds.output_fall / 100.0,
-          vdd * thresholds.upper_fall / 100.0, vdd * thresholds.lower_fall / 100.0};
-}
-
-void measure_edge(std::ostringstream &out, const std::string &tag, const std::string &input_node,
-                  const std::string &input_direction, double input_level, const std::string &output_node,
-                  const EdgeKeys &keys, double from, double until) {
-  auto td = format_number(from);
-  out << "meas tran d_" << tag << " trig v(" << input_node << ") val=" << format_number(input_level) << " td=" << td
-      << " " << input_direction << "=1 targ v(" << output_node << ") val=" << format_number(keys.delay_level)
-      << " td=" << td << " " << keys.direction << "=1\n";
-  out << "meas tran s_" << tag << " trig v(" << output_node << ") val=" << format_number(keys.first_level)
-      << " td=" << td << " " << keys.direction << "=1 targ v(" << output_node
-      << ") val=" << format_number(keys.second_level) << " td=" << td << " " << keys.direction << "=1\n";
-  out << "meas tran e_" << tag << " find v(" << output_node << ") at=" << format_number(until) << "\n";
-}
-
-}  // namespace
-
-std::string arc_point(const ArcPoint &point, const EdgePlan &plan, const Thresholds &thresholds, double vdd,
-                      const std::string &input_node, const std::string &output_node, bool output_follows_input) {
-  std::ostringstream out;
-  auto step = format_number(plan.max_step);
   out << "* point " << point.index << " slew " << format_number(point.slew) << " ns load "
       << format_number(point.load) << " pF\n";
   out << "alter cload " << format_number(point.load * 1e-12) << "\n";
-  out << "alter @vin[pwl] = " << plan.pwl(vdd) << "\n";
-  out << "tran " << step << " " << format_number(plan.stop + 2 * plan.max_step) << " 0 " << step << "\n";
-
-  auto edge_a = output_edge(!output_follows_input, thresholds, vdd);
-  auto edge_b = output_edge(output_follows_input, thresholds, vdd);
-  measure_edge(out, "a", input_node, "fall", vdd * thresholds.input_fall / 100.0, output_node, edge_a, plan.edge_a,
-               plan.edge_b);
-  measure_edge(out, "b", input_node, "rise", vdd * thresholds.input_rise / 100.0, output_node, edge_b, plan.edge_b,
-               plan.stop);
-
-  out << "echo \"SM point=" << point.index << " " << edge_a.delay << "=$&d_a " << edge_a.transition << "=$&s_a "
-      << edge_a.end << "=$&e_a " << edge_b.delay << "=$&d_b " << edge_b.transition << "=$&s_b " << edge_b.end
-      << "=$&e_b\"\n";
-  out << "destroy all\n";
+  out << edge_runs("a", falling, share, false, edge_a, thresholds, vdd, nodes);
+  out << edge_runs("b", rising, share, true, edge_b, thresholds, vdd, nodes);
+  out << "echo \"SM point=" << point.index;
+  for (const auto &[tag, edge] : {std::pair<std::string, OutputEdge>{"a", edge_a}, {"b", edge_b}}) {
+    auto p = edge.prefix;
+    out << " cell_" << p << "=$delay_" << tag << " " << p << "_transition=$slew_" << tag << " " << p << "_last=$last_"
+        << tag << " " << p << "_edge=$edge_" << tag << " " << p << "_end=$end_" << tag << " " << p << "_cap=$cap_"
+        << tag << " " << p << "_stop=$stop_" << tag << " steps_" << tag << "=$steps_" << tag;
+  }
+  out << "\"\n";
   return out.str();
 }
 
-std::string pincap_point(const EdgePlan &plan, double vdd, const std::string &input_node,
-                         const std::string &output_node, bool output_follows_input) {
+std::string pincap_point(const Thresholds &thresholds, double slew, double load, const DriveBounds &drive, double vdd,
+                         const Nodes &nodes) {
   std::ostringstream out;
-  auto step = format_number(plan.max_step);
   auto swing = format_number(vdd);
-  out << "alter @vin[pwl] = " << plan.pwl(vdd) << "\n";
-  out << "tran " << step << " " << format_number(plan.stop + 2 * plan.max_step) << " 0 " << step << "\n";
-  out << "meas tran q_fall integ i(vin) from=" << format_number(plan.edge_a) << " to=" << format_number(plan.edge_b)
-      << "\n";
-  out << "meas tran q_rise integ i(vin) from=" << format_number(plan.edge_b) << " to=" << format_number(plan.stop)
-      << "\n";
-  out << "meas tran e_a find v(" << output_node << ") at=" << format_number(plan.edge_b) << "\n";
-  out << "meas tran e_b find v(" << output_node << ") at=" << format_number(plan.stop) << "\n";
-  out << "let c_fall = q_fall / " << swing << "\n";
-  out << "let c_rise = -q_rise / " << swing << "\n";
-  auto end_a = output_follows_input ? "fall_end" : "rise_end";
-  auto end_b = output_follows_input ? "rise_end" : "fall_end";
-  out << "echo \"SM point=0 rise_capacitance=$&c_rise fall_capacitance=$&c_fall " << end_a << "=$&e_a " << end_b
-      << "=$&e_b\"\n";
-  out << "destroy all\n";
+  for (bool input_rises : {false, true}) {
+    auto run = plan_settle(thresholds, input_rises, slew, load, drive.settle_kohm);
+    auto fastest = std::max(kFastestOutputEdge + drive.edge_kohm * 1e3 * load * 1e-12, run.ramp / drive.edge_gain);
+    auto cap = format_number(std::min(run.ramp, fastest) / kStepsPerEdge);
+    auto end = run.stop * kRunPast;
+    auto tag = std::string(input_rises ? "b" : "a");
+    out << clear("charge_" + tag + " end_" + tag);
+    out << "alter @vin[pwl] = " << pwl(input_rises, run.ramp, end, vdd) << "\n";
+    out << "tran " << cap << " " << format_number(end) << " 0 " << cap << "\n";
+    out << "meas tran charge_" << tag << " integ i(vin) from=" << format_number(kLead)
+        << " to=" << format_number(run.stop) << "\n";
+    out << "meas tran end_" << tag << " find v(" << nodes.output << ") at=" << format_number(run.stop) << "\n";
+    out << keep("charge_" + tag) << keep("end_" + tag);
+    out << "destroy all\n";
+  }
+  out << "let c_fall = ($charge_a) / " << swing << "\n";
+  out << "let c_rise = -1 * ($charge_b) / " << swing << "\n";
+  auto end_a = nodes.output_follows_input ? "fall_end" : "rise_end";
+  auto end_b = nodes.output_follows_input ? "rise_end" : "fall_end";
+  out << "echo \"SM point=0 rise_capacitance=$&c_rise fall_capacitance=$&c_fall " << end_a << "=$end_a " << end_b
+      << "=$end_b\"\n";
   return out.str();
 }
 

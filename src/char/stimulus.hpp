@@ -21,28 +21,46 @@ Thresholds thresholds(const liberty::Conventions &conventions);
 double ramp_rise(const Thresholds &thresholds, double slew);
 double ramp_fall(const Thresholds &thresholds, double slew);
 
-// the input starts low, rises once to reach the start state, then falls (edge A) and rises
-// again (edge B); each segment lasts until the output has settled; times in seconds
-struct EdgePlan {
-  double prepare = 0;   // start of the first rise
-  double edge_a = 0;    // start of the measured fall
-  double edge_b = 0;    // start of the measured rise
-  double stop = 0;      // end of the last segment; the transient runs two steps past it
-  double ramp_rise = 0, ramp_fall = 0;
-  double max_step = 0;  // a twentieth of the fastest edge, input or output
-  std::string pwl(double vdd) const;
+// Each measured edge is a transient of its own from the DC operating point of its first input
+// level. The input stays there until kLead, ramps to the other rail and stays. The edge is run
+// twice: a settling run under ngspice's truncation-error control alone, which proves that the
+// output settles and finds where its edge lies, and an edge run whose step is capped from the
+// start until the output has passed its last slew threshold, which gives the values.
+constexpr double kLead = 1e-12;
+
+// times in seconds
+struct SettleRun {
+  double ramp = 0;
+  double stop = 0;  // the output must be within 1% of its rail here
+  double step = 0;  // print step, which is also ngspice's own step limit (stop / 50)
 };
 
-// bounds on a cell's output resistance: the upper one sets how long each segment lasts,
-// the lower one how fast the output edge can be, and so the largest time step
-struct DriveBounds {
-  double settle_kohm = 0;
-  double edge_kohm = 0;
-  double edge_gain = 0;  // the output edge is at least the input ramp over this gain
+// slew in ns, load in pF; settle_kohm bounds the cell's output resistance from above
+SettleRun plan_settle(const Thresholds &thresholds, bool input_rises, double slew, double load,
+                      double settle_kohm);
+
+// what the settling run found of the output edge, in seconds
+struct Settled {
+  double last = 0;        // crossing of the output's last slew threshold
+  double transition = 0;  // time between the output's slew thresholds, not derated
 };
 
-// slew in ns, load in pF
-EdgePlan plan_edges(const Thresholds &thresholds, double slew, double load, const DriveBounds &drive);
+struct EdgeRun {
+  double ramp = 0;
+  double cap = 0;   // largest step: a twentieth of the faster of the ramp and the output edge, times share
+  double stop = 0;  // past both the ramp and the output's last slew threshold
+};
+
+// share 1 for the tables, 0.25 for the convergence reference; throws on a settling result
+// that is not finite and above zero
+EdgeRun plan_edge(double ramp, const Settled &settled, double share = 1.0);
+
+// largest step ngspice may take at time t of one measured edge: the edge run's cap up to its
+// stop, and beyond it, where only the settling run goes on, the settling run's own limit
+double step_limit(const SettleRun &settle, const EdgeRun &edge, double t);
+
+// time points of an edge run
+double edge_cost(const EdgeRun &run);
 
 struct ArcPoint {
   int index = 0;
@@ -50,15 +68,34 @@ struct ArcPoint {
   double load = 0;  // pF, external
 };
 
-// the .control lines of one point of an arc deck; keys printed are cell_rise, cell_fall,
-// rise_transition and fall_transition (seconds, the slew not yet divided by the derate) and
-// rise_end, fall_end (volts at the end of each segment)
-std::string arc_point(const ArcPoint &point, const EdgePlan &plan, const Thresholds &thresholds, double vdd,
-                      const std::string &input_node, const std::string &output_node, bool output_follows_input);
+struct Nodes {
+  std::string input;
+  std::string output;
+  bool output_follows_input = true;
+};
 
-// the .control lines of a pin-capacitance deck; keys rise_capacitance and fall_capacitance
-// (farads, settled charge over swing) and rise_end, fall_end of the output
-std::string pincap_point(const EdgePlan &plan, double vdd, const std::string &input_node,
-                         const std::string &output_node, bool output_follows_input);
+// .control lines of one point: for the input's falling edge and then its rising edge, the settling
+// run, the edge run's plan worked out in the deck by the rule of plan_edge, and the edge run. Keys,
+// with P the output's direction (rise or fall): cell_P and P_transition (seconds, the slew not yet
+// divided by the derate) of the edge run; P_last, P_edge and P_end (volts at the settling stop) of
+// the settling run; P_cap and P_stop of the plan; steps_a and steps_b, the time points of both runs
+// of each edge.
+std::string arc_point(const ArcPoint &point, const SettleRun &falling, const SettleRun &rising, double share,
+                      const Thresholds &thresholds, double vdd, const Nodes &nodes);
+
+// a rough count of a point's time points before its settling runs, to balance decks
+double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, double settle_kohm);
+
+// .control lines of a pin-capacitance deck; keys rise_capacitance and fall_capacitance (farads,
+// settled charge over swing) and rise_end, fall_end of the output. Each edge runs from the steady
+// state to its settling stop under a cap of a twentieth of the faster of the ramp and the fastest
+// output edge that the bounds allow.
+struct DriveBounds {
+  double settle_kohm = 0;
+  double edge_kohm = 0;
+  double edge_gain = 0;  // the output edge is at least the input ramp over this gain
+};
+std::string pincap_point(const Thresholds &thresholds, double slew, double load, const DriveBounds &drive, double vdd,
+                         const Nodes &nodes);
 
 }  // namespace sm::character

@@ -30,6 +30,7 @@ namespace {
 
 struct Setup {
   std::string ngspice;
+  std::string spiceinit;
   std::string version;
   std::vector<std::string> launcher;
   std::vector<std::string> environment;
@@ -54,9 +55,27 @@ void check_names(const std::vector<Job> &jobs) {
   }
 }
 
+// the kit's models assume its ngspice settings, so no deck runs without them
+void place_spiceinit(const std::string &source, const fs::path &folder) {
+  std::error_code error;
+  if (source.empty()) throw std::runtime_error("no ngspice init file is given for the run folders");
+  if (!fs::is_regular_file(source, error)) throw std::runtime_error("ngspice init file missing: " + source);
+  auto target = folder / ".spiceinit";
+  fs::copy_file(source, target, fs::copy_options::overwrite_existing, error);
+  if (error || !fs::is_regular_file(target))
+    throw std::runtime_error("run folder " + folder.string() + " holds no .spiceinit (copy of " + source +
+                             "): " + error.message());
+}
+
 Result run_job(const Job &job, const fs::path &folder, const Setup &setup) {
   Result result;
   result.name = job.name;
+
+  try {
+    place_spiceinit(setup.spiceinit, folder);
+  } catch (const std::exception &error) {
+    throw JobFailed(job.name, error.what());
+  }
 
   // cache
   std::string key;
@@ -190,7 +209,7 @@ std::vector<Result> run(const std::vector<Job> &jobs, const Options &options) {
 
   // setup
   auto ngspice = find_program(options.ngspice);
-  Setup setup{ngspice, ngspice_version(ngspice), options.launcher, child_environment(),
+  Setup setup{ngspice, options.spiceinit, ngspice_version(ngspice), options.launcher, child_environment(),
               Cache(fs::absolute(options.cache_dir).lexically_normal().string())};
   auto run_root = fs::absolute(options.run_root).lexically_normal();
 

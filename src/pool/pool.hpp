@@ -35,6 +35,7 @@ struct Options {
   std::string cache_dir = "build/cache";
   std::string ngspice = "ngspice";
   std::vector<std::string> launcher;  // prefix, for example {"srun", "-n1", "-c1"}
+  std::string spiceinit;              // copied into every run folder as .spiceinit; required
   bool use_jobserver = true;          // take slots from MAKEFLAGS when make passes a jobserver
 };
 
@@ -62,7 +63,8 @@ class Cache {
 
 // runs every job and returns the results in the order given; on the first failure the
 // remaining jobs are not started, running ones finish, and JobFailed names the deck.
-// A failed job keeps its run folder and writes nothing to the cache.
+// A failed job keeps its run folder and writes nothing to the cache. Each job first copies
+// options.spiceinit into its run folder, and a job whose folder ends up without it fails.
 std::vector<Result> run(const std::vector<Job> &jobs, const Options &options);
 
 }  // namespace sm::pool

@@ -1,6 +1,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
 #include <sstream>
 
@@ -56,13 +57,8 @@ int conventions(const std::string &kit, const std::string &corner, const std::st
   return 0;
 }
 
-int run(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
-        const std::string &library_path, const std::string &decks, const std::string &frag_dir,
-        const sm::pool::Options &options) {
-  auto library = sm::character::read_library(library_path);
-  auto document = read_json(conventions_path);
-  auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
-
+sm::character::CornerSetup corner_setup(const std::string &corner, const json &document,
+                                        const std::string &conventions_path, const std::string &decks) {
   sm::character::CornerSetup setup;
   setup.corner = corner;
   setup.section = sm::character::process_section(corner);
@@ -74,6 +70,18 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
   setup.models = sm::deck::model_lines(pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice", setup.section);
   setup.arc_template = sm::deck::read_text(decks + "/arc.sp");
   setup.pincap_template = sm::deck::read_text(decks + "/pincap.sp");
+  return setup;
+}
+
+std::string kit_spiceinit() { return pdk_root() + "/sky130A/libs.tech/ngspice/spinit"; }
+
+int run(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
+        const std::string &library_path, const std::string &decks, const std::string &frag_dir,
+        const sm::pool::Options &options) {
+  auto library = sm::character::read_library(library_path);
+  auto document = read_json(conventions_path);
+  auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
+  auto setup = corner_setup(corner, document, conventions_path, decks);
 
   auto outcome = sm::character::characterise(cell, setup, {cell.settle_kohm, cell.edge_kohm, cell.edge_gain}, options);
 
@@ -92,17 +100,87 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
                 {"corner", corner},
                 {"library", cell.library},
                 {"written", outcome.written},
+                {"side_states", outcome.side_states},
                 {"decks", outcome.counts.decks},
                 {"points", outcome.counts.points},
                 {"cached_decks", outcome.counts.cached_decks},
-                {"ngspice_cpu_seconds", outcome.counts.ngspice_cpu_seconds}};
+                {"steps", outcome.counts.steps},
+                {"ngspice_cpu_seconds", outcome.counts.ngspice_cpu_seconds},
+                {"convergence_decks", outcome.convergence_counts.decks},
+                {"convergence_points", outcome.convergence_counts.points},
+                {"convergence_cpu_seconds", outcome.convergence_counts.ngspice_cpu_seconds}};
   write_file(folder / (cell_name + ".stats.json"), stats.dump() + "\n");
   write_file(folder / (cell_name + ".csv"), csv);
+  std::string convergence = sm::character::convergence_header() + "\n";
+  for (const auto &line : outcome.convergence_rows) convergence += sm::character::convergence_line(line) + "\n";
+  write_file(folder / (cell_name + ".convergence.csv"), convergence);
 
   std::cout << "smchar: " << cell_name << " at " << corner << ": " << (outcome.written ? "written" : "left out")
             << ", " << outcome.counts.decks << " decks (" << outcome.counts.cached_decks << " cached), "
             << outcome.counts.points << " points, ngspice " << outcome.counts.ngspice_cpu_seconds << " s CPU\n";
   if (!outcome.written) std::cout << "smchar: " << cell_name << " at " << corner << ": " << outcome.omitted_reason << "\n";
+  return 0;
+}
+
+int convergence(const std::vector<std::string> &files) {
+  if (files.empty()) throw std::runtime_error("convergence needs the files of every cell and corner");
+  std::vector<sm::character::ConvergenceRow> rows;
+  for (const auto &file : files) {
+    auto part = sm::character::read_convergence(file);
+    rows.insert(rows.end(), part.begin(), part.end());
+  }
+  int misses = 0, values = 0;
+  std::cout << std::setprecision(4);
+  for (const auto &[key, verdict] : sm::character::judge_convergence(rows)) {
+    const auto &worst = verdict.worst;
+    std::cout << "convergence: " << key.first << " at " << key.second << ": " << verdict.rows << " values, worst "
+              << worst.figure << " of " << worst.related_pin << " to " << worst.output << " ("
+              << (worst.state.empty() ? "no side inputs" : worst.state) << ") at slew " << worst.slew << " ns load "
+              << worst.load << " pF: " << worst.value * 1e3 << " ps against " << worst.reference * 1e3
+              << " ps, " << verdict.worst_ratio * 100 << "% of the bound of "
+              << sm::character::convergence_bound(worst.reference) * 1e3 << " ps";
+    if (verdict.misses) std::cout << ", " << verdict.misses << " values past the bound";
+    std::cout << "\n";
+    misses += verdict.misses;
+    values += verdict.rows;
+  }
+  std::cout << "convergence: " << values << " values, " << misses << " past the bound\n";
+  return misses ? 1 : 0;
+}
+
+int sample(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
+           const std::string &library_path, const std::string &decks, const std::string &pin,
+           const std::string &output, const std::string &state, const std::vector<std::string> &point_texts,
+           bool reference, const sm::pool::Options &options) {
+  auto library = sm::character::read_library(library_path);
+  auto document = read_json(conventions_path);
+  auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
+  auto setup = corner_setup(corner, document, conventions_path, decks);
+
+  std::vector<sm::table::Point> points;
+  for (const auto &text : point_texts) {
+    auto colon = text.find(':');
+    std::size_t used_slew = 0, used_load = 0;
+    if (colon == std::string::npos) throw std::runtime_error("point '" + text + "' is not SLEW:LOAD");
+    double slew = std::stod(text.substr(0, colon), &used_slew);
+    double load = std::stod(text.substr(colon + 1), &used_load);
+    if (used_slew != colon || used_load != text.size() - colon - 1)
+      throw std::runtime_error("point '" + text + "' is not SLEW:LOAD");
+    points.emplace_back(slew, load);
+  }
+
+  auto result = sm::character::sample(cell, setup, {cell.settle_kohm, cell.edge_kohm, cell.edge_gain}, options, pin,
+                                      output, state, points, reference);
+  std::cout << "slew_ns,load_pf,cell_rise_ns,cell_fall_ns,rise_transition_ns,fall_transition_ns\n";
+  std::cout << std::setprecision(9);
+  for (const auto &[point, values] : result.values)
+    std::cout << point.first << "," << point.second << "," << values[0] << "," << values[1] << "," << values[2]
+              << "," << values[3] << "\n";
+  const auto &counts = result.counts;
+  std::cout << std::setprecision(6) << "sample: " << cell_name << " " << pin << " to " << output << " ("
+            << (state.empty() ? "no side inputs" : state) << ") at " << corner << ": " << counts.points << " points, "
+            << counts.decks << " decks (" << counts.cached_decks << " cached), " << counts.steps << " steps, ngspice "
+            << counts.ngspice_cpu_seconds << " s CPU\n";
   return 0;
 }
 
@@ -156,6 +234,32 @@ int main(int argc, char **argv) {
   run_command->add_option("--run-root", options.run_root);
   run_command->add_option("--ngspice", options.ngspice);
   run_command->add_option("--launcher", launcher, "prefix for each ngspice run, such as 'srun -n1 -c1'");
+  std::string spiceinit;
+  run_command->add_option("--spiceinit", spiceinit, "ngspice init for every run folder (default: the kit's spinit)");
+
+  std::string pin, output, state;
+  std::vector<std::string> point_texts;
+  bool reference = false;
+  auto *sample_command = app.add_subcommand("sample", "one side state of one arc at given points, or on the twin grid");
+  sample_command->add_option("--corner", corner)->required();
+  sample_command->add_option("--cell", cell)->required();
+  sample_command->add_option("--conventions", conventions_path)->required();
+  sample_command->add_option("--library", library);
+  sample_command->add_option("--decks", decks);
+  sample_command->add_option("--pin", pin)->required();
+  sample_command->add_option("--output", output)->required();
+  sample_command->add_option("--state", state, "side state as the CSV names it, such as 'A=1'; empty for none");
+  sample_command->add_option("--point", point_texts, "SLEW:LOAD in ns and pF; none: the twin grid and its centres");
+  sample_command->add_flag("--reference", reference, "the convergence reference's settings");
+  sample_command->add_option("--jobs", options.jobs);
+  sample_command->add_option("--cache", options.cache_dir);
+  sample_command->add_option("--run-root", options.run_root);
+  sample_command->add_option("--spiceinit", spiceinit);
+
+  std::vector<std::string> convergence_files;
+  auto *convergence_command =
+      app.add_subcommand("convergence", "judge the reference runs of every cell and corner; fails on a miss");
+  convergence_command->add_option("files", convergence_files, "the cells' CELL.convergence.csv files")->required();
 
   std::string library_name;
   std::vector<std::string> fragments;
@@ -169,11 +273,16 @@ int main(int argc, char **argv) {
 
   try {
     if (*conventions_command) return conventions(kit, corner, library, out);
+    if (*run_command || *sample_command) options.spiceinit = spiceinit.empty() ? kit_spiceinit() : spiceinit;
     if (*run_command) {
       std::istringstream words(launcher);
       for (std::string word; words >> word;) options.launcher.push_back(word);
       return run(corner, cell, conventions_path, library, decks, frag_dir, options);
     }
+    if (*sample_command)
+      return sample(corner, cell, conventions_path, library, decks, pin, output, state, point_texts, reference,
+                    options);
+    if (*convergence_command) return convergence(convergence_files);
     if (*merge_command) return merge(conventions_path, library_name, out, fragments);
   } catch (const sm::pool::JobFailed &error) {
     std::cerr << "smchar: deck " << error.deck << " failed: " << error.why << "\n";

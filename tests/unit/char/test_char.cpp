@@ -2,9 +2,14 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
+#include <cmath>
+
 #include "char/characterise.hpp"
 #include "char/library.hpp"
 #include "char/stimulus.hpp"
+#include "deck/deck.hpp"
+#include "measure/measure.hpp"
 
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
@@ -42,31 +47,140 @@ TEST_CASE("the input ramp states the slew through thresholds and derate") {
   CHECK(ramp_fall(thresholds, 0.4) == Approx(0.4 * 0.5 / 0.8));
 }
 
-TEST_CASE("edges follow one another with settling time that grows with the load") {
-  auto light = plan_edges(kit_like(), 0.1, 0.001, {10, 0.5, 20});
-  auto heavy = plan_edges(kit_like(), 0.1, 0.3, {10, 0.5, 20});
-  CHECK(light.prepare < light.edge_a);
-  CHECK(light.edge_a + light.ramp_fall < light.edge_b);
-  CHECK(light.edge_b + light.ramp_rise < light.stop);
-  CHECK(heavy.stop - heavy.edge_b > light.stop - light.edge_b);
-  CHECK(heavy.edge_b - heavy.edge_a == Approx(heavy.ramp_fall + 0.2e-9 + 6 * 10e3 * 0.3e-12));
-  // the output edge is the faster at a light load, the input ramp at a heavy one
-  CHECK(plan_edges(kit_like(), 0.01, 0.001, {10, 0.5, 20}).max_step == Approx((5e-12 + 0.5e3 * 0.001e-12) / 20));
-  auto slow = plan_edges(kit_like(), 1.5, 0.001, {10, 0.5, 20});
-  CHECK(slow.max_step == Approx(1.5e-9 / 0.6 / 20 / 20));
-  CHECK(plan_edges(kit_like(), 0.05, 0.3, {10, 0.5, 20}).max_step == Approx(0.05e-9 / 0.6 / 20));
-  CHECK_THAT(light.pwl(1.8), ContainsSubstring("[ 0 0 1e-10 0 "));
+TEST_CASE("every deck runs ngspice on one thread") {
+  for (const auto *name : {"arc.sp", "pincap.sp"}) {
+    auto text = sm::deck::read_text(std::string(SM_SOURCE_DIR) + "/decks/" + name);
+    CHECK_THAT(text, ContainsSubstring("num_threads=1"));
+  }
 }
 
-TEST_CASE("an arc point measures the edges in the right sense") {
-  auto plan = plan_edges(kit_like(), 0.1, 0.01, {10, 0.5, 20});
-  auto inverting = arc_point({3, 0.1, 0.01}, plan, kit_like(), 1.8, "n_A", "n_Y", false);
-  CHECK_THAT(inverting, ContainsSubstring("trig v(n_A) val=0.9 td=" ));
-  CHECK_THAT(inverting, ContainsSubstring("SM point=3 cell_rise=$&d_a rise_transition=$&s_a rise_end=$&e_a "
-                                          "cell_fall=$&d_b fall_transition=$&s_b fall_end=$&e_b"));
-  auto following = arc_point({0, 0.1, 0.01}, plan, kit_like(), 1.8, "n_A", "n_X", true);
-  CHECK_THAT(following, ContainsSubstring("SM point=0 cell_fall=$&d_a"));
-  CHECK_THAT(following, ContainsSubstring("alter cload 1e-14"));
+TEST_CASE("a settling run lasts the ramp and six time constants of the bound, with no step cap of its own") {
+  auto light = plan_settle(kit_like(), true, 0.1, 0.001, 10);
+  auto heavy = plan_settle(kit_like(), false, 0.1, 0.3, 10);
+  CHECK(light.ramp == Approx(0.1e-9 / 0.6));
+  CHECK(light.stop == Approx(kLead + 0.1e-9 / 0.6 + 0.2e-9 + 6 * 10e3 * 0.001e-12));
+  CHECK(heavy.stop == Approx(kLead + 0.1e-9 / 0.6 + 0.2e-9 + 6 * 10e3 * 0.3e-12));
+  CHECK(heavy.step == Approx(heavy.stop / 50));
+}
+
+// the plan caps every step within the ramp and the output edge, and leaves the tail to the settling run
+void check_windows(const SettleRun &settle, const EdgeRun &edge, const Settled &settled) {
+  double cap = std::min(settle.ramp, settled.transition) / 20;
+  double output_start = settled.last - settled.transition;
+  for (double t = 0; t <= kLead + settle.ramp; t += settle.ramp / 97) CHECK(step_limit(settle, edge, t) <= cap);
+  for (double t = output_start; t <= settled.last; t += settled.transition / 89)
+    CHECK(step_limit(settle, edge, t) <= cap);
+  CHECK(edge.stop >= settled.last);
+  CHECK(edge.stop >= kLead + settle.ramp);
+  CHECK(edge.stop < settle.stop);
+  for (double t = edge.stop * 1.001; t < settle.stop; t += (settle.stop - edge.stop) / 13)
+    CHECK(step_limit(settle, edge, t) > 10 * cap);
+}
+
+TEST_CASE("a slow ramp into a light load is capped by the output edge within both windows only") {
+  // 1.5 ns slew, 1 fF: the output moves for 40 ps in the middle of a 2.5 ns ramp
+  auto settle = plan_settle(kit_like(), true, 1.5, 0.001, 6);
+  Settled settled{1.3e-9, 40e-12};
+  auto edge = plan_edge(settle.ramp, settled);
+  CHECK(edge.cap == Approx(40e-12 / 20));
+  CHECK(edge.stop == Approx(kLead + settle.ramp + 4 * edge.cap));
+  check_windows(settle, edge, settled);
+}
+
+TEST_CASE("a fast ramp into a heavy load is capped by the ramp through the whole output edge") {
+  // 10 ps slew, 0.3 pF: the output takes 1.2 ns between its thresholds and ends 1.5 ns in
+  auto settle = plan_settle(kit_like(), false, 0.01, 0.3, 6);
+  Settled settled{1.5e-9, 1.2e-9};
+  auto edge = plan_edge(settle.ramp, settled);
+  CHECK(edge.cap == Approx(0.01e-9 / 0.6 / 20));
+  CHECK(edge.stop == Approx(1.5e-9 + 0.1 * 1.2e-9 + 4 * edge.cap));
+  check_windows(settle, edge, settled);
+}
+
+TEST_CASE("the convergence reference takes a quarter of the cap over the same window") {
+  Settled settled{1.5e-9, 1.2e-9};
+  auto edge = plan_edge(0.1e-9, settled);
+  auto reference = plan_edge(0.1e-9, settled, 0.25);
+  CHECK(reference.cap == Approx(edge.cap / 4));
+  CHECK(reference.stop <= edge.stop);
+  CHECK(reference.stop >= 1.5e-9);
+}
+
+TEST_CASE("a settling result that is missing or not above zero has no plan") {
+  CHECK_THROWS(plan_edge(0.1e-9, Settled{0, 1e-11}));
+  CHECK_THROWS(plan_edge(0.1e-9, Settled{1e-9, -1e-11}));
+  CHECK_THROWS(plan_edge(0.1e-9, Settled{std::nan(""), 1e-11}));
+  CHECK_THROWS(plan_edge(0, Settled{1e-9, 1e-11}));
+}
+
+TEST_CASE("a point measures each edge from its steady state in the right sense") {
+  Nodes inverting{"n_A", "n_Y", false};
+  auto falling = plan_settle(kit_like(), false, 0.1, 0.01, 6);
+  auto rising = plan_settle(kit_like(), true, 0.1, 0.01, 6);
+  auto deck = arc_point({3, 0.1, 0.01}, falling, rising, 1.0, kit_like(), 1.8, inverting);
+  CHECK_THAT(deck, ContainsSubstring("alter cload 1e-14"));
+  CHECK_THAT(deck, ContainsSubstring("alter @vin[pwl] = [ 0 1.8 1e-12 1.8 "));
+  CHECK_THAT(deck, ContainsSubstring("alter @vin[pwl] = [ 0 0 1e-12 0 "));
+  CHECK_THAT(deck, ContainsSubstring("meas tran last_a when v(n_Y)=1.44 rise=1"));
+  CHECK_THAT(deck, ContainsSubstring("meas tran last_b when v(n_Y)=0.36 fall=1"));
+  CHECK_THAT(deck, ContainsSubstring("trig v(n_A) val=0.9 fall=1 targ v(n_Y) val=0.9 rise=1"));
+  CHECK_THAT(deck, ContainsSubstring("trig v(n_A) val=0.9 rise=1 targ v(n_Y) val=0.9 fall=1"));
+  CHECK_THAT(deck, ContainsSubstring("unset last_a edge_a end_a cap_a stop_a delay_a slew_a settled_a steps_a"));
+  CHECK_THAT(deck, ContainsSubstring("tran $cap_a $stop_a 0 $cap_a"));
+  CHECK_THAT(deck, ContainsSubstring("SM point=3 cell_rise=$delay_a rise_transition=$slew_a rise_last=$last_a "));
+  CHECK_THAT(deck, ContainsSubstring(" cell_fall=$delay_b fall_transition=$slew_b "));
+
+  auto following = arc_point({0, 0.1, 0.01}, falling, rising, 0.25, kit_like(), 1.8, {"n_A", "n_X", true});
+  CHECK_THAT(following, ContainsSubstring("SM point=0 cell_fall=$delay_a"));
+  CHECK_THAT(following, ContainsSubstring(" * 0.25"));
+}
+
+TEST_CASE("the deck's own plan of an edge run must be the plan's rule") {
+  auto plan = plan_edge(1e-10, {3e-10, 1e-10}, 1.0);
+  sm::measure::PointValues line{{"rise_last", 3e-10}, {"rise_edge", 1e-10}, {"rise_cap", plan.cap},
+                                {"rise_stop", plan.stop}};
+  CHECK_NOTHROW(check_plan(line, "rise", 1e-10, 1.0, "here"));
+  line["rise_cap"] = plan.cap * (1 + 5e-6);
+  CHECK_NOTHROW(check_plan(line, "rise", 1e-10, 1.0, "here"));
+  line["rise_cap"] = plan.cap * (1 + 2e-5);
+  CHECK_THROWS_WITH(check_plan(line, "rise", 1e-10, 1.0, "here"), ContainsSubstring("rise_cap"));
+  line["rise_cap"] = plan.cap;
+  line["rise_stop"] = plan.stop * (1 - 2e-5);
+  CHECK_THROWS_WITH(check_plan(line, "rise", 1e-10, 1.0, "here"), ContainsSubstring("rise_stop"));
+  CHECK_THROWS(check_plan(line, "rise", 1e-10, 0.25, "here"));
+  CHECK_THROWS_WITH(check_plan(line, "fall", 1e-10, 1.0, "here"), ContainsSubstring("fall_last"));
+}
+
+TEST_CASE("points are packed into no more decks than slots, each about the least cost or more") {
+  SECTION("a light batch goes into one deck") {
+    auto groups = pack_points({10, 20, 30}, 4, 100);
+    REQUIRE(groups.size() == 1);
+    CHECK(groups[0] == std::vector<std::size_t>{0, 1, 2});
+  }
+  SECTION("a heavy batch fills the slots, longest first onto the lightest") {
+    auto groups = pack_points({50, 10, 40, 30, 20}, 2, 60);
+    REQUIRE(groups.size() == 2);
+    CHECK(groups[0] == std::vector<std::size_t>{0, 1, 4});
+    CHECK(groups[1] == std::vector<std::size_t>{2, 3});
+  }
+  SECTION("the count follows the total over the least cost") {
+    CHECK(pack_points(std::vector<double>(10, 10.0), 8, 30).size() == 3);
+    CHECK(pack_points(std::vector<double>(10, 10.0), 8, 29.9).size() == 3);
+    CHECK(pack_points(std::vector<double>(3, 100.0), 8, 1).size() == 3);
+  }
+  SECTION("every point is placed once") {
+    std::vector<double> costs = {5, 1, 9, 3, 7, 2, 8};
+    std::vector<std::size_t> seen;
+    for (const auto &group : pack_points(costs, 3, 10)) seen.insert(seen.end(), group.begin(), group.end());
+    std::sort(seen.begin(), seen.end());
+    CHECK(seen == std::vector<std::size_t>{0, 1, 2, 3, 4, 5, 6});
+  }
+  SECTION("no slot, no least cost or a garbled cost fails") {
+    CHECK_THROWS(pack_points({1}, 0, 10));
+    CHECK_THROWS(pack_points({1}, 2, 0));
+    CHECK_THROWS(pack_points({1, std::nan("")}, 2, 10));
+    CHECK_THROWS(pack_points({1, -1}, 2, 10));
+  }
 }
 
 TEST_CASE("max_capacitance is where the worse slew reaches the limit") {

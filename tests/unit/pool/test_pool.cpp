@@ -94,6 +94,7 @@ Options options_in(const TemporaryFolder &folder, int jobs = 2) {
   options.run_root = (folder.path / "run").string();
   options.cache_dir = (folder.path / "cache").string();
   options.use_jobserver = false;
+  options.spiceinit = (cases / "spiceinit").string();
   return options;
 }
 
@@ -215,6 +216,35 @@ TEST_CASE("a deck run twice hits the cache the second time") {
   CHECK(second[0].cached);
   CHECK(second[0].ngspice_cpu_seconds == 0.0);
   CHECK(second[0].points == first[0].points);
+}
+
+TEST_CASE("every run folder holds the ngspice init file when its deck runs") {
+  TemporaryFolder folder;
+  auto options = options_in(folder, 1);
+  run({job("rc", "rc.sp")}, options);
+  CHECK(read(folder.path / "run" / "w0" / ".spiceinit") == read(cases / "spiceinit"));
+}
+
+TEST_CASE("a job whose ngspice init file is missing fails naming the file") {
+  TemporaryFolder folder;
+  auto options = options_in(folder, 1);
+  options.spiceinit = (folder.path / "kit" / "spinit").string();
+  try {
+    run({job("rc", "rc.sp")}, options);
+    FAIL("the job ran without the init file");
+  } catch (const JobFailed &failure) {
+    CHECK(failure.deck == "rc");
+    CHECK_THAT(failure.why, ContainsSubstring((folder.path / "kit" / "spinit").string()));
+  }
+  CHECK_FALSE(fs::exists(folder.path / "run" / "w0" / ".spiceinit"));
+  CHECK(cache_entries(options) == 0);
+}
+
+TEST_CASE("a job with no ngspice init file given fails") {
+  TemporaryFolder folder;
+  auto options = options_in(folder, 1);
+  options.spiceinit.clear();
+  CHECK_THROWS_WITH(run({job("rc", "rc.sp")}, options), ContainsSubstring("no ngspice init file"));
 }
 
 TEST_CASE("a deck that does not converge fails") {

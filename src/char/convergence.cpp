@@ -1,0 +1,147 @@
+#include "char/convergence.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+
+#include "deck/deck.hpp"
+
+namespace sm::character {
+
+using deck::format_number;
+using table::Point;
+
+namespace {
+
+constexpr double kRelativeBound = 0.005;
+constexpr double kAbsoluteBound = 0.0002;  // ns
+constexpr std::size_t kFields = 10;
+
+// index of the interior point whose slew is nearest the figure, skipping one index
+std::size_t nearest(const std::vector<Point> &interior, const std::vector<table::Values> &values, int figure,
+                    double span, std::size_t skip) {
+  std::size_t best = interior.size();
+  double best_distance = std::numeric_limits<double>::infinity();
+  for (std::size_t k = 0; k < interior.size(); ++k) {
+    if (k == skip) continue;
+    double transition = values[k][figure];
+    if (!(transition > 0) || !std::isfinite(transition))
+      throw ConvergenceError("transition at an interior point is not above zero");
+    double distance = std::abs(std::log(interior[k].first / span / transition));
+    if (distance < best_distance) {
+      best_distance = distance;
+      best = k;
+    }
+  }
+  return best;
+}
+
+std::vector<std::string> split(const std::string &line) {
+  std::vector<std::string> fields(1);
+  for (char c : line) {
+    if (c == ',')
+      fields.emplace_back();
+    else if (c != '\r')
+      fields.back() += c;
+  }
+  return fields;
+}
+
+double number(const std::string &text, const std::string &where) {
+  char *end = nullptr;
+  double value = text.empty() ? 0.0 : std::strtod(text.c_str(), &end);
+  if (text.empty() || end != text.c_str() + text.size() || !std::isfinite(value))
+    throw ConvergenceError(where + ": '" + text + "' is not a finite number");
+  return value;
+}
+
+}  // namespace
+
+std::vector<Point> convergence_points(const table::Grid &grid,
+                                      const std::function<table::Values(const Point &)> &values, double span) {
+  if (!(span > 0) || !(span <= 1)) throw ConvergenceError("the span of the slew thresholds must lie in (0, 1]");
+  const auto &slews = grid.slews;
+  const auto &loads = grid.loads;
+  if (slews.size() < 3 || loads.size() < 3) throw ConvergenceError("a grid of fewer than 3 by 3 points has no interior");
+
+  std::vector<Point> points = {{slews.front(), loads.front()},
+                               {slews.front(), loads.back()},
+                               {slews.back(), loads.front()},
+                               {slews.back(), loads.back()}};
+
+  std::vector<Point> interior;
+  std::vector<table::Values> interior_values;
+  for (std::size_t i = 1; i + 1 < slews.size(); ++i)
+    for (std::size_t j = 1; j + 1 < loads.size(); ++j) {
+      interior.emplace_back(slews[i], loads[j]);
+      interior_values.push_back(values(interior.back()));
+    }
+  auto rise = nearest(interior, interior_values, table::RiseTransition, span, interior.size());
+  auto fall = nearest(interior, interior_values, table::FallTransition, span, rise);
+  points.push_back(interior[rise]);
+  if (fall < interior.size()) points.push_back(interior[fall]);
+  return points;
+}
+
+double convergence_bound(double reference) { return std::max(kRelativeBound * std::abs(reference), kAbsoluteBound); }
+
+std::string convergence_header() { return "cell,corner,output,related_pin,state,slew,load,figure,value,reference"; }
+
+std::string convergence_line(const ConvergenceRow &row) {
+  return row.cell + "," + row.corner + "," + row.output + "," + row.related_pin + "," + row.state + "," +
+         format_number(row.slew) + "," + format_number(row.load) + "," + row.figure + "," +
+         format_number(row.value) + "," + format_number(row.reference);
+}
+
+std::vector<ConvergenceRow> read_convergence(const std::string &path) {
+  std::ifstream file(path);
+  if (!file) throw ConvergenceError("cannot read " + path);
+  std::string line;
+  if (!std::getline(file, line) || line != convergence_header())
+    throw ConvergenceError(path + ": the first line is not the convergence header");
+  std::vector<ConvergenceRow> rows;
+  int number_of_line = 1;
+  while (std::getline(file, line)) {
+    ++number_of_line;
+    auto where = path + " line " + std::to_string(number_of_line);
+    auto fields = split(line);
+    if (fields.size() != kFields)
+      throw ConvergenceError(where + ": " + std::to_string(fields.size()) + " fields, not " + std::to_string(kFields));
+    ConvergenceRow row;
+    row.cell = fields[0];
+    row.corner = fields[1];
+    row.output = fields[2];
+    row.related_pin = fields[3];
+    row.state = fields[4];
+    row.slew = number(fields[5], where + " slew");
+    row.load = number(fields[6], where + " load");
+    row.figure = fields[7];
+    row.value = number(fields[8], where + " value");
+    row.reference = number(fields[9], where + " reference");
+    if (row.cell.empty() || row.corner.empty() || row.figure.empty())
+      throw ConvergenceError(where + ": no cell, corner or figure");
+    rows.push_back(row);
+  }
+  if (rows.empty()) throw ConvergenceError(path + " holds no convergence point");
+  return rows;
+}
+
+std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_convergence(
+    const std::vector<ConvergenceRow> &rows) {
+  std::map<std::pair<std::string, std::string>, ConvergenceVerdict> verdicts;
+  for (const auto &row : rows) {
+    auto &verdict = verdicts[{row.cell, row.corner}];
+    double ratio = std::abs(row.value - row.reference) / convergence_bound(row.reference);
+    if (verdict.rows == 0 || ratio > verdict.worst_ratio) {
+      verdict.worst = row;
+      verdict.worst_ratio = ratio;
+    }
+    ++verdict.rows;
+    if (ratio > 1.0) ++verdict.misses;
+  }
+  return verdicts;
+}
+
+}  // namespace sm::character

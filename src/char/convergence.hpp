@@ -1,0 +1,57 @@
+#pragma once
+
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "table/table.hpp"
+
+namespace sm::character {
+
+struct ConvergenceError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// The four corners of a final grid, then two interior grid points: the one whose input ramp is
+// nearest its rise_transition and the one nearest its fall_transition, by |ln(ramp / transition)|,
+// where the ramp is the slew over span, the share of the swing between the slew thresholds. There
+// the step cap passes from the ramp to the output edge. A tie keeps the first point in slew and
+// load order, and the fall pick passes over the rise pick.
+std::vector<table::Point> convergence_points(const table::Grid &grid,
+                                             const std::function<table::Values(const table::Point &)> &values,
+                                             double span);
+
+// one value of one point in the table's run and in the reference run, ns
+struct ConvergenceRow {
+  std::string cell, corner, output, related_pin, state;
+  double slew = 0, load = 0;
+  std::string figure;
+  double value = 0;
+  double reference = 0;
+};
+
+// the larger of 0.5% of the reference and 0.2 ps, in ns
+double convergence_bound(double reference);
+
+std::string convergence_header();
+std::string convergence_line(const ConvergenceRow &row);
+
+// every row of one file; a missing file, another header, a short line or a value that is not
+// a finite number throws naming the file and line
+std::vector<ConvergenceRow> read_convergence(const std::string &path);
+
+struct ConvergenceVerdict {
+  ConvergenceRow worst;     // the row whose error over its bound is largest, the first on a tie
+  double worst_ratio = 0;
+  int rows = 0;
+  int misses = 0;           // rows whose error exceeds the bound
+};
+
+// per cell and corner
+std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_convergence(
+    const std::vector<ConvergenceRow> &rows);
+
+}  // namespace sm::character

@@ -1,0 +1,162 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "char/convergence.hpp"
+
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+using namespace sm::character;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path cases = fs::path(SM_SOURCE_DIR) / "tests" / "cases" / "char" / "convergence";
+
+ConvergenceRow row(const std::string &cell, double value, double reference, const std::string &figure = "cell_rise") {
+  ConvergenceRow out;
+  out.cell = cell;
+  out.corner = "ss_100C_1v60";
+  out.output = "Y";
+  out.related_pin = "A";
+  out.slew = 0.1;
+  out.load = 0.01;
+  out.figure = figure;
+  out.value = value;
+  out.reference = reference;
+  return out;
+}
+
+int misses(double value, double reference) {
+  return judge_convergence({row("sm_inv_2", value, reference)}).begin()->second.misses;
+}
+
+}  // namespace
+
+TEST_CASE("a value is judged against 0.5% of its reference or 0.2 ps, whichever is larger") {
+  SECTION("0.5% is the larger at 100 ps") {
+    CHECK(convergence_bound(0.1) == Approx(0.0005));
+    CHECK(misses(0.10051, 0.1) == 1);
+    CHECK(misses(0.09949, 0.1) == 1);
+    CHECK(misses(0.10049, 0.1) == 0);
+    CHECK(misses(0.09951, 0.1) == 0);
+  }
+  SECTION("0.2 ps is the larger at 10 ps") {
+    CHECK(convergence_bound(0.01) == Approx(0.0002));
+    CHECK(misses(0.01021, 0.01) == 1);
+    CHECK(misses(0.00979, 0.01) == 1);
+    CHECK(misses(0.01019, 0.01) == 0);
+    CHECK(misses(0.00981, 0.01) == 0);
+  }
+  SECTION("a negative delay takes its bound from its size") {
+    CHECK(convergence_bound(-0.2) == Approx(0.001));
+    CHECK(misses(-0.2011, -0.2) == 1);
+    CHECK(misses(-0.2009, -0.2) == 0);
+  }
+}
+
+TEST_CASE("the worst value is picked in either order, the first on a tie, per cell and corner") {
+  auto small = row("sm_inv_2", 0.1002, 0.1, "cell_fall");  // 0.4 of its bound
+  auto large = row("sm_inv_2", 0.1004, 0.1, "cell_rise");  // 0.8 of its bound
+  for (const auto &rows : {std::vector<ConvergenceRow>{small, large}, std::vector<ConvergenceRow>{large, small}}) {
+    auto verdicts = judge_convergence(rows);
+    REQUIRE(verdicts.size() == 1);
+    const auto &verdict = verdicts.begin()->second;
+    CHECK(verdict.worst.figure == "cell_rise");
+    CHECK(verdict.worst_ratio == Approx(0.8));
+    CHECK(verdict.rows == 2);
+    CHECK(verdict.misses == 0);
+  }
+  auto tie = row("sm_inv_2", 0.1004, 0.1, "fall_transition");
+  CHECK(judge_convergence({large, tie}).begin()->second.worst.figure == "cell_rise");
+  CHECK(judge_convergence({tie, large}).begin()->second.worst.figure == "fall_transition");
+
+  auto other = row("sm_nand2_1", 0.2, 0.1);
+  auto verdicts = judge_convergence({small, other});
+  REQUIRE(verdicts.size() == 2);
+  CHECK(verdicts.at({"sm_inv_2", "ss_100C_1v60"}).misses == 0);
+  CHECK(verdicts.at({"sm_nand2_1", "ss_100C_1v60"}).misses == 1);
+}
+
+TEST_CASE("a convergence file reads back what was written") {
+  auto written = row("sm_inv_2", 0.123456789, -0.0123);
+  written.state = "A=1 B=0";
+  auto path = fs::temp_directory_path() / "sm_convergence_roundtrip.csv";
+  {
+    std::ofstream file(path);
+    file << convergence_header() << "\n" << convergence_line(written) << "\n";
+  }
+  auto rows = read_convergence(path.string());
+  fs::remove(path);
+  REQUIRE(rows.size() == 1);
+  CHECK(rows[0].state == "A=1 B=0");
+  CHECK(rows[0].value == Approx(0.123456789));
+  CHECK(rows[0].reference == Approx(-0.0123));
+}
+
+TEST_CASE("a missing reference, a garbled value, an empty or missing file fails") {
+  CHECK_THROWS_WITH(read_convergence((cases / "missing_reference.csv").string()),
+                    ContainsSubstring("line 3 reference: '' is not a finite number"));
+  CHECK_THROWS_WITH(read_convergence((cases / "garbled_value.csv").string()),
+                    ContainsSubstring("line 2 value: '0.1x' is not a finite number"));
+  CHECK_THROWS_WITH(read_convergence((cases / "short_line.csv").string()), ContainsSubstring("9 fields, not 10"));
+  CHECK_THROWS_WITH(read_convergence((cases / "header_only.csv").string()),
+                    ContainsSubstring("holds no convergence point"));
+  CHECK_THROWS_WITH(read_convergence((cases / "no_such_file.csv").string()), ContainsSubstring("cannot read"));
+}
+
+TEST_CASE("the sample holds the table corners and the interior points nearest equal ramp and edge") {
+  sm::table::Grid grid{{0.01, 0.1, 0.2, 1.0}, {0.001, 0.01, 0.02, 0.1}};
+  // rise transition 0.1 ns everywhere but 0.2 ns at (0.2, 0.01); fall transition 0.1 ns at (0.1, 0.02) only
+  auto values = [](const sm::table::Point &point) {
+    sm::table::Values out{1, 1, 0.1, 0.5};
+    if (point == sm::table::Point{0.2, 0.01}) out[sm::table::RiseTransition] = 0.2;
+    if (point == sm::table::Point{0.1, 0.02}) out[sm::table::FallTransition] = 0.1;
+    return out;
+  };
+  auto points = convergence_points(grid, values, 1.0);
+  REQUIRE(points.size() == 6);
+  CHECK(points[0] == sm::table::Point{0.01, 0.001});
+  CHECK(points[1] == sm::table::Point{0.01, 0.1});
+  CHECK(points[2] == sm::table::Point{1.0, 0.001});
+  CHECK(points[3] == sm::table::Point{1.0, 0.1});
+  // rise: (0.1, 0.01) and (0.1, 0.02) tie at slew equal to transition, the first is kept
+  CHECK(points[4] == sm::table::Point{0.1, 0.01});
+  // fall: (0.1, 0.02) is exact
+  CHECK(points[5] == sm::table::Point{0.1, 0.02});
+}
+
+TEST_CASE("the fall pick passes over the rise pick") {
+  sm::table::Grid grid{{0.01, 0.1, 0.2, 1.0}, {0.001, 0.01, 0.1}};
+  auto values = [](const sm::table::Point &point) {
+    return sm::table::Values{1, 1, point.first, point.first == 0.1 ? 0.1 : 0.3};
+  };
+  auto points = convergence_points(grid, values, 1.0);
+  REQUIRE(points.size() == 6);
+  CHECK(points[4] == sm::table::Point{0.1, 0.01});
+  CHECK(points[5] == sm::table::Point{0.2, 0.01});
+}
+
+TEST_CASE("the ramp is the slew over the span of the slew thresholds") {
+  sm::table::Grid grid{{0.01, 0.06, 0.1, 1.0}, {0.001, 0.01, 0.1}};
+  // a transition of 0.1 ns equals the ramp of the 0.06 ns slew at a span of 0.6, not the 0.1 ns slew
+  auto values = [](const sm::table::Point &) { return sm::table::Values{1, 1, 0.1, 0.1}; };
+  auto points = convergence_points(grid, values, 0.6);
+  REQUIRE(points.size() == 6);
+  CHECK(points[4] == sm::table::Point{0.06, 0.01});
+  CHECK(points[5] == sm::table::Point{0.1, 0.01});
+  CHECK_THROWS(convergence_points(grid, values, 0));
+  CHECK_THROWS(convergence_points(grid, values, 1.5));
+}
+
+TEST_CASE("a grid without an interior or with a transition not above zero has no sample") {
+  auto ones = [](const sm::table::Point &) { return sm::table::Values{1, 1, 1, 1}; };
+  CHECK_THROWS(convergence_points({{0.01, 1.0}, {0.001, 0.01, 0.1}}, ones, 0.6));
+  auto zero = [](const sm::table::Point &) { return sm::table::Values{1, 1, 0, 1}; };
+  CHECK_THROWS(convergence_points({{0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}}, zero, 0.6));
+}
