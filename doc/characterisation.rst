@@ -6,7 +6,7 @@ The characteriser ``smchar`` reads each corner's conventions from the kit's Libe
 Flow
 ----
 
-``make`` builds the libraries, and ``make check`` also runs the unit tests and the sign-off.
+``make`` builds the libraries, and ``make check`` also runs the unit tests, the convergence check and the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -26,10 +26,12 @@ Flow
      - Runs the unit tests with ``ctest``.
    * - ``signoff``
      - Runs ``signoff run signoff/sampledmacro.toml`` on the written libraries.
+   * - ``convergence``
+     - Runs ``smchar convergence`` on every cell's reference runs at every corner (see Convergence check).
    * - ``check``
-     - Brings the libraries up to date, then runs ``test`` and ``signoff``. The characterisation comes first because some tests read its results.
+     - Brings the libraries up to date, then runs ``test``, ``convergence`` and ``signoff``. The characterisation comes first because some tests read its results.
    * - ``bench``
-     - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks and points, the wall time, the CPU time of the run and the CPU time of its ngspice processes. It is a benchmark and is not part of ``check``.
+     - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks, points and side states, the wall time, the CPU time of the run and of its ngspice processes, and ngspice CPU per side state, point, deck and time point. It then prints the cold run by cell and corner, times one side state of each twin at ss on its kit grid and the grid's centres with ``smchar sample`` (the built twins and those of ``tests/cases/bench/remaining_twins.toml``), and projects the twelve cells and the macro from these figures. It is a benchmark and is not part of ``check``.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +46,9 @@ Flow
    * - ``build/frag/CORNER/CELL.csv``
      - The cell's records (see below), ending in a ``result`` record that says whether the cell was written or left out, with the reason.
    * - ``build/frag/CORNER/CELL.stats.json``
-     - Counts of decks, points and cached decks, the ngspice CPU time and whether the cell was written.
+     - Counts of side states, decks, points, cached decks and time points, the ngspice CPU time, the same for the convergence reference, and whether the cell was written.
+   * - ``build/frag/CORNER/CELL.convergence.csv``
+     - The convergence reference of every arc and side state: point, figure, the table's value and the reference's, in ns.
    * - ``build/lib/LIBRARY__CORNER.lib``
      - The merged library, ``sm_cells`` for the own cells and ``sm_twins`` for the twins.
    * - ``build/run/CORNER/CELL/wN``
@@ -138,7 +142,11 @@ Options
      - none
      - A prefix for every ngspice run (for example ``srun -n1 -c1``).
 
-``smchar conventions`` takes ``--kit`` (only ``sky130hd``), ``--corner``, ``--library`` and ``--out``. ``smchar merge`` takes ``--conventions``, ``--library-name``, ``--out`` and the fragments' CSV files.
+``smchar run`` also takes ``--spiceinit``, the file copied into every run folder as ``.spiceinit`` (default: the kit's spinit).
+
+``smchar conventions`` takes ``--kit`` (only ``sky130hd``), ``--corner``, ``--library`` and ``--out``. ``smchar merge`` takes ``--conventions``, ``--library-name``, ``--out`` and the fragments' CSV files. ``smchar convergence`` takes the cells' convergence files and fails on a value past its bound.
+
+``smchar sample`` runs one side state of one arc at given points with the decks of the tables, or with ``--reference`` with the convergence reference's settings, and prints the four values of each point in ns and the counts of the run. It takes ``--corner``, ``--cell``, ``--conventions``, ``--library``, ``--decks``, ``--pin``, ``--output``, ``--state`` (the side state as the CSV names it, such as ``A=1``; empty for none), ``--point SLEW:LOAD`` in ns and pF as often as needed (none: the twin's grid and the centres of its cells), and the pool options. The benchmark and the offset study use it.
 
 Conventions
 -----------
@@ -175,7 +183,25 @@ Stimulus
 
 The input is a straight ramp whose time between the lower and upper slew thresholds, divided by the derate, equals the index slew. The full swing therefore takes slew × derate / ((upper − lower) / 100), with the rise and fall thresholds applied to their own edges. The ramp and the thresholds follow the Liberty conventions read from the kit, and the written library states the ramp in its normalized_driver_waveform.
 
-The input starts low and rises once, 0.1 ns into the run, to bring the cell to its start state. This preceding input change leaves the internal nodes (such as the NAND's series node) charged as they are in use, which a DC start does not. The measured fall follows, and then the measured rise. Each of the three segments lasts the ramp plus a settling time.
+Each measured edge is a transient of its own that starts from the DC operating point of its initial input vector, with the switching input at its first level and the side inputs at theirs. This is the state of a cell whose inputs have been still for long, and it is the start that signoff's decks use. A preceding input change would leave a series node (the NAND's inner net) at a charge that depends on how long ago the change was, and at ss leakage restores it slowly. The case under ``tests/cases/start_state/`` shows this for sm_nand2_1 at ss, B to Y falling, at slew 79.4 ps and 0.5 fF. From the steady state the delay is 46.37 ps, and 1 ns after a preceding fall of B it is 44.70 ps, 3.6% shorter, because the inner net has only come back to 0.97 V of its 1.29 V. The written table gives 46.38 ps there, and the built test ``test_start_state.cpp`` holds both facts. The input stays at its first level for 1 ps, ramps and then stays at the other rail.
+
+Each edge is run twice in the same ngspice session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Run
+     - Time step
+     - What it gives
+   * - settling run
+     - ngspice's truncation-error control alone, with breakpoints at the ramp corners and a print step of a fiftieth of the run
+     - the output within 1% of its rail at the stop, the time at which the output crosses its last slew threshold, and the output's transition time between the slew thresholds
+   * - edge run
+     - at most a twentieth of the faster of the input ramp and that output transition, from the start until past both the ramp's end and the output's last slew crossing by a tenth of the transition and four steps
+     - the delay and the slew written to the tables
+
+The step cap therefore holds within the ramp and the output edge that follows it, and the settling tail is left to ngspice's error control. ngspice has no step limit that changes during one transient, so the edge is split into the two runs rather than into two halves of one. The deck works out the edge run's cap and stop in its ``.control`` block from the settling run's results, prints both, and the characteriser checks every printed plan against its own rule (``plan_edge`` in ``src/char/stimulus.cpp``) to the six digits printed. A point whose deck planned otherwise fails the run.
 
 .. list-table::
    :header-rows: 1
@@ -183,26 +209,36 @@ The input starts low and rises once, 0.1 ns into the run, to bring the cell to i
 
    * - Setting
      - Value
-   * - Settling time after each ramp
-     - 0.2 ns plus six time constants of settle_kohm times the external load
+   * - Settling stop
+     - the ramp plus 0.2 ns plus six time constants of settle_kohm times the external load
    * - settle_kohm
      - an upper bound on the cell's output resistance at every corner (6 kΩ for sm_inv_2, 12 kΩ for sm_nand2_1), set for each cell in ``cells/library.toml`` and taken by its twin
    * - Settled output
-     - within 1% of the supply from its rail at the end of each measured segment, or the deck fails before its result is cached
-   * - Fastest output edge
-     - 5 ps plus edge_kohm (0.5 kΩ) times the load, and no less than the input ramp over edge_gain (20), both from the ``[deck]`` table
-   * - Maximum time step
-     - a twentieth of the faster of the input ramp and that output edge
+     - within 1% of the supply from its rail at the settling stop, or the deck fails before its result is cached
+   * - Edge run step cap
+     - a twentieth of the faster of the full input ramp and the output's transition time (not derated)
    * - Integration method
-     - gear, with reltol 1e-4
+     - gear, with reltol 1e-4 in both runs
    * - Threads
-     - ``num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment
+     - ``num_threads=1`` in the deck's options. ngspice obeys it, while ``OMP_NUM_THREADS`` in the environment does not change its thread count, and without the option it runs two threads
 
-The step limit follows the output edge as well as the input, because a light load with a slow input gives an output edge far faster than the ramp. Bounding it by the ramp alone left cell_fall of sm_inv_2 at tt 0.6% low at slew 1.39 ns and load 0.167 pF, and fall_transition about 1.5% high, as a hand-written deck with a four times finer step showed at that point (the deck of the residual test under ``tests/cases/built/``).
+A failed measurement prints nothing, so its point fails the deck. Each run clears the values of the previous point first, so that no value is carried over.
 
-Delay is measured from the input's delay threshold to the output's delay threshold on each measured edge. Output slew is the time between the output's slew thresholds, divided by the derate. The other inputs are held at their rails by DC sources, and the output is loaded by a capacitor whose value is the index load.
+Delay is measured from the input's delay threshold to the output's delay threshold. Output slew is the time between the output's slew thresholds, divided by the derate. The other inputs are held at their rails by DC sources, and the output is loaded by a capacitor whose value is the index load.
 
-An arc deck runs up to twelve points of one side state in a single ngspice session. For each point the ``.control`` block alters the load and the input source, runs the transient, measures both edges and prints one line with every value by name.
+The cap follows the output edge as well as the input, because a light load with a slow input gives an output edge far faster than the ramp. It follows the measured transition and not a bound on it, because at large loads the bound that the first build used (5 ps plus 0.5 kΩ times the load) is several times faster than the real edge.
+
+Deck size
+~~~~~~~~~
+
+An arc deck holds points of one side state. The points of a refinement batch are packed into as many decks as their estimated time points allow at about 40,000 each, which is some ten times the model load of about 0.3 s of CPU, and into no more decks than job slots (``--jobs``, which make sets to ``JOBS``). Each point goes to the lightest deck in order of falling cost. The estimate takes the settling runs at 90 time points each and the edge runs at their stop over their cap, with the output transition guessed as the larger of a tenth of the ramp and 0.7 × settle_kohm × load. The estimate only balances the decks.
+
+Convergence check
+~~~~~~~~~~~~~~~~~
+
+After each arc is refined, every side state is run again at six points of its final grid with a quarter of the step cap and reltol 1e-5, ten times tighter. The reference runs its own settling runs, so it shares no value with the run that it checks. The points are the four corners of the grid and two interior grid points, the one whose input ramp is nearest its rise_transition and the one nearest its fall_transition, by |ln(ramp / transition)|. There the edge run's cap passes from the ramp to the output edge. A tie keeps the first point in slew and load order, and the second pick passes over the first.
+
+Each of cell_rise, cell_fall, rise_transition and fall_transition must lie within 0.5% of the reference or 0.2 ps, whichever is larger. The values go to ``build/frag/CORNER/CELL.convergence.csv``, and ``make convergence``, which ``make check`` runs, reads every cell's file at every corner with ``smchar convergence``. It prints the worst value of each cell and corner and fails on any value past its bound, on a missing or garbled file and on a file without a point.
 
 Arcs
 ----
@@ -223,7 +259,7 @@ The centre error of the final grid that is largest against its bound is written 
 Pin capacitance
 ---------------
 
-Pin capacitance is charge over swing. The current of the input's source is integrated from the start of its ramp until the start of the next segment, when the output has settled, and divided by the supply. The integral must not stop at the end of the ramp, because part of the charge arrives after it.
+Pin capacitance is charge over swing. Each edge of the input is a transient of its own from the steady state, and the current of the input's source is integrated from the start of its ramp until the settling stop of the arc decks, when the output has settled, and divided by the supply. The integral must not stop at the end of the ramp, because part of the charge arrives after it. The step is capped over the whole run at a twentieth of the faster of the ramp and the fastest output edge that the bounds allow, which is the larger of 5 ps plus edge_kohm (0.5 kΩ) times the load and the ramp over edge_gain (20), both from the ``[deck]`` table. At the point below such a run is short.
 
 The rising edge gives rise_capacitance, the falling edge gives fall_capacitance, and capacitance is their mean. Each input is measured in one deck, under the following conditions.
 
@@ -250,15 +286,16 @@ Job pool
 
 The pool runs the decks of one cell and corner in parallel, with as many workers as it has job slots. Under make it takes its slots from make's jobserver, holding one implicit slot and one token for every further worker, so ``make JOBS=N`` bounds the ngspice processes of all targets together at N. Outside make, ``--jobs`` sets the count.
 
-Each worker owns a run folder ``wN`` under the run root and runs ``ngspice -b`` there on the deck, behind the launcher prefix when one is given. A batch system can therefore run the same jobs with a prefix such as ``srun -n1 -c1`` and a cache folder on a shared file system. Only a local stand-in launcher is tested. Jobs start longest first, estimated by the stop time over the time step summed over their points, and the results are returned in their original order.
+Each worker owns a run folder ``wN`` under the run root. Before every job the pool copies the kit's ngspice initialisation (``$PDK_ROOT/sky130A/libs.tech/ngspice/spinit``, or the file given by ``--spiceinit``) into it as ``.spiceinit``, because the kit's device models assume its ``set ngbehavior=hsa``, and then runs ``ngspice -b`` there on the deck, behind the launcher prefix when one is given. A batch system can therefore run the same jobs with a prefix such as ``srun -n1 -c1`` and a cache folder on a shared file system. Only a local stand-in launcher is tested. Jobs start longest first, by the estimated time points of their decks, and the results are returned in their original order.
 
 There are no time-outs and no retries, and every limit is a count, such as the four refinement passes. A job fails in any of these cases:
 
+* the ngspice initialisation file is missing or is not in the run folder after the copy,
 * ngspice exits with a status other than zero,
 * the log reports a convergence failure (timestep too small, singular matrix, no convergence), even when ngspice exits with zero,
 * a point or a value that the deck must print is missing, printed twice or not finite,
 * a slew or a capacitance is zero or less,
-* the output has not settled within 1% of its rail at the end of a measured segment,
+* the output has not settled within 1% of its rail at the end of a settling run,
 * a file that the deck reads is missing,
 * a cache entry cannot be read.
 
@@ -272,7 +309,7 @@ The cache key is the SHA-256 of the following:
 * the filled deck text,
 * the contents of every file that the deck reads, found by following ``.include`` and ``.lib`` lines recursively, the cell netlists among them,
 * the whole output of ``ngspice -v``,
-* the contents of the spinit file and of the .spiceinit files in the home folder and the run folder.
+* the contents of the spinit file and of the .spiceinit files in the home folder and the run folder, the kit's copy among them.
 
 Each deck reads the same model files, so a file's digest and the list of files it includes are kept in memory while its size and modification time stay the same, and every deck hashes the digest in place of the contents. An edited model parameter or a new ngspice version therefore misses the cache. The whole version output is used because its first line is only asterisks, and when it names no ngspice version, ``smchar`` stops before any deck is run. An entry holds the measurement lines of the deck and is written to a temporary file and renamed, so a crash never leaves half an entry.
 

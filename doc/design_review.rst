@@ -83,3 +83,105 @@ A second reading of the plan found three more cases. Their rules are now part of
      - The three-state disable delay depends on the pull resistor, whose value was never set. With 200 fF on the output, the 10% point lies at 0.105RC, which is 21 ps with 1 kΩ and 210 ps with 10 kΩ.
      - One pull resistance serves every cell, twin, macro and check deck and is stated in this manual and in the Liberty. It is chosen by comparing the disable tables of the ebufn_4 twin with the kit's, and that comparison is gated.
      - Not built yet (``miss:tristate:pull``).
+
+Start state, time step and budget
+---------------------------------
+
+The revised start state, time step rule, convergence check and budget were read the same way, with short simulations of the kit twins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - S1
+     - high
+     - The budget scaled four measured cells by cell count. Counted by side states and by measured cost per step, the twelve cells cost about 26,000 s at the first build's method.
+     - Budgets are counted by side states. The cuts are the kit's init, the steady start, the edge-following step, larger decks, full grids only for the slowest side state where it is slowest everywhere sampled, and a macro grid fitted to its shape.
+     - Built: ``make bench`` prints ngspice CPU per side state, per cell and corner, per point and per deck, and a projection of the twelve cells and the macro from one side state of each remaining twin. Its figures are in the manual, and the miss stands in ``signoff/pending`` as ``miss:budget:characterisation``.
+   * - S2
+     - high
+     - The decks ran without the kit's ngspice initialisation. The inv_2 twin at ff (558.6 ps, 213.9 fF) gave a rise_transition of 1040 ps, against 1012 ps with ``set ngbehavior=hsa`` and 1015 ps in signoff's run.
+     - Every run folder gets the kit's spinit as ``.spiceinit``, which is part of the cache key.
+     - Built: the pool copies the file before every job and fails without it (pool tests). The offset study at signoff's ten worst arcs items is in the manual, and the convergence check runs in ``make check``.
+   * - S3
+     - medium
+     - The NAND's B to Y fall at ss was 40.0 ps from a DC start and 39.1 ps after an edge 1 ns earlier, so the first build's start disagreed with signoff's.
+     - Every edge starts from the steady state of its initial vector.
+     - Built: the case under ``tests/cases/start_state/`` and the built test ``test_start_state.cpp``, which shows 46.37 ps against 44.70 ps for sm_nand2_1 at 79.4 ps and 0.5 fF and the written table at the first figure.
+   * - S4
+     - medium
+     - Z's capacitance with the driver off at ss depends on the integration window and the start state, because the PMOS stack node creeps for microseconds.
+     - One stated integration window and start rule for every deck that measures Z, with A at a stated level and the spread over A reported.
+     - Not built yet, because the three-state cells are not characterised (``sampledmacro:liberty:sm_tbuf_4/*/present``).
+
+Settling and edge runs
+---------------------
+
+The plan for the simulation set-up (the kit's ngspice init in every run folder, a steady-state start for each edge, a settling run and a capped edge run for each edge, the convergence check and the deck size) was read against the requirements of its issue alone and probed with short ngspice runs of the inv_2 and nand2_1 twins at all three corners. Ten findings came out of it. The plan reviewed had the settling runs and the edge runs in separate decks, with the edge runs planned in C++ from the settling results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 32 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Change to the design
+     - Test or run
+   * - T1
+     - high
+     - The edge run stopped a tenth of a transition past the output's last slew crossing. Where the delay is negative the output has finished before the input reaches its delay threshold. For the inv_2 twin at ff with the input rising at 1.5 ns and 0.5 fF the run stopped at 1.2035 ns while the input crossed 50% at 1.251 ns, so the delay could not be measured. The convergence reference failed the same way.
+     - The edge run lasts at least until the ramp has ended, plus four steps.
+     - The plan tests in ``tests/unit/char/test_char.cpp`` (a slow ramp into a light load stops after the ramp). Every point of every grid at ff is simulated by ``make lib``, and a failed measure fails the deck.
+   * - T2
+     - high
+     - From the probe's 6.1 s for 85 points the four cells come to between 560 s and 930 s of ngspice CPU, above the 500 s target.
+     - A complete cold run is timed before more cells are added, and the deck load is cut (T6).
+     - ``make bench``, reported in the manual. The figure stands in ``signoff/pending`` while it is above 500 s.
+   * - T3
+     - medium
+     - ngspice runs two threads unless told otherwise, and ``OMP_NUM_THREADS`` does not change that. A deck without the option took 1.6 to 1.9 times the CPU for the same result.
+     - No change. The project's decks already set ``num_threads=1`` in their options, which ngspice obeys, as a run of an arc deck with and without it showed.
+     - ``every deck runs ngspice on one thread`` in ``tests/unit/char/test_char.cpp``.
+   * - T4
+     - medium
+     - An interior-point rule that compares the slew with the transition on the kit grids picks table corners or border points in 11 of 18 cases, because the kit grids make slew and transition equal at their largest points. At ss inv_2 the sample fell to four points.
+     - Only strictly interior grid points are taken, the ramp (slew over the span of the slew thresholds) is compared with the transition, and the second pick passes over the first.
+     - ``tests/unit/char/test_convergence.cpp``.
+   * - T5
+     - medium
+     - ngspice runs without complaint when the run folder holds no .spiceinit, and then reads the one in HOME if there is one. With a HOME file setting another compatibility mode the ss inv_2 rise delay at 10 ps and 0.705 pF moved by 0.35%, which the convergence check cannot see because both of its runs share the setting.
+     - The pool copies the kit's spinit into the run folder before every job, fails the job naming the file when it is missing or the copy is not in place, and the file's contents are part of the cache key. The run folder's file is the one that ngspice reads first. A deck that prints the compatibility mode in force is not built.
+     - The pool tests ``every run folder holds the ngspice init file when its deck runs``, ``a job whose ngspice init file is missing fails naming the file`` and ``a job with no ngspice init file given fails``.
+   * - T6
+     - medium
+     - With settling and edge runs in separate decks every batch loads the models twice, and a settling deck spends about as much CPU on its load (0.35 s) as on its runs (0.57 s for 85 points).
+     - The settling run, the edge run's plan and the edge run of each edge are in one deck. The deck plans the edge run in its ``.control`` block and prints the plan, and the characteriser checks every printed plan against ``plan_edge``. A deck carries at least about 40,000 estimated time points.
+     - ``the deck's own plan of an edge run must be the plan's rule`` in ``tests/unit/char/test_char.cpp``; the deck counts in ``make bench``.
+   * - T7
+     - medium
+     - The pin-capacitance point was not stated in the plan, and the cost of one pin run varies 72 times between grid corners, while the settled charge over swing stays at 4.01 fF within 0.01 fF for inv_2 at ss.
+     - No change. The manual states the point (the middle slew of the grid and its first load), where a run is cheap.
+     - The pin-capacitance checks under ``tests/unit/built/``.
+   * - T8
+     - low
+     - At ss inv_2, 10 ps and 0.705 pF, the falling edge alone takes 8,394 time points, 45% of the sample's edge-run points, because the ramp's cap holds over the whole slow output edge. Capping the edge run at a twentieth of the output edge and placing 20 collinear breakpoints along the ramp stayed within 0.26 of the convergence bound for inv_2 and 0.24 for nand2 with ten times fewer points. Dropping the ramp's cap altogether missed the bound (1.39 for nand2).
+     - Not adopted, because it changes the cap rule of the plan within the output edge. It is the next cut of the budget if the rule is changed.
+     - None yet.
+   * - T9
+     - low
+     - settle_kohm was not stated for the own cells in the plan. For the kit cells the bound is loose, with the output within 1.25e-5 of the swing at the settling stop against the 1e-2 allowed.
+     - No change. Each cell states its bound in ``cells/library.toml``, and the settled check fails a deck whose bound is too small.
+     - The settled check of every deck.
+   * - T10
+     - low
+     - The plan did not say that the convergence bound takes the size of a negative reference, that the check reports its worst point, that the edge run integrates with gear, or how the pin-capacitance cap is formed.
+     - The manual states each of these.
+     - ``tests/unit/char/test_convergence.cpp`` (a negative delay takes its bound from its size), and the manual.
+
+Also run in the review and found to hold: the settling and edge runs stayed within 0.47 of the convergence bound for inv_2 at ss and 0.49 for nand2_1 at ss against a reference with a sixteenth of the cap and reltol 1e-6, the reference of the plan (a quarter of the cap, reltol 1e-5) was within 0.03 of the bound of that tighter one, the settling run placed the output's last crossing within 2% of the edge run's margin, and the edge run's step count came within 7% of stop over cap. The settling run alone was up to 48 times the bound away, so the edge run is needed.

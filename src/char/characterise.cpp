@@ -174,10 +174,10 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
     std::vector<std::array<SettleRun, 2>> runs;
     std::vector<double> costs;
     for (const auto &[slew, load] : points) {
-      auto falling = plan_settle(context.thresholds, false, slew, load, context.drive.settle_kohm);
-      auto rising = plan_settle(context.thresholds, true, slew, load, context.drive.settle_kohm);
+      auto falling = plan_settle(context.thresholds, false, slew, load, context.drive);
+      auto rising = plan_settle(context.thresholds, true, slew, load, context.drive);
       runs.push_back({falling, rising});
-      costs.push_back(estimate_cost(falling, rising, load, context.drive.settle_kohm));
+      costs.push_back(estimate_cost(falling, rising, load, context.drive));
     }
     auto groups = pack_points(costs, slots(*context.options), kDeckSteps);
     for (std::size_t group = 0; group < groups.size(); ++group) {

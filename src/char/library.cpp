@@ -50,12 +50,14 @@ double bound(const toml::table &cell, const toml::table &defaults, const std::st
 }
 
 void read_bounds(CellSpec &cell, const toml::table &table, const toml::table &defaults, const std::string &where) {
+  cell.settle_ns = bound(table, defaults, "settle_ns", where);
   cell.settle_kohm = bound(table, defaults, "settle_kohm", where);
   cell.edge_kohm = bound(table, defaults, "edge_kohm", where);
   cell.edge_gain = bound(table, defaults, "edge_gain", where);
   if (!(cell.settle_kohm > 0) || !(cell.edge_kohm > 0) || cell.edge_kohm > cell.settle_kohm)
     throw SpecError(where + ": needs 0 < edge_kohm <= settle_kohm");
   if (!(cell.edge_gain >= 1)) throw SpecError(where + ": edge_gain must be at least 1");
+  if (!(cell.settle_ns > 0)) throw SpecError(where + ": settle_ns must be above zero");
 }
 
 }  // namespace
@@ -169,6 +171,7 @@ CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, 
   for (const auto &candidate : library.own)
     if (candidate.twin == name) own = &candidate;
   if (!own) throw SpecError("twin " + name + " is the twin of no own cell, so it has no deck bounds");
+  cell.settle_ns = own->settle_ns;
   cell.settle_kohm = own->settle_kohm;
   cell.edge_kohm = own->edge_kohm;
   cell.edge_gain = own->edge_gain;

@@ -22,6 +22,7 @@ struct CellSpec {
   std::map<std::string, std::string> functions;  // output -> Liberty function
   std::string twin;                          // own cells: the kit cell whose grid they use
   bool is_twin = false;
+  double settle_ns = 0;                      // upper bound on the time to settle at no load
   double settle_kohm = 0;                    // upper bound on output resistance, for stop times
   double edge_kohm = 0;                      // lower bound, for the largest time step
   double edge_gain = 0;                      // upper bound on the gain from input ramp to output edge

@@ -13,7 +13,6 @@ using deck::format_number;
 
 namespace {
 
-constexpr double kSettleFloor = 0.2e-9;
 constexpr double kSettleTimeConstants = 6.0;
 constexpr double kFastestOutputEdge = 5e-12;
 constexpr double kStepsPerEdge = 20.0;
@@ -134,10 +133,11 @@ double ramp_fall(const Thresholds &thresholds, double slew) {
   return slew * thresholds.derate / ((thresholds.upper_fall - thresholds.lower_fall) / 100.0);
 }
 
-SettleRun plan_settle(const Thresholds &thresholds, bool input_rises, double slew, double load, double settle_kohm) {
+SettleRun plan_settle(const Thresholds &thresholds, bool input_rises, double slew, double load,
+                      const DriveBounds &drive) {
   SettleRun run;
   run.ramp = (input_rises ? ramp_rise(thresholds, slew) : ramp_fall(thresholds, slew)) * 1e-9;
-  run.stop = kLead + run.ramp + kSettleFloor + kSettleTimeConstants * settle_kohm * 1e3 * load * 1e-12;
+  run.stop = kLead + run.ramp + drive.settle_ns * 1e-9 + kSettleTimeConstants * drive.settle_kohm * 1e3 * load * 1e-12;
   run.step = run.stop / kSettleSteps;
   return run;
 }
@@ -161,10 +161,10 @@ double step_limit(const SettleRun &settle, const EdgeRun &edge, double t) {
 
 double edge_cost(const EdgeRun &run) { return run.stop / run.cap; }
 
-double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, double settle_kohm) {
+double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, const DriveBounds &drive) {
   double cost = 0;
   for (const auto *run : {&falling, &rising}) {
-    double transition = std::max(run->ramp / 10, 0.7 * settle_kohm * 1e3 * load * 1e-12);
+    double transition = std::max(run->ramp / 10, 0.7 * drive.settle_kohm * 1e3 * load * 1e-12);
     cost += kSettleCost + edge_cost(plan_edge(run->ramp, {kLead + run->ramp + transition, transition}));
   }
   return cost;
@@ -196,7 +196,7 @@ std::string pincap_point(const Thresholds &thresholds, double slew, double load,
   std::ostringstream out;
   auto swing = format_number(vdd);
   for (bool input_rises : {false, true}) {
-    auto run = plan_settle(thresholds, input_rises, slew, load, drive.settle_kohm);
+    auto run = plan_settle(thresholds, input_rises, slew, load, drive);
     auto fastest = std::max(kFastestOutputEdge + drive.edge_kohm * 1e3 * load * 1e-12, run.ramp / drive.edge_gain);
     auto cap = format_number(std::min(run.ramp, fastest) / kStepsPerEdge);
     auto end = run.stop * kRunPast;

@@ -28,6 +28,16 @@ double ramp_fall(const Thresholds &thresholds, double slew);
 // start until the output has passed its last slew threshold, which gives the values.
 constexpr double kLead = 1e-12;
 
+// bounds on a cell's output: settle_ns and settle_kohm bound the time it takes to settle from
+// above (settle_ns at no load, settle_kohm its output resistance), edge_kohm and edge_gain bound
+// how fast its edge can be
+struct DriveBounds {
+  double settle_ns = 0;
+  double settle_kohm = 0;
+  double edge_kohm = 0;
+  double edge_gain = 0;  // the output edge is at least the input ramp over this gain
+};
+
 // times in seconds
 struct SettleRun {
   double ramp = 0;
@@ -35,9 +45,9 @@ struct SettleRun {
   double step = 0;  // print step, which is also ngspice's own step limit (stop / 50)
 };
 
-// slew in ns, load in pF; settle_kohm bounds the cell's output resistance from above
+// slew in ns, load in pF
 SettleRun plan_settle(const Thresholds &thresholds, bool input_rises, double slew, double load,
-                      double settle_kohm);
+                      const DriveBounds &drive);
 
 // what the settling run found of the output edge, in seconds
 struct Settled {
@@ -84,17 +94,12 @@ std::string arc_point(const ArcPoint &point, const SettleRun &falling, const Set
                       const Thresholds &thresholds, double vdd, const Nodes &nodes);
 
 // a rough count of a point's time points before its settling runs, to balance decks
-double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, double settle_kohm);
+double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, const DriveBounds &drive);
 
 // .control lines of a pin-capacitance deck; keys rise_capacitance and fall_capacitance (farads,
 // settled charge over swing) and rise_end, fall_end of the output. Each edge runs from the steady
 // state to its settling stop under a cap of a twentieth of the faster of the ramp and the fastest
 // output edge that the bounds allow.
-struct DriveBounds {
-  double settle_kohm = 0;
-  double edge_kohm = 0;
-  double edge_gain = 0;  // the output edge is at least the input ramp over this gain
-};
 std::string pincap_point(const Thresholds &thresholds, double slew, double load, const DriveBounds &drive, double vdd,
                          const Nodes &nodes);
 

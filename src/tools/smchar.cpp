@@ -83,7 +83,7 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
   auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
   auto setup = corner_setup(corner, document, conventions_path, decks);
 
-  auto outcome = sm::character::characterise(cell, setup, {cell.settle_kohm, cell.edge_kohm, cell.edge_gain}, options);
+  auto outcome = sm::character::characterise(cell, setup, {cell.settle_ns, cell.settle_kohm, cell.edge_kohm, cell.edge_gain}, options);
 
   fs::path folder = frag_dir;
   std::string csv = sm::character::csv_header() + "\n";
@@ -169,7 +169,7 @@ int sample(const std::string &corner, const std::string &cell_name, const std::s
     points.emplace_back(slew, load);
   }
 
-  auto result = sm::character::sample(cell, setup, {cell.settle_kohm, cell.edge_kohm, cell.edge_gain}, options, pin,
+  auto result = sm::character::sample(cell, setup, {cell.settle_ns, cell.settle_kohm, cell.edge_kohm, cell.edge_gain}, options, pin,
                                       output, state, points, reference);
   std::cout << "slew_ns,load_pf,cell_rise_ns,cell_fall_ns,rise_transition_ns,fall_transition_ns\n";
   std::cout << std::setprecision(9);

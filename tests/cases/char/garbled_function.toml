@@ -7,6 +7,7 @@ netlist = "cells/sm_inv_2.spice"
 cells = ["sky130_fd_sc_hd__inv_2"]
 
 [deck]
+settle_ns = 0.2
 settle_kohm = 10.0
 edge_kohm = 0.5
 edge_gain = 20.0

@@ -54,13 +54,15 @@ TEST_CASE("every deck runs ngspice on one thread") {
   }
 }
 
-TEST_CASE("a settling run lasts the ramp and six time constants of the bound, with no step cap of its own") {
-  auto light = plan_settle(kit_like(), true, 0.1, 0.001, 10);
-  auto heavy = plan_settle(kit_like(), false, 0.1, 0.3, 10);
+TEST_CASE("a settling run lasts the ramp, the time to settle and six time constants of the bound") {
+  auto light = plan_settle(kit_like(), true, 0.1, 0.001, {0.2, 10, 0.5, 20});
+  auto heavy = plan_settle(kit_like(), false, 0.1, 0.3, {0.2, 10, 0.5, 20});
   CHECK(light.ramp == Approx(0.1e-9 / 0.6));
   CHECK(light.stop == Approx(kLead + 0.1e-9 / 0.6 + 0.2e-9 + 6 * 10e3 * 0.001e-12));
   CHECK(heavy.stop == Approx(kLead + 0.1e-9 / 0.6 + 0.2e-9 + 6 * 10e3 * 0.3e-12));
   CHECK(heavy.step == Approx(heavy.stop / 50));
+  auto slow_cell = plan_settle(kit_like(), true, 0.1, 0.001, {1.5, 10, 0.5, 20});
+  CHECK(slow_cell.stop == Approx(light.stop + 1.3e-9));
 }
 
 // the plan caps every step within the ramp and the output edge, and leaves the tail to the settling run
@@ -79,7 +81,7 @@ void check_windows(const SettleRun &settle, const EdgeRun &edge, const Settled &
 
 TEST_CASE("a slow ramp into a light load is capped by the output edge within both windows only") {
   // 1.5 ns slew, 1 fF: the output moves for 40 ps in the middle of a 2.5 ns ramp
-  auto settle = plan_settle(kit_like(), true, 1.5, 0.001, 6);
+  auto settle = plan_settle(kit_like(), true, 1.5, 0.001, {0.2, 6, 0.5, 20});
   Settled settled{1.3e-9, 40e-12};
   auto edge = plan_edge(settle.ramp, settled);
   CHECK(edge.cap == Approx(40e-12 / 20));
@@ -89,7 +91,7 @@ TEST_CASE("a slow ramp into a light load is capped by the output edge within bot
 
 TEST_CASE("a fast ramp into a heavy load is capped by the ramp through the whole output edge") {
   // 10 ps slew, 0.3 pF: the output takes 1.2 ns between its thresholds and ends 1.5 ns in
-  auto settle = plan_settle(kit_like(), false, 0.01, 0.3, 6);
+  auto settle = plan_settle(kit_like(), false, 0.01, 0.3, {0.2, 6, 0.5, 20});
   Settled settled{1.5e-9, 1.2e-9};
   auto edge = plan_edge(settle.ramp, settled);
   CHECK(edge.cap == Approx(0.01e-9 / 0.6 / 20));
@@ -115,8 +117,8 @@ TEST_CASE("a settling result that is missing or not above zero has no plan") {
 
 TEST_CASE("a point measures each edge from its steady state in the right sense") {
   Nodes inverting{"n_A", "n_Y", false};
-  auto falling = plan_settle(kit_like(), false, 0.1, 0.01, 6);
-  auto rising = plan_settle(kit_like(), true, 0.1, 0.01, 6);
+  auto falling = plan_settle(kit_like(), false, 0.1, 0.01, {0.2, 6, 0.5, 20});
+  auto rising = plan_settle(kit_like(), true, 0.1, 0.01, {0.2, 6, 0.5, 20});
   auto deck = arc_point({3, 0.1, 0.01}, falling, rising, 1.0, kit_like(), 1.8, inverting);
   CHECK_THAT(deck, ContainsSubstring("alter cload 1e-14"));
   CHECK_THAT(deck, ContainsSubstring("alter @vin[pwl] = [ 0 1.8 1e-12 1.8 "));
@@ -208,6 +210,7 @@ TEST_CASE("a garbled function in the library description names the cell") {
   CHECK_THROWS_WITH(read_library(SM_SOURCE_DIR "/tests/cases/char/missing_area.toml"),
                     ContainsSubstring("area"));
   CHECK_THROWS(read_library(SM_SOURCE_DIR "/tests/cases/char/no_such_file.toml"));
+  CHECK_THROWS_WITH(read_library(SM_SOURCE_DIR "/tests/cases/char/no_settle_time.toml"), ContainsSubstring("settle_ns"));
 }
 
 TEST_CASE("the project's library description reads") {
