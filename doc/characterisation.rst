@@ -316,11 +316,11 @@ Each deck reads the same model files, so a file's digest and the list of files i
 Run time
 --------
 
-``make bench`` at commit 6450395 characterised sm_inv_2, sm_nand2_1 and their twins at the three corners from a cold cache and again from a warm one. The run on two cores overlapped a CI run on the other six cores for its first 13 minutes.
+``make bench`` at commit 1e7d4ec characterised sm_inv_2, sm_nand2_1 and their twins at the three corners from a cold cache and again from a warm one, once with eight job slots and once under ``taskset -c 0,1`` with ``JOBS=2``. The ngspice CPU below is that of the tables and pin capacitances. The convergence reference took 46 s more in each cold run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 28 12 12 12 12 12 12
 
    * - Run
      - Decks
@@ -328,37 +328,79 @@ Run time
      - Wall
      - CPU of the run
      - ngspice CPU
-   * - cold, 8 cores
-     - 1105
-     - 12409
-     - 354.7 s
-     - 2738.4 s
-     - 2730.3 s
-   * - warm, 8 cores
-     - 1105 cached
-     - 12409
-     - 0.9 s
-     - 6.0 s
+     - ngspice CPU a point
+   * - cold, 8 slots
+     - 179
+     - 12325
+     - 117.5 s
+     - 628.3 s
+     - 571.1 s
+     - 0.046 s
+   * - warm, 8 slots
+     - 179 cached
+     - 12325
+     - 2.0 s
+     - 6.2 s
      - 0
+     -
    * - cold, ``taskset -c 0,1``
-     - 1105
-     - 12409
-     - 1383.0 s
-     - 2736.0 s
-     - 2728.1 s
+     - 150
+     - 12325
+     - 322.8 s
+     - 615.3 s
+     - 559.0 s
+     - 0.045 s
    * - warm, ``taskset -c 0,1``
-     - 1105 cached
-     - 12409
-     - 3.2 s
-     - 5.8 s
+     - 150 cached
+     - 12325
+     - 3.0 s
+     - 5.4 s
      - 0
+     -
 
-The pipeline adds less than 0.5% of CPU to ngspice's own. A refined arc holds about 1000 points at each corner, and a point costs about 0.22 s of ngspice CPU, which is well above the plan's estimate and is listed in ``signoff/pending`` as ``miss:budget:characterisation``.
+An earlier cold run with eight slots of the same decks (commit bfd8a31) took 537.7 s, so the figures move by about 6% between runs of one build. The first build's decks took 2,728 s of ngspice CPU for 12,409 points under ``taskset -c 0,1`` (commit 6450395). The 18 side states cost 31 s each, a deck 3.7 s and a time point 0.084 ms, of which the kit's netlists take 0.08 to 0.10 ms and the own cells 0.05 to 0.07 ms. The refinement inserts as many points as before, and the cost a point fell about fivefold.
+
+The budget of ``miss:budget:characterisation`` is 500 s of ngspice CPU for these four cells at three corners, which the build still misses. The projection of ``make bench`` (the two-core run above) takes one side state of each twin at ss on its kit grid and the grid's centres.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Twin
+     - CPU a point
+     - Time points a point
+     - CPU a time point
+   * - inv_2
+     - 0.054 s
+     - 830
+     - 0.066 ms
+   * - nand2_1
+     - 0.067 s
+     - 894
+     - 0.075 ms
+   * - a21oi_1
+     - 0.069 s
+     - 815
+     - 0.085 ms
+   * - mux2_1
+     - 0.173 s
+     - 1116
+     - 0.155 ms
+   * - buf_8
+     - 0.450 s
+     - 1454
+     - 0.310 ms
+   * - ebufn_4
+     - 0.250 s
+     - 963
+     - 0.259 ms
+
+Each cell is projected as its side states (inv 1, nand2 2, a21oi 5, mux2 6, buf_8 1, tbuf 3, for the own cell and the twin each) times the built cells' points a side state at that corner (506 at tt, 912 at ss, 636 at ff) times its CPU a point. That is its probe's figure scaled by the built twins' ratio of a refined point to a probe point at that corner (0.70 to 0.79). The macro is taken as 10 side states whose point costs as much as one point of each of its six cells. The projection comes to 8,501 s for the twelve cells and 16,315 s for the macro at three corners, against 5,400 s of CPU that two cores give in 45 minutes. The macro's figure is an estimate, because its netlist is not built.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/sampledmacro.toml`` in a CI run of ``.ci/run`` on a clean clone of commit 6450395. Every own cell and twin is written at every corner, OpenSTA reads each library with no complaint and Yosys reads it, and all 144 delay and slew items of signoff's arcs check pass, at grid points and between them.
+The figures below come from ``signoff run signoff/sampledmacro.toml`` in ``make check`` on the decks of commit bfd8a31, which 1e7d4ec leaves as they are. OpenSTA reads each library with no complaint and Yosys reads it, and all 136 delay and slew items of signoff's arcs check pass, at grid points and between them. sm_inv_2 at ss_100C_1v60 is left out, because its A to Y cell_fall misses the refinement bound by 1.0107 ps against 1 ps at one centre of its final grid (slew 2.984 ns, load 2.41 fF, 34.7 ps simulated), and it stands in ``signoff/pending``. The first build's decks wrote it with 0.989 ps at the same centre, so the cell lies on the bound there.
 
 .. list-table::
    :header-rows: 1
@@ -369,16 +411,138 @@ The figures below come from ``signoff run signoff/sampledmacro.toml`` in a CI ru
      - Worst arcs item, own cells
      - Worst arcs item, twins
    * - tt_025C_1v80
-     - 6.34%
-     - 1.73% (sm_nand2_1)
-     - 1.78% (nand2_1)
+     - 6.44% (6.34% before)
+     - 0.84% (sm_nand2_1)
+     - 1.48% (nand2_1)
    * - ss_100C_1v60
-     - 13.76%
-     - 3.46% (sm_nand2_1)
-     - 2.27% (nand2_1)
+     - 13.70% (13.76%)
+     - 0.38 ps (sm_nand2_1)
+     - 1.12% (nand2_1)
    * - ff_n40C_1v95
-     - 14.26%
-     - 1.96% (sm_nand2_1)
-     - 3.03% (nand2_1)
+     - 13.86% (14.26%)
+     - 0.90% (sm_nand2_1)
+     - 1.16% (inv_2)
 
-The median bound for plain netlists is 25%, and the arcs bound is 5% or 2 ps. The worst item, sm_nand2_1's B to Y fall at ss between grid points (slew 325 ps, load 3.6 fF), gives 122.6 ps against ngspice's 127.0 ps. A hand-written deck with the project's stimulus at that point (``tests/cases/review/nand2_ss_between.sp``, run by its script) gives 125.2 ps. The table's interpolation there is therefore 2.1% low, within the 2.5% that refinement holds at cell centres, and signoff's simulation lies 1.4% above the project's own, which suggests that its start state or stimulus differs for this arc.
+The median bound for plain netlists is 25%, and the arcs bound is 5% or 2 ps. The worst item uses 0.30 of its bound (nand2_1 at tt, B to Y fall between grid points at slew 1.182 ns and 12.85 fF, 265.7 ps against ngspice's 269.7 ps), where the first build's decks used up to 0.69 (sm_nand2_1 at ss, 3.46%). The worst own-cell item at ss is a delay near zero (−0.27 ps against −0.65 ps at slew 4.8 ns), which the 2 ps bound covers.
+
+Offset study
+~~~~~~~~~~~~
+
+signoff's ten worst arcs items of the first build's CI run (commit 178c324, its report.json, the same figures as a full ``make check`` of that commit) were simulated again at their own points. ``tests/cases/offset/run.sh`` runs each with the first build's three-segment deck (v0), the same with the kit's init (v1), with the steady-state start added (v2), with the settling and edge runs of this build (v3, ``smchar sample``) and with the convergence reference (``smchar sample --reference``). Its output is ``tests/cases/offset/result.txt``. Values in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 8 8 8 8 8 8 8
+
+   * - Item
+     - Table
+     - signoff
+     - v0
+     - v1
+     - v2
+     - v3
+     - Reference
+     - v3 off
+     - Reference off
+   * - sm_nand2_1 ss B to Y delay fall, 325.2 ps, 3.597 fF
+     - 122.56
+     - 126.950
+     - 124.652
+     - 124.652
+     - 127.023
+     - 126.988
+     - 127.026
+     - +0.03%
+     - +0.06%
+   * - nand2_1 ff A to Y slew rise, 45.61 ps, 4.651 fF
+     - 52.93
+     - 51.373
+     - 52.646
+     - 51.281
+     - 51.281
+     - 51.323
+     - 51.283
+     - −0.10%
+     - −0.18%
+   * - inv_2 ff A to Y slew rise, 558.6 ps, 213.9 fF
+     - 1040.27
+     - 1014.541
+     - 1040.270
+     - 1012.190
+     - 1012.190
+     - 1012.660
+     - 1012.230
+     - −0.19%
+     - −0.23%
+   * - nand2_1 ss B to Y delay fall, 53.77 ps, 2.888 fF
+     - 66.62
+     - 68.167
+     - 66.618
+     - 66.624
+     - 68.110
+     - 68.125
+     - 68.111
+     - −0.06%
+     - −0.08%
+   * - nand2_1 ff A to Y slew rise, 282.3 ps, 19.79 fF
+     - 212.12
+     - 207.588
+     - 212.120
+     - 206.929
+     - 206.928
+     - 207.278
+     - 206.941
+     - −0.15%
+     - −0.31%
+   * - nand2_1 ss B to Y delay fall, 325.2 ps, 7.433 fF
+     - 189.05
+     - 192.800
+     - 190.963
+     - 190.971
+     - 192.566
+     - 192.549
+     - 192.566
+     - −0.13%
+     - −0.12%
+   * - nand2_1 tt B to Y delay fall, 1182 ps, 12.85 fF
+     - 264.93
+     - 269.730
+     - 269.115
+     - 269.115
+     - 270.036
+     - 269.915
+     - 270.049
+     - +0.07%
+     - +0.12%
+   * - sm_nand2_1 tt B to Y delay fall, 87.8 ps, 2.929 fF
+     - 45.99
+     - 46.799
+     - 45.989
+     - 45.989
+     - 46.790
+     - 46.783
+     - 46.790
+     - −0.03%
+     - −0.02%
+   * - sm_nand2_1 ff B to Y delay fall, 202.4 ps, 2.596 fF
+     - 33.22
+     - 33.880
+     - 33.216
+     - 33.216
+     - 33.907
+     - 33.897
+     - 33.908
+     - +0.05%
+     - +0.08%
+   * - sm_nand2_1 ss B to Y slew fall, 325.2 ps, 3.597 fF
+     - 73.65
+     - 72.503
+     - 73.963
+     - 73.963
+     - 72.189
+     - 72.351
+     - 72.177
+     - −0.21%
+     - −0.45%
+
+The kit's init moves only the kit cells' rising slews, by 1.3% to 2.7% towards signoff, and leaves the own cells as they were. The steady-state start moves every NAND B to Y fall, by 0.3% to 2.4% in delay and by 2.4% in sm_nand2_1's slew, which is the offset that the first build could not explain. With both and the settling and edge runs the project's simulation lies within 0.21% of signoff's at every item, and the reference within 0.45%.

@@ -9,7 +9,7 @@ Two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | builds the programs, reads each corner's conventions from the kit, characterises every cell at every corner and writes `build/lib/LIBRARY__CORNER.lib` |
-| `make check` | brings the characterisation up to date, builds and runs the tests (`ctest`, some of which read its results), then runs `signoff run signoff/sampledmacro.toml` |
+| `make check` | brings the characterisation up to date, builds and runs the tests (`ctest`, some of which read its results), checks that a reference run with a quarter of the step cap moves no value past 0.5% or 0.2 ps (`make convergence`), then runs `signoff run signoff/sampledmacro.toml` |
 
 `.ci/run` installs the Debian packages and calls `make check`, then prints `signoff/pending`.
 
@@ -30,7 +30,7 @@ The last line of `signoff run` decides. Only `SIGNOFF PASS` is signed off. `SIGN
 | folder | contents |
 |---|---|
 | `cells/` | one subckt a file, and `library.toml` with pins, functions, areas and twins |
-| `decks/` | SPICE deck templates (`arc.sp`, `pincap.sp`) |
+| `decks/` | SPICE deck templates (`arc.sp`, `pincap.sp`); every run folder also gets the kit's ngspice init as `.spiceinit` |
 | `src/` | the characteriser: deck generator, job pool and cache, measurement reader, Liberty reader and writer, arc finder, tables and refinement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `lib/` | a committed sample of the written Liberty, compared with each fresh build |
@@ -39,4 +39,4 @@ The last line of `signoff run` decides. Only `SIGNOFF PASS` is signed off. `SIGN
 
 ## Options
 
-`make JOBS=N` bounds the ngspice runs of the whole build at N (default: the number of cores), through make's jobserver. `make CACHE=DIR` moves the result cache, which is keyed by the deck, every file it reads and the ngspice version. `make bench` characterises every cell from a cold cache and again from a warm one, and prints the CPU time of the run beside that of its ngspice processes.
+`make JOBS=N` bounds the ngspice runs of the whole build at N (default: the number of cores), through make's jobserver. `make CACHE=DIR` moves the result cache, which is keyed by the deck, every file it reads and the ngspice version. `make bench` characterises every cell from a cold cache and again from a warm one, prints the CPU time of the run beside that of its ngspice processes, by side state, cell and corner, point, deck and time point, times one side state of each twin not built yet, and projects the whole library and the macro.
