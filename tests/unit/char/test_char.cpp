@@ -165,6 +165,16 @@ TEST_CASE("points are packed into no more decks than slots, each about the least
     CHECK(groups[0] == std::vector<std::size_t>{0, 1, 4});
     CHECK(groups[1] == std::vector<std::size_t>{2, 3});
   }
+  SECTION("the lightest deck takes the next point whichever order the costs come in") {
+    auto forward = pack_points({40, 30, 20, 10}, 2, 50);
+    auto backward = pack_points({10, 20, 30, 40}, 2, 50);
+    REQUIRE(forward.size() == 2);
+    REQUIRE(backward.size() == 2);
+    CHECK(forward[0] == std::vector<std::size_t>{0, 3});
+    CHECK(forward[1] == std::vector<std::size_t>{1, 2});
+    CHECK(backward[0] == std::vector<std::size_t>{0, 3});
+    CHECK(backward[1] == std::vector<std::size_t>{1, 2});
+  }
   SECTION("the count follows the total over the least cost") {
     CHECK(pack_points(std::vector<double>(10, 10.0), 8, 30).size() == 3);
     CHECK(pack_points(std::vector<double>(10, 10.0), 8, 29.9).size() == 3);

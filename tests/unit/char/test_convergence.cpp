@@ -131,6 +131,20 @@ TEST_CASE("the sample holds the table corners and the interior points nearest eq
   CHECK(points[5] == sm::table::Point{0.1, 0.02});
 }
 
+TEST_CASE("the nearest interior point is picked whichever comes first") {
+  sm::table::Grid grid{{0.01, 0.1, 0.2, 1.0}, {0.001, 0.01, 0.1}};
+  for (double nearer : {0.1, 0.2}) {
+    auto values = [nearer](const sm::table::Point &point) {
+      double transition = point.first == nearer ? point.first * 1.1 : point.first * 1.5;
+      return sm::table::Values{1, 1, transition, transition};
+    };
+    auto points = convergence_points(grid, values, 1.0);
+    REQUIRE(points.size() == 6);
+    CHECK(points[4].first == nearer);
+    CHECK(points[5].first == (nearer == 0.1 ? 0.2 : 0.1));
+  }
+}
+
 TEST_CASE("the fall pick passes over the rise pick") {
   sm::table::Grid grid{{0.01, 0.1, 0.2, 1.0}, {0.001, 0.01, 0.1}};
   auto values = [](const sm::table::Point &point) {
