@@ -122,7 +122,7 @@ The revised start state, time step rule, convergence check and budget were read 
 Settling and edge runs
 ---------------------
 
-The plan for the simulation set-up (the kit's ngspice init in every run folder, a steady-state start for each edge, a settling run and a capped edge run for each edge, the convergence check and the deck size) was read against the requirements of its issue alone and probed with short ngspice runs of the inv_2 and nand2_1 twins at all three corners. Ten findings came out of it. The plan reviewed had the settling runs and the edge runs in separate decks, with the edge runs planned in C++ from the settling results.
+The plan for the simulation set-up (the kit's ngspice init in every run folder, a steady-state start for each edge, a settling run and a capped edge run for each edge, the convergence check and the deck size) was read against the requirements of its issue alone and probed with short ngspice runs of the inv_2 and nand2_1 twins at all three corners. Ten findings came out of it. The plan as it was read had the settling runs and the edge runs in separate decks, with the edge runs planned in C++ from the settling results.
 
 .. list-table::
    :header-rows: 1
