@@ -360,6 +360,8 @@ Run time
 
 An earlier cold run with eight slots of the same decks (commit bfd8a31) took 537.7 s, so the figures move by about 6% between runs of one build. The first build's decks took 2,728 s of ngspice CPU for 12,409 points under ``taskset -c 0,1`` (commit 6450395). The 18 side states cost 31 s each, a deck 3.7 s and a time point 0.084 ms, of which the kit's netlists take 0.08 to 0.10 ms and the own cells 0.05 to 0.07 ms. The refinement inserts as many points as before, and the cost a point fell about fivefold.
 
+The whole of ``.ci/run`` on a clean clone of commit 95384c2 with an empty HOME under ``taskset -c 0,1`` (packages, build, characterisation, tests, convergence check and sign-off) took 8 min 24 s of wall, with 544.2 s of ngspice CPU for the tables and 44.5 s for the convergence reference, against the 45 minutes that ``make check`` may take on two cores.
+
 The budget of ``miss:budget:characterisation`` is 500 s of ngspice CPU for these four cells at three corners, which the build still misses. The projection of ``make bench`` (the two-core run above) takes one side state of each twin at ss on its kit grid and the grid's centres.
 
 .. list-table::
@@ -400,7 +402,7 @@ Each cell is projected as its side states (inv 1, nand2 2, a21oi 5, mux2 6, buf_
 Results
 -------
 
-The figures below come from ``signoff run signoff/sampledmacro.toml`` in ``make check`` on the decks of commit bfd8a31, which 1e7d4ec leaves as they are. OpenSTA reads each library with no complaint and Yosys reads it, and all 136 delay and slew items of signoff's arcs check pass, at grid points and between them. sm_inv_2 at ss_100C_1v60 is left out, because its A to Y cell_fall misses the refinement bound by 1.0107 ps against 1 ps at one centre of its final grid (slew 2.984 ns, load 2.41 fF, 34.7 ps simulated), and it stands in ``signoff/pending``. The first build's decks wrote it with 0.989 ps at the same centre, so the cell lies on the bound there.
+The figures below come from ``signoff run signoff/sampledmacro.toml`` in the run of ``.ci/run`` on a clean clone of commit 95384c2 with an empty HOME under ``taskset -c 0,1``. Its libraries are byte for byte those of ``make lib`` with eight slots. OpenSTA reads each library with no complaint and Yosys reads it, and all 136 delay and slew items of signoff's arcs check pass, at grid points and between them. sm_inv_2 at ss_100C_1v60 is left out, because its A to Y cell_fall misses the refinement bound by 1.0107 ps against 1 ps at one centre of its final grid (slew 2.984 ns, load 2.41 fF, 34.7 ps simulated), and it stands in ``signoff/pending``. The first build's decks wrote it with 0.989 ps at the same centre, so the cell lies on the bound there.
 
 .. list-table::
    :header-rows: 1
