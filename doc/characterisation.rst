@@ -146,7 +146,7 @@ Options
 
 ``smchar conventions`` takes ``--kit`` (only ``sky130hd``), ``--corner``, ``--library`` and ``--out``. ``smchar merge`` takes ``--conventions``, ``--library-name``, ``--out`` and the fragments' CSV files. ``smchar convergence`` takes the cells' convergence files and fails on a value past its bound.
 
-``smchar sample`` runs one side state of one arc at given points with the decks of the tables, or with ``--reference`` with the convergence reference's settings, and prints the four values of each point in ns and the counts of the run. It takes ``--corner``, ``--cell``, ``--conventions``, ``--library``, ``--decks``, ``--pin``, ``--output``, ``--state`` (the side state as the CSV names it, such as ``A=1``; empty for none), ``--point SLEW:LOAD`` in ns and pF as often as needed (none: the twin's grid and the centres of its cells), and the pool options. The benchmark and the offset study use it.
+``smchar sample`` runs one side state of one arc at given points with the decks of the tables, or with ``--reference`` with the convergence reference's settings, and prints the four values of each point in ns and the counts of the run. It takes ``--corner``, ``--cell``, ``--conventions``, ``--library``, ``--decks``, ``--pin``, ``--output``, ``--state`` (the side state as its label reads, such as ``A=1``, and empty for an arc without side inputs), ``--point SLEW:LOAD`` in ns and pF as often as needed (none: the twin's grid and the centres of its cells), and the pool options. The benchmark and the offset study use it.
 
 Conventions
 -----------

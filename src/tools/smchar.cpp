@@ -248,7 +248,7 @@ int main(int argc, char **argv) {
   sample_command->add_option("--decks", decks);
   sample_command->add_option("--pin", pin)->required();
   sample_command->add_option("--output", output)->required();
-  sample_command->add_option("--state", state, "side state as the CSV names it, such as 'A=1'; empty for none");
+  sample_command->add_option("--state", state, "side state as its label reads, such as 'A=1'; empty for an arc without side inputs");
   sample_command->add_option("--point", point_texts, "SLEW:LOAD in ns and pF; none: the twin grid and its centres");
   sample_command->add_flag("--reference", reference, "the convergence reference's settings");
   sample_command->add_option("--jobs", options.jobs);
