@@ -358,7 +358,7 @@ Run time
      - 0
      -
 
-An earlier cold run with eight slots of the same decks (commit bfd8a31) took 537.7 s, so the figures move by about 6% between runs of one build. The first build's decks took 2,728 s of ngspice CPU for 12,409 points under ``taskset -c 0,1`` (commit 6450395). The 18 side states cost 31 s each, a deck 3.7 s and a time point 0.084 ms, of which the kit's netlists take 0.08 to 0.10 ms and the own cells 0.05 to 0.07 ms. The refinement inserts as many points as before, and the cost a point fell about fivefold.
+An earlier cold run with eight slots of the same decks (commit bfd8a31) took 537.7 s, so the figures move by about 6% between runs of one build. The first build's decks took 2,728 s of ngspice CPU for 12,409 points under ``taskset -c 0,1`` (commit 6450395). The 18 side states cost 31 s each, a deck 3.7 s and a time point 0.084 ms (in these runs the 18 pin-capacitance decks count their CPU but not their time points, which later builds count), of which the kit's netlists take 0.08 to 0.10 ms and the own cells 0.05 to 0.07 ms. The refinement inserts as many points as before, and the cost a point fell about fivefold.
 
 The whole of ``.ci/run`` on a clean clone of commit 95384c2 with an empty HOME under ``taskset -c 0,1`` (packages, build, characterisation, tests, convergence check and sign-off) took 8 min 24 s of wall, with 544.2 s of ngspice CPU for the tables and 44.5 s for the convergence reference, against the 45 minutes that ``make check`` may take on two cores.
 

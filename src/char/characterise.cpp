@@ -527,7 +527,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
                            {"load", format_number(load * 1e-12)},
                            {"points", pincap_point(thresholds_now, slew, load, drive, setup.vdd, nodes)}});
     job.expect.points = 1;
-    job.expect.keys = {"rise_capacitance", "fall_capacitance", "rise_end", "fall_end"};
+    job.expect.keys = {"rise_capacitance", "fall_capacitance", "rise_end", "fall_end", "steps_a", "steps_b"};
     job.expect.positive_keys = {"rise_capacitance", "fall_capacitance"};
     job.expect.ranges = settled_ranges(setup.vdd);
     jobs.push_back(job);
@@ -542,10 +542,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     input.rise_capacitance = line.at("rise_capacitance") * 1e12;
     input.fall_capacitance = line.at("fall_capacitance") * 1e12;
     outcome.model.inputs.push_back(input);
-    outcome.counts.decks += 1;
-    outcome.counts.points += 1;
-    outcome.counts.cached_decks += results[j].cached ? 1 : 0;
-    outcome.counts.ngspice_cpu_seconds += results[j].ngspice_cpu_seconds;
+    tally(outcome.counts, results[j], 1);
     auto note = "state " + job_pins[j] + " slew " + format_number(slew) + " ns load " + format_number(load) + " pF";
     row({"capacitance", cell.name, "", input.name, "rise_capacitance", format_number(input.rise_capacitance), "pF",
          note});

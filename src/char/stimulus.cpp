@@ -201,13 +201,14 @@ std::string pincap_point(const Thresholds &thresholds, double slew, double load,
     auto cap = format_number(std::min(run.ramp, fastest) / kStepsPerEdge);
     auto end = run.stop * kRunPast;
     auto tag = std::string(input_rises ? "b" : "a");
-    out << clear("charge_" + tag + " end_" + tag);
+    out << clear("charge_" + tag + " end_" + tag + " steps_" + tag);
     out << "alter @vin[pwl] = " << pwl(input_rises, run.ramp, end, vdd) << "\n";
     out << "tran " << cap << " " << format_number(end) << " 0 " << cap << "\n";
     out << "meas tran charge_" << tag << " integ i(vin) from=" << format_number(kLead)
         << " to=" << format_number(run.stop) << "\n";
     out << "meas tran end_" << tag << " find v(" << nodes.output << ") at=" << format_number(run.stop) << "\n";
-    out << keep("charge_" + tag) << keep("end_" + tag);
+    out << "let steps_" << tag << " = length(time)\n";
+    out << keep("charge_" + tag) << keep("end_" + tag) << keep("steps_" + tag);
     out << "destroy all\n";
   }
   out << "let c_fall = ($charge_a) / " << swing << "\n";
@@ -215,7 +216,7 @@ std::string pincap_point(const Thresholds &thresholds, double slew, double load,
   auto end_a = nodes.output_follows_input ? "fall_end" : "rise_end";
   auto end_b = nodes.output_follows_input ? "rise_end" : "fall_end";
   out << "echo \"SM point=0 rise_capacitance=$&c_rise fall_capacitance=$&c_fall " << end_a << "=$end_a " << end_b
-      << "=$end_b\"\n";
+      << "=$end_b steps_a=$steps_a steps_b=$steps_b\"\n";
   return out.str();
 }
 

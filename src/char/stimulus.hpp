@@ -97,7 +97,7 @@ std::string arc_point(const ArcPoint &point, const SettleRun &falling, const Set
 double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, const DriveBounds &drive);
 
 // .control lines of a pin-capacitance deck; keys rise_capacitance and fall_capacitance (farads,
-// settled charge over swing) and rise_end, fall_end of the output. Each edge runs from the steady
+// settled charge over swing), rise_end and fall_end of the output, and steps_a and steps_b. Each edge runs from the steady
 // state to its settling stop under a cap of a twentieth of the faster of the ramp and the fastest
 // output edge that the bounds allow.
 std::string pincap_point(const Thresholds &thresholds, double slew, double load, const DriveBounds &drive, double vdd,

@@ -137,6 +137,15 @@ TEST_CASE("a point measures each edge from its steady state in the right sense")
   CHECK_THAT(following, ContainsSubstring(" * 0.25"));
 }
 
+TEST_CASE("a pin-capacitance deck integrates each edge from the ramp to its settling stop") {
+  DriveBounds drive{0.2, 6, 0.5, 20};
+  auto deck = pincap_point(kit_like(), 0.1, 0.0005, drive, 1.8, {"n_A", "n_Y", false});
+  auto stop = plan_settle(kit_like(), false, 0.1, 0.0005, drive).stop;
+  CHECK_THAT(deck, ContainsSubstring("meas tran charge_a integ i(vin) from=1e-12 to=" + sm::deck::format_number(stop)));
+  CHECK_THAT(deck, ContainsSubstring("unset charge_b end_b steps_b"));
+  CHECK_THAT(deck, ContainsSubstring("rise_end=$end_a fall_end=$end_b steps_a=$steps_a steps_b=$steps_b"));
+}
+
 TEST_CASE("the deck's own plan of an edge run must be the plan's rule") {
   auto plan = plan_edge(1e-10, {3e-10, 1e-10}, 1.0);
   sm::measure::PointValues line{{"rise_last", 3e-10}, {"rise_edge", 1e-10}, {"rise_cap", plan.cap},
