@@ -207,6 +207,77 @@ std::vector<std::string> pins(const ExprPtr &expr) {
   return {names.begin(), names.end()};
 }
 
+namespace {
+
+std::string joined(const ExprPtr &expr, const std::string &separator,
+                   std::string (*render)(const ExprPtr &)) {
+  std::string out;
+  for (const auto &operand : expr->operands) out += (out.empty() ? "" : separator) + render(operand);
+  return "(" + out + ")";
+}
+
+std::string verilog_operand(const ExprPtr &expr) {
+  switch (expr->kind) {
+    case Kind::Constant:
+      return expr->constant ? "1'b1" : "1'b0";
+    case Kind::Pin:
+      return expr->pin;
+    case Kind::Not:
+      return "~" + verilog_operand(expr->operands.front());
+    case Kind::And:
+      return joined(expr, " & ", verilog_operand);
+    case Kind::Or:
+      return joined(expr, " | ", verilog_operand);
+    case Kind::Xor:
+      return joined(expr, " ^ ", verilog_operand);
+  }
+  throw FunctionError("verilog_expression: unknown expression kind");
+}
+
+std::string sdf_operand(const ExprPtr &expr) {
+  switch (expr->kind) {
+    case Kind::Constant:
+      return expr->constant ? "1'b1" : "1'b0";
+    case Kind::Pin:
+      return expr->pin + " == 1'b1";
+    case Kind::Not: {
+      const auto &inner = expr->operands.front();
+      if (inner->kind == Kind::Pin) return inner->pin + " == 1'b0";
+      return "!(" + sdf_operand(inner) + ")";
+    }
+    case Kind::And:
+      return joined(expr, " && ", sdf_operand);
+    case Kind::Or:
+      return joined(expr, " || ", sdf_operand);
+    case Kind::Xor:
+      return joined(expr, " ^ ", sdf_operand);
+  }
+  throw FunctionError("sdf_condition: unknown expression kind");
+}
+
+// the outer brackets of a bracketed whole are dropped
+std::string unbracketed(const std::string &text) {
+  if (text.size() < 2 || text.front() != '(' || text.back() != ')') return text;
+  int depth = 0;
+  for (std::size_t i = 0; i + 1 < text.size(); ++i) {
+    depth += text[i] == '(' ? 1 : text[i] == ')' ? -1 : 0;
+    if (depth == 0) return text;
+  }
+  return text.substr(1, text.size() - 2);
+}
+
+}  // namespace
+
+std::string verilog_expression(const ExprPtr &expr) {
+  if (!expr) throw FunctionError("verilog_expression: no expression");
+  return unbracketed(verilog_operand(expr));
+}
+
+std::string sdf_condition(const ExprPtr &expr) {
+  if (!expr) throw FunctionError("sdf_condition: no expression");
+  return unbracketed(sdf_operand(expr));
+}
+
 std::string liberty_name(Sense sense) {
   switch (sense) {
     case Sense::PositiveUnate:

@@ -20,6 +20,11 @@ ExprPtr parse(const std::string &text);  // throws FunctionError naming the text
 bool evaluate(const ExprPtr &expr, const std::map<std::string, bool> &values);  // throws on an unset pin
 std::vector<std::string> pins(const ExprPtr &expr);  // sorted, unique
 
+// the expression as a Verilog operand (~ & | ^, fully bracketed) and as an SDF condition
+// (A0 == 1'b0 && A1 == 1'b1), the form that sdf_cond takes
+std::string verilog_expression(const ExprPtr &expr);
+std::string sdf_condition(const ExprPtr &expr);
+
 enum class Sense { PositiveUnate, NegativeUnate, NonUnate };
 std::string liberty_name(Sense sense);  // positive_unate, negative_unate, non_unate
 

@@ -219,3 +219,18 @@ TEST_CASE("a pin missing from the input list throws naming it", "[arcs][find]") 
   CHECK_THROWS_AS(find_arcs("Y", "!(A&", {"A"}), FunctionError);
   CHECK_THROWS_AS(find_arcs("Y", "!A", {"A", "A"}), FunctionError);
 }
+
+TEST_CASE("functions render as Verilog operands and SDF conditions", "[arcs][render]") {
+  CHECK(verilog_expression(parse("!A")) == "~A");
+  CHECK(verilog_expression(parse("(A0&!S)|(A1&S)")) == "(A0 & ~S) | (A1 & S)");
+  CHECK(verilog_expression(parse("!((A1&A2)|B1)")) == "~((A1 & A2) | B1)");
+  CHECK(verilog_expression(parse("A^B'")) == "A ^ ~B");
+  CHECK(verilog_expression(parse("A|1")) == "A | 1'b1");
+
+  CHECK(sdf_condition(parse("!A0&A1")) == "A0 == 1'b0 && A1 == 1'b1");
+  CHECK(sdf_condition(parse("A0&!A1")) == "A0 == 1'b1 && A1 == 1'b0");
+  CHECK(sdf_condition(parse("B")) == "B == 1'b1");
+  CHECK(sdf_condition(parse("A|!(B&C)")) == "A == 1'b1 || !((B == 1'b1 && C == 1'b1))");
+  CHECK_THROWS_AS(verilog_expression(nullptr), FunctionError);
+  CHECK_THROWS_AS(sdf_condition(nullptr), FunctionError);
+}
