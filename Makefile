@@ -1,8 +1,4 @@
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-OWN_LIBRARY := sm_cells
-TWIN_LIBRARY := sm_twins
-OWN_CELLS := sm_inv_2 sm_nand2_1
-TWIN_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1
 KIT := sky130hd
 
 JOBS ?= $(shell nproc)
@@ -15,6 +11,12 @@ FRAG_ROOT ?= build/frag
 RUN_ROOT ?= build/run
 DECKS := decks/arc.sp decks/pincap.sp
 LIBRARY_SPEC := cells/library.toml
+CELL_LIST := build/cells.mk
+
+# OWN_LIBRARY, TWIN_LIBRARY, OWN_CELLS and TWIN_CELLS, read from the library description
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(CELL_LIST)
+endif
 
 CELLS := $(OWN_CELLS) $(TWIN_CELLS)
 FRAGMENTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
@@ -37,6 +39,10 @@ $(SMCHAR): $(SOURCES)
 	cmake --build $(CMAKE_DIR) --target smchar -j$(JOBS)
 	touch $@
 
+$(CELL_LIST): $(LIBRARY_SPEC) $(SMCHAR)
+	$(SMCHAR) cells --library $(LIBRARY_SPEC) > $@.part
+	mv $@.part $@
+
 conventions: $(foreach corner,$(CORNERS),build/conventions/$(corner).json)
 
 build/conventions/%.json: $(LIBRARY_SPEC) $(SMCHAR)
@@ -58,8 +64,11 @@ build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(foreach cell,$(3),build/
 	$(SMCHAR) merge --conventions build/conventions/$(2).json --library-name $(1)__$(2) --out $$@ \
 	  $(foreach cell,$(3),build/frag/$(2)/$(cell).csv)
 endef
+# the cell list is read before these rules are made
+ifneq ($(OWN_LIBRARY),)
 $(foreach corner,$(CORNERS),$(eval $(call merge_rule,$(OWN_LIBRARY),$(corner),$(OWN_CELLS))))
 $(foreach corner,$(CORNERS),$(eval $(call merge_rule,$(TWIN_LIBRARY),$(corner),$(TWIN_CELLS))))
+endif
 
 lib: $(LIBRARIES)
 

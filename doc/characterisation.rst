@@ -236,16 +236,52 @@ An arc deck holds points of one side state. The points of a refinement batch are
 Convergence check
 ~~~~~~~~~~~~~~~~~
 
-After each arc is refined, every side state is run again at six points of its final grid with a quarter of the step cap and reltol 1e-5, ten times tighter. The reference runs its own settling runs, so it shares no value with the run that it checks. The points are the four corners of the grid and two interior grid points, the one whose input ramp is nearest its rise_transition and the one nearest its fall_transition, by |ln(ramp / transition)|. There the edge run's cap passes from the ramp to the output edge. A tie keeps the first point in slew and load order, and the second pick passes over the first.
+After the arcs of a pin are refined, every side state of the pin is run again at six points of the largest grid that it was refined on, or of the twin's grid for a state that was only confirmed, with a quarter of the step cap and reltol 1e-5, ten times tighter. The reference runs its own settling runs, so it shares no value with the run that it checks. The points are the four corners of the grid and two interior grid points, the one whose input ramp is nearest its rise_transition and the one nearest its fall_transition, by |ln(ramp / transition)|. There the edge run's cap passes from the ramp to the output edge. A tie keeps the first point in slew and load order, and the second pick passes over the first.
 
 Each of cell_rise, cell_fall, rise_transition and fall_transition must lie within 0.5% of the reference or 0.2 ps, whichever is larger. The values go to ``build/frag/CORNER/CELL.convergence.csv``, and ``make convergence``, which ``make check`` runs, reads every cell's file at every corner with ``smchar convergence``. It prints the worst value of each cell and corner and fails on any value past its bound, on a missing or garbled file and on a file without a point.
 
 Arcs
 ----
 
-Arcs follow from the function strings of ``cells/library.toml``, and for the twins from the kit's Liberty. For an output and an input, a side state is an assignment of the other inputs under which a change of the input changes the output. The sense follows from the direction of that change. Each side state of an arc is simulated in decks of its own.
+Arcs follow from the function strings of ``cells/library.toml``. For an output and an input, a side state is an assignment of the other inputs under which a change of the input changes the output. The sense follows from the direction of that change. Each side state is simulated in decks of its own, and every state of a pin is run once for all the written arcs that hold it.
 
-An arc is written without a when condition. At each point it takes, for each output edge, the larger delay over its side states together with the slew of that same state. The rising and falling edges are chosen separately, and a tie keeps the first state.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Side states
+     - Sense
+   * - sm_a21oi_1
+     - A1 to Y, A2 to Y
+     - one each (A2=1 B1=0, A1=1 B1=0)
+     - negative_unate
+   * - sm_a21oi_1
+     - B1 to Y
+     - A1=0 A2=0, A1=0 A2=1, A1=1 A2=0
+     - negative_unate
+   * - sm_mux2_1
+     - A0 to X, A1 to X
+     - two each (the other data input low or high)
+     - positive_unate
+   * - sm_mux2_1
+     - S to X
+     - A0=0 A1=1 (X follows S), A0=1 A1=0 (X inverts S)
+     - non_unate
+
+An arc without a when condition takes, at each point and for each output edge, the larger delay over its side states together with the slew of that same state. The rising and falling edges are chosen separately, and a tie keeps the first state.
+
+Slowest side state
+~~~~~~~~~~~~~~~~~~
+
+Every side state of an arc is run on the twin's grid and the centres of its cells (85 points on a 7 by 7 grid). The states that are slowest in cell_rise or in cell_fall at one of those points or more are refined together, and the table takes the slowest of them at each point. Where one state is slowest at every one of those points, it is the only state refined. The other states are then run at the centres and the four corners of the final grid. Where one of them is slower there than every refined state, at a single point or more, it joins the refined states, the refinement is run again, and the table takes the slowest state point by point. A state is slower when its cell_rise or cell_fall is greater, so a tie keeps the refined state. No point of a state is run twice. ``refine_states`` in ``src/char/side_states.cpp`` holds the rule, and each arc's outcome is written to the fragment's CSV as a ``side_states`` row naming the refined and the confirmed states and the number of rounds.
+
+When conditions
+~~~~~~~~~~~~~~~
+
+A cell may ask for conditional arcs of a pin by listing when expressions over the pin's side inputs in ``cells/library.toml`` (``when = { S = ["!A0&A1", "A0&!A1"] }`` for sm_mux2_1). Each expression makes an arc of the states that it allows, with the sense of those states and an sdf_cond in SDF's condition syntax (``A0 == 1'b0 && A1 == 1'b1``). The default arc of all the pin's states is written after the conditional ones. An expression that does not parse, names a pin that is not a side input or allows no state fails the library description and names the cell and the expression.
+
+The twins follow the timing groups of the kit's Liberty for the same cell, in the kit's order. A group takes the states of its pin whose direction fits its timing_sense and which its when allows. The kit's mux2_1 times S to X in two groups without a when, one positive_unate and one negative_unate, so its twin holds each of the two states of S in an arc of its own. A group that no state fits, or an arc of the function that the kit does not time, fails the run.
 
 Grid refinement
 ---------------

@@ -209,6 +209,14 @@ std::vector<std::string> pins(const ExprPtr &expr) {
 
 namespace {
 
+Sense sense_of(const std::vector<SideState> &states) {
+  bool any_follows = false;
+  bool any_inverts = false;
+  for (const auto &state : states) (state.output_follows_input ? any_follows : any_inverts) = true;
+  if (any_follows && any_inverts) return Sense::NonUnate;
+  return any_follows ? Sense::PositiveUnate : Sense::NegativeUnate;
+}
+
 std::string joined(const ExprPtr &expr, const std::string &separator,
                    std::string (*render)(const ExprPtr &)) {
   std::string out;
@@ -360,23 +368,76 @@ std::vector<Arc> find_arcs(const std::string &output, const std::string &functio
     }
     if (arc.states.empty()) continue;
 
-    // sense from the directions
-    bool any_follows = false;
-    bool any_inverts = false;
-    for (const auto &state : arc.states) {
-      if (state.output_follows_input)
-        any_follows = true;
-      else
-        any_inverts = true;
-    }
-    if (any_follows && any_inverts)
-      arc.sense = Sense::NonUnate;
-    else
-      arc.sense = any_follows ? Sense::PositiveUnate : Sense::NegativeUnate;
+    arc.sense = sense_of(arc.states);
 
     arcs.push_back(std::move(arc));
   }
   return arcs;
+}
+
+namespace {
+
+std::string arc_name(const Arc &arc) { return "arc " + arc.related_pin + " to " + arc.output; }
+
+// the states of an arc that a when expression allows
+std::vector<SideState> allowed_states(const Arc &arc, const std::string &when) {
+  ExprPtr expr;
+  try {
+    expr = parse(when);
+  } catch (const FunctionError &error) {
+    throw FunctionError(arc_name(arc) + ": when " + error.what());
+  }
+  std::set<std::string> sides;
+  if (!arc.states.empty())
+    for (const auto &[pin, value] : arc.states.front().others) sides.insert(pin);
+  for (const auto &pin : pins(expr))
+    if (!sides.count(pin))
+      throw FunctionError(arc_name(arc) + ": when \"" + when + "\" names " + pin + ", which is not a side input");
+  std::vector<SideState> out;
+  for (const auto &state : arc.states)
+    if (evaluate(expr, state.others)) out.push_back(state);
+  return out;
+}
+
+}  // namespace
+
+std::vector<Arc> conditional_arcs(const Arc &arc, const std::vector<std::string> &conditions) {
+  std::vector<Arc> out;
+  for (const auto &when : conditions) {
+    Arc split = arc;
+    split.states = allowed_states(arc, when);
+    if (split.states.empty())
+      throw FunctionError(arc_name(arc) + ": when \"" + when + "\" allows no side state");
+    split.sense = sense_of(split.states);
+    split.when = when;
+    split.sdf_cond = sdf_condition(parse(when));
+    out.push_back(split);
+  }
+  return out;
+}
+
+Arc kit_arc(const Arc &arc, const KitTiming &timing) {
+  if (timing.related_pin != arc.related_pin || timing.output != arc.output)
+    throw FunctionError(arc_name(arc) + ": the kit's timing group is of " + timing.related_pin + " to " +
+                        timing.output);
+  Arc out = arc;
+  out.states = timing.when.empty() ? arc.states : allowed_states(arc, timing.when);
+  if (timing.sense == "positive_unate" || timing.sense == "negative_unate") {
+    bool follows = timing.sense == "positive_unate";
+    std::vector<SideState> kept;
+    for (const auto &state : out.states)
+      if (state.output_follows_input == follows) kept.push_back(state);
+    out.states = kept;
+  } else if (timing.sense != "non_unate") {
+    throw FunctionError(arc_name(arc) + ": the kit's timing_sense \"" + timing.sense + "\" is not known");
+  }
+  if (out.states.empty())
+    throw FunctionError(arc_name(arc) + ": no side state fits the kit's " + timing.sense +
+                        (timing.when.empty() ? std::string() : " when \"" + timing.when + "\""));
+  out.sense = sense_of(out.states);
+  out.when = timing.when;
+  out.sdf_cond = timing.sdf_cond;
+  return out;
 }
 
 }  // namespace sm::arcs

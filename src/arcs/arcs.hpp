@@ -40,10 +40,28 @@ struct Arc {
   std::string related_pin;
   Sense sense = Sense::PositiveUnate;
   std::vector<SideState> states;
+  std::string when;      // "" for an arc that holds every state it was split from
+  std::string sdf_cond;
 };
 
 // every arc of a combinational function; an input that the output does not depend on gives none
 std::vector<Arc> find_arcs(const std::string &output, const std::string &function,
                            const std::vector<std::string> &inputs);
+
+// One arc of an arc's side states for each when expression over its side inputs, with the states
+// that the expression allows, its sense from theirs and its sdf_cond. A garbled expression, one
+// naming a pin that is not a side input, or one that allows no state throws naming the expression.
+std::vector<Arc> conditional_arcs(const Arc &arc, const std::vector<std::string> &conditions);
+
+// a timing group of a kit cell, as its Liberty states it
+struct KitTiming {
+  std::string output, related_pin;
+  std::string sense;  // positive_unate, negative_unate or non_unate
+  std::string when, sdf_cond;
+};
+
+// the arc that a kit timing group describes: the states of the found arc whose direction fits
+// the group's sense and which its when allows; throws when none does or the sense is unknown
+Arc kit_arc(const Arc &arc, const KitTiming &timing);
 
 }  // namespace sm::arcs

@@ -13,6 +13,7 @@
 
 #include "arcs/arcs.hpp"
 #include "char/convergence.hpp"
+#include "char/side_states.hpp"
 #include "char/stimulus.hpp"
 #include "deck/deck.hpp"
 
@@ -94,7 +95,7 @@ struct ArcContext {
   DriveBounds drive;
   const pool::Options *options = nullptr;
   Counts *counts = nullptr;
-  std::map<Point, std::vector<Values>> by_state;
+  std::vector<std::map<Point, Values>> measured;  // every state of the arc, by the index into arc->states
   int batch = 0;
 };
 
@@ -161,16 +162,15 @@ void tally(Counts &counts, const pool::Result &result, int points) {
   for (const auto &line : result.points) counts.steps += line.at("steps_a") + line.at("steps_b");
 }
 
-// settling and edge runs at the points of each side state; share and reltol are those of the
-// tables or of the convergence reference
-std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vector<Point> &points,
-                                             const std::vector<std::size_t> &states, double share, double reltol,
-                                             Counts &counts, const std::string &tag) {
+// settling and edge runs of each listed side state at its listed points; share and reltol are
+// those of the tables or of the convergence reference
+std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vector<StateRequest> &requests,
+                                             double share, double reltol, Counts &counts, const std::string &tag) {
   const auto &setup = *context.setup;
   std::vector<pool::Job> jobs;
   std::vector<std::pair<std::size_t, std::vector<Point>>> plan;
-  for (std::size_t position = 0; position < states.size(); ++position) {
-    auto state = states[position];
+  for (std::size_t position = 0; position < requests.size(); ++position) {
+    const auto &[state, points] = requests[position];
     std::vector<std::array<SettleRun, 2>> runs;
     std::vector<double> costs;
     for (const auto &[slew, load] : points) {
@@ -206,10 +206,10 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
   }
 
   auto results = pool::run(jobs, *context.options);
-  std::vector<std::map<Point, Values>> out(states.size());
+  std::vector<std::map<Point, Values>> out(requests.size());
   for (std::size_t j = 0; j < results.size(); ++j) {
     const auto &[position, block] = plan[j];
-    bool follows = context.arc->states[states[position]].output_follows_input;
+    bool follows = context.arc->states[requests[position].first].output_follows_input;
     tally(counts, results[j], static_cast<int>(block.size()));
     for (std::size_t k = 0; k < block.size(); ++k) {
       const auto &line = results[j].points[k];
@@ -238,45 +238,47 @@ ArcContext arc_context(const CellSpec &cell, const CornerSetup &setup, const arc
   return context;
 }
 
-std::vector<std::size_t> every_state(const arcs::Arc &arc) {
-  std::vector<std::size_t> states(arc.states.size());
-  for (std::size_t state = 0; state < states.size(); ++state) states[state] = state;
-  return states;
+// the tables' runs of the states of one written arc, through the store of every state of its pin
+StateMeasure table_measure(ArcContext &context, const std::vector<std::size_t> &family_states) {
+  return [&context, family_states](const std::vector<StateRequest> &requests) {
+    ++context.batch;
+    std::vector<StateRequest> missing;
+    for (const auto &[state, points] : requests) {
+      auto family = family_states.at(state);
+      std::vector<Point> wanted;
+      for (const auto &point : points)
+        if (!context.measured[family].count(point)) wanted.push_back(point);
+      if (!wanted.empty()) missing.emplace_back(family, wanted);
+    }
+    auto measured = measure(context, missing, 1.0, kReltol, *context.counts, "edges");
+    for (std::size_t k = 0; k < missing.size(); ++k)
+      for (const auto &[point, values] : measured[k]) context.measured[missing[k].first][point] = values;
+
+    std::vector<std::map<Point, Values>> out;
+    for (const auto &[state, points] : requests) {
+      std::map<Point, Values> values;
+      for (const auto &point : points) values[point] = context.measured[family_states.at(state)].at(point);
+      out.push_back(values);
+    }
+    return out;
+  };
 }
 
-std::map<Point, Values> evaluate(ArcContext &context, const std::vector<Point> &wanted) {
-  auto points = wanted;
-  std::sort(points.begin(), points.end());
+// the reference run at the sample points of each side state, on the grid that the state was run on
+std::vector<ConvergenceRow> convergence(ArcContext &context, const std::vector<table::Grid> &grids, Counts &counts) {
   ++context.batch;
-  auto states = every_state(*context.arc);
-
-  auto measured = measure(context, points, states, 1.0, kReltol, *context.counts, "edges");
-  for (const auto &point : points) {
-    auto &values = context.by_state[point];
-    values.resize(states.size());
-    for (auto state : states) values[state] = measured[state].at(point);
-  }
-
-  std::map<Point, Values> out;
-  for (const auto &point : points) out[point] = table::slowest(context.by_state.at(point));
-  return out;
-}
-
-// the reference run at the sample points of every side state of a refined arc
-std::vector<ConvergenceRow> convergence(ArcContext &context, const table::Grid &grid, Counts &counts) {
-  ++context.batch;
-  auto states = every_state(*context.arc);
-  std::vector<std::vector<Point>> samples;
-  for (auto state : states)
-    samples.push_back(convergence_points(
-        grid, [&](const Point &point) { return context.by_state.at(point)[state]; },
-        (context.thresholds.upper_rise - context.thresholds.lower_rise) / 100.0));
+  auto span = (context.thresholds.upper_rise - context.thresholds.lower_rise) / 100.0;
+  std::vector<StateRequest> requests;
+  for (std::size_t state = 0; state < grids.size(); ++state)
+    requests.emplace_back(state, convergence_points(
+                                     grids[state], [&](const Point &point) { return context.measured[state].at(point); },
+                                     span));
+  auto reference = measure(context, requests, kReferenceShare, kReferenceReltol, counts, "reference");
 
   std::vector<ConvergenceRow> rows;
-  for (auto state : states) {
-    auto reference = measure(context, samples[state], {state}, kReferenceShare, kReferenceReltol, counts,
-                             "reference")[0];
-    for (const auto &point : samples[state])
+  for (std::size_t k = 0; k < requests.size(); ++k) {
+    const auto &[state, points] = requests[k];
+    for (const auto &point : points)
       for (int figure = 0; figure < 4; ++figure) {
         ConvergenceRow row;
         row.cell = context.cell->name;
@@ -287,8 +289,8 @@ std::vector<ConvergenceRow> convergence(ArcContext &context, const table::Grid &
         row.slew = point.first;
         row.load = point.second;
         row.figure = table::kFigureNames[figure];
-        row.value = context.by_state.at(point)[state][figure];
-        row.reference = reference.at(point)[figure];
+        row.value = context.measured[state].at(point)[figure];
+        row.reference = reference[k].at(point)[figure];
         rows.push_back(row);
       }
   }
@@ -302,15 +304,36 @@ double mean_delay(const std::array<table::Table, 4> &tables) {
   return rise.empty() ? 0 : sum / static_cast<double>(rise.size());
 }
 
-std::size_t slowest_state(const ArcContext &context, const table::Grid &grid) {
-  std::vector<double> sums(context.arc->states.size(), 0.0);
+// over the start grid, where every state of the arc was run
+std::size_t slowest_state(const ArcContext &context, const std::vector<std::size_t> &states, const table::Grid &grid) {
+  std::vector<double> sums(states.size(), 0.0);
   for (std::size_t state = 0; state < sums.size(); ++state)
     for (double slew : grid.slews)
       for (double load : grid.loads) {
-        const auto &values = context.by_state.at({slew, load}).at(state);
+        const auto &values = context.measured.at(states[state]).at({slew, load});
         sums[state] += std::max(values[table::CellRise], values[table::CellFall]);
       }
-  return first_greatest(sums);
+  return states[first_greatest(sums)];
+}
+
+// indices of an arc's states among the states of its pin's every-state arc
+std::vector<std::size_t> family_indices(const arcs::Arc &family, const arcs::Arc &arc) {
+  std::vector<std::size_t> out;
+  for (const auto &state : arc.states) {
+    auto found = std::find_if(family.states.begin(), family.states.end(),
+                              [&](const arcs::SideState &candidate) { return candidate.label() == state.label(); });
+    if (found == family.states.end())
+      throw std::runtime_error("arc " + arc.related_pin + " to " + arc.output + " holds a state its pin does not have");
+    out.push_back(static_cast<std::size_t>(found - family.states.begin()));
+  }
+  return out;
+}
+
+std::string state_list(const arcs::Arc &family, const std::vector<std::size_t> &arc_states,
+                       const std::vector<std::size_t> &picked) {
+  std::string out;
+  for (auto state : picked) out += (out.empty() ? "" : ", ") + state_label(family.states.at(arc_states.at(state)));
+  return out.empty() ? "none" : out;
 }
 
 }  // namespace
@@ -434,9 +457,9 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
   };
 
   struct Done {
-    arcs::Arc arc;
+    std::string related_pin, output;
     table::RefineResult result;
-    std::size_t slowest = 0;
+    arcs::SideState slowest;
   };
   std::vector<Done> done;
 
@@ -444,26 +467,66 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     liberty::OutputPinModel pin;
     pin.name = output;
     pin.function = function;
-    for (const auto &arc : arcs::find_arcs(output, function, cell.inputs)) {
-      auto context = arc_context(cell, setup, arc, drive, options, outcome.counts);
-      outcome.side_states += static_cast<int>(arc.states.size());
 
-      auto result = table::refine(start, [&](const std::vector<Point> &points) { return evaluate(context, points); });
-      for (const auto &line : convergence(context, result.grid, outcome.convergence_counts))
+    // every state of a pin is run once, for all the written arcs that hold it
+    auto families = arcs::find_arcs(output, function, cell.inputs);
+    std::vector<ArcContext> contexts;
+    std::vector<std::vector<table::Grid>> state_grids;
+    for (const auto &family : families) {
+      contexts.push_back(arc_context(cell, setup, family, drive, options, outcome.counts));
+      contexts.back().measured.resize(family.states.size());
+      state_grids.emplace_back(family.states.size(), start);
+      outcome.side_states += static_cast<int>(family.states.size());
+    }
+    std::vector<bool> checked(families.size(), false);
+    auto check_convergence = [&](std::size_t family) {
+      if (checked[family]) return;
+      checked[family] = true;
+      for (const auto &line : convergence(contexts[family], state_grids[family], outcome.convergence_counts))
         outcome.convergence_rows.push_back(line);
+    };
+    auto family_of = [&](const std::string &related_pin) {
+      for (std::size_t f = 0; f < families.size(); ++f)
+        if (families[f].related_pin == related_pin) return f;
+      throw std::runtime_error("cell " + cell.name + ": no arc of " + related_pin + " to " + output);
+    };
+
+    auto written = cell_arcs(cell, output);
+    for (std::size_t a = 0; a < written.size(); ++a) {
+      const auto &arc = written[a];
+      auto f = family_of(arc.related_pin);
+      auto &context = contexts[f];
+      auto indices = family_indices(families[f], arc);
+      auto refinement = refine_states(start, indices.size(), table_measure(context, indices));
+      const auto &result = refinement.result;
+      for (auto state : refinement.refined) {
+        auto &grid = state_grids[f][indices[state]];
+        if (result.grid.slews.size() * result.grid.loads.size() > grid.slews.size() * grid.loads.size())
+          grid = result.grid;
+      }
+      bool last_of_pin = std::none_of(written.begin() + static_cast<long>(a) + 1, written.end(),
+                                      [&](const arcs::Arc &later) { return later.related_pin == arc.related_pin; });
+      if (last_of_pin || !result.converged) check_convergence(f);
+
+      auto when = arc.when.empty() ? std::string() : " when " + arc.when;
       const auto &residual = result.residual;
       row({"refinement", cell.name, output, arc.related_pin, "residual_" + residual.figure,
            format_number(residual.error), "ns",
            "relative " + format_number(residual.relative) + " bound " + format_number(residual.bound) + " at slew " +
                format_number(residual.at.first) + " load " + format_number(residual.at.second) + " simulated " +
-               format_number(residual.simulated) + " bilinear " + format_number(residual.bilinear)});
+               format_number(residual.simulated) + " bilinear " + format_number(residual.bilinear) + when});
       row({"refinement", cell.name, output, arc.related_pin, "grid",
            std::to_string(result.grid.slews.size()) + "x" + std::to_string(result.grid.loads.size()), "",
            "passes " + std::to_string(result.passes) + " points " + std::to_string(result.points_simulated) +
-               " side states " + std::to_string(arc.states.size())});
+               " side states " + std::to_string(arc.states.size()) + when});
+      row({"side_states", cell.name, output, arc.related_pin, "refined", std::to_string(refinement.refined.size()), "",
+           "refined " + state_list(families[f], indices, refinement.refined) + "; confirmed " +
+               state_list(families[f], indices, refinement.confirmed) + " at " +
+               std::to_string(refinement.sampled) + " sampled and " + std::to_string(refinement.confirming) +
+               " confirming points; rounds " + std::to_string(refinement.rounds) + when});
       if (!result.converged) {
         outcome.written = false;
-        outcome.omitted_reason = "arc " + arc.related_pin + " to " + output + ": " + residual.figure +
+        outcome.omitted_reason = "arc " + arc.related_pin + " to " + output + when + ": " + residual.figure +
                                  " still misses by " + format_number(residual.error * 1e3) + " ps (" +
                                  format_number(residual.relative * 100) + "%) after " +
                                  std::to_string(result.passes) + " passes";
@@ -473,14 +536,17 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       liberty::TimingModel timing;
       timing.related_pin = arc.related_pin;
       timing.timing_sense = arcs::liberty_name(arc.sense);
+      timing.when = arc.when;
+      timing.sdf_cond = arc.sdf_cond;
       timing.cell_rise = result.tables[table::CellRise];
       timing.cell_fall = result.tables[table::CellFall];
       timing.rise_transition = result.tables[table::RiseTransition];
       timing.fall_transition = result.tables[table::FallTransition];
       pin.timing.push_back(timing);
 
-      done.push_back({arc, result, slowest_state(context, result.grid)});
+      done.push_back({arc.related_pin, output, result, families[f].states[slowest_state(context, indices, start)]});
     }
+
     // every arc must allow the limit, so the output keeps the smallest
     double limit = 1e300;
     for (const auto &timing : pin.timing)
@@ -502,14 +568,14 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     std::vector<const Done *> arcs_of_pin;
     std::vector<double> delays;
     for (const auto &item : done)
-      if (item.arc.related_pin == input) {
+      if (item.related_pin == input) {
         arcs_of_pin.push_back(&item);
         delays.push_back(mean_delay(item.result.tables));
       }
     if (arcs_of_pin.empty()) throw std::runtime_error("cell " + cell.name + ": input " + input + " has no arc");
     const Done *slowest = arcs_of_pin[first_greatest(delays)];
-    const auto &state = slowest->arc.states[slowest->slowest];
-    Nodes nodes{node(input), node(slowest->arc.output), state.output_follows_input};
+    const auto &state = slowest->slowest;
+    Nodes nodes{node(input), node(slowest->output), state.output_follows_input};
     pool::Job job;
     job.name = job_tag(cell.name + "_" + input + "_pincap");
     job.deck = deck::fill(setup.pincap_template,
@@ -523,7 +589,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
                            {"pin", node(input)},
                            {"connections", wiring},
                            {"subckt", subckt.name},
-                           {"output", node(slowest->arc.output)},
+                           {"output", node(slowest->output)},
                            {"load", format_number(load * 1e-12)},
                            {"points", pincap_point(thresholds_now, slew, load, drive, setup.vdd, nodes)}});
     job.expect.points = 1;
@@ -531,7 +597,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     job.expect.positive_keys = {"rise_capacitance", "fall_capacitance"};
     job.expect.ranges = settled_ranges(setup.vdd);
     jobs.push_back(job);
-    job_pins.push_back(input + " " + state.label() + " output " + slowest->arc.output);
+    job_pins.push_back(input + " " + state.label() + " output " + slowest->output);
   }
 
   auto results = pool::run(jobs, options);
@@ -586,7 +652,7 @@ Sample sample(const CellSpec &cell, const CornerSetup &setup, const DriveBounds 
 
   Sample out;
   auto context = arc_context(cell, setup, *chosen, drive, options, out.counts);
-  auto values = measure(context, points, {*index}, reference ? kReferenceShare : 1.0,
+  auto values = measure(context, {{*index, points}}, reference ? kReferenceShare : 1.0,
                         reference ? kReferenceReltol : kReltol, out.counts, reference ? "reference" : "edges")[0];
   for (const auto &point : points) out.values.emplace_back(point, values.at(point));
   return out;

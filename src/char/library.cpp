@@ -33,9 +33,12 @@ std::vector<std::string> strings(const toml::table &table, const std::string &ke
 }
 
 void check_functions(const CellSpec &cell) {
+  for (const auto &[pin, conditions] : cell.conditions)
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+      throw SpecError("cell " + cell.name + ": when conditions for " + pin + ", which is not an input");
   for (const auto &[output, function] : cell.functions) {
     try {
-      arcs::find_arcs(output, function, cell.inputs);
+      cell_arcs(cell, output);
     } catch (const arcs::FunctionError &error) {
       throw SpecError("cell " + cell.name + ", output " + output + ": " + error.what());
     }
@@ -78,7 +81,8 @@ LibrarySpec read_library(const std::string &path) {
   library.own_library = required<std::string>(*own, "library", path + " [own]");
   library.twin_library = required<std::string>(*twins, "library", path + " [twins]");
   library.twin_netlist = deck::expand_environment(required<std::string>(*twins, "netlist", path + " [twins]"));
-  library.twins = strings(*twins, "cells", path + " [twins]");
+  if (twins->contains("cells"))
+    throw SpecError(path + ": [twins] lists no cells, because each cell names its own twin");
   auto defaults = *deck;
 
   auto cells = root["cell"].as_array();
@@ -106,11 +110,27 @@ LibrarySpec read_library(const std::string &path) {
     }
     for (const auto &pin : pins)
       if (!cell.functions.count(pin)) cell.inputs.push_back(pin);
+    if (auto when = (*table)["when"]; when) {
+      auto conditions = when.as_table();
+      if (!conditions) throw SpecError(where + ": when is not a table of pins");
+      for (const auto &[pin, list] : *conditions) {
+        auto array = list.as_array();
+        if (!array || array->empty()) throw SpecError(where + ": when of " + std::string(pin.str()) + " is no list");
+        for (const auto &item : *array) {
+          auto text = item.value<std::string>();
+          if (!text) throw SpecError(where + ": when of " + std::string(pin.str()) + " holds a non-string");
+          cell.conditions[std::string(pin.str())].push_back(*text);
+        }
+      }
+    }
     for (const auto &[output, function] : cell.functions)
       if (std::find(pins.begin(), pins.end(), output) == pins.end())
         throw SpecError(where + ": function for " + output + ", which is not among its pins");
-    if (std::find(library.twins.begin(), library.twins.end(), cell.twin) == library.twins.end())
-      throw SpecError(where + ": twin " + cell.twin + " is not among [twins] cells");
+    for (const auto &other : library.own)
+      if (other.name == cell.name || other.twin == cell.twin)
+        throw SpecError(where + ": " + (other.name == cell.name ? "the name" : "twin " + cell.twin) +
+                        " is entered twice");
+    library.twins.push_back(cell.twin);
     check_functions(cell);
     library.own.push_back(cell);
   }
@@ -141,6 +161,20 @@ nlohmann::json twin_descriptions(const std::string &kit_liberty_path, const std:
         if (!function || function->values.empty())
           throw SpecError("kit cell " + name + " output " + pin_name + " has no function");
         description["functions"][pin_name] = function->values[0];
+        for (const auto *timing : pin->groups_of("timing")) {
+          auto text = [&](const char *key) {
+            auto attribute = timing->attribute(key);
+            return attribute && !attribute->values.empty() ? attribute->values[0] : std::string();
+          };
+          if (text("related_pin").empty() || text("timing_sense").empty())
+            throw SpecError("kit cell " + name + " output " + pin_name + " has a timing group without related_pin or timing_sense");
+          description["timing"].push_back({{"output", pin_name},
+                                           {"related_pin", text("related_pin")},
+                                           {"timing_sense", text("timing_sense")},
+                                           {"timing_type", text("timing_type")},
+                                           {"when", text("when")},
+                                           {"sdf_cond", text("sdf_cond")}});
+        }
       } else {
         throw SpecError("kit cell " + name + " pin " + pin_name + " is " + direction->values[0]);
       }
@@ -165,6 +199,16 @@ CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, 
   cell.inputs = description.at("inputs").get<std::vector<std::string>>();
   for (const auto &[output, function] : description.at("functions").items())
     cell.functions[output] = function.get<std::string>();
+  if (!description.contains("timing") || !description.at("timing").is_array())
+    throw SpecError("conventions hold no timing groups of twin " + name + "; make them again");
+  for (const auto &group : description.at("timing")) {
+    auto type = group.at("timing_type").get<std::string>();
+    if (!type.empty() && type != "combinational")
+      throw SpecError("twin " + name + " has a timing group of type " + type + ", which is not built");
+    cell.kit_timings.push_back({group.at("output").get<std::string>(), group.at("related_pin").get<std::string>(),
+                                group.at("timing_sense").get<std::string>(), group.at("when").get<std::string>(),
+                                group.at("sdf_cond").get<std::string>()});
+  }
   cell.twin = name;
   cell.is_twin = true;
   const CellSpec *own = nullptr;
@@ -177,6 +221,37 @@ CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, 
   cell.edge_gain = own->edge_gain;
   check_functions(cell);
   return cell;
+}
+
+std::vector<arcs::Arc> cell_arcs(const CellSpec &cell, const std::string &output) {
+  auto function = cell.functions.find(output);
+  if (function == cell.functions.end()) throw SpecError("cell " + cell.name + " has no output " + output);
+  auto found = arcs::find_arcs(output, function->second, cell.inputs);
+  std::vector<arcs::Arc> out;
+
+  if (cell.is_twin) {
+    for (const auto &timing : cell.kit_timings) {
+      if (timing.output != output) continue;
+      auto arc = std::find_if(found.begin(), found.end(),
+                              [&](const arcs::Arc &candidate) { return candidate.related_pin == timing.related_pin; });
+      if (arc == found.end())
+        throw arcs::FunctionError("the kit times " + timing.related_pin + " to " + output +
+                                  ", which its function does not depend on");
+      out.push_back(arcs::kit_arc(*arc, timing));
+    }
+    for (const auto &arc : found)
+      if (std::none_of(out.begin(), out.end(), [&](const arcs::Arc &kit) { return kit.related_pin == arc.related_pin; }))
+        throw arcs::FunctionError("the kit has no timing group of " + arc.related_pin + " to " + output);
+    return out;
+  }
+
+  for (const auto &arc : found) {
+    auto conditions = cell.conditions.find(arc.related_pin);
+    if (conditions != cell.conditions.end())
+      for (auto &split : arcs::conditional_arcs(arc, conditions->second)) out.push_back(split);
+    out.push_back(arc);
+  }
+  return out;
 }
 
 }  // namespace sm::character

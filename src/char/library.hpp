@@ -7,6 +7,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "arcs/arcs.hpp"
+
 namespace sm::character {
 
 struct SpecError : std::runtime_error {
@@ -20,6 +22,8 @@ struct CellSpec {
   double area = 0;
   std::vector<std::string> inputs;
   std::map<std::string, std::string> functions;  // output -> Liberty function
+  std::map<std::string, std::vector<std::string>> conditions;  // own cells: related pin -> when expressions
+  std::vector<arcs::KitTiming> kit_timings;  // twins: the kit's timing groups, in its order
   std::string twin;                          // own cells: the kit cell whose grid they use
   bool is_twin = false;
   double settle_ns = 0;                      // upper bound on the time to settle at no load
@@ -33,10 +37,15 @@ struct LibrarySpec {
   std::string twin_library;
   std::string twin_netlist;
   std::vector<CellSpec> own;
-  std::vector<std::string> twins;            // kit cell names
+  std::vector<std::string> twins;            // kit cell names, from the cells' twin keys in their order
 };
 
-// cells/library.toml; a garbled function or a missing key throws naming the cell
+// the arcs of one output that the library writes: a twin's follow the kit's timing groups; an own
+// cell's are those of its function, with conditional arcs ahead of the default arc of a pin that
+// has when conditions
+std::vector<arcs::Arc> cell_arcs(const CellSpec &cell, const std::string &output);
+
+// cells/library.toml; a garbled function or when, or a missing key, throws naming the cell
 LibrarySpec read_library(const std::string &path);
 
 // twins' pins, functions and areas, read from the kit's Liberty at conventions time

@@ -50,7 +50,7 @@ awk '
 ' "$folder/cold.records"
 
 # one side state of each built twin and each twin not built yet, on its kit grid and the grid's
-# centres at ss with the decks of the built cells
+# centres at ss
 probe_corner=ss_100C_1v60
 library=tests/cases/bench/remaining_twins.toml
 "$smchar" conventions --corner "$probe_corner" --library "$library" --out "$folder/probe/remaining.json" > /dev/null
@@ -66,14 +66,15 @@ echo "one side state at $probe_corner on the kit grid and its centres"
 built=build/conventions/$probe_corner.json
 probe sky130_fd_sc_hd__inv_2 A Y "" cells/library.toml "$built"
 probe sky130_fd_sc_hd__nand2_1 B Y "A=1" cells/library.toml "$built"
-probe sky130_fd_sc_hd__a21oi_1 A1 Y "A2=1 B1=0" "$library" "$folder/probe/remaining.json"
-probe sky130_fd_sc_hd__mux2_1 A0 X "A1=0 S=0" "$library" "$folder/probe/remaining.json"
+probe sky130_fd_sc_hd__a21oi_1 A1 Y "A2=1 B1=0" cells/library.toml "$built"
+probe sky130_fd_sc_hd__mux2_1 A0 X "A1=0 S=0" cells/library.toml "$built"
 probe sky130_fd_sc_hd__buf_8 A X "" "$library" "$folder/probe/remaining.json"
 probe sky130_fd_sc_hd__ebufn_4 A Z "TE_B=0" "$library" "$folder/probe/remaining.json"
 
-# projection: side states times the built cells' points a side state at each corner, times each
-# cell's CPU a point, which is its probe's CPU a point scaled by the built twins' ratio of a refined
-# point at that corner to a probe point; the macro's point costs the sum of its six cells' points
+# projection: the built cells as measured, and each cell not built yet (own and twin) as its side
+# states times the built cells' points a side state at each corner times its CPU a point, which is
+# its probe's CPU a point scaled by the ratio of a refined point of the built inverters and NANDs at
+# that corner to their probe point; the macro's point costs the sum of its six cells' points
 echo
 awk -v probe_corner="$probe_corner" '
   FNR == NR {
@@ -81,6 +82,8 @@ awk -v probe_corner="$probe_corner" '
     corner = value["corner"]; if (!(corner in corners)) count_corners++; corners[corner] = 1
     points[corner] += value["points"]; states[corner] += value["side_states"]
     cpu[corner] += value["ngspice_cpu_seconds"]
+    if (value["cell"] ~ /(inv_2|nand2_1)$/) {
+      first_points[corner] += value["points"]; first_cpu[corner] += value["ngspice_cpu_seconds"] }
     built_cpu += value["ngspice_cpu_seconds"]
     next }
   /^sample:/ {
@@ -94,19 +97,19 @@ awk -v probe_corner="$probe_corner" '
       probe_steps[cell] / probe_points[cell], 1000 * probe_cpu[cell] / probe_steps[cell] }
   END {
     split("inv_2 1 nand2_1 2 a21oi_1 5 mux2_1 6 buf_8 1 ebufn_4 3", list, " ")
-    probe_built = (per_point["inv_2"] + per_point["nand2_1"]) / 2
+    split("buf_8 1 ebufn_4 3", unbuilt, " ")
+    probe_first = (per_point["inv_2"] + per_point["nand2_1"]) / 2
     for (corner in corners) {
-      scale = (cpu[corner] / points[corner]) / probe_built
+      scale = (first_cpu[corner] / first_points[corner]) / probe_first
       per_state = points[corner] / states[corner]
+      rest = 0
+      for (k = 1; k <= 4; k += 2) rest += 2 * unbuilt[k + 1] * per_state * per_point[unbuilt[k]] * scale
       macro = 0
-      for (k = 1; k <= 12; k += 2) {
-        cell = list[k]; count = list[k + 1]
-        cost = per_point[cell] * scale
-        total[corner] += 2 * count * per_state * cost
-        macro += cost }
+      for (k = 1; k <= 12; k += 2) macro += per_point[list[k]] * scale
+      total[corner] = cpu[corner] + rest
       macro_total[corner] = 10 * per_state * macro
-      printf "%s: %.0f points a side state, %.3f of a probe point a refined point: twelve cells %.0f s, macro %.0f s\n",
-        corner, per_state, scale, total[corner], macro_total[corner]
+      printf "%s: %.0f points a side state, %.3f of a probe point a refined point: built %.0f s, twelve cells %.0f s, macro %.0f s\n",
+        corner, per_state, scale, cpu[corner], total[corner], macro_total[corner]
       cells_sum += total[corner]; macro_sum += macro_total[corner] }
     printf "projection, ngspice CPU at %d corners: twelve cells %.0f s, macro %.0f s, together %.0f s against 5400 s; built so far %.0f s\n",
       count_corners, cells_sum, macro_sum, cells_sum + macro_sum, built_cpu }

@@ -184,6 +184,17 @@ int sample(const std::string &corner, const std::string &cell_name, const std::s
   return 0;
 }
 
+// the library description's names as make variables, so that a cell is entered in one place
+int cells(const std::string &library_path) {
+  auto library = sm::character::read_library(library_path);
+  std::string own, twins;
+  for (const auto &cell : library.own) own += " " + cell.name;
+  for (const auto &twin : library.twins) twins += " " + twin;
+  std::cout << "OWN_LIBRARY := " << library.own_library << "\nTWIN_LIBRARY := " << library.twin_library
+            << "\nOWN_CELLS :=" << own << "\nTWIN_CELLS :=" << twins << "\n";
+  return 0;
+}
+
 int merge(const std::string &conventions_path, const std::string &library_name, const std::string &out,
           const std::vector<std::string> &fragments) {
   auto document = read_json(conventions_path);
@@ -261,6 +272,9 @@ int main(int argc, char **argv) {
       app.add_subcommand("convergence", "judge the reference runs of every cell and corner; fails on a miss");
   convergence_command->add_option("files", convergence_files, "the cells' CELL.convergence.csv files")->required();
 
+  auto *cells_command = app.add_subcommand("cells", "the libraries and cells of the library description, as make variables");
+  cells_command->add_option("--library", library);
+
   std::string library_name;
   std::vector<std::string> fragments;
   auto *merge_command = app.add_subcommand("merge", "merge cell fragments under a corner's header");
@@ -283,6 +297,7 @@ int main(int argc, char **argv) {
       return sample(corner, cell, conventions_path, library, decks, pin, output, state, point_texts, reference,
                     options);
     if (*convergence_command) return convergence(convergence_files);
+    if (*cells_command) return cells(library);
     if (*merge_command) return merge(conventions_path, library_name, out, fragments);
   } catch (const sm::pool::JobFailed &error) {
     std::cerr << "smchar: deck " << error.deck << " failed: " << error.why << "\n";

@@ -9,31 +9,11 @@ library = "sm_bench"
 [twins]
 library = "sm_bench"
 netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-cells = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__ebufn_4"]
 
 [deck]
 settle_ns = 0.2
 edge_kohm = 0.5
 edge_gain = 20.0
-
-[[cell]]
-name = "sky130_fd_sc_hd__a21oi_1"
-netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-twin = "sky130_fd_sc_hd__a21oi_1"
-area = 5.0048
-settle_kohm = 25.0
-pins = ["A1", "A2", "B1", "Y"]
-function = { Y = "!((A1&A2)|B1)" }
-
-[[cell]]
-name = "sky130_fd_sc_hd__mux2_1"
-netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-twin = "sky130_fd_sc_hd__mux2_1"
-area = 11.2608
-settle_ns = 1.5
-settle_kohm = 12.0
-pins = ["A0", "A1", "S", "X"]
-function = { X = "(A0&!S)|(A1&S)" }
 
 [[cell]]
 name = "sky130_fd_sc_hd__buf_8"

@@ -4,7 +4,6 @@ library = "sm_cells"
 [twins]
 library = "sm_twins"
 netlist = "cells/sm_inv_2.spice"
-cells = ["sky130_fd_sc_hd__inv_2"]
 
 [deck]
 settle_ns = 0.2

@@ -234,3 +234,68 @@ TEST_CASE("functions render as Verilog operands and SDF conditions", "[arcs][ren
   CHECK_THROWS_AS(verilog_expression(nullptr), FunctionError);
   CHECK_THROWS_AS(sdf_condition(nullptr), FunctionError);
 }
+
+TEST_CASE("the mux select splits into conditional arcs that fit its truth table", "[arcs][when]") {
+  auto arcs = find_arcs("X", "(A0&!S)|(A1&S)", {"A0", "A1", "S"});
+  REQUIRE(arcs.size() == 3);
+  auto split = conditional_arcs(arcs[2], {"!A0&A1", "A0&!A1"});
+  REQUIRE(split.size() == 2);
+
+  auto mux = [](bool a0, bool a1, bool s) { return s ? a1 : a0; };
+  const std::vector<std::pair<bool, bool>> allowed = {{false, true}, {true, false}};
+  for (std::size_t k = 0; k < split.size(); ++k) {
+    const auto &arc = split[k];
+    INFO("when " << arc.when);
+    REQUIRE(arc.states.size() == 1);
+    auto [a0, a1] = allowed[k];
+    CHECK(arc.states[0].others == std::map<std::string, bool>{{"A0", a0}, {"A1", a1}});
+    bool low = mux(a0, a1, false), high = mux(a0, a1, true);
+    REQUIRE(low != high);
+    CHECK(arc.states[0].output_follows_input == high);
+    CHECK(arc.sense == (high ? Sense::PositiveUnate : Sense::NegativeUnate));
+  }
+  CHECK(split[0].when == "!A0&A1");
+  CHECK(split[0].sdf_cond == "A0 == 1'b0 && A1 == 1'b1");
+  CHECK(split[1].when == "A0&!A1");
+  CHECK(split[1].sdf_cond == "A0 == 1'b1 && A1 == 1'b0");
+
+  // a when that allows both states keeps the non-unate sense
+  auto both = conditional_arcs(arcs[2], {"A0|A1"});
+  REQUIRE(both.size() == 1);
+  CHECK(both[0].states.size() == 2);
+  CHECK(both[0].sense == Sense::NonUnate);
+}
+
+TEST_CASE("a garbled or empty when fails and names it", "[arcs][when]") {
+  auto select = find_arcs("X", "(A0&!S)|(A1&S)", {"A0", "A1", "S"})[2];
+  CHECK_THROWS_WITH(conditional_arcs(select, {"!A0&"}), ContainsSubstring("\"!A0&\""));
+  CHECK_THROWS_WITH(conditional_arcs(select, {"!A0&Q"}), ContainsSubstring("Q"));
+  CHECK_THROWS_WITH(conditional_arcs(select, {"!A0&S"}), ContainsSubstring("not a side input"));
+  CHECK_THROWS_WITH(conditional_arcs(select, {"A0&A1"}), ContainsSubstring("allows no side state"));
+}
+
+TEST_CASE("kit timing groups pick states by sense and when", "[arcs][kit]") {
+  auto arcs = find_arcs("X", "(A0&!S)|(A1&S)", {"A0", "A1", "S"});
+  auto rising = kit_arc(arcs[2], {"X", "S", "positive_unate", "", ""});
+  REQUIRE(rising.states.size() == 1);
+  CHECK(rising.states[0].label() == "A0=0 A1=1");
+  CHECK(rising.sense == Sense::PositiveUnate);
+  CHECK(rising.when.empty());
+
+  auto falling = kit_arc(arcs[2], {"X", "S", "negative_unate", "", ""});
+  REQUIRE(falling.states.size() == 1);
+  CHECK(falling.states[0].label() == "A0=1 A1=0");
+
+  auto every = kit_arc(arcs[2], {"X", "S", "non_unate", "", ""});
+  CHECK(every.states.size() == 2);
+
+  auto b1 = find_arcs("Y", "!((A1&A2)|B1)", {"A1", "A2", "B1"})[2];
+  auto some = kit_arc(b1, {"Y", "B1", "negative_unate", "!A1", "A1 == 1'b0"});
+  REQUIRE(some.states.size() == 2);
+  CHECK(some.when == "!A1");
+  CHECK(some.sdf_cond == "A1 == 1'b0");
+
+  CHECK_THROWS_WITH(kit_arc(b1, {"Y", "B1", "positive_unate", "", ""}), ContainsSubstring("no side state"));
+  CHECK_THROWS_WITH(kit_arc(b1, {"Y", "B1", "unate", "", ""}), ContainsSubstring("not known"));
+  CHECK_THROWS_WITH(kit_arc(b1, {"Y", "A1", "negative_unate", "", ""}), ContainsSubstring("A1 to Y"));
+}

@@ -263,3 +263,48 @@ TEST_CASE("a fragment is merged only as its run's record says") {
   CHECK_THROWS(fragment_written(folder + "sm_garbled_1.csv"));
   CHECK_THROWS_WITH(fragment_written(folder + "sm_missing_1.csv"), ContainsSubstring("cannot read"));
 }
+
+TEST_CASE("a garbled when condition in the library description names the cell and the expression") {
+  auto path = [](const std::string &name) { return std::string(SM_SOURCE_DIR) + "/tests/cases/char/" + name + ".toml"; };
+  CHECK_THROWS_WITH(read_library(path("garbled_when")),
+                    ContainsSubstring("sm_badmux_1") && ContainsSubstring("\"!A0&\""));
+  CHECK_THROWS_WITH(read_library(path("unknown_when_pin")), ContainsSubstring("sm_badmux_1") && ContainsSubstring("Q"));
+  CHECK_THROWS_WITH(read_library(path("empty_when")),
+                    ContainsSubstring("sm_badmux_1") && ContainsSubstring("allows no side state"));
+}
+
+TEST_CASE("an own cell's conditional arcs come ahead of its default arc") {
+  CellSpec mux;
+  mux.name = "sm_mux2_1";
+  mux.inputs = {"A0", "A1", "S"};
+  mux.functions = {{"X", "(A0&!S)|(A1&S)"}};
+  mux.conditions = {{"S", {"!A0&A1", "A0&!A1"}}};
+  auto arcs = cell_arcs(mux, "X");
+  REQUIRE(arcs.size() == 5);
+  CHECK(arcs[0].related_pin == "A0");
+  CHECK(arcs[1].related_pin == "A1");
+  CHECK(arcs[2].when == "!A0&A1");
+  CHECK(arcs[2].sense == sm::arcs::Sense::PositiveUnate);
+  CHECK(arcs[3].when == "A0&!A1");
+  CHECK(arcs[3].sense == sm::arcs::Sense::NegativeUnate);
+  CHECK(arcs[4].when.empty());
+  CHECK(arcs[4].sense == sm::arcs::Sense::NonUnate);
+  CHECK(arcs[4].states.size() == 2);
+
+  // a twin follows the kit's groups and needs one for every arc of its function
+  CellSpec twin = mux;
+  twin.is_twin = true;
+  twin.conditions.clear();
+  twin.kit_timings = {{"X", "A0", "positive_unate", "", ""},
+                      {"X", "A1", "positive_unate", "", ""},
+                      {"X", "S", "positive_unate", "", ""},
+                      {"X", "S", "negative_unate", "", ""}};
+  auto kit = cell_arcs(twin, "X");
+  REQUIRE(kit.size() == 4);
+  CHECK(kit[2].states.size() == 1);
+  CHECK(kit[2].states[0].label() == "A0=0 A1=1");
+  CHECK(kit[3].states[0].label() == "A0=1 A1=0");
+  twin.kit_timings.pop_back();
+  twin.kit_timings.pop_back();
+  CHECK_THROWS_WITH(cell_arcs(twin, "X"), ContainsSubstring("no timing group of S"));
+}

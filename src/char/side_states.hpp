@@ -1,0 +1,46 @@
+#pragma once
+
+#include <cstddef>
+#include <functional>
+#include <map>
+#include <utility>
+#include <vector>
+
+#include "table/table.hpp"
+
+namespace sm::character {
+
+// the values of every side state of an arc at one point, in the arc's state order
+using StateValues = std::vector<table::Values>;
+
+// states that are slowest in cell_rise or in cell_fall at one point or more, a tie going to the
+// first state; in rising order
+std::vector<std::size_t> slowest_states(const std::vector<StateValues> &points);
+
+// states outside chosen whose cell_rise or cell_fall exceeds that of every chosen state at one
+// point or more; in rising order
+std::vector<std::size_t> slower_states(const std::vector<StateValues> &points, const std::vector<std::size_t> &chosen);
+
+// runs each listed state at its listed points and returns their values, in the same order
+using StateRequest = std::pair<std::size_t, std::vector<table::Point>>;
+using StateMeasure = std::function<std::vector<std::map<table::Point, table::Values>>(const std::vector<StateRequest> &)>;
+
+struct StateRefinement {
+  table::RefineResult result;
+  std::vector<std::size_t> refined;    // states run on the whole final grid
+  std::vector<std::size_t> confirmed;  // states run only at the sampled and the confirming points
+  int rounds = 0;                      // refinements run; more than one when a confirmation failed
+  std::size_t sampled = 0;             // the start grid and its centres
+  std::size_t confirming = 0;          // the final grid's centres and its four corners
+  std::map<table::Point, std::vector<std::pair<std::size_t, table::Values>>> values;  // every state measured
+};
+
+// Every state is run on the start grid and its centres. The states slowest there at one point or
+// more are refined together, the table taking the slowest of them at each point. The others are
+// then run at the final grid's centres and corners; a state slower there at one point or more
+// joins the refined states and the refinement is run again. A table that does not converge is
+// returned without confirmation.
+StateRefinement refine_states(const table::Grid &start, std::size_t states, const StateMeasure &measure,
+                              const table::RefineOptions &options = {});
+
+}  // namespace sm::character
