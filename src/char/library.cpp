@@ -105,7 +105,7 @@ LibrarySpec read_library(const std::string &path) {
       cell.functions[std::string(output.str())] = *text;
     }
     for (const auto &pin : pins)
-      if (!cell.functions.count(pin)) cell.inputs.push_back(pin);
+      (cell.functions.count(pin) ? cell.outputs : cell.inputs).push_back(pin);
     for (const auto &[output, function] : cell.functions)
       if (std::find(pins.begin(), pins.end(), output) == pins.end())
         throw SpecError(where + ": function for " + output + ", which is not among its pins");
@@ -163,8 +163,10 @@ CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, 
   cell.netlist = library.twin_netlist;
   cell.area = description.at("area").get<double>();
   cell.inputs = description.at("inputs").get<std::vector<std::string>>();
-  for (const auto &[output, function] : description.at("functions").items())
+  for (const auto &[output, function] : description.at("functions").items()) {
+    cell.outputs.push_back(output);
     cell.functions[output] = function.get<std::string>();
+  }
   cell.twin = name;
   cell.is_twin = true;
   const CellSpec *own = nullptr;

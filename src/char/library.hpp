@@ -19,6 +19,7 @@ struct CellSpec {
   std::string netlist;                       // expanded path
   double area = 0;
   std::vector<std::string> inputs;
+  std::vector<std::string> outputs;          // in the order of the cell's pins
   std::map<std::string, std::string> functions;  // output -> Liberty function
   std::string twin;                          // own cells: the kit cell whose grid they use
   bool is_twin = false;

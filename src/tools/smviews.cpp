@@ -1,0 +1,64 @@
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include <CLI/CLI.hpp>
+
+#include "liberty/liberty.hpp"
+#include "views/verilog.hpp"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string pdk_root() {
+  const char *root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
+  return root;
+}
+
+void write_file(const fs::path &path, const std::string &text) {
+  if (path.has_parent_path()) fs::create_directories(path.parent_path());
+  auto temporary = path;
+  temporary += ".part";
+  {
+    std::ofstream file(temporary, std::ios::binary);
+    if (!file) throw std::runtime_error("cannot write " + temporary.string());
+    file << text;
+    if (!file) throw std::runtime_error("cannot write " + temporary.string());
+  }
+  fs::rename(temporary, path);
+}
+
+int verilog(const std::string &library, const std::string &kit, const std::string &corner, const std::string &out_dir) {
+  auto kit_path = sm::liberty::kit_liberty_path(kit, corner, pdk_root());
+  auto models = sm::views::verilog_models(library, kit_path);
+  for (const auto &model : models) write_file(fs::path(out_dir) / (model.cell + ".v"), model.text);
+  std::cout << "smviews: " << models.size() << " Verilog models in " << out_dir << "\n";
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  CLI::App app{"smviews: write the views of the cells that other tools read"};
+  app.require_subcommand(1);
+
+  std::string library = "cells/library.toml", kit = "sky130hd", corner = "tt_025C_1v80", out_dir = "verilog";
+  auto *verilog_command = app.add_subcommand("verilog", "one Verilog model a cell, from its function");
+  verilog_command->add_option("--library", library);
+  verilog_command->add_option("--kit", kit);
+  verilog_command->add_option("--corner", corner, "the kit Liberty that the twins' functions are read from");
+  verilog_command->add_option("--out-dir", out_dir);
+
+  CLI11_PARSE(app, argc, argv);
+
+  try {
+    if (*verilog_command) return verilog(library, kit, corner, out_dir);
+  } catch (const std::exception &error) {
+    std::cerr << "smviews: " << error.what() << "\n";
+    return 1;
+  }
+  return 1;
+}

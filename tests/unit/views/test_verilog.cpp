@@ -1,0 +1,208 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "arcs/arcs.hpp"
+#include "char/library.hpp"
+#include "liberty/liberty.hpp"
+#include "views/verilog.hpp"
+
+using Catch::Matchers::ContainsSubstring;
+using sm::character::SpecError;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string source_dir = SM_SOURCE_DIR;
+
+std::string read_text(const fs::path &path) {
+  std::ifstream file(path, std::ios::binary);
+  if (!file) FAIL("cannot read " << path);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+sm::character::CellSpec nand(const std::string &function) {
+  sm::character::CellSpec cell;
+  cell.name = "sm_nand2_1";
+  cell.inputs = {"A", "B"};
+  cell.outputs = {"Y"};
+  cell.functions = {{"Y", function}};
+  return cell;
+}
+
+std::string model_of(const std::vector<sm::views::Model> &models, const std::string &cell) {
+  for (const auto &model : models)
+    if (model.cell == cell) return model.text;
+  FAIL("no model of " << cell);
+  return {};
+}
+
+struct Row {
+  std::map<std::string, bool> inputs, outputs;
+};
+
+bool bit(const std::string &value, const std::string &line) {
+  if (value == "1'0") return false;
+  if (value == "1'1") return true;
+  FAIL("unparsed value '" << value << "' in yosys line: " << line);
+  return false;
+}
+
+// yosys eval -table of one module; every line of its report must parse
+std::vector<Row> yosys_table(const std::string &text, const std::string &module, const std::vector<std::string> &inputs) {
+  fs::path folder = fs::path(SM_BINARY_DIR) / "views_test" / module;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  std::ofstream(folder / "model.v") << text;
+
+  std::string signals;
+  for (const auto &input : inputs) signals += (signals.empty() ? "" : ",") + input;
+  std::string command = "cd '" + folder.string() + "' && yosys -q -p 'read_verilog model.v; tee -q -o table.txt eval -table " +
+                        signals + " " + module + "' > yosys.out 2>&1";
+  int status = std::system(command.c_str());
+  INFO(read_text(folder / "yosys.out"));
+  REQUIRE(status == 0);
+
+  std::istringstream report(read_text(folder / "table.txt"));
+  static const std::regex pass_title("[0-9]+\\. Executing EVAL pass.*");
+  static const std::regex rule(" *-+( +-+)* *\\| *-+( +-+)* *");
+  std::vector<std::string> input_names, output_names;
+  std::vector<Row> rows;
+  for (std::string line; std::getline(report, line);) {
+    if (line.find_first_not_of(' ') == std::string::npos || std::regex_match(line, pass_title) ||
+        std::regex_match(line, rule))
+      continue;
+    auto bar = line.find('|');
+    if (bar == std::string::npos) FAIL("unparsed yosys line: " << line);
+    std::istringstream left(line.substr(0, bar)), right(line.substr(bar + 1));
+    std::vector<std::string> left_words, right_words;
+    for (std::string word; left >> word;) left_words.push_back(word);
+    for (std::string word; right >> word;) right_words.push_back(word);
+
+    // header
+    if (input_names.empty()) {
+      for (auto &word : left_words) input_names.push_back(word.substr(word[0] == '\\'));
+      for (auto &word : right_words) output_names.push_back(word.substr(word[0] == '\\'));
+      REQUIRE(input_names == inputs);
+      continue;
+    }
+
+    if (left_words.size() != input_names.size() || right_words.size() != output_names.size())
+      FAIL("unparsed yosys line: " << line);
+    Row row;
+    for (std::size_t i = 0; i < left_words.size(); ++i) row.inputs[input_names[i]] = bit(left_words[i], line);
+    for (std::size_t i = 0; i < right_words.size(); ++i) row.outputs[output_names[i]] = bit(right_words[i], line);
+    rows.push_back(row);
+  }
+  return rows;
+}
+
+// the model against the function on every input vector
+void check_model(const sm::character::CellSpec &cell, const std::string &text) {
+  auto rows = yosys_table(text, cell.name, cell.inputs);
+  REQUIRE(rows.size() == (1u << cell.inputs.size()));
+  std::set<std::map<std::string, bool>> vectors;
+  for (const auto &row : rows) {
+    vectors.insert(row.inputs);
+    REQUIRE(row.outputs.size() == cell.outputs.size());
+    for (const auto &output : cell.outputs) {
+      bool expected = sm::arcs::evaluate(sm::arcs::parse(cell.functions.at(output)), row.inputs);
+      sm::arcs::SideState vector;
+      vector.others = row.inputs;
+      INFO(cell.name << " " << output << " at " << vector.label());
+      CHECK(row.outputs.at(output) == expected);
+    }
+  }
+  CHECK(vectors.size() == rows.size());
+}
+
+}  // namespace
+
+TEST_CASE("a model declares the cell's pins in order and assigns each output its function") {
+  auto library = sm::character::read_library(source_dir + "/tests/cases/views/mux.toml");
+  auto models = sm::views::own_models(library, "tests/cases/views/mux.toml");
+  CHECK(model_of(models, "sm_mux2_1") ==
+        "// generated by smviews verilog from tests/cases/views/mux.toml; edit the cell's function there\n"
+        "module sm_mux2_1 (A0, A1, S, X);\n"
+        "  input A0;\n"
+        "  input A1;\n"
+        "  input S;\n"
+        "  output X;\n"
+        "  assign X = (A0 & ~S) | (A1 & S);\n"
+        "endmodule\n");
+}
+
+TEST_CASE("a garbled function fails and names the cell") {
+  CHECK_THROWS_WITH(sm::views::verilog_model(nand("!(A&B"), sm::views::twin_origin()),
+                    ContainsSubstring("sm_nand2_1") && ContainsSubstring("output Y"));
+  CHECK_THROWS_AS(sm::views::verilog_model(nand("!(A&&B)"), sm::views::twin_origin()), SpecError);
+  CHECK_THROWS_WITH(sm::views::verilog_model(nand("!(A&C)"), sm::views::twin_origin()),
+                    ContainsSubstring("sm_nand2_1") && ContainsSubstring("reads C"));
+  CHECK_NOTHROW(sm::views::verilog_model(nand("!(A&B)"), sm::views::twin_origin()));
+
+  auto no_function = nand("!(A&B)");
+  no_function.functions.clear();
+  CHECK_THROWS_WITH(sm::views::verilog_model(no_function, sm::views::twin_origin()), ContainsSubstring("sm_nand2_1"));
+
+  nlohmann::json twins = {{"sky130_fd_sc_hd__nand2_1", {{"inputs", {"A", "B"}}, {"functions", {{"Y", "!(A&B)|"}}}}}};
+  CHECK_THROWS_WITH(sm::views::twin_models(twins, {"sky130_fd_sc_hd__nand2_1"}),
+                    ContainsSubstring("sky130_fd_sc_hd__nand2_1"));
+  CHECK_THROWS_WITH(sm::views::twin_models(twins, {"sky130_fd_sc_hd__inv_2"}), ContainsSubstring("sky130_fd_sc_hd__inv_2"));
+
+  CHECK_THROWS_WITH(sm::character::read_library(source_dir + "/tests/cases/char/garbled_function.toml"),
+                    ContainsSubstring("sm_bad_1"));
+}
+
+TEST_CASE("a name that Verilog cannot take fails and names the cell") {
+  auto cell = nand("!(A&B)");
+  cell.inputs = {"A", "B[0]"};
+  cell.functions = {{"Y", "!A"}};
+  CHECK_THROWS_WITH(sm::views::verilog_model(cell, sm::views::twin_origin()),
+                    ContainsSubstring("sm_nand2_1") && ContainsSubstring("B[0]"));
+}
+
+TEST_CASE("yosys evaluates the inverter's and the mux's models as their functions on every input vector") {
+  auto library = sm::character::read_library(source_dir + "/tests/cases/views/mux.toml");
+  auto models = sm::views::own_models(library, "tests/cases/views/mux.toml");
+  for (const auto &cell : library.own) {
+    INFO(cell.name);
+    check_model(cell, model_of(models, cell.name));
+  }
+
+  // a model that differs from its function on one vector is caught
+  auto cell = library.own.back();
+  REQUIRE(cell.name == "sm_mux2_1");
+  auto wrong = model_of(models, cell.name);
+  wrong.replace(wrong.find("(A1 & S)"), 8, "(A1 & A0)");
+  auto rows = yosys_table(wrong, cell.name, cell.inputs);
+  int differences = 0;
+  for (const auto &row : rows)
+    differences += row.outputs.at("X") != sm::arcs::evaluate(sm::arcs::parse(cell.functions.at("X")), row.inputs);
+  CHECK(differences == 1);
+}
+
+TEST_CASE("the committed models are what the generator writes now") {
+  const char *pdk_root = std::getenv("PDK_ROOT");
+  if (!pdk_root || !*pdk_root) FAIL("PDK_ROOT is not set, so the twins' functions cannot be read");
+  auto kit_path = sm::liberty::kit_liberty_path("sky130hd", "tt_025C_1v80", pdk_root);
+  auto models = sm::views::verilog_models("cells/library.toml", kit_path);
+
+  std::set<std::string> written, committed;
+  for (const auto &model : models) {
+    written.insert(model.cell + ".v");
+    INFO("verilog/" << model.cell << ".v; remake it with smviews verilog");
+    CHECK(read_text(fs::path(source_dir) / "verilog" / (model.cell + ".v")) == model.text);
+  }
+  for (const auto &entry : fs::directory_iterator(fs::path(source_dir) / "verilog"))
+    if (entry.path().extension() == ".v") committed.insert(entry.path().filename().string());
+  CHECK(committed == written);
+}
