@@ -51,4 +51,5 @@ The macro ``sampledmacro``, the compact delay models and the effective-capacitan
    :maxdepth: 2
 
    characterisation
+   views
    design_review

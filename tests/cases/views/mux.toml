@@ -6,7 +6,7 @@ library = "sm_cells"
 [twins]
 library = "sm_twins"
 netlist = "cells/sm_inv_2.spice"
-cells = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2_1"]
+cells = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2_1"]
 
 [deck]
 settle_ns = 0.2
@@ -21,6 +21,14 @@ twin = "sky130_fd_sc_hd__inv_2"
 area = 3.7536
 pins = ["A", "Y"]
 function = { Y = "!A" }
+
+[[cell]]
+name = "sm_nand2_1"
+netlist = "cells/sm_inv_2.spice"
+twin = "sky130_fd_sc_hd__nand2_1"
+area = 3.7536
+pins = ["A", "B", "Y"]
+function = { Y = "!(A&B)" }
 
 [[cell]]
 name = "sm_a21oi_1"
