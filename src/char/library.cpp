@@ -109,7 +109,7 @@ LibrarySpec read_library(const std::string &path) {
       cell.functions[std::string(output.str())] = *text;
     }
     for (const auto &pin : pins)
-      if (!cell.functions.count(pin)) cell.inputs.push_back(pin);
+      (cell.functions.count(pin) ? cell.outputs : cell.inputs).push_back(pin);
     if (auto when = (*table)["when"]; when) {
       auto conditions = when.as_table();
       if (!conditions) throw SpecError(where + ": when is not a table of pins");
@@ -197,8 +197,10 @@ CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, 
   cell.netlist = library.twin_netlist;
   cell.area = description.at("area").get<double>();
   cell.inputs = description.at("inputs").get<std::vector<std::string>>();
-  for (const auto &[output, function] : description.at("functions").items())
+  for (const auto &[output, function] : description.at("functions").items()) {
+    cell.outputs.push_back(output);
     cell.functions[output] = function.get<std::string>();
+  }
   if (!description.contains("timing") || !description.at("timing").is_array())
     throw SpecError("conventions hold no timing groups of twin " + name + "; make them again");
   for (const auto &group : description.at("timing")) {

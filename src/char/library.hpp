@@ -21,6 +21,7 @@ struct CellSpec {
   std::string netlist;                       // expanded path
   double area = 0;
   std::vector<std::string> inputs;
+  std::vector<std::string> outputs;          // in the order of the cell's pins
   std::map<std::string, std::string> functions;  // output -> Liberty function
   std::map<std::string, std::vector<std::string>> conditions;  // own cells: related pin -> when expressions
   std::vector<arcs::KitTiming> kit_timings;  // twins: the kit's timing groups, in its order
