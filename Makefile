@@ -6,6 +6,7 @@ MAKEFLAGS += -j$(JOBS)
 
 CMAKE_DIR := build/cmake
 SMCHAR := $(CMAKE_DIR)/bin/smchar
+SMVIEWS := $(CMAKE_DIR)/bin/smviews
 CACHE ?= build/cache
 FRAG_ROOT ?= build/frag
 RUN_ROOT ?= build/run
@@ -22,7 +23,7 @@ CELLS := $(OWN_CELLS) $(TWIN_CELLS)
 FRAGMENTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
 LIBRARIES := $(foreach corner,$(CORNERS),build/lib/$(OWN_LIBRARY)__$(corner).lib build/lib/$(TWIN_LIBRARY)__$(corner).lib)
 
-.PHONY: all build conventions frag lib test convergence check signoff bench clean
+.PHONY: all build conventions frag lib test convergence verilog yosys check signoff bench clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -37,6 +38,11 @@ build:
 $(SMCHAR): $(SOURCES)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) --target smchar -j$(JOBS)
+	touch $@
+
+$(SMVIEWS): $(SOURCES)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) --target smviews -j$(JOBS)
 	touch $@
 
 $(CELL_LIST): $(LIBRARY_SPEC) $(SMCHAR)
@@ -72,6 +78,22 @@ endif
 
 lib: $(LIBRARIES)
 
+# the models are committed, and the views test fails when they differ from a fresh run
+VERILOG_MODELS := $(foreach cell,$(CELLS),verilog/$(cell).v)
+$(VERILOG_MODELS) &: $(LIBRARY_SPEC) $(SMVIEWS)
+	$(SMVIEWS) verilog --library $(LIBRARY_SPEC) --kit $(KIT) --corner tt_025C_1v80 --out-dir verilog
+
+verilog: $(VERILOG_MODELS)
+
+# every written library maps the comparator, and one of them holds a refined table of another shape
+# than the kit's 7 by 7; summary.txt is written last, only when the library passes
+YOSYS_SUMMARIES := $(patsubst build/lib/%.lib,build/yosys/%/summary.txt,$(LIBRARIES))
+build/yosys/%/summary.txt: build/lib/%.lib $(VERILOG_MODELS) src/tools/yosys_map.sh src/tools/yosys_map.abc tests/cases/yosys/comparator4.v
+	src/tools/yosys_map.sh --out build/yosys $<
+
+yosys: $(YOSYS_SUMMARIES)
+	src/tools/yosys_map.sh --shapes $(LIBRARIES)
+
 test: build
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
 
@@ -86,6 +108,7 @@ signoff: lib
 check: lib
 	$(MAKE) test
 	$(MAKE) convergence
+	$(MAKE) yosys
 	$(MAKE) signoff
 
 # a benchmark, not a timed test: a cold cache, then a warm re-run
