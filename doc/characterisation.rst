@@ -6,7 +6,7 @@ The characteriser ``smchar`` reads each corner's conventions from the kit's Libe
 Flow
 ----
 
-``make`` builds the libraries, and ``make check`` also runs the unit tests, the convergence check and the sign-off.
+``make`` builds the libraries, and ``make check`` also runs the unit tests, the convergence check, the Yosys mapping and the sign-off. The cell lists come from ``cells/library.toml``: ``smchar cells`` writes the library names and the own and twin cells to ``build/cells.mk``, which the Makefile includes, so a cell is entered in one place. A twin is named by its own cell's ``twin`` key.
 
 .. list-table::
    :header-rows: 1
@@ -28,10 +28,14 @@ Flow
      - Runs ``signoff run signoff/sampledmacro.toml`` on the written libraries.
    * - ``convergence``
      - Runs ``smchar convergence`` on every cell's reference runs at every corner (see Convergence check).
+   * - ``verilog``
+     - Runs ``smviews verilog``, which writes the committed Verilog model of every cell from its function (see the Views chapter).
+   * - ``yosys``
+     - Maps a small design onto every written library with ``src/tools/yosys_map.sh`` and simulates it against the design, then checks that one library holds a table of a shape other than 7 by 7 (see the Views chapter).
    * - ``check``
-     - Brings the libraries up to date, then runs ``test``, ``convergence`` and ``signoff``. The characterisation comes first because some tests read its results.
+     - Brings the libraries up to date, then runs ``test``, ``convergence``, ``yosys`` and ``signoff``. The characterisation comes first because some tests read its results.
    * - ``bench``
-     - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks, points and side states, the wall time, the CPU time of the run and of its ngspice processes, and ngspice CPU per side state, point, deck and time point. It then prints the cold run by cell and corner, times one side state of each twin at ss on its kit grid and the grid's centres with ``smchar sample`` (the built twins and those of ``tests/cases/bench/remaining_twins.toml``), and projects the twelve cells and the macro from these figures. It is a benchmark and is not part of ``check``.
+     - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks, points and side states, the wall time, the CPU time of the run and of its ngspice processes, and ngspice CPU per side state, point, deck and time point. It then prints the cold run by cell and corner, times one side state of each twin at ss on its kit grid and the grid's centres with ``smchar sample`` (the built twins and those of ``tests/cases/bench/remaining_twins.toml``), and projects the twelve cells and the macro from these figures. The projection takes the built cells as measured and each cell not built yet from its probe. It is a benchmark and is not part of ``check``.
 
 .. list-table::
    :header-rows: 1

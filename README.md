@@ -9,7 +9,7 @@ Two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | builds the programs, reads each corner's conventions from the kit, characterises every cell at every corner and writes `build/lib/LIBRARY__CORNER.lib` |
-| `make check` | brings the characterisation up to date, builds and runs the tests (`ctest`, some of which read its results), checks that a reference run with a quarter of the step cap moves no value past 0.5% or 0.2 ps (`make convergence`), then runs `signoff run signoff/sampledmacro.toml` |
+| `make check` | brings the characterisation up to date, builds and runs the tests (`ctest`, some of which read its results), checks that a reference run with a quarter of the step cap moves no value past 0.5% or 0.2 ps (`make convergence`), maps a small design onto every written library with Yosys and simulates it against the design (`make yosys`), then runs `signoff run signoff/sampledmacro.toml` |
 
 `.ci/run` installs the Debian packages and calls `make check`, then prints `signoff/pending`.
 
@@ -19,7 +19,7 @@ Two commands do all the set-up:
 |---|---|
 | ngspice 45 | every simulation |
 | `$PDK_ROOT` with sky130A | device models (`libs.tech/combined`), the kit's SPICE netlists and Liberty files |
-| OpenSTA (`sta`), Yosys | read the written Liberty |
+| OpenSTA (`sta`), Yosys | read the written Liberty; Yosys maps a small design onto it |
 | `signoff` | the project's sign-off |
 | cmake, g++, Catch2, toml++, nlohmann-json, CLI11, OpenSSL, Eigen | build and tests (Debian packages) |
 
@@ -29,7 +29,7 @@ The last line of `signoff run` decides. Only `SIGNOFF PASS` is signed off. `SIGN
 
 | folder | contents |
 |---|---|
-| `cells/` | one subckt a file, and `library.toml` with pins, functions, areas and twins |
+| `cells/` | one subckt a file, and `library.toml` with pins, functions, when conditions, areas and twins; the Makefile takes its cell lists from it |
 | `decks/` | SPICE deck templates (`arc.sp`, `pincap.sp`); every run folder also gets the kit's ngspice init as `.spiceinit` |
 | `src/` | the characteriser: deck generator, job pool and cache, measurement reader, Liberty reader and writer, arc finder, tables and refinement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
