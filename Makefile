@@ -88,8 +88,8 @@ verilog: $(VERILOG_MODELS)
 # every written library maps the comparator, and one of them holds a refined table of another shape
 # than the kit's 7 by 7; summary.txt is written last, only when the library passes
 YOSYS_SUMMARIES := $(patsubst build/lib/%.lib,build/yosys/%/summary.txt,$(LIBRARIES))
-build/yosys/%/summary.txt: build/lib/%.lib $(VERILOG_MODELS) src/tools/yosys_map.sh src/tools/yosys_map.abc tests/cases/yosys/comparator4.v
-	src/tools/yosys_map.sh --out build/yosys $<
+build/yosys/%/summary.txt: build/lib/%.lib $(VERILOG_MODELS) src/tools/yosys_map.sh src/tools/yosys_map.abc tests/cases/yosys/comparator4.v signoff/pending
+	src/tools/yosys_map.sh --out build/yosys --pending signoff/pending $<
 
 yosys: $(YOSYS_SUMMARIES)
 	src/tools/yosys_map.sh --shapes $(LIBRARIES)

@@ -17,7 +17,7 @@ fail() {
 
 usage() {
   cat >&2 <<'END'
-usage: yosys_map.sh [--design FILE --top MODULE] [--models DIR] [--out DIR] LIBERTY...
+usage: yosys_map.sh [--design FILE --top MODULE] [--models DIR] [--out DIR] [--pending FILE] LIBERTY...
        yosys_map.sh --judge-log LOG LIBERTY
        yosys_map.sh --shapes LIBERTY...
 END
@@ -268,8 +268,22 @@ shapes() {
   ((other)) || fail "every library given holds only 7 by 7 tables: $*"
 }
 
+# a library that fails under a row miss:yosys:LIBRARY of the pending list is a listed miss, and
+# one that maps under such a row fails, because the row must go
+map_listed() {
+  local lib=$1 label reason status=0
+  label=$(basename "$lib" .lib)
+  [[ -s $pending ]] || fail "$lib: no pending list $pending"
+  reason=$(awk -v key="miss:yosys:$label" '$1 == key { $1 = ""; sub(/^ +/, ""); print; exit }' "$pending")
+  ( map_library "$lib" ) || status=$?
+  [[ -n $reason ]] || return "$status"
+  ((status != 0)) || fail "$lib: maps, but $pending lists it as a miss; the row miss:yosys:$label must go"
+  echo "yosys_map: $label: a listed miss in $pending: $reason"
+}
+
 # arguments
 libraries=()
+pending=""
 mode=map
 while (($#)); do
   case $1 in
@@ -277,6 +291,7 @@ while (($#)); do
     --top) top=$2; shift 2 ;;
     --models) models=$2; shift 2 ;;
     --out) out=$2; shift 2 ;;
+    --pending) pending=$2; shift 2 ;;
     --judge-log) mode=judge; shift ;;
     --shapes) mode=shapes; shift ;;
     -h | --help) usage ;;
@@ -297,13 +312,17 @@ case $mode in
   map)
     ((${#libraries[@]})) || usage
     if ((${#libraries[@]} == 1)); then
-      map_library "${libraries[0]}"
+      if [[ -n $pending ]]; then
+        map_listed "${libraries[0]}"
+      else
+        map_library "${libraries[0]}"
+      fi
       exit 0
     fi
     failed=()
     for lib in "${libraries[@]}"; do
-      bash "${BASH_SOURCE[0]}" --design "$design" --top "$top" --models "$models" --out "$out" "$lib" ||
-        failed+=("$lib")
+      bash "${BASH_SOURCE[0]}" --design "$design" --top "$top" --models "$models" --out "$out" \
+        ${pending:+--pending "$pending"} "$lib" || failed+=("$lib")
     done
     ((${#failed[@]} == 0)) || fail "${#failed[@]} of ${#libraries[@]} libraries failed: ${failed[*]}"
     ;;

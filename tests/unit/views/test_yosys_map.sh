@@ -51,6 +51,20 @@ check "one failing library of two fails the run" fail "1 of 2 libraries failed" 
   "${map[@]}" "$cases/three_cells.lib" "$cases/nand_missing.lib"
 
 # logs
+# listed misses
+printf 'miss:yosys:nand_missing       no NAND in the library\n' > "$scratch/pending"
+check "a failing library under a row is a listed miss" pass "nand_missing: a listed miss" \
+  "${map[@]}" --pending "$scratch/pending" "$cases/nand_missing.lib"
+printf 'miss:yosys:three_cells        listed although it maps\n' > "$scratch/pending_passing"
+check "a library that maps under a row fails" fail "the row miss:yosys:three_cells must go" \
+  "${map[@]}" --pending "$scratch/pending_passing" "$cases/three_cells.lib"
+check "a failing library without a row fails" fail "left unmapped" \
+  "${map[@]}" --pending "$scratch/pending_passing" "$cases/nand_missing.lib"
+check "a missing pending list fails" fail "no pending list" \
+  "${map[@]}" --pending "$scratch/absent_pending" "$cases/nand_missing.lib"
+check "a listed miss among two libraries leaves the run passing" pass "nand_missing: a listed miss" \
+  "${map[@]}" --pending "$scratch/pending" "$cases/three_cells.lib" "$cases/nand_missing.lib"
+
 check "a clean log passes" pass "no error and no warning" bash "$script" --judge-log "$cases/map_clean.txt" "$cases/three_cells.lib"
 check "a warning about a cell fails" fail "Yosys warns about the library" \
   bash "$script" --judge-log "$cases/library_warning.txt" "$cases/three_cells.lib"
