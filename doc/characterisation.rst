@@ -273,12 +273,12 @@ Arcs follow from the function strings of ``cells/library.toml``. For an output a
      - A0=0 A1=1 (X follows S), A0=1 A1=0 (X inverts S)
      - non_unate
 
-An arc without a when condition takes, at each point and for each output edge, the larger delay over its side states together with the slew of that same state. The rising and falling edges are chosen separately, and a tie keeps the first state.
+An arc of several side states takes, at each point, the largest value of each of its four figures over its side states, each on its own. Its delay is therefore that of its slowest state, and its slew is the largest slew of its states, which need not be the slowest state's. A rule that takes the slowest state's own slew gives a slew table that jumps where two states' delays cross. In ``smchar sample`` runs of both states of A0 to X of the mux2_1 twin at tt on the kit grid, their cell_rise cross at slew 1.5 ns between 3.5 fF and 9.3 fF, where their rise_transition differ by 7%, and no refinement meets the bound at a jump. Under that rule A0 to X of the twin missed after four passes by 4.77 ps (6.1%) at tt, 16.6 ps (9.4%) at ss and 4.27 ps (6.0%) at ff, and that of sm_mux2_1 by 4.39 ps (3.8%) at tt. The largest value is continuous, with kinks whose centre error halves with each split, and the same arcs meet the bound in two or three passes (see the design review, V1 to V9). signoff's arcs check holds a delay to the slowest state's and accepts a slew anywhere in the range of the states' slews, so the largest slew lies at the top of the range that it accepts. The rule is pessimistic by the amount that the largest slew lies above the slowest state's, which reaches 25% for rise_transition of A0 to X of the mux2_1 twin at tt (28.0 ps against 35.1 ps at 0.651 ns and 0.5 fF). That excess is written for every arc of more than one refined state to the fragment's CSV as a ``slew_excess`` row.
 
 Slowest side state
 ~~~~~~~~~~~~~~~~~~
 
-Every side state of an arc is run on the twin's grid and the centres of its cells (85 points on a 7 by 7 grid). The states that are slowest in cell_rise or in cell_fall at one of those points or more are refined together, and the table takes the slowest of them at each point. Where one state is slowest at every one of those points, it is the only state refined. The other states are then run at the centres and the four corners of the final grid. Where one of them is slower there than every refined state, at a single point or more, it joins the refined states, the refinement is run again, and the table takes the slowest state point by point. A state is slower when its cell_rise or cell_fall is greater, so a tie keeps the refined state. No point of a state is run twice. ``refine_states`` in ``src/char/side_states.cpp`` holds the rule, and each arc's outcome is written to the fragment's CSV as a ``side_states`` row naming the refined and the confirmed states and the number of rounds.
+Every side state of an arc is run on the twin's grid and the centres of its cells (85 points on a 7 by 7 grid). The states that hold the greatest value of one of the four figures at one of those points or more are refined together, and the table takes the largest value of each figure over them at each point. Where one state holds every greatest value at every one of those points, it is the only state refined. The other states are then run at the centres and the four corners of the final grid. Where one of them exceeds every refined state in a figure there, at a single point or more, it joins the refined states, the refinement is run again, and the table takes the largest values point by point. The comparison is strict, so a tie keeps the refined state, and a lead smaller than the simulation's own noise can still add a round. A state that is only confirmed is compared at the centres and corners of the final grid and not at its other points. No point of a state is run twice. ``refine_states`` in ``src/char/side_states.cpp`` holds the rule, and each arc's outcome is written to the fragment's CSV as a ``side_states`` row naming the refined and the confirmed states and the number of rounds.
 
 When conditions
 ~~~~~~~~~~~~~~~

@@ -185,3 +185,65 @@ The plan for the simulation set-up (the kit's ngspice init in every run folder, 
      - ``tests/unit/char/test_convergence.cpp`` (a negative delay takes its bound from its size), and the manual.
 
 Also run in the review and found to hold: the settling and edge runs stayed within 0.47 of the convergence bound for inv_2 at ss and 0.49 for nand2_1 at ss against a reference with a sixteenth of the cap and reltol 1e-6, the reference of the plan (a quarter of the cap, reltol 1e-5) was within 0.03 of the bound of that tighter one, the settling run placed the output's last crossing within 2% of the edge run's margin, and the edge run's step count came within 7% of stop over cap. The settling run alone was up to 48 times the bound away, so the edge run is needed.
+
+Slews of an arc of several side states
+--------------------------------------
+
+The first rule for an arc without a when condition took, at each point, the delay of the slowest side state and that state's own slew. In the first characterisation of sm_mux2_1 and its twin at tt, A0 to X of both failed refinement after four passes, because the slowest state's slew jumps where two states' delays cross. The plan that replaced it was read against the requirements of its issue alone. The reviewer ran a copy of the refinement on ``smchar sample`` results of every side state at the points that refinement asks for, under the old rule and under the plan, and read signoff's arcs check. The copy reproduced both reported misses exactly. The plan takes the largest value of each figure over the states, each on its own, and refines together every state that holds a greatest value of any figure on the kit grid or its centres.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - V1
+     - high
+     - The requirement's rule (the slowest state's delay and that state's slew) cannot meet the refinement bound on any grid. Under it A0 to X of the mux2_1 twin misses by 4.77 ps (6.1%) at tt, 16.6 ps (9.4%) at ss and 4.27 ps (6.0%) at ff, A1 to X of the twin by 4.77 ps at tt, and A0 to X of sm_mux2_1 by 4.39 ps (3.8%) at tt. Under the plan the twin's A0 arc meets the bound in three passes at every corner and the own cell's in two.
+     - The largest slew over the states replaces the slowest state's slew. The change is stated in the manual and here, and the closing note of the issue names it as a departure from the requirement's words.
+     - The characterisation of sm_mux2_1 and its twin at three corners under ``make lib``.
+   * - V2
+     - medium
+     - signoff cannot catch a return to the old rule, because its arcs check accepts a slew anywhere in the range of the states' slews (50.98 ps against "51.14 to 56.9 ps" passes, and so does the largest slew).
+     - The rule is held by the project's own tests.
+     - ``each table is the largest of its figure over the refined states, with crossing delays and slews`` in ``tests/unit/char/test_side_states.cpp`` and ``the largest value of each figure over the side states`` in ``tests/unit/table/test_table.cpp``.
+   * - V3
+     - low
+     - The largest value has kinks where the states cross. On the kit grid the worst centre errors at the kinks were 1.00 (rise_transition) and 1.32 (fall_transition) of the bound, and on the final grids at most 0.59 (fall_transition at ss, 0.72 ps or 1.47%), with the interpolated value above the true largest.
+     - No change. The manual says that the kinks' centre error halves with each split.
+     - ``the largest of two crossing planes meets the bound within four passes`` in ``tests/unit/char/test_side_states.cpp``.
+   * - V4
+     - medium
+     - The largest slew is pessimistic. For A0 to X of the mux2_1 twin at tt, rise_transition lies 25.4% above the slowest state's (28.0 ps against 35.1 ps at 0.651 ns and 0.5 fF) and fall_transition 21.4% above it (93.3 ps against 113.3 ps at 1.5 ns and 9.3 fF). Taking the next stage's delay to grow by 0.35 of its input slew, the largest slew puts a path up to 9.1 ps late, while the old rule puts it up to 1.8 ps early. max_capacitance moves by less than 0.001%, because the slews agree at large loads.
+     - Every arc of more than one refined state writes its largest slew excess over the slowest state's slew to the fragment's CSV (``slew_excess``). The manual gives the excess.
+     - ``the slew excess is the largest slew over the slowest state's, per edge`` in ``tests/unit/char/test_side_states.cpp``, and the ``slew_excess`` rows of each build.
+   * - V5
+     - medium
+     - The requirement chooses the refined states by delay. The plan chooses them by all four figures, which follows from V1. On the a21oi B1 arc one state holds every greatest value at all 85 sampled points at every corner, ahead in slew by 2.09 ps or more, and both states of the mux data inputs are refined by delay already, so the cost does not change for these cells.
+     - The manual states the rule by figures.
+     - ``the state greatest in a figure is picked, in both orders and on a tie`` and ``a state that exceeds every chosen one in a figure is found, in both orders``, each with a state greatest in a slew alone.
+   * - V6
+     - low
+     - A state counts as greater by any margin, and leads below the convergence check's 0.2 ps decide which states are refined (a21oi B1 cell_fall leads by 0.139 ps at ff, the mux states tie within 0.001 ps in cell_rise at ff).
+     - No change to the comparison, because a margin would let a table lie below the slowest state. The manual says that noise can add a round.
+     - The existing case in which a lead of 1e-12 ns counts.
+   * - V7
+     - low
+     - A state that is only confirmed is compared at the final grid's centres and corners, not at its other grid points, so the table is the largest over the refined states and not over every state there.
+     - The manual words it so.
+     - As V2.
+   * - V8
+     - low
+     - signoff's range of a slew includes the largest slew only when it simulates the state that has it. It simulates the first four states and more after a miss, which covers every cell built here.
+     - No change for the cells. The macro's arcs of more states are to be read against this.
+     - The ``signoff run`` of each build, with ``-v`` on the mux arcs.
+   * - V9
+     - info
+     - The conditional arcs of the mux select, the default arc over both of its states and the pin capacitance rule are not affected.
+     - No change.
+     - signoff's capacitance and arcs items of sm_mux2_1.
+
+Not run in the review: sm_mux2_1 A0 at ss and ff, its A1 arc and its default select arc, the twin's A1 arc at ss and ff, the full refinement of sm_a21oi_1 B1 at tt and ss, and signoff itself on the new rule.

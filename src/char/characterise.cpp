@@ -524,6 +524,27 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
                state_list(families[f], indices, refinement.confirmed) + " at " +
                std::to_string(refinement.sampled) + " sampled and " + std::to_string(refinement.confirming) +
                " confirming points; rounds " + std::to_string(refinement.rounds) + when});
+      if (refinement.refined.size() > 1) {
+        std::vector<StateValues> at_grid;
+        std::vector<Point> where;
+        for (double slew : result.grid.slews)
+          for (double load : result.grid.loads) {
+            StateValues values;
+            for (auto state : refinement.refined) values.push_back(context.measured[indices[state]].at({slew, load}));
+            at_grid.push_back(values);
+            where.emplace_back(slew, load);
+          }
+        auto excess = slew_excess(at_grid, where);
+        auto text = [](const char *figure, const SlewExcess &edge) {
+          return std::string(figure) + " " + format_number(edge.excess * 1e3) + " ps (" +
+                 format_number(edge.relative * 100) + "%) at slew " + format_number(edge.at.first) + " load " +
+                 format_number(edge.at.second);
+        };
+        row({"side_states", cell.name, output, arc.related_pin, "slew_excess",
+             format_number(std::max(excess[0].excess, excess[1].excess)), "ns",
+             "largest slew over the slowest state's: " + text("rise_transition", excess[0]) + "; " +
+                 text("fall_transition", excess[1]) + when});
+      }
       if (!result.converged) {
         outcome.written = false;
         outcome.omitted_reason = "arc " + arc.related_pin + " to " + output + when + ": " + residual.figure +

@@ -14,8 +14,6 @@ using table::Values;
 
 namespace {
 
-constexpr std::array<int, 2> kDelays = {table::CellRise, table::CellFall};
-
 void check_points(const std::vector<StateValues> &points) {
   for (const auto &point : points)
     if (point.empty()) throw std::invalid_argument("a point holds no side state");
@@ -97,11 +95,11 @@ std::vector<Point> centres(const table::Grid &grid) {
 
 }  // namespace
 
-std::vector<std::size_t> slowest_states(const std::vector<StateValues> &points) {
+std::vector<std::size_t> greatest_states(const std::vector<StateValues> &points) {
   check_points(points);
   std::set<std::size_t> chosen;
   for (const auto &point : points)
-    for (int figure : kDelays) {
+    for (std::size_t figure = 0; figure < 4; ++figure) {
       std::size_t best = 0;
       for (std::size_t state = 1; state < point.size(); ++state)
         if (point[state][figure] > point[best][figure]) best = state;
@@ -110,19 +108,48 @@ std::vector<std::size_t> slowest_states(const std::vector<StateValues> &points) 
   return {chosen.begin(), chosen.end()};
 }
 
-std::vector<std::size_t> slower_states(const std::vector<StateValues> &points, const std::vector<std::size_t> &chosen) {
+std::vector<std::size_t> exceeding_states(const std::vector<StateValues> &points,
+                                          const std::vector<std::size_t> &chosen) {
   check_points(points);
   if (chosen.empty()) throw std::invalid_argument("no side state is chosen");
-  std::set<std::size_t> slower;
+  std::set<std::size_t> exceeding;
   for (const auto &point : points)
-    for (int figure : kDelays) {
+    for (std::size_t figure = 0; figure < 4; ++figure) {
       double table_value = point.at(chosen.front())[figure];
       for (auto state : chosen) table_value = std::max(table_value, point.at(state)[figure]);
       for (std::size_t state = 0; state < point.size(); ++state)
         if (std::find(chosen.begin(), chosen.end(), state) == chosen.end() && point[state][figure] > table_value)
-          slower.insert(state);
+          exceeding.insert(state);
     }
-  return {slower.begin(), slower.end()};
+  return {exceeding.begin(), exceeding.end()};
+}
+
+std::array<SlewExcess, 2> slew_excess(const std::vector<StateValues> &points, const std::vector<Point> &where) {
+  check_points(points);
+  if (points.size() != where.size()) throw std::invalid_argument("slew_excess needs one place for each point");
+  std::array<SlewExcess, 2> out;
+  const std::array<std::pair<int, int>, 2> edges = {std::pair{table::CellRise, table::RiseTransition},
+                                                    std::pair{table::CellFall, table::FallTransition}};
+  for (std::size_t edge = 0; edge < edges.size(); ++edge) {
+    auto [delay, slew] = edges[edge];
+    bool first = true;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+      const auto &point = points[k];
+      std::size_t slowest = 0;
+      for (std::size_t state = 1; state < point.size(); ++state)
+        if (point[state][delay] > point[slowest][delay]) slowest = state;
+      double top = point[slowest][slew];
+      for (const auto &values : point) top = std::max(top, values[slew]);
+      double excess = top - point[slowest][slew];
+      if (first || excess > out[edge].excess) {
+        first = false;
+        out[edge].excess = excess;
+        out[edge].relative = point[slowest][slew] != 0 ? excess / point[slowest][slew] : 0;
+        out[edge].at = where[k];
+      }
+    }
+  }
+  return out;
 }
 
 StateRefinement refine_states(const table::Grid &start, std::size_t states, const StateMeasure &measure,
@@ -141,7 +168,7 @@ StateRefinement refine_states(const table::Grid &start, std::size_t states, cons
 
   StateRefinement out;
   out.sampled = sampled.size();
-  out.refined = slowest_states(at_sampled);
+  out.refined = greatest_states(at_sampled);
 
   while (true) {
     ++out.rounds;
@@ -150,7 +177,7 @@ StateRefinement refine_states(const table::Grid &start, std::size_t states, cons
         [&](const std::vector<Point> &points) {
           store.need(out.refined, points);
           std::map<Point, Values> values;
-          for (const auto &point : points) values[point] = table::slowest(store.at(out.refined, point));
+          for (const auto &point : points) values[point] = table::largest(store.at(out.refined, point));
           return values;
         },
         options);
@@ -170,11 +197,11 @@ StateRefinement refine_states(const table::Grid &start, std::size_t states, cons
     store.need(out.confirmed, confirming);
     std::vector<StateValues> at_confirming;
     for (const auto &point : confirming) at_confirming.push_back(store.at(every, point));
-    auto slower = slower_states(at_confirming, out.refined);
-    if (slower.empty()) break;
+    auto exceeding = exceeding_states(at_confirming, out.refined);
+    if (exceeding.empty()) break;
 
     std::set<std::size_t> joined(out.refined.begin(), out.refined.end());
-    joined.insert(slower.begin(), slower.end());
+    joined.insert(exceeding.begin(), exceeding.end());
     out.refined.assign(joined.begin(), joined.end());
   }
 

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <cstddef>
 #include <functional>
 #include <map>
@@ -13,13 +14,23 @@ namespace sm::character {
 // the values of every side state of an arc at one point, in the arc's state order
 using StateValues = std::vector<table::Values>;
 
-// states that are slowest in cell_rise or in cell_fall at one point or more, a tie going to the
-// first state; in rising order
-std::vector<std::size_t> slowest_states(const std::vector<StateValues> &points);
+// states that hold the greatest value of one of the four figures at one point or more, a tie
+// going to the first state; in rising order
+std::vector<std::size_t> greatest_states(const std::vector<StateValues> &points);
 
-// states outside chosen whose cell_rise or cell_fall exceeds that of every chosen state at one
-// point or more; in rising order
-std::vector<std::size_t> slower_states(const std::vector<StateValues> &points, const std::vector<std::size_t> &chosen);
+// states outside chosen whose value of one of the four figures exceeds that of every chosen state
+// at one point or more; in rising order
+std::vector<std::size_t> exceeding_states(const std::vector<StateValues> &points,
+                                          const std::vector<std::size_t> &chosen);
+
+// how far the largest slew of an edge lies above the slew of the state that is slowest in that
+// edge's delay (the first on a tie), at the point where the excess over that slew is largest
+struct SlewExcess {
+  double excess = 0;    // ns
+  double relative = 0;  // over the slowest state's slew
+  table::Point at{0, 0};
+};
+std::array<SlewExcess, 2> slew_excess(const std::vector<StateValues> &points, const std::vector<table::Point> &where);
 
 // runs each listed state at its listed points and returns their values, in the same order
 using StateRequest = std::pair<std::size_t, std::vector<table::Point>>;
@@ -35,11 +46,12 @@ struct StateRefinement {
   std::map<table::Point, std::vector<std::pair<std::size_t, table::Values>>> values;  // every state measured
 };
 
-// Every state is run on the start grid and its centres. The states slowest there at one point or
-// more are refined together, the table taking the slowest of them at each point. The others are
-// then run at the final grid's centres and corners; a state slower there at one point or more
-// joins the refined states and the refinement is run again. A table that does not converge is
-// returned without confirmation.
+// Every state is run on the start grid and its centres. The states that hold the greatest value of
+// a figure there at one point or more are refined together, the table taking the largest value of
+// each figure over them at each point. The others are then run at the final grid's centres and
+// corners; a state that exceeds the refined ones there in a figure at one point or more joins the
+// refined states and the refinement is run again. A table that does not converge is returned
+// without confirmation.
 StateRefinement refine_states(const table::Grid &start, std::size_t states, const StateMeasure &measure,
                               const table::RefineOptions &options = {});
 

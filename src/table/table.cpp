@@ -257,24 +257,15 @@ RefineResult refine(const Grid &start, const Evaluator &evaluate, const RefineOp
   return Refiner(evaluate, options).run(start);
 }
 
-Values slowest(const std::vector<Values> &states) {
-  if (states.empty()) throw TableError("slowest needs at least one side state");
+Values largest(const std::vector<Values> &states) {
+  if (states.empty()) throw TableError("largest needs at least one side state");
   for (const auto &state : states)
     for (double figure : state)
       if (!std::isfinite(figure)) throw TableError("side state value is not finite");
 
-  // a tie keeps the first state
   Values result = states.front();
-  for (const auto &state : states) {
-    if (state[CellRise] > result[CellRise]) {
-      result[CellRise] = state[CellRise];
-      result[RiseTransition] = state[RiseTransition];
-    }
-    if (state[CellFall] > result[CellFall]) {
-      result[CellFall] = state[CellFall];
-      result[FallTransition] = state[FallTransition];
-    }
-  }
+  for (const auto &state : states)
+    for (std::size_t figure = 0; figure < result.size(); ++figure) result[figure] = std::max(result[figure], state[figure]);
   return result;
 }
 

@@ -73,7 +73,8 @@ double centre_bound(const RefineOptions &options, double value);
 
 RefineResult refine(const Grid &start, const Evaluator &evaluate, const RefineOptions &options = {});
 
-// slowest side state at one point: each delay is the largest over the states, with that state's slew
-Values slowest(const std::vector<Values> &states);
+// the value of an arc of several side states at one point: each of the four figures is the largest
+// over the states, on its own
+Values largest(const std::vector<Values> &states);
 
 }  // namespace sm::table

@@ -1,3 +1,4 @@
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
@@ -11,6 +12,7 @@
 using namespace sm::character;
 using sm::table::Point;
 using sm::table::Values;
+using Catch::Approx;
 
 namespace {
 
@@ -60,34 +62,42 @@ std::set<Point> grid_of(const sm::table::Grid &grid) {
 
 }  // namespace
 
-TEST_CASE("the slowest state is picked per delay, in both orders and on a tie", "[char][states]") {
-  CHECK(slowest_states({{delays(1, 1), delays(2, 2)}}) == std::vector<std::size_t>{1});
-  CHECK(slowest_states({{delays(2, 2), delays(1, 1)}}) == std::vector<std::size_t>{0});
-  CHECK(slowest_states({{delays(2, 1), delays(1, 2)}}) == std::vector<std::size_t>{0, 1});
-  CHECK(slowest_states({{delays(1, 1), delays(1, 1)}}) == std::vector<std::size_t>{0});
-  CHECK(slowest_states({{delays(1, 1), delays(1, 1), delays(1, 1.0000001)}}) == std::vector<std::size_t>{0, 2});
+TEST_CASE("the state greatest in a figure is picked, in both orders and on a tie", "[char][states]") {
+  CHECK(greatest_states({{delays(1, 1), delays(2, 2)}}) == std::vector<std::size_t>{1});
+  CHECK(greatest_states({{delays(2, 2), delays(1, 1)}}) == std::vector<std::size_t>{0});
+  CHECK(greatest_states({{delays(2, 1), delays(1, 2)}}) == std::vector<std::size_t>{0, 1});
+  CHECK(greatest_states({{delays(1, 1), delays(1, 1)}}) == std::vector<std::size_t>{0});
+  CHECK(greatest_states({{delays(1, 1), delays(1, 1), delays(1, 1.0000001)}}) == std::vector<std::size_t>{0, 2});
 
   // a state slowest at one point of several
-  CHECK(slowest_states({{delays(2, 2), delays(1, 1)}, {delays(1, 1), delays(1, 1.5)}}) ==
+  CHECK(greatest_states({{delays(2, 2), delays(1, 1)}, {delays(1, 1), delays(1, 1.5)}}) ==
         std::vector<std::size_t>{0, 1});
 
-  CHECK_THROWS(slowest_states({{}}));
+  // a state greatest only in a slew
+  CHECK(greatest_states({{{1.0, 1.0, 0.5, 0.5}, {0.9, 0.9, 0.6, 0.4}}}) == std::vector<std::size_t>{0, 1});
+  CHECK(greatest_states({{{0.9, 0.9, 0.6, 0.4}, {1.0, 1.0, 0.5, 0.5}}}) == std::vector<std::size_t>{0, 1});
+
+  CHECK_THROWS(greatest_states({{}}));
 }
 
-TEST_CASE("a state slower than every chosen one is found, in both orders", "[char][states]") {
-  CHECK(slower_states({{delays(1, 1), delays(1.1, 0.5)}}, {0}) == std::vector<std::size_t>{1});
-  CHECK(slower_states({{delays(1.1, 0.5), delays(1, 1)}}, {1}) == std::vector<std::size_t>{0});
-  CHECK(slower_states({{delays(1, 1), delays(0.5, 1.1)}}, {0}) == std::vector<std::size_t>{1});
+TEST_CASE("a state that exceeds every chosen one in a figure is found, in both orders", "[char][states]") {
+  CHECK(exceeding_states({{delays(1, 1), delays(1.1, 0.5)}}, {0}) == std::vector<std::size_t>{1});
+  CHECK(exceeding_states({{delays(1.1, 0.5), delays(1, 1)}}, {1}) == std::vector<std::size_t>{0});
+  CHECK(exceeding_states({{delays(1, 1), delays(0.5, 1.1)}}, {0}) == std::vector<std::size_t>{1});
 
   // a tie is not slower; just past it is
-  CHECK(slower_states({{delays(1, 1), delays(1, 1)}}, {0}).empty());
-  CHECK(slower_states({{delays(1, 1), delays(1 + 1e-12, 1)}}, {0}) == std::vector<std::size_t>{1});
+  CHECK(exceeding_states({{delays(1, 1), delays(1, 1)}}, {0}).empty());
+  CHECK(exceeding_states({{delays(1, 1), delays(1 + 1e-12, 1)}}, {0}) == std::vector<std::size_t>{1});
 
   // against the slowest of two chosen states
-  CHECK(slower_states({{delays(1, 3), delays(3, 1), delays(2, 2)}}, {0, 1}).empty());
-  CHECK(slower_states({{delays(1, 3), delays(3, 1), delays(2, 3.5)}}, {0, 1}) == std::vector<std::size_t>{2});
+  CHECK(exceeding_states({{delays(1, 3), delays(3, 1), delays(2, 2)}}, {0, 1}).empty());
+  CHECK(exceeding_states({{delays(1, 3), delays(3, 1), delays(2, 3.5)}}, {0, 1}) == std::vector<std::size_t>{2});
 
-  CHECK_THROWS(slower_states({{delays(1, 1)}}, {}));
+  // in a slew alone
+  CHECK(exceeding_states({{{1.0, 1.0, 0.5, 0.5}, {0.9, 0.9, 0.5, 0.50001}}}, {0}) == std::vector<std::size_t>{1});
+  CHECK(exceeding_states({{{1.0, 1.0, 0.5, 0.5}, {0.9, 0.9, 0.5, 0.5}}}, {0}).empty());
+
+  CHECK_THROWS(exceeding_states({{delays(1, 1)}}, {}));
 }
 
 TEST_CASE("a state slowest everywhere is refined alone and the others are confirmed", "[char][states]") {
@@ -156,26 +166,76 @@ TEST_CASE("a state slower at a single confirming point gets its full grid", "[ch
   for (const auto &run : cell.runs) CHECK(cell.runs.count(run) == 1);
 }
 
-TEST_CASE("states slowest at different sampled points are refined together", "[char][states]") {
+TEST_CASE("each table is the largest of its figure over the refined states, with crossing delays and slews",
+          "[char][states]") {
+  // state 1 is slower in cell_rise at large slews, but its rise_transition is the smaller there
   FakeCell cell;
   cell.states.push_back([](const Point &point) { return delays(surface(point), surface(point)); });
   cell.states.push_back([](const Point &point) {
-    double rise = point.first > 0.5 ? surface(point) + 0.01 : surface(point) - 0.01;
-    return delays(rise, surface(point) - 0.01);
+    bool large = point.first > 0.5;
+    Values values = delays(large ? surface(point) + 0.01 : surface(point) - 0.01, surface(point) - 0.01);
+    values[sm::table::RiseTransition] = large ? surface(point) / 2 - 0.004 : surface(point) / 2 + 0.004;
+    return values;
   });
   auto out = refine_states(kStart, 2, cell.measure());
   CHECK(out.rounds == 1);
   CHECK(out.refined == std::vector<std::size_t>{0, 1});
-  for (double slew : out.result.grid.slews)
-    for (double load : out.result.grid.loads) {
-      Point point{slew, load};
-      auto index = [&](const std::vector<double> &axis, double x) {
-        return static_cast<std::size_t>(std::find(axis.begin(), axis.end(), x) - axis.begin());
-      };
-      auto i = index(out.result.grid.slews, slew), j = index(out.result.grid.loads, load);
-      double expected_rise = std::max(cell.states[0](point)[0], cell.states[1](point)[0]);
-      CHECK(out.result.tables[sm::table::CellRise].at(i, j) == expected_rise);
+  const auto &grid = out.result.grid;
+  for (std::size_t i = 0; i < grid.slews.size(); ++i)
+    for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+      Point point{grid.slews[i], grid.loads[j]};
+      for (int figure = 0; figure < 4; ++figure) {
+        INFO("figure " << figure << " at " << point.first << ", " << point.second);
+        CHECK(out.result.tables[figure].at(i, j) ==
+              std::max(cell.states[0](point)[figure], cell.states[1](point)[figure]));
+      }
     }
+}
+
+TEST_CASE("the largest of two crossing planes meets the bound within four passes", "[char][states]") {
+  // each state is exact under bilinear interpolation; their largest has a kink where they cross
+  FakeCell cell;
+  cell.states.push_back([](const Point &point) {
+    double value = 0.1 + 0.2 * point.first + 3.0 * point.second;
+    return Values{value, value, value, value};
+  });
+  cell.states.push_back([](const Point &point) {
+    double value = 0.16 + 0.05 * point.first + 3.0 * point.second;
+    return Values{value, value, value, value};
+  });
+  auto out = refine_states(kStart, 2, cell.measure());
+  CHECK(out.result.converged);
+  CHECK(out.result.passes <= 4);
+  CHECK(out.refined == std::vector<std::size_t>{0, 1});
+}
+
+TEST_CASE("the slew excess is the largest slew over the slowest state's, per edge", "[char][states]") {
+  // at the first point state 0 is slower in cell_rise and state 1 has the larger rise_transition
+  std::vector<StateValues> points = {{{1.0, 1.0, 0.10, 0.20}, {0.9, 1.1, 0.13, 0.21}},
+                                     {{1.0, 1.0, 0.10, 0.20}, {1.1, 0.9, 0.11, 0.30}}};
+  std::vector<Point> where = {{0.1, 0.01}, {0.2, 0.02}};
+  auto excess = slew_excess(points, where);
+  CHECK(excess[0].excess == Approx(0.03));
+  CHECK(excess[0].relative == Approx(0.3));
+  CHECK(excess[0].at == Point{0.1, 0.01});
+  CHECK(excess[1].excess == Approx(0.10));
+  CHECK(excess[1].relative == Approx(0.5));
+  CHECK(excess[1].at == Point{0.2, 0.02});
+
+  // the other order of the states
+  std::vector<StateValues> swapped;
+  for (const auto &point : points) swapped.push_back({point[1], point[0]});
+  auto again = slew_excess(swapped, where);
+  CHECK(again[0].excess == Approx(0.03));
+  CHECK(again[1].excess == Approx(0.10));
+
+  // a tie in delay takes the first state's slew
+  auto tie = slew_excess({{{1.0, 1.0, 0.10, 0.20}, {1.0, 1.0, 0.12, 0.20}}}, {{0.1, 0.01}});
+  CHECK(tie[0].excess == Approx(0.02));
+  auto tie_swapped = slew_excess({{{1.0, 1.0, 0.12, 0.20}, {1.0, 1.0, 0.10, 0.20}}}, {{0.1, 0.01}});
+  CHECK(tie_swapped[0].excess == 0.0);
+
+  CHECK_THROWS(slew_excess(points, {{0.1, 0.01}}));
 }
 
 TEST_CASE("a run that returns too few states fails", "[char][states]") {

@@ -430,25 +430,32 @@ TEST_CASE("refine rejects a bad start", "[table][refine]") {
   CHECK_THROWS_AS(refine(unit_grid(), Evaluator{}), TableError);
 }
 
-TEST_CASE("slowest side state", "[table][slowest]") {
-  Values first{1.0, 2.0, 0.1, 0.2};
+TEST_CASE("the largest value of each figure over the side states", "[table][largest]") {
+  Values first{1.0, 2.0, 0.4, 0.2};
   Values second{1.5, 1.8, 0.3, 0.4};
 
-  SECTION("unequal delays in both orders") {
-    Values expected{1.5, 2.0, 0.3, 0.2};
-    CHECK(slowest({first, second}) == expected);
-    CHECK(slowest({second, first}) == expected);
+  SECTION("unequal values in both orders, each figure on its own") {
+    Values expected{1.5, 2.0, 0.4, 0.4};
+    CHECK(largest({first, second}) == expected);
+    CHECK(largest({second, first}) == expected);
   }
 
-  SECTION("a tie keeps the first state") {
-    Values twin{1.0, 2.0, 0.7, 0.9};
-    CHECK(slowest({first, twin}) == first);
-    CHECK(slowest({twin, first}) == twin);
+  SECTION("the slew of a state that is not the slowest") {
+    // the second state is slower in cell_rise, the first has the larger rise_transition
+    CHECK(largest({first, second})[RiseTransition] == 0.4);
   }
 
-  SECTION("one state") { CHECK(slowest({second}) == second); }
+  SECTION("a tie") {
+    Values twin{1.0, 2.0, 0.4, 0.2};
+    CHECK(largest({first, twin}) == first);
+  }
 
-  SECTION("no state throws") { CHECK_THROWS_AS(slowest({}), TableError); }
+  SECTION("one state") { CHECK(largest({second}) == second); }
+
+  SECTION("no state or a value that is not finite throws") {
+    CHECK_THROWS_AS(largest({}), TableError);
+    CHECK_THROWS_AS(largest({first, {1.0, std::nan(""), 0.1, 0.1}}), TableError);
+  }
 }
 
 TEST_CASE("the residual is the centre that misses its bound by most, in both orders", "[table][refine]") {
