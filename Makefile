@@ -99,7 +99,7 @@ test: build
 
 # every cell's reference runs, written beside its fragment; fails when a value moved past the bound
 convergence: frag
-	$(SMCHAR) convergence $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).convergence.csv))
+	$(SMCHAR) convergence --pending signoff/pending $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).convergence.csv))
 
 signoff: lib
 	signoff run signoff/sampledmacro.toml

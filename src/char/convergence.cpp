@@ -144,4 +144,47 @@ std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_converge
   return verdicts;
 }
 
+std::map<std::pair<std::string, std::string>, std::string> listed_convergence_misses(const std::string &pending_path) {
+  std::ifstream file(pending_path);
+  if (!file) throw ConvergenceError("no pending list " + pending_path);
+  const std::string prefix = "miss:convergence:";
+  std::map<std::pair<std::string, std::string>, std::string> listed;
+  std::string line;
+  for (int number = 1; std::getline(file, line); ++number) {
+    if (line.rfind(prefix, 0) != 0) continue;
+    auto where = pending_path + ":" + std::to_string(number);
+    auto end = line.find_first_of(" \t");
+    auto key = line.substr(prefix.size(), end == std::string::npos ? std::string::npos : end - prefix.size());
+    auto slash = key.find('/');
+    if (slash == std::string::npos || slash == 0 || slash + 1 == key.size())
+      throw ConvergenceError(where + ": the row names no CELL/CORNER");
+    std::string reason;
+    if (end != std::string::npos) {
+      auto start = line.find_first_not_of(" \t", end);
+      if (start != std::string::npos) reason = line.substr(start);
+    }
+    if (reason.empty()) throw ConvergenceError(where + ": the row gives no reason");
+    listed[{key.substr(0, slash), key.substr(slash + 1)}] = reason;
+  }
+  return listed;
+}
+
+std::vector<std::string> convergence_failures(
+    const std::map<std::pair<std::string, std::string>, ConvergenceVerdict> &verdicts,
+    const std::map<std::pair<std::string, std::string>, std::string> &listed) {
+  std::vector<std::string> failures;
+  for (const auto &[key, verdict] : verdicts)
+    if (verdict.misses && !listed.count(key))
+      failures.push_back(key.first + " at " + key.second + ": " + std::to_string(verdict.misses) +
+                         " values past the bound, and no row lists them");
+  for (const auto &[key, reason] : listed) {
+    auto found = verdicts.find(key);
+    if (found == verdicts.end())
+      failures.push_back(key.first + " at " + key.second + ": listed as a miss but not judged");
+    else if (!found->second.misses)
+      failures.push_back(key.first + " at " + key.second + ": listed as a miss but within the bound; the row must go");
+  }
+  return failures;
+}
+
 }  // namespace sm::character

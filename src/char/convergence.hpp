@@ -54,4 +54,14 @@ struct ConvergenceVerdict {
 std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_convergence(
     const std::vector<ConvergenceRow> &rows);
 
+// rows miss:convergence:CELL/CORNER of a pending list, with their reasons; a missing file or a
+// row without a reason throws
+std::map<std::pair<std::string, std::string>, std::string> listed_convergence_misses(const std::string &pending_path);
+
+// what fails the check: a cell and corner with a value past the bound that no row lists, and a
+// row whose cell and corner has none, or whose cell and corner was not judged
+std::vector<std::string> convergence_failures(
+    const std::map<std::pair<std::string, std::string>, ConvergenceVerdict> &verdicts,
+    const std::map<std::pair<std::string, std::string>, std::string> &listed);
+
 }  // namespace sm::character

@@ -122,7 +122,7 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
   return 0;
 }
 
-int convergence(const std::vector<std::string> &files) {
+int convergence(const std::vector<std::string> &files, const std::string &pending) {
   if (files.empty()) throw std::runtime_error("convergence needs the files of every cell and corner");
   std::vector<sm::character::ConvergenceRow> rows;
   for (const auto &file : files) {
@@ -130,8 +130,11 @@ int convergence(const std::vector<std::string> &files) {
     rows.insert(rows.end(), part.begin(), part.end());
   }
   int misses = 0, values = 0;
+  auto listed = pending.empty() ? std::map<std::pair<std::string, std::string>, std::string>{}
+                                : sm::character::listed_convergence_misses(pending);
+  auto verdicts = sm::character::judge_convergence(rows);
   std::cout << std::setprecision(4);
-  for (const auto &[key, verdict] : sm::character::judge_convergence(rows)) {
+  for (const auto &[key, verdict] : verdicts) {
     const auto &worst = verdict.worst;
     std::cout << "convergence: " << key.first << " at " << key.second << ": " << verdict.rows << " values, worst "
               << worst.figure << " of " << worst.related_pin << " to " << worst.output << " ("
@@ -140,12 +143,15 @@ int convergence(const std::vector<std::string> &files) {
               << " ps, " << verdict.worst_ratio * 100 << "% of the bound of "
               << sm::character::convergence_bound(worst.reference) * 1e3 << " ps";
     if (verdict.misses) std::cout << ", " << verdict.misses << " values past the bound";
+    if (verdict.misses && listed.count(key)) std::cout << ", a listed miss in " << pending << ": " << listed.at(key);
     std::cout << "\n";
     misses += verdict.misses;
     values += verdict.rows;
   }
   std::cout << "convergence: " << values << " values, " << misses << " past the bound\n";
-  return misses ? 1 : 0;
+  auto failures = sm::character::convergence_failures(verdicts, listed);
+  for (const auto &failure : failures) std::cerr << "convergence: " << failure << "\n";
+  return failures.empty() ? 0 : 1;
 }
 
 int sample(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
@@ -271,6 +277,9 @@ int main(int argc, char **argv) {
   auto *convergence_command =
       app.add_subcommand("convergence", "judge the reference runs of every cell and corner; fails on a miss");
   convergence_command->add_option("files", convergence_files, "the cells' CELL.convergence.csv files")->required();
+  std::string pending;
+  convergence_command->add_option("--pending", pending,
+                                  "a list whose rows miss:convergence:CELL/CORNER make that cell and corner's misses listed");
 
   auto *cells_command = app.add_subcommand("cells", "the libraries and cells of the library description, as make variables");
   cells_command->add_option("--library", library);
@@ -296,7 +305,7 @@ int main(int argc, char **argv) {
     if (*sample_command)
       return sample(corner, cell, conventions_path, library, decks, pin, output, state, point_texts, reference,
                     options);
-    if (*convergence_command) return convergence(convergence_files);
+    if (*convergence_command) return convergence(convergence_files, pending);
     if (*cells_command) return cells(library);
     if (*merge_command) return merge(conventions_path, library_name, out, fragments);
   } catch (const sm::pool::JobFailed &error) {

@@ -174,3 +174,37 @@ TEST_CASE("a grid without an interior or with a transition not above zero has no
   auto zero = [](const sm::table::Point &) { return sm::table::Values{1, 1, 0, 1}; };
   CHECK_THROWS(convergence_points({{0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}}, zero, 0.6));
 }
+
+TEST_CASE("a cell and corner past the bound is a listed miss only under its own pending row") {
+  auto listed = listed_convergence_misses((cases / "pending").string());
+  REQUIRE(listed.size() == 1);
+  CHECK(listed.begin()->first == std::pair<std::string, std::string>{"sm_a21oi_1", "ss_100C_1v60"});
+  CHECK(listed.begin()->second == "cell_fall of B1 to Y at 5 ns and 0.5 fF");
+
+  auto at = [](const std::string &cell, double value) {
+    auto out = row(cell, value, 0.1);
+    return out;
+  };
+  // past the bound and listed: no failure; past the bound in another cell: a failure
+  auto verdicts = judge_convergence({at("sm_a21oi_1", 0.1006), at("sm_nand2_1", 0.1)});
+  CHECK(convergence_failures(verdicts, listed).empty());
+  verdicts = judge_convergence({at("sm_a21oi_1", 0.1006), at("sm_nand2_1", 0.1006)});
+  auto failures = convergence_failures(verdicts, listed);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("sm_nand2_1") && ContainsSubstring("no row lists them"));
+
+  // listed but within the bound, just under it, or not judged at all
+  verdicts = judge_convergence({at("sm_a21oi_1", 0.10049)});
+  failures = convergence_failures(verdicts, listed);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("the row must go"));
+  verdicts = judge_convergence({at("sm_nand2_1", 0.1)});
+  failures = convergence_failures(verdicts, listed);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("not judged"));
+
+  // a missing list, or a garbled row
+  CHECK_THROWS_WITH(listed_convergence_misses((cases / "absent_pending").string()), ContainsSubstring("no pending list"));
+  CHECK_THROWS_WITH(listed_convergence_misses((cases / "pending_no_corner").string()), ContainsSubstring("CELL/CORNER"));
+  CHECK_THROWS_WITH(listed_convergence_misses((cases / "pending_no_reason").string()), ContainsSubstring("no reason"));
+}
