@@ -78,10 +78,13 @@ endif
 
 lib: $(LIBRARIES)
 
-# the models are committed, and the views test fails when they differ from a fresh run
+# the models are committed, and the views test fails when they differ from a fresh run; their specify
+# delays come from the committed tt samples, which signoff's rebuilt check holds to the fresh build
+VERILOG_SAMPLES := lib/$(OWN_LIBRARY)__tt_025C_1v80.lib lib/$(TWIN_LIBRARY)__tt_025C_1v80.lib
 VERILOG_MODELS := $(foreach cell,$(CELLS),verilog/$(cell).v)
-$(VERILOG_MODELS) &: $(LIBRARY_SPEC) $(SMVIEWS)
-	$(SMVIEWS) verilog --library $(LIBRARY_SPEC) --kit $(KIT) --corner tt_025C_1v80 --out-dir verilog
+$(VERILOG_MODELS) &: $(LIBRARY_SPEC) $(SMVIEWS) $(VERILOG_SAMPLES)
+	$(SMVIEWS) verilog --library $(LIBRARY_SPEC) --kit $(KIT) --corner tt_025C_1v80 \
+	  $(foreach sample,$(VERILOG_SAMPLES),--liberty $(sample)) --out-dir verilog
 
 verilog: $(VERILOG_MODELS)
 

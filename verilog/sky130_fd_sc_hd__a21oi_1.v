@@ -5,4 +5,9 @@ module sky130_fd_sc_hd__a21oi_1 (A1, A2, B1, Y);
   input B1;
   output Y;
   assign Y = (~A1 & ~B1) | (~A2 & ~B1);
+  specify
+    (A1 => Y) = (0.0500251, 0.0225418);
+    (A2 => Y) = (0.0674106, 0.0257314);
+    (B1 => Y) = (0.0530982, 0.0116961);
+  endspecify
 endmodule

@@ -3,4 +3,7 @@ module sky130_fd_sc_hd__inv_2 (A, Y);
   input A;
   output Y;
   assign Y = ~A;
+  specify
+    (A => Y) = (0.015001, 0.0092797);
+  endspecify
 endmodule

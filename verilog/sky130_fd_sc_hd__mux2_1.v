@@ -5,4 +5,10 @@ module sky130_fd_sc_hd__mux2_1 (A0, A1, S, X);
   input S;
   output X;
   assign X = (A0 & ~S) | (A1 & S);
+  specify
+    (A0 => X) = (0.0620391, 0.173585);
+    (A1 => X) = (0.0622303, 0.173537);
+    if (~A0 & A1) (S => X) = (0.0645599, 0.179491);
+    if (A0 & ~A1) (S => X) = (0.108562, 0.193262);
+  endspecify
 endmodule

@@ -4,4 +4,8 @@ module sky130_fd_sc_hd__nand2_1 (A, B, Y);
   input B;
   output Y;
   assign Y = ~A | ~B;
+  specify
+    (A => Y) = (0.0197552, 0.0159628);
+    (B => Y) = (0.0282978, 0.0194984);
+  endspecify
 endmodule

@@ -5,4 +5,9 @@ module sm_a21oi_1 (A1, A2, B1, Y);
   input B1;
   output Y;
   assign Y = ~((A1 & A2) | B1);
+  specify
+    (A1 => Y) = (0.0478844, 0.0209475);
+    (A2 => Y) = (0.0657988, 0.0241034);
+    (B1 => Y) = (0.0505977, 0.0130802);
+  endspecify
 endmodule

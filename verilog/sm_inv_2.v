@@ -3,4 +3,7 @@ module sm_inv_2 (A, Y);
   input A;
   output Y;
   assign Y = ~A;
+  specify
+    (A => Y) = (0.0145217, 0.00914658);
+  endspecify
 endmodule

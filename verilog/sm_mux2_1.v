@@ -5,4 +5,11 @@ module sm_mux2_1 (A0, A1, S, X);
   input S;
   output X;
   assign X = (A0 & ~S) | (A1 & S);
+  specify
+    (A0 => X) = (0.0664943, 0.115104);
+    (A1 => X) = (0.0666397, 0.115025);
+    if (~A0 & A1) (S => X) = (0.06848, 0.123382);
+    if (A0 & ~A1) (S => X) = (0.111227, 0.139941);
+    ifnone (S => X) = (0.111227, 0.139941);
+  endspecify
 endmodule

@@ -4,4 +4,8 @@ module sm_nand2_1 (A, B, Y);
   input B;
   output Y;
   assign Y = ~(A & B);
+  specify
+    (A => Y) = (0.0218238, 0.0130864);
+    (B => Y) = (0.0345758, 0.0165138);
+  endspecify
 endmodule

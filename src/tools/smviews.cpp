@@ -31,9 +31,10 @@ void write_file(const fs::path &path, const std::string &text) {
   fs::rename(temporary, path);
 }
 
-int verilog(const std::string &library, const std::string &kit, const std::string &corner, const std::string &out_dir) {
+int verilog(const std::string &library, const std::string &kit, const std::string &corner,
+            const std::vector<std::string> &liberty_paths, const std::string &out_dir) {
   auto kit_path = sm::liberty::kit_liberty_path(kit, corner, pdk_root());
-  auto models = sm::views::verilog_models(library, kit_path);
+  auto models = sm::views::verilog_models(library, kit_path, liberty_paths);
   for (const auto &model : models) write_file(fs::path(out_dir) / (model.cell + ".v"), model.text);
   std::cout << "smviews: " << models.size() << " Verilog models in " << out_dir << "\n";
   return 0;
@@ -51,11 +52,14 @@ int main(int argc, char **argv) {
   verilog_command->add_option("--kit", kit);
   verilog_command->add_option("--corner", corner, "the kit Liberty that the twins' functions are read from");
   verilog_command->add_option("--out-dir", out_dir);
+  std::vector<std::string> liberty_paths;
+  verilog_command->add_option("--liberty", liberty_paths,
+                              "written libraries whose tables give the specify delays; every cell must be in one");
 
   CLI11_PARSE(app, argc, argv);
 
   try {
-    if (*verilog_command) return verilog(library, kit, corner, out_dir);
+    if (*verilog_command) return verilog(library, kit, corner, liberty_paths, out_dir);
   } catch (const std::exception &error) {
     std::cerr << "smviews: " << error.what() << "\n";
     return 1;

@@ -6,6 +6,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/library.hpp"
+#include "liberty/liberty.hpp"
 
 namespace sm::views {
 
@@ -18,17 +19,42 @@ struct Model {
 std::string own_origin(const std::string &library_path);
 std::string twin_origin();
 
-// one module with the cell's pins as ports, inputs first; a garbled function, an output without a
-// function or a function of a pin the cell lacks throws character::SpecError naming the cell
-std::string verilog_model(const character::CellSpec &cell, const std::string &origin);
+// one specify path: its condition in Verilog, or ifnone beside conditional paths of the same pins,
+// and its rise and fall delays in ns
+struct PathDelay {
+  std::string related_pin, output;
+  std::string condition;
+  bool otherwise = false;
+  double rise = 0, fall = 0;
+};
 
-// the own cells in the order of library.toml
-std::vector<Model> own_models(const character::LibrarySpec &library, const std::string &library_path);
+// A path for each written arc of the cell, with the cell_rise and cell_fall of its timing group at
+// the first slew and the first load of the tables. An arc of some of its pin's side states is
+// conditional on them (its when, or for a twin the states of its sense), and an arc of all of them
+// is ifnone beside conditional ones. A cell, timing group or table that the library lacks throws
+// naming it.
+std::vector<PathDelay> path_delays(const character::CellSpec &cell, const liberty::Group &library);
 
-// the twins in the order of [twins] cells, from their descriptions in the kit's Liberty
-std::vector<Model> twin_models(const nlohmann::json &descriptions, const std::vector<std::string> &twins);
+// one module with the cell's pins as ports, inputs first, and a specify block of the paths given; a
+// garbled function, an output without a function or a function of a pin the cell lacks throws
+// character::SpecError naming the cell
+std::string verilog_model(const character::CellSpec &cell, const std::string &origin,
+                          const std::vector<PathDelay> &paths = {});
 
-// every own cell and every twin
-std::vector<Model> verilog_models(const std::string &library_path, const std::string &kit_liberty_path);
+// the cell's group in the first of the libraries that holds it, or nullptr
+const liberty::Group *library_of(const std::vector<liberty::Group> &libraries, const std::string &cell);
+
+// the own cells in the order of library.toml, with delays when libraries are given
+std::vector<Model> own_models(const character::LibrarySpec &library, const std::string &library_path,
+                              const std::vector<liberty::Group> &libraries = {});
+
+// the twins in their order, from their descriptions in the kit's Liberty, with delays when libraries
+// are given
+std::vector<Model> twin_models(const nlohmann::json &descriptions, const std::vector<std::string> &twins,
+                               const std::vector<liberty::Group> &libraries = {});
+
+// every own cell and every twin, each with the delays of the written library that holds it
+std::vector<Model> verilog_models(const std::string &library_path, const std::string &kit_liberty_path,
+                                  const std::vector<std::string> &liberty_paths);
 
 }  // namespace sm::views

@@ -1,3 +1,4 @@
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
@@ -8,6 +9,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "arcs/arcs.hpp"
 #include "char/library.hpp"
@@ -194,7 +196,8 @@ TEST_CASE("the committed models are what the generator writes now") {
   const char *pdk_root = std::getenv("PDK_ROOT");
   if (!pdk_root || !*pdk_root) FAIL("PDK_ROOT is not set, so the twins' functions cannot be read");
   auto kit_path = sm::liberty::kit_liberty_path("sky130hd", "tt_025C_1v80", pdk_root);
-  auto models = sm::views::verilog_models("cells/library.toml", kit_path);
+  auto models = sm::views::verilog_models("cells/library.toml", kit_path,
+                                          {"lib/sm_cells__tt_025C_1v80.lib", "lib/sm_twins__tt_025C_1v80.lib"});
 
   std::set<std::string> written, committed;
   for (const auto &model : models) {
@@ -205,4 +208,113 @@ TEST_CASE("the committed models are what the generator writes now") {
   for (const auto &entry : fs::directory_iterator(fs::path(source_dir) / "verilog"))
     if (entry.path().extension() == ".v") committed.insert(entry.path().filename().string());
   CHECK(committed == written);
+}
+
+namespace {
+
+// the specify lines of a committed model: condition text ("" or "ifnone"), path, rise and fall
+struct SpecifyLine {
+  std::string condition, related_pin, output;
+  double rise = 0, fall = 0;
+};
+
+std::vector<SpecifyLine> specify_lines(const std::string &text) {
+  static const std::regex line_form(
+      " *(if \\((.*)\\) |ifnone )?\\((\\w+) => (\\w+)\\) = \\(([-0-9.e]+), ([-0-9.e]+)\\);");
+  std::vector<SpecifyLine> out;
+  auto start = text.find("  specify\n"), end = text.find("  endspecify\n");
+  if (start == std::string::npos || end == std::string::npos) return out;
+  std::istringstream block(text.substr(start + 10, end - start - 10));
+  for (std::string line; std::getline(block, line);) {
+    std::smatch match;
+    if (!std::regex_match(line, match, line_form)) FAIL("unparsed specify line: " << line);
+    out.push_back({match[1].str().rfind("ifnone", 0) == 0 ? "ifnone" : match[2].str(), match[3], match[4],
+                   std::stod(match[5]), std::stod(match[6])});
+  }
+  return out;
+}
+
+// cell_rise and cell_fall at the first slew and load of the group that the test names
+std::pair<double, double> first_entries(const sm::liberty::Group &library, const std::string &cell,
+                                        const std::string &related_pin, const std::string &sense, const std::string &when) {
+  auto pin = library.group("cell", cell)->group("pin", cell.find("mux2") != std::string::npos ? "X" : "Y");
+  for (const auto *timing : pin->groups_of("timing")) {
+    auto text = [&](const char *name) {
+      auto attribute = timing->attribute(name);
+      return attribute ? attribute->values.at(0) : std::string();
+    };
+    if (text("related_pin") == related_pin && text("timing_sense") == sense && text("when") == when)
+      return {sm::liberty::read_table(*timing->group("cell_rise")).at(0, 0),
+              sm::liberty::read_table(*timing->group("cell_fall")).at(0, 0)};
+  }
+  FAIL("no timing group of " << related_pin << " " << sense << " when '" << when << "' in " << cell);
+  return {};
+}
+
+}  // namespace
+
+TEST_CASE("each committed Verilog delay is the first entry of its arc's tt table") {
+  auto own = sm::liberty::parse_file(source_dir + "/lib/sm_cells__tt_025C_1v80.lib");
+  auto twins = sm::liberty::parse_file(source_dir + "/lib/sm_twins__tt_025C_1v80.lib");
+
+  // the mux, whose select has conditional arcs beside its default arc
+  auto lines = specify_lines(read_text(fs::path(source_dir) / "verilog" / "sm_mux2_1.v"));
+  REQUIRE(lines.size() == 5);
+  const std::vector<std::tuple<std::string, std::string, std::string, std::string>> own_expected = {
+      {"", "A0", "positive_unate", ""},
+      {"", "A1", "positive_unate", ""},
+      {"~A0 & A1", "S", "positive_unate", "!A0&A1"},
+      {"A0 & ~A1", "S", "negative_unate", "A0&!A1"},
+      {"ifnone", "S", "non_unate", ""}};
+  for (std::size_t k = 0; k < lines.size(); ++k) {
+    auto [condition, pin, sense, when] = own_expected[k];
+    INFO("sm_mux2_1 line " << k);
+    CHECK(lines[k].condition == condition);
+    CHECK(lines[k].related_pin == pin);
+    auto [rise, fall] = first_entries(own, "sm_mux2_1", pin, sense, when);
+    CHECK(lines[k].rise == Catch::Approx(rise).epsilon(1e-5));
+    CHECK(lines[k].fall == Catch::Approx(fall).epsilon(1e-5));
+  }
+
+  // the twin's select, timed by sense as the kit times it
+  lines = specify_lines(read_text(fs::path(source_dir) / "verilog" / "sky130_fd_sc_hd__mux2_1.v"));
+  REQUIRE(lines.size() == 4);
+  CHECK(lines[2].condition == "~A0 & A1");
+  auto [rise, fall] = first_entries(twins, "sky130_fd_sc_hd__mux2_1", "S", "positive_unate", "");
+  CHECK(lines[2].rise == Catch::Approx(rise).epsilon(1e-5));
+  CHECK(lines[2].fall == Catch::Approx(fall).epsilon(1e-5));
+  CHECK(lines[3].condition == "A0 & ~A1");
+  auto falling = first_entries(twins, "sky130_fd_sc_hd__mux2_1", "S", "negative_unate", "");
+  CHECK(lines[3].rise == Catch::Approx(falling.first).epsilon(1e-5));
+  CHECK(lines[3].fall == Catch::Approx(falling.second).epsilon(1e-5));
+
+  // the inverter, whose rise and fall differ
+  lines = specify_lines(read_text(fs::path(source_dir) / "verilog" / "sm_inv_2.v"));
+  REQUIRE(lines.size() == 1);
+  auto inverter = first_entries(own, "sm_inv_2", "A", "negative_unate", "");
+  REQUIRE(inverter.first != inverter.second);
+  CHECK(lines[0].rise == Catch::Approx(inverter.first).epsilon(1e-5));
+  CHECK(lines[0].fall == Catch::Approx(inverter.second).epsilon(1e-5));
+}
+
+TEST_CASE("a cell or arc that the library lacks fails and names it") {
+  auto library = sm::character::read_library(source_dir + "/cells/library.toml");
+  auto own = sm::liberty::parse_file(source_dir + "/lib/sm_cells__tt_025C_1v80.lib");
+  auto mux = library.own.at(3);
+  REQUIRE(mux.name == "sm_mux2_1");
+  CHECK_NOTHROW(sm::views::path_delays(mux, own));
+
+  auto renamed = mux;
+  renamed.name = "sm_mux2_2";
+  CHECK_THROWS_WITH(sm::views::path_delays(renamed, own), ContainsSubstring("sm_mux2_2"));
+  CHECK_THROWS_WITH(sm::views::own_models(library, "cells/library.toml", {sm::liberty::parse_file(
+                                                                              source_dir + "/lib/sm_twins__tt_025C_1v80.lib")}),
+                    ContainsSubstring("sm_inv_2"));
+
+  // a when condition that no timing group carries
+  auto other = mux;
+  other.conditions["S"] = {"!A0&A1"};
+  CHECK_NOTHROW(sm::views::path_delays(other, own));
+  other.conditions["A0"] = {"A1&!S"};
+  CHECK_THROWS_WITH(sm::views::path_delays(other, own), ContainsSubstring("A0 to X when A1&!S"));
 }

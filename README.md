@@ -33,7 +33,7 @@ The last line of `signoff run` decides. Only `SIGNOFF PASS` is signed off. `SIGN
 | `decks/` | SPICE deck templates (`arc.sp`, `pincap.sp`); every run folder also gets the kit's ngspice init as `.spiceinit` |
 | `src/` | the characteriser: deck generator, job pool and cache, measurement reader, Liberty reader and writer, arc finder, tables and refinement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `lib/` | a committed sample of the written Liberty, compared with each fresh build |
+| `lib/` | committed samples of the written Liberty (both libraries at tt_025C_1v80), compared with each fresh build; the Verilog models take their delays from them |
 | `verilog/` | the cells' Verilog models, written by `smviews verilog` from their functions |
 | `tests/` | unit tests (`unit/`), inputs the project writes (`cases/`), files from elsewhere (`fixtures/`) |
 | `doc/` | the reference manual |
