@@ -3,7 +3,7 @@ Design review
 
 The design was read against the requirements alone, in ordinary operation, at its limits, under errors and mode changes, and against the time budget. Each finding below comes with a case that fails, and the design was changed for each. The last column names the test or run that covers the finding, or the row of ``signoff/pending`` that stands for it while its part is not built.
 
-The characterisation of ``sm_inv_2`` and ``sm_nand2_1`` and of their twins at the three corners is built. The Ceff engine, the macro, the views and the three-state cells are not.
+The characterisation of ``sm_inv_2``, ``sm_nand2_1``, ``sm_a21oi_1`` and ``sm_mux2_1`` and of their twins at the three corners is built, with the cells' Verilog models and the Yosys mapping of the cell libraries. The Ceff engine, the macro, its views and the three-state cells are not.
 
 Findings
 --------
