@@ -42,6 +42,26 @@ std::string unquote(const std::string &text) {
 
 }  // namespace
 
+void write_text(const std::string &path, const std::string &text) {
+  fs::path target(path);
+  if (target.has_parent_path()) fs::create_directories(target.parent_path());
+  auto temporary = target;
+  temporary += ".part";
+  {
+    std::ofstream file(temporary, std::ios::binary);
+    if (!file) throw DeckError("cannot write " + temporary.string());
+    file << text;
+    if (!file) throw DeckError("cannot write " + temporary.string());
+  }
+  fs::rename(temporary, target);
+}
+
+std::string pdk_root() {
+  const char *root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw DeckError("PDK_ROOT is not set");
+  return root;
+}
+
 std::string read_text(const std::string &path) {
   std::ifstream file(path, std::ios::binary);
   if (!file) throw DeckError("cannot read " + path);

@@ -13,6 +13,13 @@ struct DeckError : std::runtime_error {
 
 std::string read_text(const std::string &path);  // throws DeckError naming a missing file
 
+// writes the whole file under a temporary name and renames it, so that no reader sees half of it;
+// makes the folder
+void write_text(const std::string &path, const std::string &text);
+
+// $PDK_ROOT; unset or empty throws
+std::string pdk_root();
+
 // expands $NAME and ${NAME} from the environment; an unset name throws
 std::string expand_environment(const std::string &text);
 

@@ -19,25 +19,6 @@ using nlohmann::json;
 
 namespace {
 
-std::string pdk_root() {
-  const char *root = std::getenv("PDK_ROOT");
-  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
-  return root;
-}
-
-void write_file(const fs::path &path, const std::string &text) {
-  if (path.has_parent_path()) fs::create_directories(path.parent_path());
-  auto temporary = path;
-  temporary += ".part";
-  {
-    std::ofstream file(temporary, std::ios::binary);
-    if (!file) throw std::runtime_error("cannot write " + temporary.string());
-    file << text;
-    if (!file) throw std::runtime_error("cannot write " + temporary.string());
-  }
-  fs::rename(temporary, path);
-}
-
 json read_json(const std::string &path) {
   std::ifstream file(path);
   if (!file) throw std::runtime_error("cannot read " + path);
@@ -47,13 +28,13 @@ json read_json(const std::string &path) {
 int conventions(const std::string &kit, const std::string &corner, const std::string &library_path,
                 const std::string &out) {
   auto library = sm::character::read_library(library_path);
-  auto kit_path = sm::liberty::kit_liberty_path(kit, corner, pdk_root());
+  auto kit_path = sm::liberty::kit_liberty_path(kit, corner, sm::deck::pdk_root());
   auto kit_library = sm::liberty::parse_file(kit_path);
   auto conventions = sm::liberty::read_conventions(kit_library, kit, corner, library.twins);
   json document;
   document["conventions"] = sm::liberty::to_json(conventions);
   document["twins"] = sm::character::twin_descriptions(kit_path, library.twins);
-  write_file(out, document.dump(1) + "\n");
+  sm::deck::write_text(out, document.dump(1) + "\n");
   return 0;
 }
 
@@ -67,13 +48,13 @@ sm::character::CornerSetup corner_setup(const std::string &corner, const json &d
     throw std::runtime_error(conventions_path + " holds corner " + setup.conventions.corner + ", not " + corner);
   setup.vdd = setup.conventions.oc_voltage;
   setup.temperature = setup.conventions.oc_temperature;
-  setup.models = sm::deck::model_lines(pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice", setup.section);
+  setup.models = sm::deck::model_lines(sm::deck::pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice", setup.section);
   setup.arc_template = sm::deck::read_text(decks + "/arc.sp");
   setup.pincap_template = sm::deck::read_text(decks + "/pincap.sp");
   return setup;
 }
 
-std::string kit_spiceinit() { return pdk_root() + "/sky130A/libs.tech/ngspice/spinit"; }
+std::string kit_spiceinit() { return sm::deck::pdk_root() + "/sky130A/libs.tech/ngspice/spinit"; }
 
 int run(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
         const std::string &library_path, const std::string &decks, const std::string &frag_dir,
@@ -91,7 +72,7 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
   auto lib_path = folder / (cell_name + ".lib");
   if (outcome.written) {
     csv += "result," + cell_name + "," + corner + ",,,written,1,,\n";
-    write_file(lib_path, sm::liberty::write_cell(outcome.model, setup.conventions));
+    sm::deck::write_text(lib_path.string(), sm::liberty::write_cell(outcome.model, setup.conventions));
   } else {
     csv += "result," + cell_name + "," + corner + ",,,omitted,0,,\"" + outcome.omitted_reason + "\"\n";
     fs::remove(lib_path);
@@ -109,11 +90,11 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
                 {"convergence_decks", outcome.convergence_counts.decks},
                 {"convergence_points", outcome.convergence_counts.points},
                 {"convergence_cpu_seconds", outcome.convergence_counts.ngspice_cpu_seconds}};
-  write_file(folder / (cell_name + ".stats.json"), stats.dump() + "\n");
-  write_file(folder / (cell_name + ".csv"), csv);
+  sm::deck::write_text((folder / (cell_name + ".stats.json")).string(), stats.dump() + "\n");
+  sm::deck::write_text((folder / (cell_name + ".csv")).string(), csv);
   std::string convergence = sm::character::convergence_header() + "\n";
   for (const auto &line : outcome.convergence_rows) convergence += sm::character::convergence_line(line) + "\n";
-  write_file(folder / (cell_name + ".convergence.csv"), convergence);
+  sm::deck::write_text((folder / (cell_name + ".convergence.csv")).string(), convergence);
 
   std::cout << "smchar: " << cell_name << " at " << corner << ": " << (outcome.written ? "written" : "left out")
             << ", " << outcome.counts.decks << " decks (" << outcome.counts.cached_decks << " cached), "
@@ -220,7 +201,7 @@ int merge(const std::string &conventions_path, const std::string &library_name, 
     std::cout << "smchar: " << library_name << " is not written, because every cell of it was left out\n";
     return 0;
   }
-  write_file(out, sm::liberty::merge_library(library_name, conventions, texts));
+  sm::deck::write_text(out, sm::liberty::merge_library(library_name, conventions, texts));
   return 0;
 }
 

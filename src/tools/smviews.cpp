@@ -5,6 +5,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "deck/deck.hpp"
 #include "liberty/liberty.hpp"
 #include "views/verilog.hpp"
 
@@ -12,30 +13,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string pdk_root() {
-  const char *root = std::getenv("PDK_ROOT");
-  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
-  return root;
-}
-
-void write_file(const fs::path &path, const std::string &text) {
-  if (path.has_parent_path()) fs::create_directories(path.parent_path());
-  auto temporary = path;
-  temporary += ".part";
-  {
-    std::ofstream file(temporary, std::ios::binary);
-    if (!file) throw std::runtime_error("cannot write " + temporary.string());
-    file << text;
-    if (!file) throw std::runtime_error("cannot write " + temporary.string());
-  }
-  fs::rename(temporary, path);
-}
-
 int verilog(const std::string &library, const std::string &kit, const std::string &corner,
             const std::vector<std::string> &liberty_paths, const std::string &out_dir) {
-  auto kit_path = sm::liberty::kit_liberty_path(kit, corner, pdk_root());
+  auto kit_path = sm::liberty::kit_liberty_path(kit, corner, sm::deck::pdk_root());
   auto models = sm::views::verilog_models(library, kit_path, liberty_paths);
-  for (const auto &model : models) write_file(fs::path(out_dir) / (model.cell + ".v"), model.text);
+  for (const auto &model : models) sm::deck::write_text((fs::path(out_dir) / (model.cell + ".v")).string(), model.text);
   std::cout << "smviews: " << models.size() << " Verilog models in " << out_dir << "\n";
   return 0;
 }

@@ -12,12 +12,6 @@ using namespace sm::deck;
 
 namespace {
 
-std::string pdk_root() {
-  const char *root = std::getenv("PDK_ROOT");
-  REQUIRE(root != nullptr);
-  return root;
-}
-
 std::string combined() { return pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
 
 }  // namespace
@@ -66,4 +60,20 @@ TEST_CASE("environment names expand or fail") {
   CHECK(expand_environment("${SM_TEST_ROOT}b") == "/kitb");
   unsetenv("SM_TEST_UNSET");
   CHECK_THROWS_WITH(expand_environment("$SM_TEST_UNSET/a"), ContainsSubstring("SM_TEST_UNSET"));
+}
+
+TEST_CASE("a file is written whole, with its folder, and PDK_ROOT must be set") {
+  auto folder = std::filesystem::path(SM_BINARY_DIR) / "deck_test" / "write";
+  std::filesystem::remove_all(folder);
+  write_text((folder / "inner" / "file.txt").string(), "text\n");
+  CHECK(read_text((folder / "inner" / "file.txt").string()) == "text\n");
+  CHECK_FALSE(std::filesystem::exists(folder / "inner" / "file.txt.part"));
+
+  const char *saved = std::getenv("PDK_ROOT");
+  REQUIRE(saved != nullptr);
+  std::string root = saved;
+  unsetenv("PDK_ROOT");
+  CHECK_THROWS_AS(pdk_root(), DeckError);
+  setenv("PDK_ROOT", root.c_str(), 1);
+  CHECK(pdk_root() == root);
 }
