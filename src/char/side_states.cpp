@@ -53,14 +53,6 @@ class StateStore {
     return out;
   }
 
-  std::map<Point, std::vector<std::pair<std::size_t, Values>>> all() const {
-    std::map<Point, std::vector<std::pair<std::size_t, Values>>> out;
-    for (const auto &[point, values] : values_)
-      for (std::size_t state = 0; state < values.size(); ++state)
-        if (values[state]) out[point].emplace_back(state, *values[state]);
-    return out;
-  }
-
  private:
   std::size_t states_;
   const StateMeasure &measure_;
@@ -205,7 +197,6 @@ StateRefinement refine_states(const table::Grid &start, std::size_t states, cons
     out.refined.assign(joined.begin(), joined.end());
   }
 
-  out.values = store.all();
   return out;
 }
 

@@ -43,7 +43,6 @@ struct StateRefinement {
   int rounds = 0;                      // refinements run; more than one when a confirmation failed
   std::size_t sampled = 0;             // the start grid and its centres
   std::size_t confirming = 0;          // the final grid's centres and its four corners
-  std::map<table::Point, std::vector<std::pair<std::size_t, table::Values>>> values;  // every state measured
 };
 
 // Every state is run on the start grid and its centres. The states that hold the greatest value of
