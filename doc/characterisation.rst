@@ -439,6 +439,8 @@ Run time
 
 The four cells built first take 518.4 s for their 12,325 points (0.042 s a point), against 559.0 s (0.045 s) under ``taskset -c 0,1`` and 571.1 s with eight slots at commit 1e7d4ec, so their cost a point did not rise. Figures move by about 6% between runs of one build. The a21oi cells cost little more a point than the NANDs, and the only B1 state refined in full is A1=1 A2=0 at every corner. The mux cells cost about three times as much a point, because every arc of theirs refines two states, and the mux's netlist costs about twice as much a time point.
 
+The whole of ``.ci/run`` on a clean clone of commit 7b55995 with an empty HOME under ``taskset -c 0,1`` (packages, build, characterisation of the eight cells, tests, convergence check, Yosys mapping and sign-off) took 28 min 10 s of wall, with 2383.6 s of ngspice CPU for the tables and 397.9 s for the convergence reference, against the 45 minutes that ``make check`` may take on two cores. Its libraries are byte for byte those of ``make lib`` with eight slots.
+
 The budget of ``miss:budget:characterisation`` is 500 s of ngspice CPU for the four cells built first at three corners. The projection of ``make bench`` takes one side state of each twin at ss on its kit grid and the grid's centres.
 
 .. list-table::
