@@ -184,17 +184,11 @@ nlohmann::json twin_descriptions(const std::string &kit_liberty_path, const std:
   return out;
 }
 
-CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, const std::string &name) {
-  for (const auto &cell : library.own)
-    if (cell.name == name) return cell;
-  if (std::find(library.twins.begin(), library.twins.end(), name) == library.twins.end())
-    throw SpecError("no cell " + name + " in the library description");
-  if (!twin_json.contains(name)) throw SpecError("conventions hold no description of twin " + name);
-  const auto &description = twin_json.at(name);
+CellSpec twin_cell(const nlohmann::json &description, const std::string &name) {
   CellSpec cell;
   cell.name = name;
-  cell.library = library.twin_library;
-  cell.netlist = library.twin_netlist;
+  cell.twin = name;
+  cell.is_twin = true;
   cell.area = description.at("area").get<double>();
   cell.inputs = description.at("inputs").get<std::vector<std::string>>();
   for (const auto &[output, function] : description.at("functions").items()) {
@@ -211,8 +205,18 @@ CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, 
                                 group.at("timing_sense").get<std::string>(), group.at("when").get<std::string>(),
                                 group.at("sdf_cond").get<std::string>()});
   }
-  cell.twin = name;
-  cell.is_twin = true;
+  return cell;
+}
+
+CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, const std::string &name) {
+  for (const auto &cell : library.own)
+    if (cell.name == name) return cell;
+  if (std::find(library.twins.begin(), library.twins.end(), name) == library.twins.end())
+    throw SpecError("no cell " + name + " in the library description");
+  if (!twin_json.contains(name)) throw SpecError("conventions hold no description of twin " + name);
+  auto cell = twin_cell(twin_json.at(name), name);
+  cell.library = library.twin_library;
+  cell.netlist = library.twin_netlist;
   const CellSpec *own = nullptr;
   for (const auto &candidate : library.own)
     if (candidate.twin == name) own = &candidate;

@@ -52,6 +52,10 @@ LibrarySpec read_library(const std::string &path);
 // twins' pins, functions and areas, read from the kit's Liberty at conventions time
 nlohmann::json twin_descriptions(const std::string &kit_liberty_path, const std::vector<std::string> &twins);
 
+// a twin's name, pins, functions, area and kit timing groups from its description, without deck
+// bounds; a description without timing groups or with one that is not combinational throws
+CellSpec twin_cell(const nlohmann::json &description, const std::string &name);
+
 // the spec of one cell, own or twin
 CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, const std::string &name);
 

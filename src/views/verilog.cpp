@@ -111,6 +111,7 @@ std::vector<PathDelay> path_delays(const character::CellSpec &cell, const libert
     auto pin = group->group("pin", output);
     if (!pin) throw SpecError("cell " + cell.name + " has no pin " + output + " in " + library.args.at(0));
     auto arcs = character::cell_arcs(cell, output);
+    auto every = arcs::find_arcs(output, cell.functions.at(output), cell.inputs);
     for (const auto &arc : arcs) {
       auto where = "cell " + cell.name + ", arc " + arc.related_pin + " to " + output +
                    (arc.when.empty() ? std::string() : " when " + arc.when);
@@ -131,7 +132,6 @@ std::vector<PathDelay> path_delays(const character::CellSpec &cell, const libert
       }
 
       // the states of the pin that the arc leaves out make it conditional
-      auto every = arcs::find_arcs(output, cell.functions.at(output), cell.inputs);
       auto family = std::find_if(every.begin(), every.end(),
                                  [&](const arcs::Arc &found) { return found.related_pin == arc.related_pin; });
       bool partial = family != every.end() && arc.states.size() < family->states.size();
@@ -182,20 +182,7 @@ std::vector<Model> twin_models(const nlohmann::json &descriptions, const std::ve
   std::vector<Model> models;
   for (const auto &name : twins) {
     if (!descriptions.contains(name)) throw SpecError("the kit's Liberty holds no description of twin " + name);
-    const auto &description = descriptions.at(name);
-    character::CellSpec cell;
-    cell.name = name;
-    cell.is_twin = true;
-    cell.inputs = description.at("inputs").get<std::vector<std::string>>();
-    for (const auto &[output, function] : description.at("functions").items()) {
-      cell.outputs.push_back(output);
-      cell.functions[output] = function.get<std::string>();
-    }
-    if (description.contains("timing"))
-      for (const auto &group : description.at("timing"))
-        cell.kit_timings.push_back({group.at("output").get<std::string>(), group.at("related_pin").get<std::string>(),
-                                    group.at("timing_sense").get<std::string>(), group.at("when").get<std::string>(),
-                                    group.at("sdf_cond").get<std::string>()});
+    auto cell = character::twin_cell(descriptions.at(name), name);
     models.push_back({name, verilog_model(cell, twin_origin(), delays_of(cell, libraries))});
   }
   return models;

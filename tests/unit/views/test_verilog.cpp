@@ -155,10 +155,15 @@ TEST_CASE("a garbled function fails and names the cell") {
   no_function.functions.clear();
   CHECK_THROWS_WITH(sm::views::verilog_model(no_function, sm::views::twin_origin()), ContainsSubstring("sm_nand2_1"));
 
-  nlohmann::json twins = {{"sky130_fd_sc_hd__nand2_1", {{"inputs", {"A", "B"}}, {"functions", {{"Y", "!(A&B)|"}}}}}};
+  nlohmann::json twins = {{"sky130_fd_sc_hd__nand2_1",
+                           {{"area", 3.75}, {"inputs", {"A", "B"}}, {"functions", {{"Y", "!(A&B)|"}}}, {"timing", nlohmann::json::array()}}}};
   CHECK_THROWS_WITH(sm::views::twin_models(twins, {"sky130_fd_sc_hd__nand2_1"}),
                     ContainsSubstring("sky130_fd_sc_hd__nand2_1"));
   CHECK_THROWS_WITH(sm::views::twin_models(twins, {"sky130_fd_sc_hd__inv_2"}), ContainsSubstring("sky130_fd_sc_hd__inv_2"));
+
+  // a description without the kit's timing groups fails, because the twin's arcs follow them
+  twins["sky130_fd_sc_hd__nand2_1"].erase("timing");
+  CHECK_THROWS_WITH(sm::views::twin_models(twins, {"sky130_fd_sc_hd__nand2_1"}), ContainsSubstring("no timing groups"));
 
   CHECK_THROWS_WITH(sm::character::read_library(source_dir + "/tests/cases/char/garbled_function.toml"),
                     ContainsSubstring("sm_bad_1"));
