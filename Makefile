@@ -10,7 +10,7 @@ SMVIEWS := $(CMAKE_DIR)/bin/smviews
 CACHE ?= build/cache
 FRAG_ROOT ?= build/frag
 RUN_ROOT ?= build/run
-DECKS := decks/arc.sp decks/pincap.sp
+DECKS := decks/arc.sp decks/pincap.sp decks/tristate.sp decks/outcap.sp
 LIBRARY_SPEC := cells/library.toml
 CELL_LIST := build/cells.mk
 
@@ -66,8 +66,8 @@ frag: $(FRAGMENTS)
 
 # each fragment's .stats.json says whether its cell was written or left out
 define merge_rule
-build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(foreach cell,$(3),build/frag/$(2)/$(cell).csv) $(SMCHAR)
-	$(SMCHAR) merge --conventions build/conventions/$(2).json --library-name $(1)__$(2) --out $$@ \
+build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(LIBRARY_SPEC) $(foreach cell,$(3),build/frag/$(2)/$(cell).csv) $(SMCHAR)
+	$(SMCHAR) merge --conventions build/conventions/$(2).json --library $(LIBRARY_SPEC) --library-name $(1)__$(2) --out $$@ \
 	  $(foreach cell,$(3),build/frag/$(2)/$(cell).csv)
 endef
 # the cell list is read before these rules are made

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <optional>
 #include <set>
 #include <utility>
 
@@ -286,6 +287,18 @@ std::string sdf_condition(const ExprPtr &expr) {
   return unbracketed(sdf_operand(expr));
 }
 
+std::string liberty_name(TimingType type) {
+  switch (type) {
+    case TimingType::Combinational:
+      return "combinational";
+    case TimingType::ThreeStateEnable:
+      return "three_state_enable";
+    case TimingType::ThreeStateDisable:
+      return "three_state_disable";
+  }
+  throw FunctionError("unknown timing type");
+}
+
 std::string liberty_name(Sense sense) {
   switch (sense) {
     case Sense::PositiveUnate:
@@ -298,13 +311,22 @@ std::string liberty_name(Sense sense) {
   throw FunctionError("unknown sense");
 }
 
-std::string SideState::label() const {
+namespace {
+
+std::string values_label(const std::map<std::string, bool> &values) {
   std::string text;
-  for (const auto &[name, value] : others) {
+  for (const auto &[name, value] : values) {
     if (!text.empty()) text += ' ';
     text += name + (value ? "=1" : "=0");
   }
   return text;
+}
+
+}  // namespace
+
+std::string SideState::label() const {
+  if (others_high.empty()) return values_label(others);
+  return values_label(others) + " / " + values_label(others_high);
 }
 
 std::string SideState::when() const {
@@ -375,6 +397,84 @@ std::vector<Arc> find_arcs(const std::string &output, const std::string &functio
   return arcs;
 }
 
+std::vector<Arc> find_three_state_arcs(const std::string &output, const std::string &function,
+                                       const std::string &three_state, const std::vector<std::string> &inputs) {
+  auto where = "output " + output + " with three_state \"" + three_state + "\"";
+  ExprPtr data = parse(function);
+  ExprPtr off = parse(three_state);
+  auto enable_pins = pins(off);
+  for (const auto &pin : enable_pins) {
+    if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+      throw FunctionError(where + ": " + pin + " is not an input of the cell");
+    auto data_pins = pins(data);
+    if (std::find(data_pins.begin(), data_pins.end(), pin) != data_pins.end())
+      throw FunctionError(where + ": " + pin + " is in the function too, which is not built");
+  }
+
+  // combinational arcs, in the states that drive the output
+  std::vector<Arc> out;
+  for (auto arc : find_arcs(output, function, inputs)) {
+    std::vector<SideState> driven;
+    for (const auto &state : arc.states) {
+      auto values = state.others;
+      values[arc.related_pin] = false;
+      if (!evaluate(off, values)) driven.push_back(state);
+    }
+    if (driven.empty()) continue;
+    arc.states = driven;
+    arc.sense = sense_of(driven);
+    out.push_back(arc);
+  }
+
+  // enable and disable arcs of each pin of the expression
+  for (const auto &pin : enable_pins) {
+    std::vector<std::string> others;
+    for (const auto &input : inputs)
+      if (input != pin) others.push_back(input);
+    std::vector<std::map<std::string, bool>> low, high;
+    std::optional<bool> enabling_rise;
+    std::size_t count = std::size_t{1} << others.size();
+    for (std::size_t number = 0; number < count; ++number) {
+      std::map<std::string, bool> values;
+      for (std::size_t position = 0; position < others.size(); ++position)
+        values[others[position]] = (number >> (others.size() - 1 - position)) & 1;
+      values[pin] = false;
+      bool off_low = evaluate(off, values);
+      values[pin] = true;
+      bool off_high = evaluate(off, values);
+      if (off_low == off_high) continue;
+      if (enabling_rise && *enabling_rise != off_low)
+        throw FunctionError(where + ": " + pin + " enables on both edges, which is not built");
+      enabling_rise = off_low;
+      bool level = evaluate(data, values);
+      values.erase(pin);
+      (level ? high : low).push_back(values);
+    }
+    if (!enabling_rise) continue;
+    if (low.size() != high.size() || low.empty())
+      throw FunctionError(where + ": " + pin + " leaves " + std::to_string(low.size()) + " low and " +
+                          std::to_string(high.size()) + " high states, which do not pair");
+    for (auto type : {TimingType::ThreeStateEnable, TimingType::ThreeStateDisable}) {
+      Arc arc;
+      arc.output = output;
+      arc.related_pin = pin;
+      arc.type = type;
+      bool enable = type == TimingType::ThreeStateEnable;
+      arc.related_rises = enable == *enabling_rise;
+      arc.sense = arc.related_rises ? Sense::PositiveUnate : Sense::NegativeUnate;
+      for (std::size_t k = 0; k < low.size(); ++k) {
+        SideState state;
+        state.others = low[k];
+        state.others_high = high[k];
+        state.output_follows_input = arc.related_rises;
+        arc.states.push_back(state);
+      }
+      out.push_back(arc);
+    }
+  }
+  return out;
+}
+
 namespace {
 
 std::string arc_name(const Arc &arc) { return "arc " + arc.related_pin + " to " + arc.output; }
@@ -420,6 +520,17 @@ Arc kit_arc(const Arc &arc, const KitTiming &timing) {
   if (timing.related_pin != arc.related_pin || timing.output != arc.output)
     throw FunctionError(arc_name(arc) + ": the kit's timing group is of " + timing.related_pin + " to " +
                         timing.output);
+  if (timing.type != liberty_name(arc.type) && !(timing.type.empty() && arc.type == TimingType::Combinational))
+    throw FunctionError(arc_name(arc) + ": the kit's timing group is " + timing.type + ", not " + liberty_name(arc.type));
+  if (arc.type != TimingType::Combinational) {
+    if (!timing.when.empty()) throw FunctionError(arc_name(arc) + ": a when on a three-state arc is not built");
+    if (timing.sense != liberty_name(arc.sense))
+      throw FunctionError(arc_name(arc) + ": the kit's " + timing.type + " is " + timing.sense + ", the function gives " +
+                          liberty_name(arc.sense));
+    Arc out = arc;
+    out.sdf_cond = timing.sdf_cond;
+    return out;
+  }
   Arc out = arc;
   out.states = timing.when.empty() ? arc.states : allowed_states(arc, timing.when);
   if (timing.sense == "positive_unate" || timing.sense == "negative_unate") {

@@ -28,10 +28,16 @@ std::string sdf_condition(const ExprPtr &expr);
 enum class Sense { PositiveUnate, NegativeUnate, NonUnate };
 std::string liberty_name(Sense sense);  // positive_unate, negative_unate, non_unate
 
+enum class TimingType { Combinational, ThreeStateEnable, ThreeStateDisable };
+std::string liberty_name(TimingType type);  // combinational, three_state_enable, three_state_disable
+
 struct SideState {
   std::map<std::string, bool> others;  // every input of the cell but the related pin
   bool output_follows_input = true;    // true: output rises when the related pin rises
-  std::string label() const;           // "B=1" style, "" for none
+  // three-state arcs: others holds the side inputs under which the output ends low (enable) or
+  // starts low (disable), and others_high those under which it ends or starts high
+  std::map<std::string, bool> others_high;
+  std::string label() const;           // "B=1" style, "" for none; "A=0 / A=1" for a three-state pair
   std::string when() const;            // Liberty when, "B" / "!B&C"; "" for none
 };
 
@@ -39,6 +45,8 @@ struct Arc {
   std::string output;
   std::string related_pin;
   Sense sense = Sense::PositiveUnate;
+  TimingType type = TimingType::Combinational;
+  bool related_rises = true;  // three-state arcs: the direction of the related pin's edge
   std::vector<SideState> states;
   std::string when;      // "" for an arc that holds every state it was split from
   std::string sdf_cond;
@@ -47,6 +55,14 @@ struct Arc {
 // every arc of a combinational function; an input that the output does not depend on gives none
 std::vector<Arc> find_arcs(const std::string &output, const std::string &function,
                            const std::vector<std::string> &inputs);
+
+// The arcs of an output with a three_state expression: the combinational arcs of its function in
+// the states that enable it, then for each pin of the expression its three_state_enable and
+// three_state_disable arcs. A three-state arc's states pair the side inputs that leave the output
+// low with those that leave it high. A pin in both expressions, a function that depends on an
+// enable pin, or unequal counts of low and high states throws naming the output.
+std::vector<Arc> find_three_state_arcs(const std::string &output, const std::string &function,
+                                       const std::string &three_state, const std::vector<std::string> &inputs);
 
 // One arc of an arc's side states for each when expression over its side inputs, with the states
 // that the expression allows, its sense from theirs and its sdf_cond. A garbled expression, one
@@ -58,6 +74,7 @@ struct KitTiming {
   std::string output, related_pin;
   std::string sense;  // positive_unate, negative_unate or non_unate
   std::string when, sdf_cond;
+  std::string type;   // timing_type; "" is combinational
 };
 
 // the arc that a kit timing group describes: the states of the found arc whose direction fits

@@ -66,6 +66,14 @@ std::string side_sources(const arcs::SideState &state, double vdd) {
   return out;
 }
 
+// deck lines that set the side inputs before one edge of a three-state point
+std::string side_levels(const std::map<std::string, bool> &levels, double vdd) {
+  std::string out;
+  for (const auto &[pin, high] : levels)
+    out += "alter vside_" + pin + " dc = " + (high ? format_number(vdd) : std::string("0")) + "\n";
+  return out;
+}
+
 std::string csv_field(const std::string &text) {
   if (text.find_first_of(",\"") == std::string::npos) return text;
   std::string out = "\"";
@@ -97,6 +105,7 @@ struct ArcContext {
   Counts *counts = nullptr;
   std::vector<std::map<Point, Values>> measured;  // every state of the arc, by the index into arc->states
   int batch = 0;
+  double load_offset = 0;  // pF, a three-state output's own capacitance, which its load index holds
 };
 
 // the output must sit within 1% of its rail at the end of each settling run, checked before the cache keeps it
@@ -132,18 +141,24 @@ pool::Job arc_job(const ArcContext &context, std::size_t state, const std::strin
   pool::Job job;
   job.name = job_tag(context.cell->name + "_" + arc.related_pin + "_" + arc.output + "_s" + std::to_string(state) +
                      "_p" + std::to_string(context.batch) + "_" + tag);
-  job.deck = deck::fill(setup.arc_template, {{"title", title},
-                                             {"models", setup.models},
-                                             {"netlist", context.cell->netlist},
-                                             {"temp", format_number(setup.temperature)},
-                                             {"reltol", format_number(reltol)},
-                                             {"vdd", format_number(setup.vdd)},
-                                             {"side_sources", side_sources(arc.states[state], setup.vdd)},
-                                             {"pin", node(arc.related_pin)},
-                                             {"connections", context.connections},
-                                             {"subckt", context.subckt},
-                                             {"output", node(arc.output)},
-                                             {"points", body}});
+  std::map<std::string, std::string> fields = {{"title", title},
+                                               {"models", setup.models},
+                                               {"netlist", context.cell->netlist},
+                                               {"temp", format_number(setup.temperature)},
+                                               {"reltol", format_number(reltol)},
+                                               {"vdd", format_number(setup.vdd)},
+                                               {"side_sources", side_sources(arc.states[state], setup.vdd)},
+                                               {"pin", node(arc.related_pin)},
+                                               {"connections", context.connections},
+                                               {"subckt", context.subckt},
+                                               {"output", node(arc.output)},
+                                               {"points", body}};
+  if (arc.type == arcs::TimingType::Combinational) {
+    job.deck = deck::fill(setup.arc_template, fields);
+  } else {
+    fields["pull_ohms"] = format_number(context.cell->pull_kohm * 1e3);
+    job.deck = deck::fill(setup.tristate_template, fields);
+  }
   job.expect.points = points;
   job.cost = cost;
   return job;
@@ -171,13 +186,24 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
   std::vector<std::pair<std::size_t, std::vector<Point>>> plan;
   for (std::size_t position = 0; position < requests.size(); ++position) {
     const auto &[state, points] = requests[position];
+    const auto &arc = *context.arc;
+    bool three_state = arc.type != arcs::TimingType::Combinational;
+    bool disable = arc.type == arcs::TimingType::ThreeStateDisable;
+
+    // a disabled output moves through the pull, so its settling time follows the pull
+    auto drive = context.drive;
+    if (disable) drive.settle_kohm = std::max(drive.settle_kohm, context.cell->pull_kohm);
     std::vector<std::array<SettleRun, 2>> runs;
     std::vector<double> costs;
     for (const auto &[slew, load] : points) {
-      auto falling = plan_settle(context.thresholds, false, slew, load, context.drive);
-      auto rising = plan_settle(context.thresholds, true, slew, load, context.drive);
+      if (!(load - context.load_offset > 0))
+        throw std::runtime_error("cell " + context.cell->name + " output " + arc.output + ": the load index " +
+                                 format_number(load) + " pF leaves no external load over its own " +
+                                 format_number(context.load_offset) + " pF");
+      auto falling = plan_settle(context.thresholds, three_state ? arc.related_rises : false, slew, load, drive);
+      auto rising = plan_settle(context.thresholds, three_state ? arc.related_rises : true, slew, load, drive);
       runs.push_back({falling, rising});
-      costs.push_back(estimate_cost(falling, rising, load, context.drive));
+      costs.push_back(estimate_cost(falling, rising, load, drive));
     }
     auto groups = pack_points(costs, slots(*context.options), kDeckSteps);
     for (std::size_t group = 0; group < groups.size(); ++group) {
@@ -186,8 +212,18 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
       double cost = 0;
       for (auto index : groups[group]) {
         auto [slew, load] = points[index];
-        body += arc_point({static_cast<int>(block.size()), slew, load}, runs[index][0], runs[index][1], share,
-                          context.thresholds, setup.vdd, nodes_of(context, state));
+        ArcPoint point{static_cast<int>(block.size()), slew, load - context.load_offset};
+        if (three_state) {
+          // the falling output ends low after an enable edge and starts high before a disable edge
+          const auto &pair = arc.states[state];
+          ThreeStateEdge falling{runs[index][0], false, disable, side_levels(disable ? pair.others_high : pair.others, setup.vdd)};
+          ThreeStateEdge rising{runs[index][1], true, disable, side_levels(disable ? pair.others : pair.others_high, setup.vdd)};
+          body += three_state_point(point, falling, rising, arc.related_rises, share, context.thresholds, setup.vdd,
+                                    nodes_of(context, state));
+        } else {
+          body += arc_point(point, runs[index][0], runs[index][1], share, context.thresholds, setup.vdd,
+                            nodes_of(context, state));
+        }
         block.push_back(points[index]);
         cost += costs[index];
       }
@@ -214,6 +250,14 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
     for (std::size_t k = 0; k < block.size(); ++k) {
       const auto &line = results[j].points[k];
       auto where = "deck " + jobs[j].name + " point " + std::to_string(k);
+      if (context.arc->type != arcs::TimingType::Combinational) {
+        bool rises = context.arc->related_rises;
+        double ramp = (rises ? ramp_rise(context.thresholds, block[k].first) : ramp_fall(context.thresholds, block[k].first)) * 1e-9;
+        check_plan(line, "fall", ramp, share, where);
+        check_plan(line, "rise", ramp, share, where);
+        out[position][block[k]] = point_values(line, context.thresholds.derate);
+        continue;
+      }
       check_plan(line, follows ? "fall" : "rise", ramp_fall(context.thresholds, block[k].first) * 1e-9, share, where);
       check_plan(line, follows ? "rise" : "fall", ramp_rise(context.thresholds, block[k].first) * 1e-9, share, where);
       out[position][block[k]] = point_values(line, context.thresholds.derate);
@@ -264,6 +308,11 @@ StateMeasure table_measure(ArcContext &context, const std::vector<std::size_t> &
   };
 }
 
+std::array<bool, 4> written_figures(const arcs::Arc &arc) {
+  if (arc.type == arcs::TimingType::ThreeStateDisable) return {true, true, false, false};
+  return {true, true, true, true};
+}
+
 // the reference run at the sample points of each side state, on the grid that the state was run on
 std::vector<ConvergenceRow> convergence(ArcContext &context, const std::vector<table::Grid> &grids, Counts &counts) {
   ++context.batch;
@@ -280,6 +329,7 @@ std::vector<ConvergenceRow> convergence(ArcContext &context, const std::vector<t
     const auto &[state, points] = requests[k];
     for (const auto &point : points)
       for (int figure = 0; figure < 4; ++figure) {
+        if (!written_figures(*context.arc)[figure]) continue;
         ConvergenceRow row;
         row.cell = context.cell->name;
         row.corner = context.setup->corner;
@@ -437,8 +487,81 @@ bool fragment_written(const std::string &csv_path) {
 
 std::string csv_header() { return "record,cell,corner,output,related_pin,name,value,unit,note"; }
 
+namespace {
+
+// the output's enable pins at a level that disables it, the function's inputs at the stated level
+std::map<std::string, bool> disabled_state(const CellSpec &cell, const std::string &output, bool data_high) {
+  auto off = arcs::parse(cell.three_states.at(output));
+  auto data = arcs::pins(arcs::parse(cell.functions.at(output)));
+  std::vector<std::string> free;
+  for (const auto &input : cell.inputs)
+    if (std::find(data.begin(), data.end(), input) == data.end()) free.push_back(input);
+  for (std::size_t number = 0; number < (std::size_t{1} << free.size()); ++number) {
+    std::map<std::string, bool> values;
+    for (const auto &pin : data) values[pin] = data_high;
+    for (std::size_t position = 0; position < free.size(); ++position)
+      values[free[position]] = (number >> (free.size() - 1 - position)) & 1;
+    if (arcs::evaluate(off, values)) return values;
+  }
+  throw std::runtime_error("cell " + cell.name + ": no input state disables " + output);
+}
+
+}  // namespace
+
+OutputCapacitance output_capacitance(const CellSpec &cell, const std::string &output, bool data_high,
+                                     const CornerSetup &setup, const pool::Options &options, Counts &counts) {
+  if (!cell.three_states.count(output)) throw std::runtime_error("cell " + cell.name + ": " + output + " is not three-state");
+  auto subckt = deck::find_subckt(cell.netlist, cell.name);
+  arcs::SideState state;
+  state.others = disabled_state(cell, output, data_high);
+  auto grid = setup.conventions.grids.find(cell.twin);
+  if (grid == setup.conventions.grids.end())
+    throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
+  double slew = grid->second.slews[grid->second.slews.size() / 2];
+
+  pool::Job job;
+  job.name = job_tag(cell.name + "_" + output + "_outcap_" + (data_high ? "high" : "low"));
+  job.deck = deck::fill(setup.outcap_template,
+                        {{"title", cell.name + " " + output + " " + state.label() + " " + setup.corner},
+                         {"models", setup.models},
+                         {"netlist", cell.netlist},
+                         {"temp", format_number(setup.temperature)},
+                         {"reltol", format_number(kReltol)},
+                         {"vdd", format_number(setup.vdd)},
+                         {"side_sources", side_sources(state, setup.vdd)},
+                         {"pin", node(output)},
+                         {"connections", connections(cell, subckt)},
+                         {"subckt", subckt.name},
+                         {"points", output_capacitance_point(thresholds(setup.conventions), slew,
+                                                             kOutputCapacitanceWindow, setup.vdd)}});
+  job.expect.points = 1;
+  job.expect.keys = {"rise_capacitance", "fall_capacitance", "steps_a", "steps_b"};
+  job.expect.positive_keys = {"rise_capacitance", "fall_capacitance"};
+  auto results = pool::run({job}, options);
+  tally(counts, results.at(0), 1);
+  const auto &line = results.at(0).points.at(0);
+  return {line.at("rise_capacitance") * 1e12, line.at("fall_capacitance") * 1e12};
+}
+
+std::vector<double> external_loads(const std::vector<double> &kit_index, double kit_capacitance, double twin_capacitance,
+                                   const std::string &where) {
+  if (kit_index.empty()) throw std::runtime_error(where + ": the kit's load index is empty");
+  if (!(kit_capacitance > 0) || !(twin_capacitance > 0))
+    throw std::runtime_error(where + ": the output capacitances must be above zero");
+  bool total = kit_index.front() > kit_capacitance;
+  std::vector<double> out;
+  for (double load : kit_index) {
+    double external = total ? load - twin_capacitance : load;
+    if (!(external > 0))
+      throw std::runtime_error(where + ": the kit's index " + format_number(load) + " pF less the twin's " +
+                               format_number(twin_capacitance) + " pF leaves no external load");
+    out.push_back(external);
+  }
+  return out;
+}
+
 Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
-                     const pool::Options &options) {
+                     const pool::Options &options, const CellSpec *twin) {
   Outcome outcome;
   outcome.model.name = cell.name;
   outcome.model.area = cell.area;
@@ -460,6 +583,9 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     std::string related_pin, output;
     table::RefineResult result;
     arcs::SideState slowest;
+    arcs::TimingType type;
+    double load_offset;
+    double first_load;
   };
   std::vector<Done> done;
 
@@ -468,14 +594,50 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     pin.name = output;
     pin.function = function;
 
+    // a three-state output's index is the total net capacitance, its own included
+    auto grid = start;
+    double offset = 0;
+    if (cell.three_states.count(output)) {
+      const CellSpec &kit_cell = cell.is_twin ? cell : (twin ? *twin : throw std::runtime_error(
+                                                            "cell " + cell.name + " needs its twin for its loads"));
+      if (!kit_cell.kit_capacitance.count(output))
+        throw std::runtime_error("twin " + kit_cell.name + " has no three-state output " + output);
+      auto own = output_capacitance(cell, output, false, setup, options, outcome.counts);
+      auto other = output_capacitance(cell, output, true, setup, options, outcome.counts);
+      auto twin_own = cell.is_twin ? own : output_capacitance(kit_cell, output, false, setup, options, outcome.counts);
+      auto external = external_loads(start.loads, kit_cell.kit_capacitance.at(output), twin_own.mean(),
+                                     "cell " + cell.name + " output " + output + " at " + setup.corner);
+      grid.loads.clear();
+      for (double load : external) grid.loads.push_back(load + own.mean());
+      offset = own.mean();
+      pin.three_state = cell.three_states.at(output);
+      pin.rise_capacitance = own.rise;
+      pin.fall_capacitance = own.fall;
+      auto note = [&](const char *level) {
+        return std::string("driver off, function inputs ") + level + ", window " +
+               format_number(kOutputCapacitanceWindow * 1e9) + " ns after the ramp";
+      };
+      row({"capacitance", cell.name, output, "", "rise_capacitance", format_number(own.rise), "pF", note("low")});
+      row({"capacitance", cell.name, output, "", "fall_capacitance", format_number(own.fall), "pF", note("low")});
+      row({"capacitance_spread", cell.name, output, "", "rise_capacitance", format_number(other.rise), "pF", note("high")});
+      row({"capacitance_spread", cell.name, output, "", "fall_capacitance", format_number(other.fall), "pF", note("high")});
+      std::string loads;
+      for (double load : external) loads += (loads.empty() ? "" : " ") + format_number(load);
+      row({"load_index", cell.name, output, "", "external_loads", format_number(external.front()), "pF",
+           "external loads " + loads + "; twin " + kit_cell.name + " own capacitance " +
+               format_number(twin_own.mean()) + " pF, kit states " + format_number(kit_cell.kit_capacitance.at(output)) +
+               " pF; index adds " + format_number(offset) + " pF"});
+    }
+
     // every state of a pin is run once, for all the written arcs that hold it
-    auto families = arcs::find_arcs(output, function, cell.inputs);
+    auto families = output_arcs(cell, output);
     std::vector<ArcContext> contexts;
     std::vector<std::vector<table::Grid>> state_grids;
     for (const auto &family : families) {
       contexts.push_back(arc_context(cell, setup, family, drive, options, outcome.counts));
       contexts.back().measured.resize(family.states.size());
-      state_grids.emplace_back(family.states.size(), start);
+      contexts.back().load_offset = offset;
+      state_grids.emplace_back(family.states.size(), grid);
       outcome.side_states += static_cast<int>(family.states.size());
     }
     std::vector<bool> checked(families.size(), false);
@@ -485,30 +647,34 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       for (const auto &line : convergence(contexts[family], state_grids[family], outcome.convergence_counts))
         outcome.convergence_rows.push_back(line);
     };
-    auto family_of = [&](const std::string &related_pin) {
+    auto family_of = [&](const arcs::Arc &arc) {
       for (std::size_t f = 0; f < families.size(); ++f)
-        if (families[f].related_pin == related_pin) return f;
-      throw std::runtime_error("cell " + cell.name + ": no arc of " + related_pin + " to " + output);
+        if (families[f].related_pin == arc.related_pin && families[f].type == arc.type) return f;
+      throw std::runtime_error("cell " + cell.name + ": no arc of " + arc.related_pin + " to " + output);
     };
 
     auto written = cell_arcs(cell, output);
     for (std::size_t a = 0; a < written.size(); ++a) {
       const auto &arc = written[a];
-      auto f = family_of(arc.related_pin);
+      auto f = family_of(arc);
       auto &context = contexts[f];
       auto indices = family_indices(families[f], arc);
-      auto refinement = refine_states(start, indices.size(), table_measure(context, indices));
+      table::RefineOptions refine_options;
+      refine_options.figures = written_figures(arc);
+      auto refinement = refine_states(grid, indices.size(), table_measure(context, indices), refine_options);
       const auto &result = refinement.result;
       for (auto state : refinement.refined) {
         auto &grid = state_grids[f][indices[state]];
         if (result.grid.slews.size() * result.grid.loads.size() > grid.slews.size() * grid.loads.size())
           grid = result.grid;
       }
-      bool last_of_pin = std::none_of(written.begin() + static_cast<long>(a) + 1, written.end(),
-                                      [&](const arcs::Arc &later) { return later.related_pin == arc.related_pin; });
+      bool last_of_pin = std::none_of(written.begin() + static_cast<long>(a) + 1, written.end(), [&](const arcs::Arc &later) {
+        return later.related_pin == arc.related_pin && later.type == arc.type;
+      });
       if (last_of_pin || !result.converged) check_convergence(f);
 
       auto when = arc.when.empty() ? std::string() : " when " + arc.when;
+      if (arc.type != arcs::TimingType::Combinational) when += " " + arcs::liberty_name(arc.type);
       const auto &residual = result.residual;
       row({"refinement", cell.name, output, arc.related_pin, "residual_" + residual.figure,
            format_number(residual.error), "ns",
@@ -557,6 +723,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       liberty::TimingModel timing;
       timing.related_pin = arc.related_pin;
       timing.timing_sense = arcs::liberty_name(arc.sense);
+      timing.timing_type = arcs::liberty_name(arc.type);
       timing.when = arc.when;
       timing.sdf_cond = arc.sdf_cond;
       timing.cell_rise = result.tables[table::CellRise];
@@ -565,14 +732,16 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       timing.fall_transition = result.tables[table::FallTransition];
       pin.timing.push_back(timing);
 
-      done.push_back({arc.related_pin, output, result, families[f].states[slowest_state(context, indices, start)]});
+      done.push_back({arc.related_pin, output, result, families[f].states[slowest_state(context, indices, grid)],
+                      arc.type, offset, grid.loads.front()});
     }
 
-    // every arc must allow the limit, so the output keeps the smallest
+    // every arc must allow the limit, so the output keeps the smallest; a disable arc has no slew
     double limit = 1e300;
     for (const auto &timing : pin.timing)
-      limit = std::min(limit, max_capacitance(timing.rise_transition, timing.fall_transition,
-                                              setup.conventions.default_max_transition));
+      if (timing.timing_type != "three_state_disable")
+        limit = std::min(limit, max_capacitance(timing.rise_transition, timing.fall_transition,
+                                                setup.conventions.default_max_transition));
     pin.max_capacitance = pin.timing.empty() ? 0 : limit;
     row({"max_capacitance", cell.name, output, "", "max_capacitance", format_number(pin.max_capacitance), "pF",
          "larger output slew at the largest input slew reaches " +
@@ -580,45 +749,58 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     outcome.model.outputs.push_back(pin);
   }
 
-  // pin capacitance, at the side state of each pin's slowest arc
+  // pin capacitance, at the side state of each pin's slowest arc; a disable arc leaves the output floating
   std::vector<pool::Job> jobs;
   std::vector<std::string> job_pins;
+  std::vector<double> job_loads;
   double slew = start.slews[start.slews.size() / 2];
-  double load = start.loads.front();
   for (const auto &input : cell.inputs) {
     std::vector<const Done *> arcs_of_pin;
     std::vector<double> delays;
     for (const auto &item : done)
-      if (item.related_pin == input) {
+      if (item.related_pin == input && item.type != arcs::TimingType::ThreeStateDisable) {
         arcs_of_pin.push_back(&item);
         delays.push_back(mean_delay(item.result.tables));
       }
     if (arcs_of_pin.empty()) throw std::runtime_error("cell " + cell.name + ": input " + input + " has no arc");
     const Done *slowest = arcs_of_pin[first_greatest(delays)];
     const auto &state = slowest->slowest;
+    double load = slowest->first_load - slowest->load_offset;
     Nodes nodes{node(input), node(slowest->output), state.output_follows_input};
+    std::map<std::string, std::string> fields = {
+        {"title", cell.name + " " + input + " " + state.label() + " " + setup.corner},
+        {"models", setup.models},
+        {"netlist", cell.netlist},
+        {"temp", format_number(setup.temperature)},
+        {"reltol", format_number(kReltol)},
+        {"vdd", format_number(setup.vdd)},
+        {"side_sources", side_sources(state, setup.vdd)},
+        {"pin", node(input)},
+        {"connections", wiring},
+        {"subckt", subckt.name},
+        {"output", node(slowest->output)}};
     pool::Job job;
     job.name = job_tag(cell.name + "_" + input + "_pincap");
-    job.deck = deck::fill(setup.pincap_template,
-                          {{"title", cell.name + " " + input + " " + state.label() + " " + setup.corner},
-                           {"models", setup.models},
-                           {"netlist", cell.netlist},
-                           {"temp", format_number(setup.temperature)},
-                           {"reltol", format_number(kReltol)},
-                           {"vdd", format_number(setup.vdd)},
-                           {"side_sources", side_sources(state, setup.vdd)},
-                           {"pin", node(input)},
-                           {"connections", wiring},
-                           {"subckt", subckt.name},
-                           {"output", node(slowest->output)},
-                           {"load", format_number(load * 1e-12)},
-                           {"points", pincap_point(thresholds_now, slew, load, drive, setup.vdd, nodes)}});
     job.expect.points = 1;
     job.expect.keys = {"rise_capacitance", "fall_capacitance", "rise_end", "fall_end", "steps_a", "steps_b"};
     job.expect.positive_keys = {"rise_capacitance", "fall_capacitance"};
-    job.expect.ranges = settled_ranges(setup.vdd);
+    if (slowest->type == arcs::TimingType::ThreeStateEnable) {
+      // the enable pin moves with the output held low by the pull while it floats, so both ends sit at 0
+      fields["pull_ohms"] = format_number(cell.pull_kohm * 1e3);
+      fields["points"] = "alter cload " + format_number(load * 1e-12) + "\nalter vpull_to dc = 0\nalter @vpull_on[pwl] = [ 0 1 ]\n" +
+                         pincap_point(thresholds_now, slew, load, drive, setup.vdd, nodes);
+      job.deck = deck::fill(setup.tristate_template, fields);
+      auto low = settled_ranges(setup.vdd).at("fall_end");
+      job.expect.ranges = {{"rise_end", low}, {"fall_end", low}};
+    } else {
+      fields["load"] = format_number(load * 1e-12);
+      fields["points"] = pincap_point(thresholds_now, slew, load, drive, setup.vdd, nodes);
+      job.deck = deck::fill(setup.pincap_template, fields);
+      job.expect.ranges = settled_ranges(setup.vdd);
+    }
     jobs.push_back(job);
     job_pins.push_back(input + " " + state.label() + " output " + slowest->output);
+    job_loads.push_back(load);
   }
 
   auto results = pool::run(jobs, options);
@@ -630,7 +812,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     input.fall_capacitance = line.at("fall_capacitance") * 1e12;
     outcome.model.inputs.push_back(input);
     tally(outcome.counts, results[j], 1);
-    auto note = "state " + job_pins[j] + " slew " + format_number(slew) + " ns load " + format_number(load) + " pF";
+    auto note = "state " + job_pins[j] + " slew " + format_number(slew) + " ns load " + format_number(job_loads[j]) + " pF";
     row({"capacitance", cell.name, "", input.name, "rise_capacitance", format_number(input.rise_capacitance), "pF",
          note});
     row({"capacitance", cell.name, "", input.name, "fall_capacitance", format_number(input.fall_capacitance), "pF",
@@ -641,11 +823,52 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
   return outcome;
 }
 
+std::array<table::Table, 4> three_state_grid(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
+                                             const pool::Options &options, const std::string &output,
+                                             arcs::TimingType type, Counts &counts) {
+  if (!cell.is_twin || !cell.three_states.count(output) || !cell.kit_capacitance.count(output))
+    throw std::runtime_error("cell " + cell.name + " is no twin with a three-state output " + output);
+  auto grid = setup.conventions.grids.find(cell.twin);
+  if (grid == setup.conventions.grids.end())
+    throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
+  auto own = output_capacitance(cell, output, false, setup, options, counts);
+  auto external = external_loads(grid->second.loads, cell.kit_capacitance.at(output), own.mean(),
+                                 "cell " + cell.name + " output " + output + " at " + setup.corner);
+  table::Grid index{grid->second.slews, {}};
+  for (double load : external) index.loads.push_back(load + own.mean());
+
+  auto every = output_arcs(cell, output);
+  auto arc = std::find_if(every.begin(), every.end(), [&](const arcs::Arc &found) { return found.type == type; });
+  if (arc == every.end()) throw std::runtime_error("cell " + cell.name + " has no " + arcs::liberty_name(type) + " arc");
+  auto context = arc_context(cell, setup, *arc, drive, options, counts);
+  context.load_offset = own.mean();
+  std::vector<Point> points;
+  for (double slew : index.slews)
+    for (double load : index.loads) points.emplace_back(slew, load);
+  std::vector<StateRequest> requests;
+  for (std::size_t state = 0; state < arc->states.size(); ++state) requests.emplace_back(state, points);
+  auto measured = measure(context, requests, 1.0, kReltol, counts, "grid");
+
+  std::array<table::Table, 4> tables;
+  for (int figure = 0; figure < 4; ++figure) {
+    tables[figure].index_1 = index.slews;
+    tables[figure].index_2 = index.loads;
+    for (const auto &point : points) {
+      std::vector<Values> states;
+      for (const auto &values : measured) states.push_back(values.at(point));
+      tables[figure].values.push_back(table::largest(states)[figure]);
+    }
+  }
+  return tables;
+}
+
 Sample sample(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive, const pool::Options &options,
               const std::string &related_pin, const std::string &output, const std::string &state,
               std::vector<Point> points, bool reference) {
   auto function = cell.functions.find(output);
   if (function == cell.functions.end()) throw std::runtime_error("cell " + cell.name + " has no output " + output);
+  if (cell.three_states.count(output))
+    throw std::runtime_error("sample serves no three-state output, such as " + output + " of " + cell.name);
   std::optional<arcs::Arc> chosen;
   for (const auto &arc : arcs::find_arcs(output, function->second, cell.inputs))
     if (arc.related_pin == related_pin) chosen = arc;

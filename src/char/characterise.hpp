@@ -21,7 +21,10 @@ struct CornerSetup {
   liberty::Conventions conventions;
   std::string arc_template;
   std::string pincap_template;
+  std::string tristate_template;
+  std::string outcap_template;
 };
+
 
 // the section of sky130.lib.spice for a corner named like tt_025C_1v80
 std::string process_section(const std::string &corner);
@@ -33,6 +36,25 @@ struct Counts {
   double steps = 0;  // time points of every run that was simulated or read from the cache
   double ngspice_cpu_seconds = 0;
 };
+
+// A three-state output's capacitance is charge over swing with its driver off, each edge from the
+// steady state of its first level, integrated from the start of the ramp to this long after its end.
+constexpr double kOutputCapacitanceWindow = 100e-9;
+
+// pF, with the driver off: the data inputs at the stated level and the enable at its disabling level
+struct OutputCapacitance {
+  double rise = 0, fall = 0;
+  double mean() const { return (rise + fall) / 2; }
+};
+OutputCapacitance output_capacitance(const CellSpec &cell, const std::string &output, bool data_high,
+                                     const CornerSetup &setup, const pool::Options &options, Counts &counts);
+
+// The external loads of a three-state output's grid: the kit's index less the twin's own capacitance
+// where the kit's first index exceeds the capacitance that the kit states for the pin, so that the
+// kit indexes by the total net capacitance; the kit's index itself where it does not. Throws on an
+// external load of zero or less.
+std::vector<double> external_loads(const std::vector<double> &kit_index, double kit_capacitance, double twin_capacitance,
+                                   const std::string &where);
 
 struct Outcome {
   bool written = false;         // false: a table missed after refinement, the cell is left out
@@ -53,8 +75,9 @@ double max_capacitance(const table::Table &rise_transition, const table::Table &
 // index of the greatest value, the first on a tie; throws on an empty list
 std::size_t first_greatest(const std::vector<double> &values);
 
+// twin: for an own cell with a three-state output, its twin, whose output capacitance sets the loads
 Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
-                     const pool::Options &options);
+                     const pool::Options &options, const CellSpec *twin = nullptr);
 
 // groups of indices into costs, to be run as one deck each: as many groups as the total cost
 // allows at about least a group, and no more than slots, each cost placed on the lightest group
@@ -77,6 +100,12 @@ struct Sample {
 Sample sample(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive, const pool::Options &options,
               const std::string &related_pin, const std::string &output, const std::string &state,
               std::vector<table::Point> points, bool reference);
+
+// The tables of one three-state arc of a twin at every point of its kit grid, without refinement,
+// the load index holding the twin's own output capacitance as the library's tables do
+std::array<table::Table, 4> three_state_grid(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
+                                             const pool::Options &options, const std::string &output,
+                                             arcs::TimingType type, Counts &counts);
 
 std::string csv_header();
 

@@ -100,6 +100,7 @@ LibrarySpec read_library(const std::string &path) {
     cell.area = required<double>(*table, "area", where);
     cell.twin = required<std::string>(*table, "twin", where);
     read_bounds(cell, *table, defaults, where);
+    cell.pull_kohm = defaults["pull_kohm"].value<double>().value_or(0);
     auto pins = strings(*table, "pins", where);
     auto functions = (*table)["function"].as_table();
     if (!functions) throw SpecError(where + ": missing table function");
@@ -110,6 +111,16 @@ LibrarySpec read_library(const std::string &path) {
     }
     for (const auto &pin : pins)
       (cell.functions.count(pin) ? cell.outputs : cell.inputs).push_back(pin);
+    if (auto three_state = (*table)["three_state"]; three_state) {
+      auto expressions = three_state.as_table();
+      if (!expressions) throw SpecError(where + ": three_state is not a table of outputs");
+      for (const auto &[output, value] : *expressions) {
+        auto text = value.value<std::string>();
+        if (!text || !cell.functions.count(std::string(output.str())))
+          throw SpecError(where + ": three_state of " + std::string(output.str()) + " is not an output's string");
+        cell.three_states[std::string(output.str())] = *text;
+      }
+    }
     if (auto when = (*table)["when"]; when) {
       auto conditions = when.as_table();
       if (!conditions) throw SpecError(where + ": when is not a table of pins");
@@ -130,6 +141,8 @@ LibrarySpec read_library(const std::string &path) {
       if (other.name == cell.name || other.twin == cell.twin)
         throw SpecError(where + ": " + (other.name == cell.name ? "the name" : "twin " + cell.twin) +
                         " is entered twice");
+    if (!cell.three_states.empty() && !(cell.pull_kohm > 0))
+      throw SpecError(where + ": a three-state cell needs pull_kohm above zero in [deck]");
     library.twins.push_back(cell.twin);
     check_functions(cell);
     library.own.push_back(cell);
@@ -161,6 +174,13 @@ nlohmann::json twin_descriptions(const std::string &kit_liberty_path, const std:
         if (!function || function->values.empty())
           throw SpecError("kit cell " + name + " output " + pin_name + " has no function");
         description["functions"][pin_name] = function->values[0];
+        if (auto three_state = pin->attribute("three_state"); three_state && !three_state->values.empty()) {
+          auto capacitance = pin->attribute("capacitance");
+          if (!capacitance || capacitance->values.empty())
+            throw SpecError("kit cell " + name + " three-state output " + pin_name + " has no capacitance");
+          description["three_state"][pin_name] = three_state->values[0];
+          description["capacitance"][pin_name] = std::stod(capacitance->values[0]);
+        }
         for (const auto *timing : pin->groups_of("timing")) {
           auto text = [&](const char *key) {
             auto attribute = timing->attribute(key);
@@ -195,15 +215,25 @@ CellSpec twin_cell(const nlohmann::json &description, const std::string &name) {
     cell.outputs.push_back(output);
     cell.functions[output] = function.get<std::string>();
   }
+  if (description.contains("three_state"))
+    for (const auto &[output, expression] : description.at("three_state").items()) {
+      cell.three_states[output] = expression.get<std::string>();
+      cell.kit_capacitance[output] = description.at("capacitance").at(output).get<double>();
+    }
   if (!description.contains("timing") || !description.at("timing").is_array())
     throw SpecError("conventions hold no timing groups of twin " + name + "; make them again");
   for (const auto &group : description.at("timing")) {
     auto type = group.at("timing_type").get<std::string>();
-    if (!type.empty() && type != "combinational")
+    if (!type.empty() && type != "combinational" && type != "three_state_enable" && type != "three_state_disable")
       throw SpecError("twin " + name + " has a timing group of type " + type + ", which is not built");
-    cell.kit_timings.push_back({group.at("output").get<std::string>(), group.at("related_pin").get<std::string>(),
-                                group.at("timing_sense").get<std::string>(), group.at("when").get<std::string>(),
-                                group.at("sdf_cond").get<std::string>()});
+    arcs::KitTiming timing;
+    timing.output = group.at("output").get<std::string>();
+    timing.related_pin = group.at("related_pin").get<std::string>();
+    timing.type = type;
+    timing.sense = group.at("timing_sense").get<std::string>();
+    timing.when = group.at("when").get<std::string>();
+    timing.sdf_cond = group.at("sdf_cond").get<std::string>();
+    cell.kit_timings.push_back(timing);
   }
   return cell;
 }
@@ -225,35 +255,51 @@ CellSpec find_cell(const LibrarySpec &library, const nlohmann::json &twin_json, 
   cell.settle_kohm = own->settle_kohm;
   cell.edge_kohm = own->edge_kohm;
   cell.edge_gain = own->edge_gain;
+  cell.pull_kohm = own->pull_kohm;
+  if (!cell.three_states.empty() && !(cell.pull_kohm > 0))
+    throw SpecError("twin " + name + " has a three-state output and the library description no pull_kohm");
   check_functions(cell);
   return cell;
 }
 
-std::vector<arcs::Arc> cell_arcs(const CellSpec &cell, const std::string &output) {
+std::vector<arcs::Arc> output_arcs(const CellSpec &cell, const std::string &output) {
   auto function = cell.functions.find(output);
   if (function == cell.functions.end()) throw SpecError("cell " + cell.name + " has no output " + output);
-  auto found = arcs::find_arcs(output, function->second, cell.inputs);
+  auto three_state = cell.three_states.find(output);
+  if (three_state == cell.three_states.end()) return arcs::find_arcs(output, function->second, cell.inputs);
+  return arcs::find_three_state_arcs(output, function->second, three_state->second, cell.inputs);
+}
+
+std::vector<arcs::Arc> cell_arcs(const CellSpec &cell, const std::string &output) {
+  auto found = output_arcs(cell, output);
   std::vector<arcs::Arc> out;
 
   if (cell.is_twin) {
+    auto type_of = [](const arcs::KitTiming &timing) {
+      return timing.type.empty() ? std::string("combinational") : timing.type;
+    };
     for (const auto &timing : cell.kit_timings) {
       if (timing.output != output) continue;
-      auto arc = std::find_if(found.begin(), found.end(),
-                              [&](const arcs::Arc &candidate) { return candidate.related_pin == timing.related_pin; });
+      auto arc = std::find_if(found.begin(), found.end(), [&](const arcs::Arc &candidate) {
+        return candidate.related_pin == timing.related_pin && arcs::liberty_name(candidate.type) == type_of(timing);
+      });
       if (arc == found.end())
-        throw arcs::FunctionError("the kit times " + timing.related_pin + " to " + output +
-                                  ", which its function does not depend on");
+        throw arcs::FunctionError("the kit times " + timing.related_pin + " to " + output + " as " + type_of(timing) +
+                                  ", which its function does not give");
       out.push_back(arcs::kit_arc(*arc, timing));
     }
     for (const auto &arc : found)
-      if (std::none_of(out.begin(), out.end(), [&](const arcs::Arc &kit) { return kit.related_pin == arc.related_pin; }))
-        throw arcs::FunctionError("the kit has no timing group of " + arc.related_pin + " to " + output);
+      if (std::none_of(out.begin(), out.end(), [&](const arcs::Arc &kit) {
+            return kit.related_pin == arc.related_pin && kit.type == arc.type;
+          }))
+        throw arcs::FunctionError("the kit has no " + arcs::liberty_name(arc.type) + " timing group of " +
+                                  arc.related_pin + " to " + output);
     return out;
   }
 
   for (const auto &arc : found) {
     auto conditions = cell.conditions.find(arc.related_pin);
-    if (conditions != cell.conditions.end())
+    if (conditions != cell.conditions.end() && arc.type == arcs::TimingType::Combinational)
       for (auto &split : arcs::conditional_arcs(arc, conditions->second)) out.push_back(split);
     out.push_back(arc);
   }

@@ -23,6 +23,8 @@ struct CellSpec {
   std::vector<std::string> inputs;
   std::vector<std::string> outputs;          // in the order of the cell's pins
   std::map<std::string, std::string> functions;  // output -> Liberty function
+  std::map<std::string, std::string> three_states;  // output -> three_state expression, for three-state outputs
+  std::map<std::string, double> kit_capacitance;   // twins: output -> the capacitance the kit's Liberty states, pF
   std::map<std::string, std::vector<std::string>> conditions;  // own cells: related pin -> when expressions
   std::vector<arcs::KitTiming> kit_timings;  // twins: the kit's timing groups, in its order
   std::string twin;                          // own cells: the kit cell whose grid they use
@@ -31,6 +33,7 @@ struct CellSpec {
   double settle_kohm = 0;                    // upper bound on output resistance, for stop times
   double edge_kohm = 0;                      // lower bound, for the largest time step
   double edge_gain = 0;                      // upper bound on the gain from input ramp to output edge
+  double pull_kohm = 0;                      // three-state cells: the pull of every three-state deck
 };
 
 struct LibrarySpec {
@@ -40,6 +43,10 @@ struct LibrarySpec {
   std::vector<CellSpec> own;
   std::vector<std::string> twins;            // kit cell names, from the cells' twin keys in their order
 };
+
+// every arc of one output by its function and three_state, before the kit's groups or when
+// conditions pick the written ones
+std::vector<arcs::Arc> output_arcs(const CellSpec &cell, const std::string &output);
 
 // the arcs of one output that the library writes: a twin's follow the kit's timing groups; an own
 // cell's are those of its function, with conditional arcs ahead of the default arc of a pin that

@@ -87,11 +87,12 @@ std::vector<Point> centres(const table::Grid &grid) {
 
 }  // namespace
 
-std::vector<std::size_t> greatest_states(const std::vector<StateValues> &points) {
+std::vector<std::size_t> greatest_states(const std::vector<StateValues> &points, const std::array<bool, 4> &figures) {
   check_points(points);
   std::set<std::size_t> chosen;
   for (const auto &point : points)
     for (std::size_t figure = 0; figure < 4; ++figure) {
+      if (!figures[figure]) continue;
       std::size_t best = 0;
       for (std::size_t state = 1; state < point.size(); ++state)
         if (point[state][figure] > point[best][figure]) best = state;
@@ -101,12 +102,13 @@ std::vector<std::size_t> greatest_states(const std::vector<StateValues> &points)
 }
 
 std::vector<std::size_t> exceeding_states(const std::vector<StateValues> &points,
-                                          const std::vector<std::size_t> &chosen) {
+                                          const std::vector<std::size_t> &chosen, const std::array<bool, 4> &figures) {
   check_points(points);
   if (chosen.empty()) throw std::invalid_argument("no side state is chosen");
   std::set<std::size_t> exceeding;
   for (const auto &point : points)
     for (std::size_t figure = 0; figure < 4; ++figure) {
+      if (!figures[figure]) continue;
       double table_value = point.at(chosen.front())[figure];
       for (auto state : chosen) table_value = std::max(table_value, point.at(state)[figure]);
       for (std::size_t state = 0; state < point.size(); ++state)
@@ -160,7 +162,7 @@ StateRefinement refine_states(const table::Grid &start, std::size_t states, cons
 
   StateRefinement out;
   out.sampled = sampled.size();
-  out.refined = greatest_states(at_sampled);
+  out.refined = greatest_states(at_sampled, options.figures);
 
   while (true) {
     ++out.rounds;
@@ -189,7 +191,7 @@ StateRefinement refine_states(const table::Grid &start, std::size_t states, cons
     store.need(out.confirmed, confirming);
     std::vector<StateValues> at_confirming;
     for (const auto &point : confirming) at_confirming.push_back(store.at(every, point));
-    auto exceeding = exceeding_states(at_confirming, out.refined);
+    auto exceeding = exceeding_states(at_confirming, out.refined, options.figures);
     if (exceeding.empty()) break;
 
     std::set<std::size_t> joined(out.refined.begin(), out.refined.end());

@@ -16,12 +16,14 @@ using StateValues = std::vector<table::Values>;
 
 // states that hold the greatest value of one of the four figures at one point or more, a tie
 // going to the first state; in rising order
-std::vector<std::size_t> greatest_states(const std::vector<StateValues> &points);
+std::vector<std::size_t> greatest_states(const std::vector<StateValues> &points,
+                                         const std::array<bool, 4> &figures = {true, true, true, true});
 
 // states outside chosen whose value of one of the four figures exceeds that of every chosen state
 // at one point or more; in rising order
 std::vector<std::size_t> exceeding_states(const std::vector<StateValues> &points,
-                                          const std::vector<std::size_t> &chosen);
+                                          const std::vector<std::size_t> &chosen,
+                                          const std::array<bool, 4> &figures = {true, true, true, true});
 
 // how far the largest slew of an edge lies above the slew of the state that is slowest in that
 // edge's delay (the first on a tie), at the point where the excess over that slew is largest

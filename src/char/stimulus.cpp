@@ -58,7 +58,8 @@ std::string clear(const std::string &names) { return "unset " + names + "\n"; }
 
 // settling run, plan and edge run of one input edge; the plan's lines follow plan_edge
 std::string edge_runs(const std::string &tag, const SettleRun &run, double share, bool input_rises,
-                      const OutputEdge &edge, const Thresholds &thresholds, double vdd, const Nodes &nodes) {
+                      const OutputEdge &edge, const Thresholds &thresholds, double vdd, const Nodes &nodes,
+                      const std::string &setup = "") {
   std::ostringstream out;
   auto end = run.stop * kRunPast;
   auto ramp = format_number(run.ramp);
@@ -68,6 +69,7 @@ std::string edge_runs(const std::string &tag, const SettleRun &run, double share
   std::string all;
   for (const auto *name : names) all += std::string(all.empty() ? "" : " ") + name + "_" + tag;
   out << clear(all);
+  out << setup;
 
   // settling run
   out << "alter @vin[pwl] = " << pwl(input_rises, run.ramp, end, vdd) << "\n";
@@ -188,6 +190,61 @@ std::string arc_point(const ArcPoint &point, const SettleRun &falling, const Set
         << tag << " " << p << "_stop=$stop_" << tag << " steps_" << tag << "=$steps_" << tag;
   }
   out << "\"\n";
+  return out.str();
+}
+
+std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falling_output,
+                              const ThreeStateEdge &rising_output, bool input_rises, double share,
+                              const Thresholds &thresholds, double vdd, const Nodes &nodes) {
+  std::ostringstream out;
+  out << "* point " << point.index << " slew " << format_number(point.slew) << " ns load "
+      << format_number(point.load) << " pF\n";
+  out << "alter cload " << format_number(point.load * 1e-12) << "\n";
+  std::string keys;
+  for (const auto &[tag, edge] : {std::pair<std::string, const ThreeStateEdge *>{"a", &falling_output},
+                                  {"b", &rising_output}}) {
+    auto output = output_edge(edge->output_rises, thresholds, vdd);
+    if (edge->disable)
+      output.delay_level = edge->output_rises ? vdd * kDisableShare : vdd * (1 - kDisableShare);
+
+    // the pull holds the starting rail until before the ramp, or pulls toward the other from it
+    bool toward_high = edge->disable == edge->output_rises;
+    auto on = edge->disable ? "[ 0 0 " + format_number(kLead) + " 0 " + format_number(kLead * 1.1) + " 1 ]"
+                            : "[ 0 1 " + format_number(kLead * 0.4) + " 1 " + format_number(kLead * 0.5) + " 0 ]";
+    auto setup = edge->setup + "alter vpull_to dc = " + format_number(toward_high ? vdd : 0.0) + "\n" +
+                 "alter @vpull_on[pwl] = " + on + "\n";
+    out << edge_runs(tag, edge->run, share, input_rises, output, thresholds, vdd, nodes, setup);
+    auto p = output.prefix;
+    keys += " cell_" + p + "=$delay_" + tag + " " + p + "_transition=$slew_" + tag + " " + p + "_last=$last_" + tag +
+            " " + p + "_edge=$edge_" + tag + " " + p + "_end=$end_" + tag + " " + p + "_cap=$cap_" + tag + " " + p +
+            "_stop=$stop_" + tag + " steps_" + tag + "=$steps_" + tag;
+  }
+  out << "echo \"SM point=" << point.index << keys << "\"\n";
+  return out.str();
+}
+
+std::string output_capacitance_point(const Thresholds &thresholds, double slew, double window, double vdd) {
+  check_positive(window, "the integration window");
+  std::ostringstream out;
+  auto swing = format_number(vdd);
+  for (bool input_rises : {false, true}) {
+    auto ramp = (input_rises ? ramp_rise(thresholds, slew) : ramp_fall(thresholds, slew)) * 1e-9;
+    auto stop = kLead + ramp + window;
+    auto cap = format_number(ramp / kStepsPerEdge);
+    auto end = stop * kRunPast;
+    auto tag = std::string(input_rises ? "b" : "a");
+    out << clear("charge_" + tag + " steps_" + tag);
+    out << "alter @vin[pwl] = " << pwl(input_rises, ramp, end, vdd) << "\n";
+    out << "tran " << cap << " " << format_number(end) << " 0 " << cap << "\n";
+    out << "meas tran charge_" << tag << " integ i(vin) from=" << format_number(kLead)
+        << " to=" << format_number(stop) << "\n";
+    out << "let steps_" << tag << " = length(time)\n";
+    out << keep("charge_" + tag) << keep("steps_" + tag);
+    out << "destroy all\n";
+  }
+  out << "let c_fall = ($charge_a) / " << swing << "\n";
+  out << "let c_rise = -1 * ($charge_b) / " << swing << "\n";
+  out << "echo \"SM point=0 rise_capacitance=$&c_rise fall_capacitance=$&c_fall steps_a=$steps_a steps_b=$steps_b\"\n";
   return out.str();
 }
 

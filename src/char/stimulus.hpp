@@ -93,6 +93,32 @@ struct Nodes {
 std::string arc_point(const ArcPoint &point, const SettleRun &falling, const SettleRun &rising, double share,
                       const Thresholds &thresholds, double vdd, const Nodes &nodes);
 
+// An edge of a three-state arc. The pull is a resistance from the output to a rail. An enable edge
+// starts with the output held by the pull at the rail it leaves, and the pull is released before
+// the input ramp; a disable edge starts driven to its full rail, and the pull toward the other rail
+// is connected at the start of the ramp.
+struct ThreeStateEdge {
+  SettleRun run;
+  bool output_rises = true;
+  bool disable = false;  // delay to the output leaving its driven level by a tenth of the swing
+  std::string setup;     // deck lines ahead of the edge's runs, such as side inputs
+};
+
+// share of the swing by which a disabled output leaves its driven level
+constexpr double kDisableShare = 0.1;
+
+// .control lines of one point of a three-state arc: edge a, whose output falls, then edge b, whose
+// output rises, both with the related pin moving the same way; keys as for arc_point
+std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falling_output,
+                              const ThreeStateEdge &rising_output, bool input_rises, double share,
+                              const Thresholds &thresholds, double vdd, const Nodes &nodes);
+
+// .control lines of an output-capacitance deck: the output is driven like an input with its driver
+// off, each edge from the steady state of its first level, and the charge is integrated from the
+// start of the ramp to window (s) after its end; keys rise_capacitance, fall_capacitance, steps_a
+// and steps_b
+std::string output_capacitance_point(const Thresholds &thresholds, double slew, double window, double vdd);
+
 // a rough count of a point's time points before its settling runs, to balance decks
 double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, const DriveBounds &drive);
 

@@ -101,6 +101,8 @@ struct InputPinModel {
 struct OutputPinModel {
   std::string name;
   std::string function;
+  std::string three_state;                           // optional
+  double rise_capacitance = 0, fall_capacitance = 0;  // pF, three-state outputs with the driver off
   double max_capacitance = 0;  // pF
   std::vector<TimingModel> timing;
 };
@@ -115,8 +117,9 @@ struct CellModel {
 // one cell group, without header; tables name templates del_1_R_C by their shape
 std::string write_cell(const CellModel &cell, const Conventions &conventions);
 
-// header from the conventions, one lu_table_template for each shape the cells use, then the cells
+// header from the conventions, one lu_table_template for each shape the cells use, then the cells;
+// a library that holds a three_state pin names the pull resistance (kOhm, above zero) in its header
 std::string merge_library(const std::string &library_name, const Conventions &conventions,
-                          const std::vector<std::string> &cell_fragments);
+                          const std::vector<std::string> &cell_fragments, double pull_kohm = 0);
 
 }  // namespace sm::liberty

@@ -137,6 +137,15 @@ std::string write_cell(const CellModel &cell, const Conventions &conventions) {
     out << "        pin (" << quoted(output.name) << ") {\n";
     out << "            direction : \"output\";\n";
     out << "            function : " << quoted(output.function) << ";\n";
+    if (!output.three_state.empty()) {
+      if (!(output.rise_capacitance > 0) || !(output.fall_capacitance > 0))
+        throw LibertyError("cell " + cell.name + " three-state pin " + output.name + " has no capacitance");
+      double mean = (output.rise_capacitance + output.fall_capacitance) / 2;
+      out << "            three_state : " << quoted(output.three_state) << ";\n";
+      out << "            capacitance : " << format(mean * capacitance) << ";\n";
+      out << "            rise_capacitance : " << format(output.rise_capacitance * capacitance) << ";\n";
+      out << "            fall_capacitance : " << format(output.fall_capacitance * capacitance) << ";\n";
+    }
     out << "            max_capacitance : " << format(output.max_capacitance * capacitance) << ";\n";
     out << "            related_power_pin : \"VPWR\";\n";
     out << "            related_ground_pin : \"VGND\";\n";
@@ -160,8 +169,11 @@ std::string write_cell(const CellModel &cell, const Conventions &conventions) {
       if (!timing.sdf_cond.empty()) out << "                sdf_cond : " << quoted(timing.sdf_cond) << ";\n";
       write_table(out, "cell_rise", timing.cell_rise, time, capacitance, where);
       write_table(out, "cell_fall", timing.cell_fall, time, capacitance, where);
-      write_table(out, "rise_transition", timing.rise_transition, time, capacitance, where);
-      write_table(out, "fall_transition", timing.fall_transition, time, capacitance, where);
+      // a disable arc has delays only: its output floats once it has left the driven level
+      if (timing.timing_type != "three_state_disable") {
+        write_table(out, "rise_transition", timing.rise_transition, time, capacitance, where);
+        write_table(out, "fall_transition", timing.fall_transition, time, capacitance, where);
+      }
       out << "            }\n";
     }
     out << "        }\n";
@@ -207,7 +219,7 @@ std::string placeholders(std::size_t count) {
 }  // namespace
 
 std::string merge_library(const std::string &library_name, const Conventions &conventions,
-                          const std::vector<std::string> &cell_fragments) {
+                          const std::vector<std::string> &cell_fragments, double pull_kohm) {
   if (library_name.empty()) throw LibertyError("merged library without a name");
   if (cell_fragments.empty()) throw LibertyError("library " + library_name + " has no cells to merge");
   time_scale(conventions.time_unit);
@@ -216,13 +228,17 @@ std::string merge_library(const std::string &library_name, const Conventions &co
   // shapes and slews of the fragments
   Shapes shapes;
   std::set<std::string> cells;
+  bool three_state = false;
   for (std::size_t i = 0; i < cell_fragments.size(); ++i) {
     std::string source = "cell fragment " + std::to_string(i + 1);
     Group cell = parse_text(cell_fragments[i], source);
     if (cell.type != "cell" || cell.args.empty()) throw LibertyError(source + " is not a cell group");
     if (!cells.insert(cell.args[0]).second) throw LibertyError("cell " + cell.args[0] + " is given twice");
     scan(cell, source + " (" + cell.args[0] + ")", shapes);
+    for (const auto *pin : cell.groups_of("pin")) three_state |= pin->attribute("three_state") != nullptr;
   }
+  if (three_state && !(pull_kohm > 0))
+    throw LibertyError("library " + library_name + " holds a three-state pin, so it needs the pull resistance");
   if (shapes.slews.empty()) throw LibertyError("library " + library_name + " has no delay tables");
 
   // one waveform serves both edges, so it is only exact when their slew thresholds agree
@@ -236,6 +252,9 @@ std::string merge_library(const std::string &library_name, const Conventions &co
   std::ostringstream out;
   out << "/* written by smchar merge, conventions read from the kit library " << conventions.kit_library
       << " (kit " << conventions.kit << ", corner " << conventions.corner << ") */\n";
+  if (three_state)
+    out << "/* three_state_enable and three_state_disable arcs are measured with a pull of " << format(pull_kohm)
+        << " kohm from the output to a rail, the total net capacitance is the load index of a three-state output */\n";
   out << "library (" << quoted(library_name) << ") {\n";
 
   // units

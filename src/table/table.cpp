@@ -66,6 +66,7 @@ class Refiner {
           const Values &simulated = known_.at(middle);
           bool misses = false;
           for (int figure = 0; figure < 4; ++figure) {
+            if (!options_.figures[figure]) continue;
             double bilinear = (value(grid.slews[i], grid.loads[j], figure) +
                                value(grid.slews[i], grid.loads[j + 1], figure) +
                                value(grid.slews[i + 1], grid.loads[j], figure) +
@@ -180,6 +181,7 @@ class Refiner {
   double edge_miss(const Point &middle, const Point &low, const Point &high) const {
     double worst = 0.0;
     for (int figure = 0; figure < 4; ++figure) {
+      if (!options_.figures[figure]) continue;
       double simulated = known_.at(middle)[figure];
       double linear = (known_.at(low)[figure] + known_.at(high)[figure]) / 2.0;
       worst = std::max(worst, ratio(std::abs(simulated - linear), centre_bound(options_, simulated)));

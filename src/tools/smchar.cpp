@@ -1,8 +1,10 @@
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <optional>
 #include <sstream>
 
 #include <CLI/CLI.hpp>
@@ -10,6 +12,7 @@
 
 #include "char/characterise.hpp"
 #include "char/library.hpp"
+#include "char/pull.hpp"
 #include "deck/deck.hpp"
 #include "liberty/liberty.hpp"
 #include "pool/pool.hpp"
@@ -51,6 +54,8 @@ sm::character::CornerSetup corner_setup(const std::string &corner, const json &d
   setup.models = sm::deck::model_lines(sm::deck::pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice", setup.section);
   setup.arc_template = sm::deck::read_text(decks + "/arc.sp");
   setup.pincap_template = sm::deck::read_text(decks + "/pincap.sp");
+  setup.tristate_template = sm::deck::read_text(decks + "/tristate.sp");
+  setup.outcap_template = sm::deck::read_text(decks + "/outcap.sp");
   return setup;
 }
 
@@ -64,7 +69,11 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
   auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
   auto setup = corner_setup(corner, document, conventions_path, decks);
 
-  auto outcome = sm::character::characterise(cell, setup, {cell.settle_ns, cell.settle_kohm, cell.edge_kohm, cell.edge_gain}, options);
+  // an own three-state cell takes its loads from its twin
+  std::optional<sm::character::CellSpec> twin;
+  if (!cell.is_twin && !cell.three_states.empty()) twin = sm::character::find_cell(library, document.at("twins"), cell.twin);
+  auto outcome = sm::character::characterise(cell, setup, {cell.settle_ns, cell.settle_kohm, cell.edge_kohm, cell.edge_gain},
+                                             options, twin ? &*twin : nullptr);
 
   fs::path folder = frag_dir;
   std::string csv = sm::character::csv_header() + "\n";
@@ -171,6 +180,47 @@ int sample(const std::string &corner, const std::string &cell_name, const std::s
   return 0;
 }
 
+// the twin's disable tables on its kit grid for each candidate pull, against the kit's
+int pull_sweep(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
+               const std::string &library_path, const std::string &decks, const std::vector<double> &candidates,
+               const sm::pool::Options &options) {
+  auto library = sm::character::read_library(library_path);
+  auto document = read_json(conventions_path);
+  auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
+  auto setup = corner_setup(corner, document, conventions_path, decks);
+  if (cell.three_states.size() != 1) throw std::runtime_error(cell_name + " has no single three-state output");
+  auto output = cell.three_states.begin()->first;
+  auto kit = sm::liberty::parse_file(setup.conventions.source);
+  auto kit_cell = kit.group("cell", cell_name);
+  if (!kit_cell) throw std::runtime_error("the kit library holds no " + cell_name);
+
+  std::map<std::string, sm::table::Table> wanted;
+  for (const auto *pin : kit_cell->groups_of("pin"))
+    for (const auto *timing : pin->groups_of("timing")) {
+      auto type = timing->attribute("timing_type");
+      if (!type || type->values.empty() || type->values[0] != "three_state_disable") continue;
+      for (const char *name : {"cell_rise", "cell_fall"})
+        if (const auto *group = timing->group(name)) wanted[name] = sm::liberty::read_table(*group);
+    }
+  if (wanted.size() != 2) throw std::runtime_error("the kit's " + cell_name + " has no disable cell_rise and cell_fall");
+
+  std::cout << "pull_kohm,corner,median_pct,entries,cell_rise_median_pct,cell_fall_median_pct,ngspice_cpu_s\n";
+  for (double kohm : candidates) {
+    cell.pull_kohm = kohm;
+    sm::character::Counts counts;
+    auto tables = sm::character::three_state_grid(cell, setup, {cell.settle_ns, cell.settle_kohm, cell.edge_kohm, cell.edge_gain},
+                                                  options, output, sm::arcs::TimingType::ThreeStateDisable, counts);
+    auto rise = sm::character::table_errors(tables[sm::table::CellRise], wanted.at("cell_rise"));
+    auto fall = sm::character::table_errors(tables[sm::table::CellFall], wanted.at("cell_fall"));
+    auto every = rise;
+    every.insert(every.end(), fall.begin(), fall.end());
+    std::cout << sm::deck::format_number(kohm) << "," << corner << "," << sm::character::median(every) * 100 << ","
+              << every.size() << "," << sm::character::median(rise) * 100 << "," << sm::character::median(fall) * 100
+              << "," << counts.ngspice_cpu_seconds << "\n";
+  }
+  return 0;
+}
+
 // the library description's names as make variables, so that a cell is entered in one place
 int cells(const std::string &library_path) {
   auto library = sm::character::read_library(library_path);
@@ -183,7 +233,7 @@ int cells(const std::string &library_path) {
 }
 
 int merge(const std::string &conventions_path, const std::string &library_name, const std::string &out,
-          const std::vector<std::string> &fragments) {
+          const std::vector<std::string> &fragments, const std::string &library_path) {
   auto document = read_json(conventions_path);
   auto conventions = sm::liberty::conventions_from_json(document.at("conventions"));
   std::vector<std::string> texts;
@@ -201,7 +251,9 @@ int merge(const std::string &conventions_path, const std::string &library_name, 
     std::cout << "smchar: " << library_name << " is not written, because every cell of it was left out\n";
     return 0;
   }
-  sm::deck::write_text(out, sm::liberty::merge_library(library_name, conventions, texts));
+  double pull_kohm = 0;
+  for (const auto &cell : sm::character::read_library(library_path).own) pull_kohm = std::max(pull_kohm, cell.pull_kohm);
+  sm::deck::write_text(out, sm::liberty::merge_library(library_name, conventions, texts, pull_kohm));
   return 0;
 }
 
@@ -262,6 +314,18 @@ int main(int argc, char **argv) {
   convergence_command->add_option("--pending", pending,
                                   "a list whose rows miss:convergence:CELL/CORNER make that cell and corner's misses listed");
 
+  std::vector<double> candidates;
+  auto *sweep_command = app.add_subcommand("pull-sweep", "a twin's disable tables on its kit grid for each pull, against the kit's");
+  sweep_command->add_option("--corner", corner)->required();
+  sweep_command->add_option("--cell", cell)->required();
+  sweep_command->add_option("--conventions", conventions_path)->required();
+  sweep_command->add_option("--library", library);
+  sweep_command->add_option("--decks", decks);
+  sweep_command->add_option("--pull", candidates, "a candidate pull in kOhm")->required();
+  sweep_command->add_option("--jobs", options.jobs);
+  sweep_command->add_option("--cache", options.cache_dir);
+  sweep_command->add_option("--run-root", options.run_root);
+
   auto *cells_command = app.add_subcommand("cells", "the libraries and cells of the library description, as make variables");
   cells_command->add_option("--library", library);
 
@@ -271,13 +335,14 @@ int main(int argc, char **argv) {
   merge_command->add_option("--conventions", conventions_path)->required();
   merge_command->add_option("--library-name", library_name)->required();
   merge_command->add_option("--out", out)->required();
+  merge_command->add_option("--library", library);
   merge_command->add_option("fragments", fragments, "the cells' CSV files");
 
   CLI11_PARSE(app, argc, argv);
 
   try {
     if (*conventions_command) return conventions(kit, corner, library, out);
-    if (*run_command || *sample_command) options.spiceinit = spiceinit.empty() ? kit_spiceinit() : spiceinit;
+    if (*run_command || *sample_command || *sweep_command) options.spiceinit = spiceinit.empty() ? kit_spiceinit() : spiceinit;
     if (*run_command) {
       std::istringstream words(launcher);
       for (std::string word; words >> word;) options.launcher.push_back(word);
@@ -287,8 +352,9 @@ int main(int argc, char **argv) {
       return sample(corner, cell, conventions_path, library, decks, pin, output, state, point_texts, reference,
                     options);
     if (*convergence_command) return convergence(convergence_files, pending);
+    if (*sweep_command) return pull_sweep(corner, cell, conventions_path, library, decks, candidates, options);
     if (*cells_command) return cells(library);
-    if (*merge_command) return merge(conventions_path, library_name, out, fragments);
+    if (*merge_command) return merge(conventions_path, library_name, out, fragments, library);
   } catch (const sm::pool::JobFailed &error) {
     std::cerr << "smchar: deck " << error.deck << " failed: " << error.why << "\n";
     return 1;

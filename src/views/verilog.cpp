@@ -1,7 +1,9 @@
 #include "views/verilog.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
+#include <limits>
 #include <regex>
 #include <set>
 
@@ -77,7 +79,17 @@ std::string verilog_model(const character::CellSpec &cell, const std::string &or
       if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
         throw SpecError("cell " + cell.name + ", output " + output + ": function reads " + pin +
                         ", which is not an input of the cell");
-    assignments.push_back("  assign " + output + " = " + arcs::verilog_expression(expr) + ";\n");
+    auto value = arcs::verilog_expression(expr);
+    if (auto three_state = cell.three_states.find(output); three_state != cell.three_states.end()) {
+      arcs::ExprPtr off;
+      try {
+        off = arcs::parse(three_state->second);
+      } catch (const arcs::FunctionError &error) {
+        throw SpecError("cell " + cell.name + ", output " + output + ": three_state " + error.what());
+      }
+      value = "(" + arcs::verilog_expression(off) + ") ? 1'bz : (" + value + ")";
+    }
+    assignments.push_back("  assign " + output + " = " + value + ";\n");
   }
 
   std::string text = origin + "\n";
@@ -93,7 +105,13 @@ std::string verilog_model(const character::CellSpec &cell, const std::string &or
       text += "    ";
       if (!path.condition.empty()) text += "if (" + path.condition + ") ";
       if (path.otherwise) text += "ifnone ";
-      text += "(" + path.related_pin + " => " + path.output + ") = (" + number(path.rise) + ", " + number(path.fall) + ");\n";
+      text += "(" + path.related_pin + " => " + path.output + ") = (";
+      if (path.three_state.empty()) {
+        text += number(path.rise) + ", " + number(path.fall);
+      } else {
+        for (std::size_t k = 0; k < path.three_state.size(); ++k) text += (k ? ", " : "") + number(path.three_state[k]);
+      }
+      text += ");\n";
     }
     text += "  endspecify\n";
   }
@@ -111,15 +129,20 @@ std::vector<PathDelay> path_delays(const character::CellSpec &cell, const libert
     auto pin = group->group("pin", output);
     if (!pin) throw SpecError("cell " + cell.name + " has no pin " + output + " in " + library.args.at(0));
     auto arcs = character::cell_arcs(cell, output);
-    auto every = arcs::find_arcs(output, cell.functions.at(output), cell.inputs);
+    auto every = character::output_arcs(cell, output);
     for (const auto &arc : arcs) {
+      auto type = arcs::liberty_name(arc.type);
       auto where = "cell " + cell.name + ", arc " + arc.related_pin + " to " + output +
-                   (arc.when.empty() ? std::string() : " when " + arc.when);
+                   (arc.when.empty() ? std::string() : " when " + arc.when) +
+                   (arc.type == arcs::TimingType::Combinational ? std::string() : " " + type);
       const liberty::Group *timing = nullptr;
-      for (const auto *candidate : pin->groups_of("timing"))
+      for (const auto *candidate : pin->groups_of("timing")) {
+        auto stated = text_of(*candidate, "timing_type");
         if (text_of(*candidate, "related_pin") == arc.related_pin &&
-            text_of(*candidate, "timing_sense") == arcs::liberty_name(arc.sense) && text_of(*candidate, "when") == arc.when)
+            text_of(*candidate, "timing_sense") == arcs::liberty_name(arc.sense) &&
+            text_of(*candidate, "when") == arc.when && (stated.empty() ? "combinational" : stated) == type)
           timing = candidate;
+      }
       if (!timing) throw SpecError(where + ": no timing group in " + library.args.at(0));
 
       PathDelay path;
@@ -131,9 +154,31 @@ std::vector<PathDelay> path_delays(const character::CellSpec &cell, const libert
         *value = liberty::read_table(*table).at(0, 0) * scale;
       }
 
+      // the enable arc opens the pin's three-state path and the disable arc completes it
+      if (arc.type != arcs::TimingType::Combinational) {
+        auto open = std::find_if(out.begin(), out.end(), [&](const PathDelay &other) {
+          return other.related_pin == path.related_pin && other.output == output && !other.three_state.empty();
+        });
+        if (open == out.end()) {
+          path.three_state.assign(6, std::numeric_limits<double>::quiet_NaN());
+          out.push_back(path);
+          open = out.end() - 1;
+        }
+        auto &delays = open->three_state;
+        if (arc.type == arcs::TimingType::ThreeStateEnable) {
+          delays[0] = delays[3] = path.rise;
+          delays[1] = delays[5] = path.fall;
+        } else {
+          delays[2] = path.rise;
+          delays[4] = path.fall;
+        }
+        continue;
+      }
+
       // the states of the pin that the arc leaves out make it conditional
-      auto family = std::find_if(every.begin(), every.end(),
-                                 [&](const arcs::Arc &found) { return found.related_pin == arc.related_pin; });
+      auto family = std::find_if(every.begin(), every.end(), [&](const arcs::Arc &found) {
+        return found.related_pin == arc.related_pin && found.type == arc.type;
+      });
       bool partial = family != every.end() && arc.states.size() < family->states.size();
       if (!arc.when.empty()) {
         path.condition = arcs::verilog_expression(arcs::parse(arc.when));
@@ -143,11 +188,15 @@ std::vector<PathDelay> path_delays(const character::CellSpec &cell, const libert
         path.condition = arcs::verilog_expression(arcs::parse(any));
       } else {
         path.otherwise = std::any_of(arcs.begin(), arcs.end(), [&](const arcs::Arc &other) {
-          return other.related_pin == arc.related_pin && other.states.size() < arc.states.size();
+          return other.related_pin == arc.related_pin && other.type == arc.type && other.states.size() < arc.states.size();
         });
       }
       out.push_back(path);
     }
+    for (const auto &path : out)
+      if (std::any_of(path.three_state.begin(), path.three_state.end(), [](double delay) { return std::isnan(delay); }))
+        throw SpecError("cell " + cell.name + ": the path of " + path.related_pin + " to " + path.output +
+                        " lacks its enable or disable arc");
   }
   return out;
 }

@@ -26,10 +26,13 @@ struct PathDelay {
   std::string condition;
   bool otherwise = false;
   double rise = 0, fall = 0;
+  // an enable pin's path to a three-state output: the six delays 01, 10, 0z, z1, 1z and z0, from the
+  // enable arc (z1 and z0, which also serve 01 and 10) and the disable arc (0z and 1z)
+  std::vector<double> three_state;
 };
 
 // A path for each written arc of the cell, with the cell_rise and cell_fall of its timing group at
-// the first slew and the first load of the tables. An arc of some of its pin's side states is
+// the first slew and the first load of the tables; the enable and disable arcs of a pin make one path. An arc of some of its pin's side states is
 // conditional on them (its when, or for a twin the states of its sense), and an arc of all of them
 // is ifnone beside conditional ones. A cell, timing group or table that the library lacks throws
 // naming it.

@@ -299,3 +299,60 @@ TEST_CASE("kit timing groups pick states by sense and when", "[arcs][kit]") {
   CHECK_THROWS_WITH(kit_arc(b1, {"Y", "B1", "unate", "", ""}), ContainsSubstring("not known"));
   CHECK_THROWS_WITH(kit_arc(b1, {"Y", "A1", "negative_unate", "", ""}), ContainsSubstring("A1 to Y"));
 }
+
+TEST_CASE("a three-state buffer has a data arc while enabled and an enable and a disable arc") {
+  auto found = find_three_state_arcs("Z", "A", "!EN", {"A", "EN"});
+  REQUIRE(found.size() == 3);
+  CHECK(found[0].related_pin == "A");
+  CHECK(found[0].type == TimingType::Combinational);
+  REQUIRE(found[0].states.size() == 1);
+  CHECK(found[0].states[0].label() == "EN=1");
+  CHECK(found[0].sense == Sense::PositiveUnate);
+
+  CHECK(found[1].type == TimingType::ThreeStateEnable);
+  CHECK(found[1].related_pin == "EN");
+  CHECK(found[1].related_rises);
+  CHECK(found[1].sense == Sense::PositiveUnate);
+  REQUIRE(found[1].states.size() == 1);
+  CHECK(found[1].states[0].label() == "A=0 / A=1");
+
+  CHECK(found[2].type == TimingType::ThreeStateDisable);
+  CHECK_FALSE(found[2].related_rises);
+  CHECK(found[2].sense == Sense::NegativeUnate);
+}
+
+TEST_CASE("an active-low enable turns both senses") {
+  auto found = find_three_state_arcs("Z", "(A)", "(TE_B)", {"A", "TE_B"});
+  REQUIRE(found.size() == 3);
+  CHECK(found[0].states[0].label() == "TE_B=0");
+  CHECK(found[1].sense == Sense::NegativeUnate);
+  CHECK_FALSE(found[1].related_rises);
+  CHECK(found[2].sense == Sense::PositiveUnate);
+  CHECK(found[2].related_rises);
+  CHECK(liberty_name(found[1].type) == "three_state_enable");
+  CHECK(liberty_name(found[2].type) == "three_state_disable");
+}
+
+TEST_CASE("an inverting three-state output pairs its states by the level they leave") {
+  auto found = find_three_state_arcs("Z", "!A", "!EN", {"A", "EN"});
+  REQUIRE(found.size() == 3);
+  CHECK(found[1].states[0].label() == "A=1 / A=0");
+}
+
+TEST_CASE("a three-state expression that cannot be built throws") {
+  CHECK_THROWS(find_three_state_arcs("Z", "A&EN", "!EN", {"A", "EN"}));
+  CHECK_THROWS(find_three_state_arcs("Z", "A", "!E", {"A", "EN"}));
+  CHECK_THROWS(find_three_state_arcs("Z", "A", "!EN&", {"A", "EN"}));
+  CHECK_THROWS(find_three_state_arcs("Z", "A&B", "!EN", {"A", "B", "EN"}));  // one high state against three low
+}
+
+TEST_CASE("a kit three-state group must agree with the function's sense") {
+  auto found = find_three_state_arcs("Z", "A", "TE_B", {"A", "TE_B"});
+  KitTiming enable{"Z", "TE_B", "negative_unate", "", "", "three_state_enable"};
+  CHECK(kit_arc(found[1], enable).type == TimingType::ThreeStateEnable);
+  KitTiming wrong{"Z", "TE_B", "positive_unate", "", "", "three_state_enable"};
+  CHECK_THROWS(kit_arc(found[1], wrong));
+  KitTiming other{"Z", "TE_B", "positive_unate", "", "", "three_state_disable"};
+  CHECK_THROWS(kit_arc(found[1], other));
+  CHECK(kit_arc(found[2], other).type == TimingType::ThreeStateDisable);
+}

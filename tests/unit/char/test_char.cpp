@@ -306,5 +306,5 @@ TEST_CASE("an own cell's conditional arcs come ahead of its default arc") {
   CHECK(kit[3].states[0].label() == "A0=1 A1=0");
   twin.kit_timings.pop_back();
   twin.kit_timings.pop_back();
-  CHECK_THROWS_WITH(cell_arcs(twin, "X"), ContainsSubstring("no timing group of S"));
+  CHECK_THROWS_WITH(cell_arcs(twin, "X"), ContainsSubstring("no combinational timing group of S"));
 }

@@ -323,3 +323,43 @@ TEST_CASE("a cell or arc that the library lacks fails and names it") {
   other.conditions["A0"] = {"A1&!S"};
   CHECK_THROWS_WITH(sm::views::path_delays(other, own), ContainsSubstring("A0 to X when A1&!S"));
 }
+
+TEST_CASE("a three-state output floats while disabled and takes six delays from its enable pin") {
+  sm::character::CellSpec cell;
+  cell.name = "sm_tbuf_4";
+  cell.inputs = {"A", "EN"};
+  cell.outputs = {"Z"};
+  cell.functions = {{"Z", "A"}};
+  cell.three_states = {{"Z", "!EN"}};
+
+  // made-up 1 by 1 tables, every value different
+  auto table = [](const char *name, double value) {
+    return std::string(name) + " (\"t\") { index_1(\"0.01\"); index_2(\"0.001\"); values(\"" + std::to_string(value) + "\"); } ";
+  };
+  auto group = [&](const std::string &pin, const std::string &sense, const std::string &type, double rise, double fall) {
+    return "timing () { related_pin : \"" + pin + "\"; timing_sense : \"" + sense + "\"; timing_type : \"" + type +
+           "\"; " + table("cell_rise", rise) + table("cell_fall", fall) + "} ";
+  };
+  auto text = "library (\"made_up\") { time_unit : \"1ns\"; cell (\"sm_tbuf_4\") { pin (\"Z\") { " +
+              group("A", "positive_unate", "combinational", 0.1, 0.2) +
+              group("EN", "positive_unate", "three_state_enable", 0.3, 0.4) +
+              group("EN", "negative_unate", "three_state_disable", 0.05, 0.06) + "} } }";
+  auto library = sm::liberty::parse_text(text, "made_up");
+  auto paths = sm::views::path_delays(cell, library);
+  REQUIRE(paths.size() == 2);
+  CHECK(paths[0].three_state.empty());
+  CHECK(paths[0].condition.empty());
+  CHECK_FALSE(paths[0].otherwise);
+  REQUIRE(paths[1].three_state.size() == 6);
+  CHECK(paths[1].three_state == std::vector<double>{0.3, 0.4, 0.05, 0.3, 0.06, 0.4});
+
+  auto model = sm::views::verilog_model(cell, sm::views::twin_origin(), paths);
+  CHECK_THAT(model, ContainsSubstring("assign Z = (~EN) ? 1'bz : (A);"));
+  CHECK_THAT(model, ContainsSubstring("(EN => Z) = (0.3, 0.4, 0.05, 0.3, 0.06, 0.4);"));
+
+  // without its disable group the path is incomplete
+  auto partial = "library (\"made_up\") { time_unit : \"1ns\"; cell (\"sm_tbuf_4\") { pin (\"Z\") { " +
+                 group("A", "positive_unate", "combinational", 0.1, 0.2) +
+                 group("EN", "positive_unate", "three_state_enable", 0.3, 0.4) + "} } }";
+  CHECK_THROWS(sm::views::path_delays(cell, sm::liberty::parse_text(partial, "made_up")));
+}

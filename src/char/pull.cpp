@@ -1,0 +1,105 @@
+#include "char/pull.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "deck/deck.hpp"
+#include "table/table.hpp"
+
+namespace sm::character {
+
+namespace {
+
+std::string text_of(const liberty::Group &group, const std::string &name) {
+  auto attribute = group.attribute(name);
+  return attribute && !attribute->values.empty() ? attribute->values[0] : std::string();
+}
+
+// (output, related pin, table) -> the disable table
+std::map<std::vector<std::string>, table::Table> disable_tables(const liberty::Group &cell) {
+  std::map<std::vector<std::string>, table::Table> out;
+  for (const auto *pin : cell.groups_of("pin"))
+    for (const auto *timing : pin->groups_of("timing")) {
+      if (text_of(*timing, "timing_type") != "three_state_disable") continue;
+      for (const char *name : {"cell_rise", "cell_fall"})
+        if (const auto *group = timing->group(name))
+          out[{pin->args.at(0), text_of(*timing, "related_pin"), name}] = liberty::read_table(*group);
+    }
+  return out;
+}
+
+bool inside(double value, const std::vector<double> &index) {
+  return value >= 0.99 * index.front() && value <= 1.01 * index.back();
+}
+
+}  // namespace
+
+std::vector<double> table_errors(const table::Table &own, const table::Table &kit) {
+  if (kit.index_1.empty() || kit.index_2.empty()) throw std::runtime_error("the kit's table has an empty index");
+  std::vector<double> errors;
+  for (std::size_t i = 0; i < own.index_1.size(); ++i)
+    for (std::size_t j = 0; j < own.index_2.size(); ++j) {
+      double slew = own.index_1[i], load = own.index_2[j];
+      if (!inside(slew, kit.index_1) || !inside(load, kit.index_2)) continue;
+      double wanted = table::interpolate(kit, slew, load);
+      errors.push_back(std::abs(own.at(i, j) - wanted) / std::max(std::abs(wanted), 1e-15));
+    }
+  return errors;
+}
+
+std::vector<double> disable_errors(const liberty::Group &cell, const liberty::Group &kit_cell) {
+  auto name = cell.args.empty() ? std::string("a cell") : cell.args[0];
+  auto own = disable_tables(cell);
+  auto kit = disable_tables(kit_cell);
+  if (own.empty()) throw std::runtime_error(name + " has no three_state_disable table");
+  std::vector<double> errors;
+  for (const auto &[key, table] : own) {
+    auto found = kit.find(key);
+    if (found == kit.end())
+      throw std::runtime_error(name + ": the kit has no " + key[2] + " of the disable arc " + key[1] + " to " + key[0]);
+    auto part = table_errors(table, found->second);
+    errors.insert(errors.end(), part.begin(), part.end());
+  }
+  if (errors.empty()) throw std::runtime_error(name + ": no disable entry lies inside the kit's tables");
+  return errors;
+}
+
+double median(std::vector<double> values) {
+  if (values.empty()) throw std::runtime_error("no value to take the median of");
+  std::sort(values.begin(), values.end());
+  auto middle = values.size() / 2;
+  return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+}
+
+PullCandidate choose_pull(const std::vector<PullCandidate> &candidates, const std::vector<std::string> &corners,
+                          double bound) {
+  if (candidates.empty() || corners.empty()) throw std::runtime_error("no pull candidate or no corner to choose by");
+  const PullCandidate *best = nullptr;
+  double best_worst = 0;
+  std::string refused;
+  for (const auto &candidate : candidates) {
+    double worst = 0;
+    for (const auto &corner : corners) {
+      auto found = candidate.medians.find(corner);
+      if (found == candidate.medians.end())
+        throw std::runtime_error("pull " + deck::format_number(candidate.kohm) + " kohm has no median at " + corner);
+      worst = std::max(worst, found->second);
+    }
+    if (worst > bound) {
+      refused += (refused.empty() ? "" : ", ") + deck::format_number(candidate.kohm) + " kohm (" +
+                 deck::format_number(worst * 100) + "%)";
+      continue;
+    }
+    if (!best || worst < best_worst || (worst == best_worst && candidate.kohm < best->kohm)) {
+      best = &candidate;
+      best_worst = worst;
+    }
+  }
+  if (!best)
+    throw std::runtime_error("every pull candidate misses the median bound of " + deck::format_number(bound * 100) +
+                             "% at some corner: " + refused);
+  return *best;
+}
+
+}  // namespace sm::character

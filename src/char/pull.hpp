@@ -1,0 +1,37 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "liberty/liberty.hpp"
+#include "table/table.hpp"
+
+namespace sm::character {
+
+// The relative error of every entry of a cell's three_state_disable cell_rise and cell_fall tables
+// that lies inside the kit's table of the same pins and edge (allowing 1% at the ends of each
+// index), against the kit's bilinear value there. A cell without such a table on either side, or
+// with no entry inside the kit's range, throws naming it.
+std::vector<double> disable_errors(const liberty::Group &cell, const liberty::Group &kit_cell);
+
+// the relative error of every entry of a table that lies inside the kit's table, against the kit's
+// bilinear value there
+std::vector<double> table_errors(const table::Table &own, const table::Table &kit);
+
+// the middle value, the mean of the two middle ones for an even count; throws on an empty list
+double median(std::vector<double> values);
+
+// one pull resistance and the median disable error of the twin against the kit at each corner
+struct PullCandidate {
+  double kohm = 0;
+  std::map<std::string, double> medians;  // corner -> median, as a fraction
+};
+
+// The candidate whose largest median over the corners is least, among those whose median is within
+// the bound at every corner; a tie keeps the smaller resistance. A candidate that lacks a corner
+// throws; when every candidate is refused, the error names each with its largest median.
+PullCandidate choose_pull(const std::vector<PullCandidate> &candidates, const std::vector<std::string> &corners,
+                          double bound);
+
+}  // namespace sm::character
