@@ -11,6 +11,7 @@ CACHE ?= build/cache
 FRAG_ROOT ?= build/frag
 RUN_ROOT ?= build/run
 DECKS := decks/arc.sp decks/pincap.sp
+TRISTATE_DECK := decks/tristate_check.sp
 LIBRARY_SPEC := cells/library.toml
 CELL_LIST := build/cells.mk
 
@@ -23,7 +24,7 @@ CELLS := $(OWN_CELLS) $(TWIN_CELLS)
 FRAGMENTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
 LIBRARIES := $(foreach corner,$(CORNERS),build/lib/$(OWN_LIBRARY)__$(corner).lib build/lib/$(TWIN_LIBRARY)__$(corner).lib)
 
-.PHONY: all build conventions frag lib test convergence verilog yosys check signoff bench clean
+.PHONY: all build conventions frag lib test convergence verilog yosys tristate check signoff bench clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -103,6 +104,16 @@ test: build
 # every cell's reference runs, written beside its fragment; fails when a value moved past the bound
 convergence: frag
 	$(SMCHAR) convergence --pending signoff/pending $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).convergence.csv))
+
+# the three-state outputs of each corner's written libraries, simulated again at unseen points;
+# libraries without a three-state cell are read and passed over, and a corner with none fails
+TRISTATE_REPORTS := $(foreach corner,$(CORNERS),build/tristate/$(corner).csv)
+build/tristate/%.csv: build/conventions/%.json $$(filter %__$$*.lib,$(LIBRARIES)) $(LIBRARY_SPEC) $(TRISTATE_DECK) $(SMCHAR)
+	+$(SMCHAR) tristate-check --library $(LIBRARY_SPEC) --conventions $< \
+	  $(foreach library,$(filter %__$*.lib,$(LIBRARIES)),--liberty $(library)) \
+	  --out $@ --cache $(CACHE) --run-root $(RUN_ROOT)/tristate/$* --jobs $(JOBS)
+
+tristate: $(TRISTATE_REPORTS)
 
 signoff: lib
 	signoff run signoff/sampledmacro.toml

@@ -32,6 +32,8 @@ Flow
      - Runs ``smviews verilog``, which writes the committed Verilog model of every cell from its function (see the Views chapter).
    * - ``yosys``
      - Maps a small design onto every written library with ``src/tools/yosys_map.sh`` and simulates it against the design, then checks that one library holds a table of a shape other than 7 by 7 (see the Views chapter).
+   * - ``tristate``
+     - Runs ``smchar tristate-check`` for each corner on that corner's written libraries (see Three-state check). It is not part of ``check`` yet.
    * - ``check``
      - Brings the libraries up to date, then runs ``test``, ``convergence``, ``yosys`` and ``signoff``. The characterisation comes first because some tests read its results.
    * - ``bench``
@@ -55,6 +57,8 @@ Flow
      - The convergence reference of every arc and side state: point, figure, the table's value and the reference's, in ns.
    * - ``build/lib/LIBRARY__CORNER.lib``
      - The merged library, ``sm_cells`` for the own cells and ``sm_twins`` for the twins.
+   * - ``build/tristate/CORNER.csv``
+     - The three-state check's values at every point of every table of a three-state output.
    * - ``build/run/CORNER/CELL/wN``
      - The run folder of worker N.
    * - ``build/cache``
@@ -148,7 +152,7 @@ Options
 
 ``smchar run`` also takes ``--spiceinit``, the file copied into every run folder as ``.spiceinit`` (default: the kit's spinit).
 
-``smchar conventions`` takes ``--kit`` (only ``sky130hd``), ``--corner``, ``--library`` and ``--out``. ``smchar merge`` takes ``--conventions``, ``--library-name``, ``--out`` and the fragments' CSV files. ``smchar convergence`` takes the cells' convergence files and fails on a value past its bound.
+``smchar conventions`` takes ``--kit`` (only ``sky130hd``), ``--corner``, ``--library`` and ``--out``. ``smchar merge`` takes ``--conventions``, ``--library-name``, ``--out`` and the fragments' CSV files. ``smchar convergence`` takes the cells' convergence files and fails on a value past its bound. ``smchar tristate-check`` takes ``--library``, ``--conventions``, ``--liberty`` once for each library of the corner, ``--out``, ``--decks`` and the pool options.
 
 ``smchar sample`` runs one side state of one arc at given points with the decks of the tables, or with ``--reference`` with the convergence reference's settings, and prints the four values of each point in ns and the counts of the run. It takes ``--corner``, ``--cell``, ``--conventions``, ``--library``, ``--decks``, ``--pin``, ``--output``, ``--state`` (the side state as its label reads, such as ``A=1``, and empty for an arc without side inputs), ``--point SLEW:LOAD`` in ns and pF as often as needed (none: the twin's grid and the centres of its cells), and the pool options. The benchmark and the offset study use it.
 
@@ -243,6 +247,15 @@ Convergence check
 After the arcs of a pin are refined, every side state of the pin is run again at six points of the largest grid that it was refined on, or of the twin's grid for a state that was only confirmed, with a quarter of the step cap and reltol 1e-5, ten times tighter. The reference runs its own settling runs, so it shares no value with the run that it checks. The points are the four corners of the grid and two interior grid points, the one whose input ramp is nearest its rise_transition and the one nearest its fall_transition, by |ln(ramp / transition)|. There the edge run's cap passes from the ramp to the output edge. A tie keeps the first point in slew and load order, and the second pick passes over the first.
 
 Each of cell_rise, cell_fall, rise_transition and fall_transition must lie within 0.5% of the reference or 0.2 ps, whichever is larger. The values go to ``build/frag/CORNER/CELL.convergence.csv``, and ``make convergence``, which ``make check`` runs, reads every cell's file at every corner with ``smchar convergence``. It prints the worst value of each cell and corner and fails on any value past its bound, on a missing or garbled file and on a file without a point. A cell and corner with a value past the bound is a listed miss, and does not fail the check, when ``signoff/pending`` holds a row ``miss:convergence:CELL/CORNER`` for it. Such a row fails the check when its cell and corner stay within the bound or were not judged, because it must then be removed.
+
+Three-state check
+~~~~~~~~~~~~~~~~~
+
+``smchar tristate-check`` simulates the tables of every three-state output of the written libraries a second time, with its own deck (``decks/tristate_check.sp``) and its own code (``src/check/tristate_check.cpp``), which shares no stimulus code with the characteriser. A three-state output is a pin with a ``three_state`` attribute. Its combinational and three_state_enable groups are judged by cell_rise, cell_fall, rise_transition and fall_transition, and its three_state_disable groups by cell_rise (from 0) and cell_fall (from 1).
+
+Each table is run at twelve points that no grid holds: the centres of the grid cells in the first, middle and last interval of each axis, and three points at one third of one interval and two thirds of the other, the last of them in the last interval of both axes. Each run is one edge from the DC state of its first input level, with the input ramped straight over the slew's full swing and the output loaded with the index less the output's own capacitance as the library states it. A coarse run places the output edge, and the measured run caps the step at a twentieth of the faster of input ramp and output edge (10% to 90% of the supply). The pull of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`` holds the output at the far rail until half of the 1 ps lead for an enable edge, and is connected over the 0.1 ps before the input ramp for a disable edge. A disable delay runs from the enable pin's threshold crossing to the output leaving its driven level by 10% of the supply. An arc of several side states takes the largest value of each table over them.
+
+A value passes within 5% of the simulated value or 2 ps, whichever is larger. The check fails on a value past the bound, on a three-state output without a three_state_disable group, on a missing, garbled or misshapen table, on a library of another corner, on an external load at or below zero, on an output that does not start within 1% of the supply of its first rail or end within 1% of its last (the pull rail after a disable edge), and on any failed ngspice run. Each row of ``build/tristate/CORNER.csv`` holds cell, corner, arc, table, slew, index, external load, the table's and the simulated value, the error and the bound, in ns and pF, and the summary prints the worst error over its bound of each cell, corner and arc.
 
 Arcs
 ----

@@ -10,6 +10,7 @@
 
 #include "char/characterise.hpp"
 #include "char/library.hpp"
+#include "check/tristate_check.hpp"
 #include "deck/deck.hpp"
 #include "liberty/liberty.hpp"
 #include "pool/pool.hpp"
@@ -205,6 +206,78 @@ int merge(const std::string &conventions_path, const std::string &library_name, 
   return 0;
 }
 
+int tristate_check(const std::string &library_path, const std::string &conventions_path,
+                   const std::vector<std::string> &liberty_paths, const std::string &out, const std::string &decks,
+                   const sm::pool::Options &options) {
+  if (liberty_paths.empty()) throw std::runtime_error("tristate-check needs at least one --liberty");
+  auto sources = sm::check::read_check_library(library_path);
+  auto document = read_json(conventions_path);
+  auto corner = sm::check::corner_setup(sm::liberty::conventions_from_json(document.at("conventions")),
+                                        sm::deck::pdk_root());
+  auto deck_template = sm::deck::read_text(decks + "/tristate_check.sp");
+
+  std::vector<sm::check::CheckRow> rows;
+  std::vector<std::string> failures;
+  int outputs = 0, decks_run = 0, cached = 0;
+  double cpu = 0;
+  for (const auto &path : liberty_paths) {
+    sm::liberty::Group library;
+    try {
+      library = sm::liberty::parse_file(path);
+    } catch (const std::exception &error) {
+      failures.push_back(path + ": " + error.what());
+      continue;
+    }
+    auto reading = sm::check::read_outputs(library, corner.corner, sources);
+    failures.insert(failures.end(), reading.failures.begin(), reading.failures.end());
+    if (reading.outputs.empty() && reading.failures.empty())
+      std::cout << "tristate-check: " << path << " holds no three-state output\n";
+    for (const auto &output : reading.outputs) {
+      ++outputs;
+      auto outcome = sm::check::check_output(output, corner, deck_template, sources.pull_kohm, options);
+      rows.insert(rows.end(), outcome.rows.begin(), outcome.rows.end());
+      failures.insert(failures.end(), outcome.failures.begin(), outcome.failures.end());
+      decks_run += outcome.decks;
+      cached += outcome.cached_decks;
+      cpu += outcome.ngspice_cpu_seconds;
+      std::cout << "tristate-check: " << output.cell.name << " " << output.cell.output << " at " << corner.corner
+                << ": " << outcome.rows.size() << " values, " << outcome.decks << " decks (" << outcome.cached_decks
+                << " cached), ngspice " << outcome.ngspice_cpu_seconds << " s CPU\n";
+    }
+  }
+  if (outputs == 0) failures.push_back("no three-state output in the libraries given at " + corner.corner);
+
+  std::string csv = sm::check::csv_header() + "\n";
+  for (const auto &row : rows) csv += sm::check::csv_line(row) + "\n";
+  sm::deck::write_text(out, csv);
+
+  int misses = 0;
+  std::cout << std::setprecision(4);
+  for (const auto &[key, verdict] : sm::check::judge(rows)) {
+    const auto &worst = verdict.worst;
+    std::cout << "tristate-check: " << std::get<0>(key) << " at " << std::get<1>(key) << " " << std::get<2>(key)
+              << ": " << verdict.rows << " values, worst " << worst.table << " at slew " << worst.slew
+              << " ns index " << worst.index << " pF: table " << worst.table_value * 1e3 << " ps, simulated "
+              << worst.simulated * 1e3 << " ps, error " << worst.error * 1e3 << " ps, " << worst.ratio() * 100
+              << "% of the bound of " << worst.bound * 1e3 << " ps";
+    if (verdict.misses) std::cout << ", " << verdict.misses << " values past the bound";
+    std::cout << "\n";
+    misses += verdict.misses;
+    for (const auto &row : rows)
+      if (row.past() && row.cell == std::get<0>(key) && row.corner == std::get<1>(key) && row.arc == std::get<2>(key))
+        failures.push_back(row.cell + " at " + row.corner + " arc " + row.arc + " table " + row.table + " at slew " +
+                           sm::deck::format_number(row.slew) + " ns index " + sm::deck::format_number(row.index) +
+                           " pF: simulated " + sm::deck::format_number(row.simulated * 1e3) + " ps, table " +
+                           sm::deck::format_number(row.table_value * 1e3) + " ps, past the bound of " +
+                           sm::deck::format_number(row.bound * 1e3) + " ps");
+  }
+  std::cout << "tristate-check: " << corner.corner << ", pull " << sources.pull_kohm << " kOhm: " << rows.size()
+            << " values, " << misses << " past the bound, " << decks_run << " decks (" << cached
+            << " cached), ngspice " << cpu << " s CPU, " << failures.size() << " failures\n";
+  for (const auto &failure : failures) std::cerr << "tristate-check: " << failure << "\n";
+  return failures.empty() ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -273,11 +346,25 @@ int main(int argc, char **argv) {
   merge_command->add_option("--out", out)->required();
   merge_command->add_option("fragments", fragments, "the cells' CSV files");
 
+  std::vector<std::string> liberty_paths;
+  auto *tristate_command = app.add_subcommand(
+      "tristate-check", "simulate the tables of every three-state output of written libraries at unseen points");
+  tristate_command->add_option("--library", library);
+  tristate_command->add_option("--conventions", conventions_path)->required();
+  tristate_command->add_option("--liberty", liberty_paths, "a written library of the conventions' corner")->required();
+  tristate_command->add_option("--out", out)->required();
+  tristate_command->add_option("--decks", decks);
+  tristate_command->add_option("--jobs", options.jobs);
+  tristate_command->add_option("--cache", options.cache_dir);
+  tristate_command->add_option("--run-root", options.run_root);
+  tristate_command->add_option("--ngspice", options.ngspice);
+  tristate_command->add_option("--spiceinit", spiceinit);
+
   CLI11_PARSE(app, argc, argv);
 
   try {
     if (*conventions_command) return conventions(kit, corner, library, out);
-    if (*run_command || *sample_command) options.spiceinit = spiceinit.empty() ? kit_spiceinit() : spiceinit;
+    if (*run_command || *sample_command || *tristate_command) options.spiceinit = spiceinit.empty() ? kit_spiceinit() : spiceinit;
     if (*run_command) {
       std::istringstream words(launcher);
       for (std::string word; words >> word;) options.launcher.push_back(word);
@@ -289,6 +376,7 @@ int main(int argc, char **argv) {
     if (*convergence_command) return convergence(convergence_files, pending);
     if (*cells_command) return cells(library);
     if (*merge_command) return merge(conventions_path, library_name, out, fragments);
+    if (*tristate_command) return tristate_check(library, conventions_path, liberty_paths, out, decks, options);
   } catch (const sm::pool::JobFailed &error) {
     std::cerr << "smchar: deck " << error.deck << " failed: " << error.why << "\n";
     return 1;
