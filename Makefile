@@ -24,7 +24,7 @@ CELLS := $(OWN_CELLS) $(TWIN_CELLS)
 FRAGMENTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
 LIBRARIES := $(foreach corner,$(CORNERS),build/lib/$(OWN_LIBRARY)__$(corner).lib build/lib/$(TWIN_LIBRARY)__$(corner).lib)
 
-.PHONY: all build conventions frag lib test convergence verilog yosys tristate check signoff bench clean
+.PHONY: all build conventions frag lib test convergence tristate pull verilog yosys check signoff bench clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -58,9 +58,9 @@ build/conventions/%.json: $(LIBRARY_SPEC) $(SMCHAR)
 .SECONDEXPANSION:
 
 # one cell at one corner; '+' hands make's jobserver to the pool
-$(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIBRARY_SPEC) $(DECKS) $(wildcard cells/*.spice) $(SMCHAR)
+$(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIBRARY_SPEC) $(DECKS) $(wildcard cells/*.spice) $(SMCHAR) signoff/pending
 	+$(SMCHAR) run --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*)) \
-	  --conventions $< --library $(LIBRARY_SPEC) --frag-dir $(dir $@) \
+	  --conventions $< --library $(LIBRARY_SPEC) --frag-dir $(dir $@) --pending signoff/pending \
 	  --cache $(CACHE) --run-root $(RUN_ROOT)/$* --jobs $(JOBS)
 
 frag: $(FRAGMENTS)
@@ -108,12 +108,17 @@ convergence: frag
 # the three-state outputs of each corner's written libraries, simulated again at unseen points;
 # libraries without a three-state cell are read and passed over, and a corner with none fails
 TRISTATE_REPORTS := $(foreach corner,$(CORNERS),build/tristate/$(corner).csv)
-build/tristate/%.csv: build/conventions/%.json $$(filter %__$$*.lib,$(LIBRARIES)) $(LIBRARY_SPEC) $(TRISTATE_DECK) $(SMCHAR)
-	+$(SMCHAR) tristate-check --library $(LIBRARY_SPEC) --conventions $< \
+build/tristate/%.csv: build/conventions/%.json $$(filter %__$$*.lib,$(LIBRARIES)) $(LIBRARY_SPEC) $(TRISTATE_DECK) $(SMCHAR) signoff/pending
+	+$(SMCHAR) tristate-check --library $(LIBRARY_SPEC) --conventions $< --pending signoff/pending \
 	  $(foreach library,$(filter %__$*.lib,$(LIBRARIES)),--liberty $(library)) \
 	  --out $@ --cache $(CACHE) --run-root $(RUN_ROOT)/tristate/$* --jobs $(JOBS)
 
 tristate: $(TRISTATE_REPORTS)
+
+# the twins' disable arcs against the kit's, which calibrate the pull: a median above 25% fails
+# unless a row omitted:three_state_disable:CELL/CORNER leaves the arc out and names its figure
+pull: frag
+	$(SMCHAR) pull-check --pending signoff/pending $(foreach corner,$(CORNERS),$(foreach cell,$(TWIN_CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
 
 signoff: lib
 	signoff run signoff/sampledmacro.toml
@@ -122,6 +127,8 @@ signoff: lib
 check: lib
 	$(MAKE) test
 	$(MAKE) convergence
+	$(MAKE) tristate
+	$(MAKE) pull
 	$(MAKE) yosys
 	$(MAKE) signoff
 

@@ -14,6 +14,7 @@
 #include "arcs/arcs.hpp"
 #include "char/convergence.hpp"
 #include "char/side_states.hpp"
+#include "char/pull.hpp"
 #include "char/stimulus.hpp"
 #include "deck/deck.hpp"
 
@@ -196,10 +197,7 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
     std::vector<std::array<SettleRun, 2>> runs;
     std::vector<double> costs;
     for (const auto &[slew, load] : points) {
-      if (!(load - context.load_offset > 0))
-        throw std::runtime_error("cell " + context.cell->name + " output " + arc.output + ": the load index " +
-                                 format_number(load) + " pF leaves no external load over its own " +
-                                 format_number(context.load_offset) + " pF");
+      deck_load(load, context.load_offset, "cell " + context.cell->name + " output " + arc.output);
       auto falling = plan_settle(context.thresholds, three_state ? arc.related_rises : false, slew, load, drive);
       auto rising = plan_settle(context.thresholds, three_state ? arc.related_rises : true, slew, load, drive);
       runs.push_back({falling, rising});
@@ -212,7 +210,7 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
       double cost = 0;
       for (auto index : groups[group]) {
         auto [slew, load] = points[index];
-        ArcPoint point{static_cast<int>(block.size()), slew, load - context.load_offset};
+        ArcPoint point{static_cast<int>(block.size()), slew, deck_load(load, context.load_offset, context.cell->name)};
         if (three_state) {
           // the falling output ends low after an enable edge and starts high before a disable edge
           const auto &pair = arc.states[state];
@@ -543,6 +541,14 @@ OutputCapacitance output_capacitance(const CellSpec &cell, const std::string &ou
   return {line.at("rise_capacitance") * 1e12, line.at("fall_capacitance") * 1e12};
 }
 
+double deck_load(double index, double own_capacitance, const std::string &where) {
+  double external = index - own_capacitance;
+  if (!(own_capacitance >= 0) || !(external > 0))
+    throw std::runtime_error(where + ": the load index " + format_number(index) + " pF leaves no external load over its own " +
+                             format_number(own_capacitance) + " pF");
+  return external;
+}
+
 std::vector<double> external_loads(const std::vector<double> &kit_index, double kit_capacitance, double twin_capacitance,
                                    const std::string &where) {
   if (kit_index.empty()) throw std::runtime_error(where + ": the kit's load index is empty");
@@ -559,6 +565,25 @@ std::vector<double> external_loads(const std::vector<double> &kit_index, double 
   }
   return out;
 }
+
+namespace {
+
+// the kit's table of one timing group of a cell, by output, related pin and timing type
+table::Table kit_table(const liberty::Group &kit_cell, const std::string &output, const std::string &related_pin,
+                       const std::string &type, const std::string &name) {
+  auto text = [](const liberty::Group &group, const char *key) {
+    auto attribute = group.attribute(key);
+    return attribute && !attribute->values.empty() ? attribute->values[0] : std::string();
+  };
+  if (const auto *pin = kit_cell.group("pin", output))
+    for (const auto *timing : pin->groups_of("timing"))
+      if (text(*timing, "related_pin") == related_pin && text(*timing, "timing_type") == type)
+        if (const auto *table = timing->group(name)) return liberty::read_table(*table);
+  throw std::runtime_error("the kit's " + kit_cell.args.at(0) + " has no " + name + " of its " + type + " arc " +
+                           related_pin + " to " + output);
+}
+
+}  // namespace
 
 Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
                      const pool::Options &options, const CellSpec *twin) {
@@ -588,6 +613,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     double first_load;
   };
   std::vector<Done> done;
+  std::optional<liberty::Group> kit_library;
 
   for (const auto &[output, function] : cell.functions) {
     liberty::OutputPinModel pin;
@@ -730,6 +756,22 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       timing.cell_fall = result.tables[table::CellFall];
       timing.rise_transition = result.tables[table::RiseTransition];
       timing.fall_transition = result.tables[table::FallTransition];
+      // a twin's disable arc is compared with the kit's, which calibrates the pull
+      if (cell.is_twin && arc.type == arcs::TimingType::ThreeStateDisable) {
+        if (!kit_library) kit_library = liberty::parse_file(setup.conventions.source);
+        auto kit_cell = kit_library->group("cell", cell.name);
+        if (!kit_cell) throw std::runtime_error("the kit library holds no " + cell.name);
+        auto errors = table_errors(timing.cell_rise, kit_table(*kit_cell, output, arc.related_pin, timing.timing_type, "cell_rise"));
+        auto falls = table_errors(timing.cell_fall, kit_table(*kit_cell, output, arc.related_pin, timing.timing_type, "cell_fall"));
+        errors.insert(errors.end(), falls.begin(), falls.end());
+        row({"kit_median", cell.name, output, arc.related_pin, "three_state_disable", format_number(median(errors)), "",
+             "median relative error of " + std::to_string(errors.size()) + " cell_rise and cell_fall entries against the kit's, pull " +
+                 format_number(cell.pull_kohm) + " kohm"});
+      }
+      if (cell.omitted_timing.count(timing.timing_type)) {
+        row({"omitted", cell.name, output, arc.related_pin, timing.timing_type, "", "", "left out by the pending list"});
+        continue;
+      }
       pin.timing.push_back(timing);
 
       done.push_back({arc.related_pin, output, result, families[f].states[slowest_state(context, indices, grid)],

@@ -56,6 +56,11 @@ OutputCapacitance output_capacitance(const CellSpec &cell, const std::string &ou
 std::vector<double> external_loads(const std::vector<double> &kit_index, double kit_capacitance, double twin_capacitance,
                                    const std::string &where);
 
+// the external load of a deck on a point whose load index is the total net capacitance, which holds
+// the output's own capacitance (zero for an output that is not three-state); throws naming where
+// when nothing is left
+double deck_load(double index, double own_capacitance, const std::string &where);
+
 struct Outcome {
   bool written = false;         // false: a table missed after refinement, the cell is left out
   std::string omitted_reason;

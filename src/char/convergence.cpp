@@ -145,9 +145,13 @@ std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_converge
 }
 
 std::map<std::pair<std::string, std::string>, std::string> listed_convergence_misses(const std::string &pending_path) {
+  return listed_rows(pending_path, "miss:convergence:");
+}
+
+std::map<std::pair<std::string, std::string>, std::string> listed_rows(const std::string &pending_path,
+                                                                       const std::string &prefix) {
   std::ifstream file(pending_path);
   if (!file) throw ConvergenceError("no pending list " + pending_path);
-  const std::string prefix = "miss:convergence:";
   std::map<std::pair<std::string, std::string>, std::string> listed;
   std::string line;
   for (int number = 1; std::getline(file, line); ++number) {

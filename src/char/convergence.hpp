@@ -58,6 +58,11 @@ std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_converge
 // row without a reason throws
 std::map<std::pair<std::string, std::string>, std::string> listed_convergence_misses(const std::string &pending_path);
 
+// rows PREFIX CELL/CORNER of a pending list, with their reasons; a missing file or a row without a
+// reason or without CELL/CORNER throws
+std::map<std::pair<std::string, std::string>, std::string> listed_rows(const std::string &pending_path,
+                                                                       const std::string &prefix);
+
 // what fails the check: a cell and corner with a value past the bound that no row lists, and a
 // row whose cell and corner has none, or whose cell and corner was not judged
 std::vector<std::string> convergence_failures(

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -34,6 +35,7 @@ struct CellSpec {
   double edge_kohm = 0;                      // lower bound, for the largest time step
   double edge_gain = 0;                      // upper bound on the gain from input ramp to output edge
   double pull_kohm = 0;                      // three-state cells: the pull of every three-state deck
+  std::set<std::string> omitted_timing;      // timing types left out of the written cell at the corner run
 };
 
 struct LibrarySpec {

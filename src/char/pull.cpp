@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <stdexcept>
 
 #include "deck/deck.hpp"
@@ -100,6 +101,91 @@ PullCandidate choose_pull(const std::vector<PullCandidate> &candidates, const st
     throw std::runtime_error("every pull candidate misses the median bound of " + deck::format_number(bound * 100) +
                              "% at some corner: " + refused);
   return *best;
+}
+
+namespace {
+
+// one CSV line, with quoted fields
+std::vector<std::string> fields_of(const std::string &line) {
+  std::vector<std::string> out(1);
+  bool quoted = false;
+  for (std::size_t i = 0; i < line.size(); ++i) {
+    char c = line[i];
+    if (quoted) {
+      if (c == '"' && i + 1 < line.size() && line[i + 1] == '"') {
+        out.back() += '"';
+        ++i;
+      } else if (c == '"') {
+        quoted = false;
+      } else {
+        out.back() += c;
+      }
+    } else if (c == '"') {
+      quoted = true;
+    } else if (c == ',') {
+      out.emplace_back();
+    } else {
+      out.back() += c;
+    }
+  }
+  if (quoted) throw std::runtime_error("an unclosed quote");
+  return out;
+}
+
+}  // namespace
+
+std::vector<KitMedian> read_kit_medians(const std::string &csv_path) {
+  std::istringstream lines(deck::read_text(csv_path));
+  std::string line;
+  if (!std::getline(lines, line) || line != "record,cell,corner,output,related_pin,name,value,unit,note")
+    throw std::runtime_error(csv_path + " is not a fragment's CSV");
+  std::vector<KitMedian> out;
+  for (int number = 2; std::getline(lines, line); ++number) {
+    if (line.rfind("kit_median,", 0) != 0) continue;
+    auto where = csv_path + ":" + std::to_string(number);
+    std::vector<std::string> fields;
+    try {
+      fields = fields_of(line);
+    } catch (const std::exception &error) {
+      throw std::runtime_error(where + ": " + error.what());
+    }
+    if (fields.size() != 9) throw std::runtime_error(where + ": the row has " + std::to_string(fields.size()) + " fields");
+    KitMedian row{fields[1], fields[2], fields[3], fields[4], 0};
+    std::size_t used = 0;
+    try {
+      row.median = std::stod(fields[6], &used);
+    } catch (const std::exception &) {
+      used = 0;
+    }
+    if (used == 0 || used != fields[6].size() || !std::isfinite(row.median) || row.median < 0)
+      throw std::runtime_error(where + ": the median '" + fields[6] + "' is not a number");
+    out.push_back(row);
+  }
+  return out;
+}
+
+std::vector<std::string> pull_failures(const std::vector<KitMedian> &medians,
+                                       const std::map<std::pair<std::string, std::string>, std::string> &listed,
+                                       double bound) {
+  std::vector<std::string> out;
+  std::map<std::pair<std::string, std::string>, bool> missed;
+  for (const auto &row : medians) {
+    auto key = std::make_pair(row.cell, row.corner);
+    bool misses = row.median > bound;
+    missed[key] = missed[key] || misses;
+    if (misses && !listed.count(key))
+      out.push_back(row.cell + " at " + row.corner + ": the disable arc " + row.related_pin + " to " + row.output +
+                    " is " + deck::format_number(row.median * 100) + "% from the kit's at the median, against " +
+                    deck::format_number(bound * 100) + "%, and no row lists it");
+  }
+  for (const auto &[key, reason] : listed) {
+    auto found = missed.find(key);
+    if (found == missed.end())
+      out.push_back(key.first + " at " + key.second + " is listed, but no disable arc of it was compared with the kit's");
+    else if (!found->second)
+      out.push_back(key.first + " at " + key.second + " is listed, but its disable arcs are within the bound: remove the row");
+  }
+  return out;
 }
 
 }  // namespace sm::character

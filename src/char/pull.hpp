@@ -34,4 +34,19 @@ struct PullCandidate {
 PullCandidate choose_pull(const std::vector<PullCandidate> &candidates, const std::vector<std::string> &corners,
                           double bound);
 
+// a twin's disable arc against the kit's at one corner, as its fragment's kit_median row states it
+struct KitMedian {
+  std::string cell, corner, output, related_pin;
+  double median = 0;  // a fraction
+};
+
+// the kit_median rows of a fragment's CSV; a missing file, another header or a garbled row throws
+std::vector<KitMedian> read_kit_medians(const std::string &csv_path);
+
+// What fails the gate: a median above the bound at a cell and corner that no row lists, a listed cell
+// and corner whose medians are all within the bound, and a listed cell and corner without a median.
+std::vector<std::string> pull_failures(const std::vector<KitMedian> &medians,
+                                       const std::map<std::pair<std::string, std::string>, std::string> &listed,
+                                       double bound);
+
 }  // namespace sm::character

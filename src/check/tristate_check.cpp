@@ -486,7 +486,8 @@ std::map<std::tuple<std::string, std::string, std::string>, Verdict> judge(const
   return verdicts;
 }
 
-LibraryReading read_outputs(const liberty::Group &library, const std::string &corner, const CheckLibrary &sources) {
+LibraryReading read_outputs(const liberty::Group &library, const std::string &corner, const CheckLibrary &sources,
+                            const std::set<std::string> &omitted_disable) {
   LibraryReading reading;
   auto name = library.args.empty() ? std::string("(unnamed)") : library.args[0];
   auto suffix = "__" + corner;
@@ -600,7 +601,10 @@ LibraryReading read_outputs(const liberty::Group &library, const std::string &co
           if (complete) output.arcs.push_back(arc);
         }
       }
-      if (!disable_seen) reading.failures.push_back(where + ": no three_state_disable group");
+      if (omitted_disable.count(cell_name) && disable_seen)
+        reading.failures.push_back(where + ": a three_state_disable group is written, but the pending list leaves it out");
+      if (!omitted_disable.count(cell_name) && !disable_seen)
+        reading.failures.push_back(where + ": no three_state_disable group");
       reading.outputs.push_back(output);
     }
   }

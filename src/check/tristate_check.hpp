@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <tuple>
@@ -177,7 +178,10 @@ struct LibraryReading {
   std::vector<std::string> failures;
 };
 
-LibraryReading read_outputs(const liberty::Group &library, const std::string &corner, const CheckLibrary &sources);
+// cells in omitted_disable have their disable arcs left out at this corner by the pending list: a missing
+// disable group is then no failure, and a written one is
+LibraryReading read_outputs(const liberty::Group &library, const std::string &corner, const CheckLibrary &sources,
+                            const std::set<std::string> &omitted_disable = {});
 
 struct CheckOutcome {
   std::vector<CheckRow> rows;

@@ -5,12 +5,14 @@
 #include <iomanip>
 #include <iostream>
 #include <optional>
+#include <set>
 #include <sstream>
 
 #include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
 
 #include "char/characterise.hpp"
+#include "char/convergence.hpp"
 #include "char/library.hpp"
 #include "char/pull.hpp"
 #include "check/tristate_check.hpp"
@@ -64,11 +66,13 @@ std::string kit_spiceinit() { return sm::deck::pdk_root() + "/sky130A/libs.tech/
 
 int run(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
         const std::string &library_path, const std::string &decks, const std::string &frag_dir,
-        const sm::pool::Options &options) {
+        const sm::pool::Options &options, const std::string &pending) {
   auto library = sm::character::read_library(library_path);
   auto document = read_json(conventions_path);
   auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
   auto setup = corner_setup(corner, document, conventions_path, decks);
+  if (!pending.empty() && sm::character::listed_rows(pending, "omitted:three_state_disable:").count({cell_name, corner}))
+    cell.omitted_timing.insert("three_state_disable");
 
   // an own three-state cell takes its loads from its twin
   std::optional<sm::character::CellSpec> twin;
@@ -222,6 +226,28 @@ int pull_sweep(const std::string &corner, const std::string &cell_name, const st
   return 0;
 }
 
+// the twins' disable arcs against the kit's, from their fragments; fails on an unlisted miss
+int pull_check(const std::vector<std::string> &files, const std::string &pending, double bound) {
+  if (files.empty()) throw std::runtime_error("pull-check needs the fragments of the twins with a three-state output");
+  std::vector<sm::character::KitMedian> medians;
+  for (const auto &file : files) {
+    auto part = sm::character::read_kit_medians(file);
+    medians.insert(medians.end(), part.begin(), part.end());
+  }
+  if (medians.empty()) throw std::runtime_error("no fragment given holds a kit_median row of a disable arc");
+  auto listed = sm::character::listed_rows(pending, "omitted:three_state_disable:");
+  for (const auto &row : medians) {
+    auto key = std::make_pair(row.cell, row.corner);
+    std::cout << "pull-check: " << row.cell << " at " << row.corner << ": disable " << row.related_pin << " to "
+              << row.output << " median " << row.median * 100 << "% against " << bound * 100 << "%";
+    if (listed.count(key)) std::cout << ", left out and listed in " << pending << ": " << listed.at(key);
+    std::cout << "\n";
+  }
+  auto failures = sm::character::pull_failures(medians, listed, bound);
+  for (const auto &failure : failures) std::cerr << "pull-check: " << failure << "\n";
+  return failures.empty() ? 0 : 1;
+}
+
 // the library description's names as make variables, so that a cell is entered in one place
 int cells(const std::string &library_path) {
   auto library = sm::character::read_library(library_path);
@@ -260,7 +286,7 @@ int merge(const std::string &conventions_path, const std::string &library_name, 
 
 int tristate_check(const std::string &library_path, const std::string &conventions_path,
                    const std::vector<std::string> &liberty_paths, const std::string &out, const std::string &decks,
-                   const sm::pool::Options &options) {
+                   const sm::pool::Options &options, const std::string &pending) {
   if (liberty_paths.empty()) throw std::runtime_error("tristate-check needs at least one --liberty");
   auto sources = sm::check::read_check_library(library_path);
   auto document = read_json(conventions_path);
@@ -280,7 +306,14 @@ int tristate_check(const std::string &library_path, const std::string &conventio
       failures.push_back(path + ": " + error.what());
       continue;
     }
-    auto reading = sm::check::read_outputs(library, corner.corner, sources);
+    std::set<std::string> omitted;
+    if (!pending.empty())
+      for (const auto &[key, reason] : sm::character::listed_rows(pending, "omitted:three_state_disable:"))
+        if (key.second == corner.corner) {
+          omitted.insert(key.first);
+          std::cout << "tristate-check: " << key.first << " at " << key.second << ": the disable arcs are left out, " << reason << "\n";
+        }
+    auto reading = sm::check::read_outputs(library, corner.corner, sources, omitted);
     failures.insert(failures.end(), reading.failures.begin(), reading.failures.end());
     if (reading.outputs.empty() && reading.failures.empty())
       std::cout << "tristate-check: " << path << " holds no three-state output\n";
@@ -357,6 +390,8 @@ int main(int argc, char **argv) {
   run_command->add_option("--run-root", options.run_root);
   run_command->add_option("--ngspice", options.ngspice);
   run_command->add_option("--launcher", launcher, "prefix for each ngspice run, such as 'srun -n1 -c1'");
+  std::string run_pending;
+  run_command->add_option("--pending", run_pending, "a list whose rows omitted:three_state_disable:CELL/CORNER leave those arcs out");
   std::string spiceinit;
   run_command->add_option("--spiceinit", spiceinit, "ngspice init for every run folder (default: the kit's spinit)");
 
@@ -399,6 +434,13 @@ int main(int argc, char **argv) {
   sweep_command->add_option("--cache", options.cache_dir);
   sweep_command->add_option("--run-root", options.run_root);
 
+  std::vector<std::string> pull_files;
+  double pull_bound = 0.25;
+  auto *pull_command = app.add_subcommand("pull-check", "the twins' disable arcs against the kit's; fails on an unlisted miss");
+  pull_command->add_option("files", pull_files, "the fragments' CSV files")->required();
+  pull_command->add_option("--pending", pending)->required();
+  pull_command->add_option("--bound", pull_bound, "largest median error, a fraction");
+
   auto *cells_command = app.add_subcommand("cells", "the libraries and cells of the library description, as make variables");
   cells_command->add_option("--library", library);
 
@@ -424,6 +466,9 @@ int main(int argc, char **argv) {
   tristate_command->add_option("--run-root", options.run_root);
   tristate_command->add_option("--ngspice", options.ngspice);
   tristate_command->add_option("--spiceinit", spiceinit);
+  std::string tristate_pending;
+  tristate_command->add_option("--pending", tristate_pending,
+                               "a list whose rows omitted:three_state_disable:CELL/CORNER leave those disable arcs out");
 
   CLI11_PARSE(app, argc, argv);
 
@@ -434,16 +479,17 @@ int main(int argc, char **argv) {
     if (*run_command) {
       std::istringstream words(launcher);
       for (std::string word; words >> word;) options.launcher.push_back(word);
-      return run(corner, cell, conventions_path, library, decks, frag_dir, options);
+      return run(corner, cell, conventions_path, library, decks, frag_dir, options, run_pending);
     }
     if (*sample_command)
       return sample(corner, cell, conventions_path, library, decks, pin, output, state, point_texts, reference,
                     options);
     if (*convergence_command) return convergence(convergence_files, pending);
+    if (*pull_command) return pull_check(pull_files, pending, pull_bound);
     if (*sweep_command) return pull_sweep(corner, cell, conventions_path, library, decks, candidates, options);
     if (*cells_command) return cells(library);
     if (*merge_command) return merge(conventions_path, library_name, out, fragments, library);
-    if (*tristate_command) return tristate_check(library, conventions_path, liberty_paths, out, decks, options);
+    if (*tristate_command) return tristate_check(library, conventions_path, liberty_paths, out, decks, options, tristate_pending);
   } catch (const sm::pool::JobFailed &error) {
     std::cerr << "smchar: deck " << error.deck << " failed: " << error.why << "\n";
     return 1;

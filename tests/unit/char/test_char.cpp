@@ -308,3 +308,28 @@ TEST_CASE("an own cell's conditional arcs come ahead of its default arc") {
   twin.kit_timings.pop_back();
   CHECK_THROWS_WITH(cell_arcs(twin, "X"), ContainsSubstring("no combinational timing group of S"));
 }
+
+TEST_CASE("a three-state deck's external load is the index less the output's own capacitance") {
+  using sm::character::deck_load;
+  CHECK(deck_load(0.0057039, 0.0053, "here") == Catch::Approx(0.0004039));
+  CHECK(deck_load(0.5, 0.0, "here") == 0.5);
+  CHECK_THROWS_WITH(deck_load(0.0053, 0.0053, "here"), ContainsSubstring("here: the load index"));
+  CHECK_THROWS(deck_load(0.0052999, 0.0053, "here"));
+  CHECK_THROWS(deck_load(0.1, -0.001, "here"));
+}
+
+TEST_CASE("the kit's three-state index is read as total capacitance only where it starts above the pin's") {
+  using sm::character::external_loads;
+  // tt: the kit's first index holds the 5.204 fF that it states for Z
+  auto total = external_loads({0.0057039, 0.0090053, 0.22494}, 0.005204, 0.0053, "tt");
+  REQUIRE(total.size() == 3);
+  CHECK(total[0] == Catch::Approx(0.0004039));
+  CHECK(total[2] == Catch::Approx(0.21964));
+  // ss and ff: the index starts at 0.5 fF, below the stated capacitance, so it is external load
+  auto external = external_loads({0.0005, 0.0015649, 0.47}, 0.004971, 0.0055, "ss");
+  CHECK(external == std::vector<double>{0.0005, 0.0015649, 0.47});
+  // a twin whose own capacitance exceeds the kit's first index leaves nothing to load
+  CHECK_THROWS_WITH(external_loads({0.0057039, 0.009}, 0.005204, 0.0060, "tt"), ContainsSubstring("tt: the kit's index"));
+  CHECK_THROWS(external_loads({}, 0.005204, 0.0053, "tt"));
+  CHECK_THROWS(external_loads({0.0057039}, 0.0, 0.0053, "tt"));
+}

@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -74,4 +76,42 @@ TEST_CASE("the least worst median wins in either order") {
   CHECK(choose_pull({tie, second}, corners, 0.25).kohm == 3);
   PullCandidate lacking{30, {{"tt", 0.01}}};
   CHECK_THROWS(choose_pull({lacking}, corners, 0.25));
+}
+
+namespace {
+
+std::string write_csv(const std::string &name, const std::string &rows) {
+  auto path = (std::filesystem::temp_directory_path() / ("sm_pull_" + name + ".csv")).string();
+  std::ofstream(path) << "record,cell,corner,output,related_pin,name,value,unit,note\n" << rows;
+  return path;
+}
+
+}  // namespace
+
+TEST_CASE("kit medians are read from a fragment's CSV, and a garbled one fails") {
+  auto path = write_csv("good", "refinement,x,tt,Z,A,grid,7x7,,\"a, b\"\n"
+                                "kit_median,ebufn,tt,Z,TE_B,three_state_disable,0.7734,,\"median of 98, pull 10 kohm\"\n");
+  auto rows = sm::character::read_kit_medians(path);
+  REQUIRE(rows.size() == 1);
+  CHECK(rows[0].cell == "ebufn");
+  CHECK(rows[0].median == Catch::Approx(0.7734));
+  CHECK_THROWS(sm::character::read_kit_medians(write_csv("garbled", "kit_median,ebufn,tt,Z,TE_B,three_state_disable,0.7x,,n\n")));
+  CHECK_THROWS(sm::character::read_kit_medians(write_csv("short", "kit_median,ebufn,tt,Z\n")));
+  CHECK_THROWS(sm::character::read_kit_medians("/nonexistent/fragment.csv"));
+}
+
+TEST_CASE("the pull gate fails an unlisted miss and a listed pass") {
+  using sm::character::KitMedian;
+  using sm::character::pull_failures;
+  std::vector<KitMedian> medians = {{"ebufn", "tt", "Z", "TE_B", 0.2501}, {"ebufn", "ss", "Z", "TE_B", 0.2499}};
+  auto failures = pull_failures(medians, {}, 0.25);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], Catch::Matchers::ContainsSubstring("ebufn at tt"));
+  CHECK(pull_failures(medians, {{{"ebufn", "tt"}, "left out: 25.01%"}}, 0.25).empty());
+  auto passing = pull_failures(medians, {{{"ebufn", "tt"}, "r"}, {{"ebufn", "ss"}, "r"}}, 0.25);
+  REQUIRE(passing.size() == 1);
+  CHECK_THAT(passing[0], Catch::Matchers::ContainsSubstring("ebufn at ss is listed"));
+  auto unjudged = pull_failures(medians, {{{"ebufn", "tt"}, "r"}, {{"ebufn", "ff"}, "r"}}, 0.25);
+  REQUIRE(unjudged.size() == 1);
+  CHECK_THAT(unjudged[0], Catch::Matchers::ContainsSubstring("no disable arc of it was compared"));
 }
