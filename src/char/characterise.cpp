@@ -233,6 +233,7 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
       job.expect.keys.insert(job.expect.keys.end(), {"cell_rise", "cell_fall", "steps_a", "steps_b"});
       job.expect.positive_keys = {"rise_transition", "fall_transition", "rise_last", "fall_last",
                                   "rise_edge",       "fall_edge",       "rise_cap",  "fall_cap"};
+      if (disable) job.expect.keys.insert(job.expect.keys.end(), {"fall_sag", "rise_sag"});
       job.expect.ranges = settled_ranges(setup.vdd);
       jobs.push_back(job);
       plan.emplace_back(position, block);
@@ -248,6 +249,11 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
     for (std::size_t k = 0; k < block.size(); ++k) {
       const auto &line = results[j].points[k];
       auto where = "deck " + jobs[j].name + " point " + std::to_string(k);
+      if (context.arc->type == arcs::TimingType::ThreeStateDisable) {
+        double vdd = context.setup->vdd;
+        for (const auto &[key, rail] : {std::pair<std::string, double>{"fall_sag", vdd}, {"rise_sag", 0.0}})
+          check_sag(line.at(key), rail, vdd, context.cell->pull_kohm, where + " (" + key + ")");
+      }
       if (context.arc->type != arcs::TimingType::Combinational) {
         bool rises = context.arc->related_rises;
         double ramp = (rises ? ramp_rise(context.thresholds, block[k].first) : ramp_fall(context.thresholds, block[k].first)) * 1e-9;
@@ -541,6 +547,15 @@ OutputCapacitance output_capacitance(const CellSpec &cell, const std::string &ou
   return {line.at("rise_capacitance") * 1e12, line.at("fall_capacitance") * 1e12};
 }
 
+void check_sag(double volts, double rail, double vdd, double pull_kohm, const std::string &where) {
+  double sag = std::abs(volts - rail) / vdd;
+  if (!(sag <= kDisableSag))
+    throw std::runtime_error(where + ": with the pull of " + format_number(pull_kohm) +
+                             " kohm connected, the driven output lies " + format_number(sag * 100) +
+                             "% of the supply from its rail, past the " + format_number(kDisableSag * 100) +
+                             "% that a disable edge allows");
+}
+
 double deck_load(double index, double own_capacitance, const std::string &where) {
   double external = index - own_capacitance;
   if (!(own_capacitance >= 0) || !(external > 0))
@@ -549,18 +564,15 @@ double deck_load(double index, double own_capacitance, const std::string &where)
   return external;
 }
 
-std::vector<double> external_loads(const std::vector<double> &kit_index, double kit_capacitance, double twin_capacitance,
-                                   const std::string &where) {
+std::vector<double> external_loads(const std::vector<double> &kit_index, double kit_capacitance, const std::string &where) {
   if (kit_index.empty()) throw std::runtime_error(where + ": the kit's load index is empty");
-  if (!(kit_capacitance > 0) || !(twin_capacitance > 0))
-    throw std::runtime_error(where + ": the output capacitances must be above zero");
-  bool total = kit_index.front() > kit_capacitance;
+  if (!(kit_capacitance > 0)) throw std::runtime_error(where + ": the kit's output capacitance must be above zero");
   std::vector<double> out;
   for (double load : kit_index) {
-    double external = total ? load - twin_capacitance : load;
+    double external = load - kit_capacitance;
     if (!(external > 0))
-      throw std::runtime_error(where + ": the kit's index " + format_number(load) + " pF less the twin's " +
-                               format_number(twin_capacitance) + " pF leaves no external load");
+      throw std::runtime_error(where + ": the kit's index " + format_number(load) + " pF less its stated " +
+                               format_number(kit_capacitance) + " pF leaves no external load");
     out.push_back(external);
   }
   return out;
@@ -630,8 +642,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
         throw std::runtime_error("twin " + kit_cell.name + " has no three-state output " + output);
       auto own = output_capacitance(cell, output, false, setup, options, outcome.counts);
       auto other = output_capacitance(cell, output, true, setup, options, outcome.counts);
-      auto twin_own = cell.is_twin ? own : output_capacitance(kit_cell, output, false, setup, options, outcome.counts);
-      auto external = external_loads(start.loads, kit_cell.kit_capacitance.at(output), twin_own.mean(),
+      auto external = external_loads(start.loads, kit_cell.kit_capacitance.at(output),
                                      "cell " + cell.name + " output " + output + " at " + setup.corner);
       grid.loads.clear();
       for (double load : external) grid.loads.push_back(load + own.mean());
@@ -640,7 +651,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       pin.rise_capacitance = own.rise;
       pin.fall_capacitance = own.fall;
       auto note = [&](const char *level) {
-        return std::string("driver off, function inputs ") + level + ", window " +
+        return std::string("driver off, function inputs ") + level + ", charge to " +
                format_number(kOutputCapacitanceWindow * 1e9) + " ns after the ramp";
       };
       row({"capacitance", cell.name, output, "", "rise_capacitance", format_number(own.rise), "pF", note("low")});
@@ -650,9 +661,9 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       std::string loads;
       for (double load : external) loads += (loads.empty() ? "" : " ") + format_number(load);
       row({"load_index", cell.name, output, "", "external_loads", format_number(external.front()), "pF",
-           "external loads " + loads + "; twin " + kit_cell.name + " own capacitance " +
-               format_number(twin_own.mean()) + " pF, kit states " + format_number(kit_cell.kit_capacitance.at(output)) +
-               " pF; index adds " + format_number(offset) + " pF"});
+           "external loads " + loads + ": the kit's index of " + kit_cell.name + " less the " +
+               format_number(kit_cell.kit_capacitance.at(output)) + " pF that it states for " + output +
+               "; the index adds the own " + format_number(offset) + " pF"});
     }
 
     // every state of a pin is run once, for all the written arcs that hold it
@@ -874,7 +885,7 @@ std::array<table::Table, 4> three_state_grid(const CellSpec &cell, const CornerS
   if (grid == setup.conventions.grids.end())
     throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
   auto own = output_capacitance(cell, output, false, setup, options, counts);
-  auto external = external_loads(grid->second.loads, cell.kit_capacitance.at(output), own.mean(),
+  auto external = external_loads(grid->second.loads, cell.kit_capacitance.at(output),
                                  "cell " + cell.name + " output " + output + " at " + setup.corner);
   table::Grid index{grid->second.slews, {}};
   for (double load : external) index.loads.push_back(load + own.mean());

@@ -39,7 +39,18 @@ struct Counts {
 
 // A three-state output's capacitance is charge over swing with its driver off, each edge from the
 // steady state of its first level, integrated from the start of the ramp to this long after its end.
-constexpr double kOutputCapacitanceWindow = 100e-9;
+// The charge that a stack node draws later, for microseconds at ss, comes after any edge that a
+// timing arc of another driver on the net would see.
+constexpr double kOutputCapacitanceWindow = 1e-9;
+
+// A disable edge is measured only where the driven level, with the pull connected at the DC point,
+// stays within this share of the supply of its rail, half of the 10% that the delay is taken at, so
+// that the crossing follows the driver's turn-off and not the pull's connection.
+constexpr double kDisableSag = 0.05;
+
+// throws naming where when the output's volts at the DC point with the pull connected lie further
+// than kDisableSag of the supply from the rail it is driven to
+void check_sag(double volts, double rail, double vdd, double pull_kohm, const std::string &where);
 
 // pF, with the driver off: the data inputs at the stated level and the enable at its disabling level
 struct OutputCapacitance {
@@ -49,12 +60,10 @@ struct OutputCapacitance {
 OutputCapacitance output_capacitance(const CellSpec &cell, const std::string &output, bool data_high,
                                      const CornerSetup &setup, const pool::Options &options, Counts &counts);
 
-// The external loads of a three-state output's grid: the kit's index less the twin's own capacitance
-// where the kit's first index exceeds the capacitance that the kit states for the pin, so that the
-// kit indexes by the total net capacitance; the kit's index itself where it does not. Throws on an
+// The external loads of a three-state output's grid: the kit's index, which is the total net
+// capacitance, less the capacitance that the kit states for the pin at that corner. Throws on an
 // external load of zero or less.
-std::vector<double> external_loads(const std::vector<double> &kit_index, double kit_capacitance, double twin_capacitance,
-                                   const std::string &where);
+std::vector<double> external_loads(const std::vector<double> &kit_index, double kit_capacitance, const std::string &where);
 
 // the external load of a deck on a point whose load index is the total net capacitance, which holds
 // the output's own capacitance (zero for an output that is not three-state); throws naming where

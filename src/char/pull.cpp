@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -101,6 +102,11 @@ PullCandidate choose_pull(const std::vector<PullCandidate> &candidates, const st
     throw std::runtime_error("every pull candidate misses the median bound of " + deck::format_number(bound * 100) +
                              "% at some corner: " + refused);
   return *best;
+}
+
+PullCandidate least_worst_pull(const std::vector<PullCandidate> &candidates, const std::vector<std::string> &corners) {
+  std::vector<PullCandidate> loose = candidates;
+  return choose_pull(loose, corners, std::numeric_limits<double>::infinity());
 }
 
 namespace {

@@ -34,6 +34,10 @@ struct PullCandidate {
 PullCandidate choose_pull(const std::vector<PullCandidate> &candidates, const std::vector<std::string> &corners,
                           double bound);
 
+// the candidate whose largest median over the corners is least, refused or not; a tie keeps the smaller
+// resistance, and a candidate that lacks a corner throws
+PullCandidate least_worst_pull(const std::vector<PullCandidate> &candidates, const std::vector<std::string> &corners);
+
 // a twin's disable arc against the kit's at one corner, as its fragment's kit_median row states it
 struct KitMedian {
   std::string cell, corner, output, related_pin;

@@ -211,10 +211,18 @@ std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falli
     bool toward_high = edge->disable == edge->output_rises;
     auto on = edge->disable ? "[ 0 0 " + format_number(kLead) + " 0 " + format_number(kLead * 1.1) + " 1 ]"
                             : "[ 0 1 " + format_number(kLead * 0.4) + " 1 " + format_number(kLead * 0.5) + " 0 ]";
-    auto setup = edge->setup + "alter vpull_to dc = " + format_number(toward_high ? vdd : 0.0) + "\n" +
-                 "alter @vpull_on[pwl] = " + on + "\n";
-    out << edge_runs(tag, edge->run, share, input_rises, output, thresholds, vdd, nodes, setup);
+    auto setup = edge->setup + "alter vpull_to dc = " + format_number(toward_high ? vdd : 0.0) + "\n";
     auto p = output.prefix;
+    if (edge->disable) {
+      // the driven level with the pull connected, at the DC point of the edge's first vector
+      auto first = format_number(input_rises ? 0.0 : vdd);
+      setup += "unset sag_" + tag + "\nalter @vin[pwl] = [ 0 " + first + " 1 " + first + " ]\n" +
+               "alter @vpull_on[pwl] = [ 0 1 1 1 ]\nop\nlet sag_" + tag + " = v(" + nodes.output + ")\n" +
+               keep("sag_" + tag) + "destroy all\n";
+      keys += " " + p + "_sag=$sag_" + tag;
+    }
+    setup += "alter @vpull_on[pwl] = " + on + "\n";
+    out << edge_runs(tag, edge->run, share, input_rises, output, thresholds, vdd, nodes, setup);
     keys += " cell_" + p + "=$delay_" + tag + " " + p + "_transition=$slew_" + tag + " " + p + "_last=$last_" + tag +
             " " + p + "_edge=$edge_" + tag + " " + p + "_end=$end_" + tag + " " + p + "_cap=$cap_" + tag + " " + p +
             "_stop=$stop_" + tag + " steps_" + tag + "=$steps_" + tag;

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # cold-cache characterisation of every cell at every corner, a warm re-run, one side state of
-# each twin not built yet, and a projection of the whole library and the macro
+# each twin, and a projection of the macro
 set -euo pipefail
 folder=${1:?usage: bench.sh FOLDER}
 smchar=build/cmake/bin/smchar
@@ -49,11 +49,11 @@ awk '
       value["ngspice_cpu_seconds"] / value["decks"], 1000 * value["ngspice_cpu_seconds"] / value["steps"] }
 ' "$folder/cold.records"
 
-# one side state of each built twin and each twin not built yet, on its kit grid and the grid's
-# centres at ss
+# one side state of each twin on its kit grid and the grid's centres at ss; ebufn_4 is timed as a
+# plain output, because sample takes no three-state output
 probe_corner=ss_100C_1v60
-library=tests/cases/bench/remaining_twins.toml
-"$smchar" conventions --corner "$probe_corner" --library "$library" --out "$folder/probe/remaining.json" > /dev/null
+library=tests/cases/bench/plain_ebufn_4.toml
+"$smchar" conventions --corner "$probe_corner" --library "$library" --out "$folder/probe/plain.json" > /dev/null
 probe() {
   local cell=$1 pin=$2 output=$3 state=$4 library=$5 conventions=$6
   "$smchar" sample --corner "$probe_corner" --cell "$cell" --conventions "$conventions" --library "$library" \
@@ -68,13 +68,12 @@ probe sky130_fd_sc_hd__inv_2 A Y "" cells/library.toml "$built"
 probe sky130_fd_sc_hd__nand2_1 B Y "A=1" cells/library.toml "$built"
 probe sky130_fd_sc_hd__a21oi_1 A1 Y "A2=1 B1=0" cells/library.toml "$built"
 probe sky130_fd_sc_hd__mux2_1 A0 X "A1=0 S=0" cells/library.toml "$built"
-probe sky130_fd_sc_hd__buf_8 A X "" "$library" "$folder/probe/remaining.json"
-probe sky130_fd_sc_hd__ebufn_4 A Z "TE_B=0" "$library" "$folder/probe/remaining.json"
+probe sky130_fd_sc_hd__buf_8 A X "" cells/library.toml "$built"
+probe sky130_fd_sc_hd__ebufn_4 A Z "TE_B=0" "$library" "$folder/probe/plain.json"
 
-# projection: the built cells as measured, and each cell not built yet (own and twin) as its side
-# states times the built cells' points a side state at each corner times its CPU a point, which is
-# its probe's CPU a point scaled by the ratio of a refined point of the built inverters and NANDs at
-# that corner to their probe point; the macro's point costs the sum of its six cells' points
+# projection: the twelve cells as measured, and the macro as ten side states of the cells' points a
+# side state at each corner, a point costing the sum of its six cells' probe points scaled by the
+# ratio of a refined point of the inverters and NANDs at that corner to their probe point
 echo
 awk -v probe_corner="$probe_corner" '
   FNR == NR {
@@ -97,20 +96,17 @@ awk -v probe_corner="$probe_corner" '
       probe_steps[cell] / probe_points[cell], 1000 * probe_cpu[cell] / probe_steps[cell] }
   END {
     split("inv_2 1 nand2_1 2 a21oi_1 5 mux2_1 6 buf_8 1 ebufn_4 3", list, " ")
-    split("buf_8 1 ebufn_4 3", unbuilt, " ")
     probe_first = (per_point["inv_2"] + per_point["nand2_1"]) / 2
     for (corner in corners) {
       scale = (first_cpu[corner] / first_points[corner]) / probe_first
       per_state = points[corner] / states[corner]
-      rest = 0
-      for (k = 1; k <= 4; k += 2) rest += 2 * unbuilt[k + 1] * per_state * per_point[unbuilt[k]] * scale
       macro = 0
       for (k = 1; k <= 12; k += 2) macro += per_point[list[k]] * scale
-      total[corner] = cpu[corner] + rest
+      total[corner] = cpu[corner]
       macro_total[corner] = 10 * per_state * macro
-      printf "%s: %.0f points a side state, %.3f of a probe point a refined point: built %.0f s, twelve cells %.0f s, macro %.0f s\n",
-        corner, per_state, scale, cpu[corner], total[corner], macro_total[corner]
+      printf "%s: %.0f points a side state, %.3f of a probe point a refined point: twelve cells %.0f s, macro %.0f s\n",
+        corner, per_state, scale, total[corner], macro_total[corner]
       cells_sum += total[corner]; macro_sum += macro_total[corner] }
-    printf "projection, ngspice CPU at %d corners: twelve cells %.0f s, macro %.0f s, together %.0f s against 5400 s; built so far %.0f s\n",
-      count_corners, cells_sum, macro_sum, cells_sum + macro_sum, built_cpu }
+    printf "ngspice CPU at %d corners: twelve cells %.0f s measured, macro %.0f s projected, together %.0f s against 5400 s\n",
+      count_corners, cells_sum, macro_sum, cells_sum + macro_sum }
 ' "$folder/cold.records" "$folder/probe.out"

@@ -213,8 +213,17 @@ int pull_sweep(const std::string &corner, const std::string &cell_name, const st
   for (double kohm : candidates) {
     cell.pull_kohm = kohm;
     sm::character::Counts counts;
-    auto tables = sm::character::three_state_grid(cell, setup, {cell.settle_ns, cell.settle_kohm, cell.edge_kohm, cell.edge_gain},
-                                                  options, output, sm::arcs::TimingType::ThreeStateDisable, counts);
+    std::array<sm::table::Table, 4> tables;
+    try {
+      tables = sm::character::three_state_grid(cell, setup, {cell.settle_ns, cell.settle_kohm, cell.edge_kohm, cell.edge_gain},
+                                               options, output, sm::arcs::TimingType::ThreeStateDisable, counts);
+    } catch (const std::runtime_error &error) {
+      // a pull that pulls the driven level past the guard measures nothing of the cell
+      if (std::string(error.what()).find("that a disable edge allows") == std::string::npos) throw;
+      std::cout << sm::deck::format_number(kohm) << "," << corner << ",inf,0,inf,inf,0\n";
+      std::cerr << "pull-sweep: " << error.what() << "\n";
+      continue;
+    }
     auto rise = sm::character::table_errors(tables[sm::table::CellRise], wanted.at("cell_rise"));
     auto fall = sm::character::table_errors(tables[sm::table::CellFall], wanted.at("cell_fall"));
     auto every = rise;
@@ -246,6 +255,51 @@ int pull_check(const std::vector<std::string> &files, const std::string &pending
   auto failures = sm::character::pull_failures(medians, listed, bound);
   for (const auto &failure : failures) std::cerr << "pull-check: " << failure << "\n";
   return failures.empty() ? 0 : 1;
+}
+
+// the candidates of pull-sweep tables: the chosen one, or the least worst when every one is refused
+int pull_choose(const std::vector<std::string> &files, double bound) {
+  std::map<double, sm::character::PullCandidate> by_value;
+  std::set<std::string> corners;
+  for (const auto &file : files) {
+    std::istringstream lines(sm::deck::read_text(file));
+    std::string line;
+    if (!std::getline(lines, line) || line.rfind("pull_kohm,corner,median_pct,", 0) != 0)
+      throw std::runtime_error(file + " is not a pull-sweep table");
+    for (int number = 2; std::getline(lines, line); ++number) {
+      std::istringstream fields(line);
+      std::string kohm, corner, median;
+      std::getline(fields, kohm, ',');
+      std::getline(fields, corner, ',');
+      std::getline(fields, median, ',');
+      std::size_t used_kohm = 0, used_median = 0;
+      double value = 0, percent = 0;
+      try {
+        value = std::stod(kohm, &used_kohm);
+        percent = std::stod(median, &used_median);
+      } catch (const std::exception &) {
+      }
+      if (corner.empty() || used_kohm != kohm.size() || used_median != median.size() || used_kohm == 0 || used_median == 0)
+        throw std::runtime_error(file + ":" + std::to_string(number) + ": a garbled row");
+      by_value[value].kohm = value;
+      by_value[value].medians[corner] = percent / 100;
+      corners.insert(corner);
+    }
+  }
+  std::vector<sm::character::PullCandidate> candidates;
+  for (const auto &[value, candidate] : by_value) candidates.push_back(candidate);
+  std::vector<std::string> corner_list(corners.begin(), corners.end());
+  try {
+    auto chosen = sm::character::choose_pull(candidates, corner_list, bound);
+    std::cout << "pull-choose: " << chosen.kohm << " kohm is chosen\n";
+  } catch (const std::runtime_error &error) {
+    auto least = sm::character::least_worst_pull(candidates, corner_list);
+    double worst = 0;
+    for (const auto &[corner, median] : least.medians) worst = std::max(worst, median);
+    std::cout << "pull-choose: " << error.what() << "\npull-choose: the least worst is " << least.kohm << " kohm, "
+              << worst * 100 << "% at its worst corner\n";
+  }
+  return 0;
 }
 
 // the library description's names as make variables, so that a cell is entered in one place
@@ -441,6 +495,11 @@ int main(int argc, char **argv) {
   pull_command->add_option("--pending", pending)->required();
   pull_command->add_option("--bound", pull_bound, "largest median error, a fraction");
 
+  std::vector<std::string> sweep_tables;
+  auto *choose_command = app.add_subcommand("pull-choose", "pick the pull from pull-sweep tables of every corner");
+  choose_command->add_option("tables", sweep_tables)->required();
+  choose_command->add_option("--bound", pull_bound);
+
   auto *cells_command = app.add_subcommand("cells", "the libraries and cells of the library description, as make variables");
   cells_command->add_option("--library", library);
 
@@ -485,6 +544,7 @@ int main(int argc, char **argv) {
       return sample(corner, cell, conventions_path, library, decks, pin, output, state, point_texts, reference,
                     options);
     if (*convergence_command) return convergence(convergence_files, pending);
+    if (*choose_command) return pull_choose(sweep_tables, pull_bound);
     if (*pull_command) return pull_check(pull_files, pending, pull_bound);
     if (*sweep_command) return pull_sweep(corner, cell, conventions_path, library, decks, candidates, options);
     if (*cells_command) return cells(library);

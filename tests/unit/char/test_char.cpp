@@ -318,18 +318,26 @@ TEST_CASE("a three-state deck's external load is the index less the output's own
   CHECK_THROWS(deck_load(0.1, -0.001, "here"));
 }
 
-TEST_CASE("the kit's three-state index is read as total capacitance only where it starts above the pin's") {
+TEST_CASE("the kit's three-state index less the pin capacitance that it states gives the external loads") {
   using sm::character::external_loads;
-  // tt: the kit's first index holds the 5.204 fF that it states for Z
-  auto total = external_loads({0.0057039, 0.0090053, 0.22494}, 0.005204, 0.0053, "tt");
-  REQUIRE(total.size() == 3);
-  CHECK(total[0] == Catch::Approx(0.0004039));
-  CHECK(total[2] == Catch::Approx(0.21964));
-  // ss and ff: the index starts at 0.5 fF, below the stated capacitance, so it is external load
-  auto external = external_loads({0.0005, 0.0015649, 0.47}, 0.004971, 0.0055, "ss");
-  CHECK(external == std::vector<double>{0.0005, 0.0015649, 0.47});
-  // a twin whose own capacitance exceeds the kit's first index leaves nothing to load
-  CHECK_THROWS_WITH(external_loads({0.0057039, 0.009}, 0.005204, 0.0060, "tt"), ContainsSubstring("tt: the kit's index"));
-  CHECK_THROWS(external_loads({}, 0.005204, 0.0053, "tt"));
-  CHECK_THROWS(external_loads({0.0057039}, 0.0, 0.0053, "tt"));
+  // the first index of ebufn_4 at each corner holds 0.5 fF and the Z capacitance of that corner
+  for (auto [index, stated] : {std::pair{0.0057039, 0.005204}, {0.0054708, 0.004971}, {0.0058132, 0.005313}})
+    CHECK(external_loads({index}, stated, "kit")[0] == Approx(0.0005).epsilon(1e-3));
+  auto loads = external_loads({0.0057039, 0.0090053, 0.22494}, 0.005204, "tt");
+  REQUIRE(loads.size() == 3);
+  CHECK(loads[2] == Approx(0.219736));
+  // a stated capacitance at or above the first index leaves nothing to load
+  CHECK_THROWS_WITH(external_loads({0.0057039, 0.009}, 0.0057039, "tt"), ContainsSubstring("tt: the kit's index"));
+  CHECK_THROWS(external_loads({0.0057039, 0.009}, 0.0057040, "tt"));
+  CHECK_THROWS(external_loads({}, 0.005204, "tt"));
+  CHECK_THROWS(external_loads({0.0057039}, 0.0, "tt"));
+}
+
+TEST_CASE("a disable edge is refused where the pull moves the driven level past 5% of the supply") {
+  using sm::character::check_sag;
+  CHECK_NOTHROW(check_sag(1.8 - 0.0899, 1.8, 1.8, 100, "here"));
+  CHECK_THROWS_WITH(check_sag(1.8 - 0.0901, 1.8, 1.8, 100, "here"), ContainsSubstring("here: with the pull of 100 kohm"));
+  CHECK_NOTHROW(check_sag(0.0799, 0.0, 1.6, 100, "here"));
+  CHECK_THROWS(check_sag(0.0801, 0.0, 1.6, 100, "here"));
+  CHECK_THROWS(check_sag(std::nan(""), 0.0, 1.6, 100, "here"));
 }

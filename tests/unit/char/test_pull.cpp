@@ -115,3 +115,12 @@ TEST_CASE("the pull gate fails an unlisted miss and a listed pass") {
   REQUIRE(unjudged.size() == 1);
   CHECK_THAT(unjudged[0], Catch::Matchers::ContainsSubstring("no disable arc of it was compared"));
 }
+
+TEST_CASE("the least worst pull is taken when every candidate is refused") {
+  std::vector<std::string> corners = {"tt", "ss"};
+  PullCandidate first{10, {{"tt", 0.77}, {"ss", 2.52}}};
+  PullCandidate second{30, {{"tt", 1.02}, {"ss", 0.86}}};
+  CHECK_THROWS(choose_pull({first, second}, corners, 0.25));
+  CHECK(sm::character::least_worst_pull({first, second}, corners).kohm == 30);
+  CHECK(sm::character::least_worst_pull({second, first}, corners).kohm == 30);
+}

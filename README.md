@@ -9,7 +9,7 @@ Two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make` | builds the programs, reads each corner's conventions from the kit, characterises every cell at every corner and writes `build/lib/LIBRARY__CORNER.lib` |
-| `make check` | brings the characterisation up to date, builds and runs the tests (`ctest`, some of which read its results), checks that a reference run with a quarter of the step cap moves no value past 0.5% or 0.2 ps (`make convergence`), maps a small design onto every written library with Yosys and simulates it against the design (`make yosys`), then runs `signoff run signoff/sampledmacro.toml` |
+| `make check` | brings the characterisation up to date, builds and runs the tests (`ctest`, some of which read its results), checks that a reference run with a quarter of the step cap moves no value past 0.5% or 0.2 ps (`make convergence`), simulates every table of a three-state output again with a deck of its own (`make tristate`), compares the three-state twin's disable tables with the kit's (`make pull`), maps a small design onto every written library with Yosys and simulates it against the design (`make yosys`), then runs `signoff run signoff/sampledmacro.toml` |
 
 `.ci/run` installs the Debian packages and calls `make check`, then prints `signoff/pending`.
 
@@ -29,8 +29,8 @@ The last line of `signoff run` decides. Only `SIGNOFF PASS` is signed off. `SIGN
 
 | folder | contents |
 |---|---|
-| `cells/` | one subckt a file, and `library.toml` with pins, functions, when conditions, areas and twins; the Makefile takes its cell lists from it |
-| `decks/` | SPICE deck templates (`arc.sp`, `pincap.sp`); every run folder also gets the kit's ngspice init as `.spiceinit` |
+| `cells/` | one subckt a file, and `library.toml` with pins, functions, three_state expressions, when conditions, areas, twins and the pull of three-state decks; the Makefile takes its cell lists from it |
+| `decks/` | SPICE deck templates (`arc.sp`, `pincap.sp`, `tristate.sp` with the pull of three-state arcs, `outcap.sp` for a three-state output's capacitance, `tristate_check.sp` for the three-state check); every run folder also gets the kit's ngspice init as `.spiceinit` |
 | `src/` | the characteriser: deck generator, job pool and cache, measurement reader, Liberty reader and writer, arc finder, tables and refinement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `lib/` | committed samples of the written Liberty (both libraries at tt_025C_1v80), compared with each fresh build; the Verilog models take their delays from them |
@@ -40,4 +40,4 @@ The last line of `signoff run` decides. Only `SIGNOFF PASS` is signed off. `SIGN
 
 ## Options
 
-`make JOBS=N` bounds the ngspice runs of the whole build at N (default: the number of cores), through make's jobserver. `make CACHE=DIR` moves the result cache, which is keyed by the deck, every file it reads and the ngspice version. `make bench` characterises every cell from a cold cache and again from a warm one, prints the CPU time of the run beside that of its ngspice processes, by side state, cell and corner, point, deck and time point, times one side state of each twin not built yet, and projects the whole library and the macro.
+`make JOBS=N` bounds the ngspice runs of the whole build at N (default: the number of cores), through make's jobserver. `make CACHE=DIR` moves the result cache, which is keyed by the deck, every file it reads and the ngspice version. `make bench` characterises every cell from a cold cache and again from a warm one, prints the CPU time of the run beside that of its ngspice processes, by side state, cell and corner, point, deck and time point, times one side state of each twin, and projects the macro from these figures.
