@@ -257,6 +257,11 @@ Each table is run at twelve points that no grid holds: the centres of the grid c
 
 A value passes within 5% of the simulated value or 2 ps, whichever is larger. The check fails on a value past the bound, on a three-state output without a three_state_disable group, on a missing, garbled or misshapen table, on a library of another corner, on an external load at or below zero, on an output that does not start within 1% of the supply of its first rail or end within 1% of its last (the pull rail after a disable edge), and on any failed ngspice run. Each row of ``build/tristate/CORNER.csv`` holds cell, corner, arc, table, slew, index, external load, the table's and the simulated value, the error and the bound, in ns and pF, and the summary prints the worst error over its bound of each cell, corner and arc.
 
+Pull gate
+~~~~~~~~~
+
+A twin's disable arcs calibrate the pull. When a twin with a three-state output is characterised, its written cell_rise and cell_fall of each three_state_disable arc are compared with the kit's tables of the same arc at every entry that lies within the kit's index (allowing 1% at each end), as the relative error against the kit's bilinear value there. The median over both tables is written to the fragment's CSV as a ``kit_median`` row. ``make pull``, which ``make check`` runs, reads every twin's fragment with ``smchar pull-check`` and fails on a median above 25% at a corner unless ``signoff/pending`` holds a row ``omitted:three_state_disable:CELL/CORNER`` for it. Such a row leaves the cell's disable arcs out of the written library at that corner (``smchar run --pending``), while the fragment's CSV keeps the median. A listed cell and corner whose medians all lie within 25%, or which was not compared, fails the gate, because the row must then go. ``make tristate`` passes over a disable arc that such a row leaves out and fails on one that is written.
+
 Arcs
 ----
 
@@ -299,6 +304,63 @@ When conditions
 A cell may ask for conditional arcs of a pin by listing when expressions over the pin's side inputs in ``cells/library.toml`` (``when = { S = ["!A0&A1", "A0&!A1"] }`` for sm_mux2_1). Each expression makes an arc of the states that it allows, with the sense of those states and an sdf_cond in SDF's condition syntax (``A0 == 1'b0 && A1 == 1'b1``). The default arc of all the pin's states is written after the conditional ones. An expression that does not parse, names a pin that is not a side input or allows no state fails the library description and names the cell and the expression.
 
 The twins follow the timing groups of the kit's Liberty for the same cell, in the kit's order. A group takes the states of its pin whose direction fits its timing_sense and which its when allows. The kit's mux2_1 times S to X in two groups without a when, one positive_unate and one negative_unate, so its twin holds each of the two states of S in an arc of its own. A group that no state fits, or an arc of the function that the kit does not time, fails the run.
+
+Three-state outputs
+~~~~~~~~~~~~~~~~~~~
+
+A pin with a ``three_state`` expression in ``cells/library.toml``, or in the kit's Liberty for a twin, is a three-state output. It floats while the expression is true. Its arcs follow from its function and that expression.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 30 30
+
+   * - Arc
+     - timing_type
+     - Side inputs
+     - Tables
+   * - data pin to output
+     - combinational
+     - the states of the function in which the output is driven (EN=1 for sm_tbuf_4, TE_B=0 for ebufn_4)
+     - cell_rise, cell_fall, rise_transition, fall_transition
+   * - enable pin to output, enabling edge
+     - three_state_enable
+     - the data input that leaves the output low for cell_fall, and high for cell_rise
+     - the same four
+   * - enable pin to output, disabling edge
+     - three_state_disable
+     - the data input that left the output high for cell_fall (from 1), and low for cell_rise (from 0)
+     - cell_rise and cell_fall
+
+The sense is that of the enable pin's edge. EN of sm_tbuf_4 enables on its rising edge, so its three_state_enable arc is positive_unate and its three_state_disable arc negative_unate. TE_B of ebufn_4 is the other way round, as the kit writes it. A point of an enable or disable arc runs two edges of the enable pin in the same direction, the first with its output falling and the second rising, and sets the data input, the pull's rail and the pull's control with ``alter`` before each edge. Each edge starts from its own DC point.
+
+The pull is a resistance of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`` from the output to a rail, a behavioural current source in ``decks/tristate.sp`` switched by a PWL control. The same value serves every deck that measures a three-state arc, and each library that holds a three-state cell names it in a comment of its header.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Edge
+     - Pull
+   * - enable
+     - Connected at the DC point toward the rail that the output leaves, which holds the floating output there, and released between 0.4 ps and 0.5 ps, before the input ramp starts at 1 ps.
+   * - disable
+     - Open at the DC point, so the driven level before the edge is the full rail. It is connected toward the other rail between 1 ps and 1.1 ps, at the start of the input ramp.
+
+The disable delay runs from the enable pin's input threshold to the output leaving its driven level by 10% of the supply, at 0.1 × vdd rising for cell_rise (from 0) and 0.9 × vdd falling for cell_fall (from 1). This is the Liberty Reference Manual's three_state_disable arc (the timing group's timing_type, three-state arcs), whose cell_rise is the 0-to-Z change and cell_fall the 1-to-Z change. The output's slews through the pull are measured to plan the edge run's step and are not written, and refinement and the convergence check judge cell_rise and cell_fall alone. The settling run of a disable edge lasts the ramp, settle_ns and six time constants of the larger of settle_kohm and pull_kohm times the load index, and the output alone must end within 1% of the pull's rail. Inner nodes of the cell are not judged, because at ss a stack node is still moving after microseconds.
+
+A pull that fights the driver before it turns off moves the output at its connection, and the 10% crossing then measures the pull's connection rather than the cell. Every disable point therefore also solves the DC point with the pull connected, and the run fails when the driven level lies more than 5% of the supply from its rail there, half of the 10% at which the delay is taken. ebufn_4 holds its high level against a pull of 10 kΩ only to 21% of the supply at tt, so a pull of that order cannot measure cell_fall.
+
+The pull was chosen by ``tests/cases/tristate/pull/run.sh`` (``smchar pull-sweep`` and ``smchar pull-choose``), which simulates the ebufn_4 twin's disable tables on the kit grid for each candidate at each corner and compares them with the kit's. Its figures are in ``result.txt`` beside it. Candidates of 1 to 30 kΩ move the driven level past the guard at every corner. Of the others, 100 kΩ comes nearest the kit, at medians of several hundred per cent, and 300 kΩ is further. The kit's disable tables are flat in load (at tt its cell_fall stays within 41.4 ps to 42.1 ps from 5.7 fF to 225 fF), while the 10% point of a resistive pull lies about 0.1 × R × C after the driver turns off. No pull that passes the guard reproduces them, so no candidate meets the 25% median that the gate asks for. ``pull_kohm`` is 100 kΩ, and the twin's disable arcs are left out of the written library at every corner (see Pull gate).
+
+Output capacitance
+~~~~~~~~~~~~~~~~~~
+
+A three-state output's capacitance is measured with its driver off, as for an input, with ``decks/outcap.sp``. The output is driven by a straight ramp of the middle slew of the twin's grid, the enable at a level that disables the output and the function's inputs low. Each edge starts from the steady state of its first level, and the charge of the ramp's source is integrated from the start of the ramp to 1 ns after its end and divided by the supply. The rising edge gives rise_capacitance, the falling edge fall_capacitance, and capacitance is their mean. At ss a stack node inside the cell draws charge for microseconds, so a longer window gives a larger value. The window is that of an edge of another driver on the same net, which is what a timing arc sees. The same run with the function's inputs high is written to the fragment's CSV as ``capacitance_spread`` rows and not into the library. The level of A moves the value about eight times as much as the window does (design review, T7).
+
+Load index of a three-state output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load index of a three-state output is the total net capacitance, the output's own capacitance included, as OpenSTA takes it (``report_net`` on ebufn_4 driving a port with ``set_load 0.01`` gives 0.015204 pF, the 0.005204 pF that the kit states for Z added). The kit's ebufn_4 index starts at the capacitance that its Liberty states for Z plus 0.5 fF at every corner (0.0057039, 0.0054708 and 0.0058132 pF). Its external loads are therefore its index less that stated capacitance, 0.5 fF to 219.7 fF at tt, and a zero or negative external load fails the run. Every three-state cell, twin and own cell alike, writes its index as those external loads plus its own capacitance as measured above, and each deck loads the output with the index value less that capacitance, so every deck sees the kit's external loads. The fragment's CSV holds the external loads in a ``load_index`` row. An enable pin's capacitance is measured in its enable arc's low state, with the pull holding the output at 0 V while it floats.
 
 Grid refinement
 ---------------

@@ -3,7 +3,7 @@ Design review
 
 The design was read against the requirements alone, in ordinary operation, at its limits, under errors and mode changes, and against the time budget. Each finding below comes with a case that fails, and the design was changed for each. The last column names the test or run that covers the finding, or the row of ``signoff/pending`` that stands for it while its part is not built.
 
-The characterisation of ``sm_inv_2``, ``sm_nand2_1``, ``sm_a21oi_1`` and ``sm_mux2_1`` and of their twins at the three corners is built, with the cells' Verilog models and the Yosys mapping of the cell libraries. The Ceff engine, the macro, its views and the three-state cells are not.
+The characterisation of ``sm_inv_2``, ``sm_nand2_1``, ``sm_a21oi_1`` and ``sm_mux2_1`` and of their twins at the three corners is built, with the cells' Verilog models and the Yosys mapping of the cell libraries. The Ceff engine, the macro and its views are not.
 
 Findings
 --------
@@ -247,3 +247,60 @@ The first rule for an arc without a when condition took, at each point, the dela
      - signoff's capacitance and arcs items of sm_mux2_1.
 
 Not run in the review: sm_mux2_1 A0 at ss and ff, its A1 arc and its default select arc, the twin's A1 arc at ss and ff, the full refinement of sm_a21oi_1 B1 at tt and ss, and signoff itself on the new rule.
+
+Three-state cells
+-----------------
+
+The plan for the three-state cells (arcs, pull, disable measurement, output capacitance, load index and the own check) was read against the requirements of its issue alone, with short ngspice runs of the ebufn_4 twin at all three corners. The decks that back the findings are kept in ``tests/cases/review/three_state/`` with their script ``run.sh``. The plan as it was read took the kit's index as external load at ss and ff, connected the pull at the disable edge without a guard, integrated the output's charge to 100 ns after the ramp and chose the pull by the least worst median.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - T1
+     - high
+     - The plan read the kit's ss and ff index of ebufn_4 as external load, because the first index of the cell (its internal power table) starts at 0.5 fF. Its timing index starts at 0.0054708 pF at ss and 0.0058132 pF at ff, 0.5 fF plus the Z capacitance that the kit states at that corner, as at tt. Read as external load, the twin's A to Z fall at ss, first load, 10 ps slew is 160.9 ps against 134.2 ps (+20%), and its rise 129.3 ps against 90.2 ps (+43%). Less a measured Z capacitance, the first ss external load comes out at 0.011 fF, or below zero with A high.
+     - The external loads of ebufn_4 are its index less the Z capacitance that the kit states at that corner, at every corner (0.5 fF first point at all three). Each three-state cell's index is those loads plus its own measured Z capacitance.
+     - ``the kit's three-state index less the pin capacitance that it states gives the external loads`` in ``tests/unit/char/test_char.cpp``, and the twin's cell_rise against the kit's at the first load index in ``make check``.
+   * - T2
+     - high
+     - With the pull connected at the DC point and the driver on, the driven level sags by 21.3% of the supply at tt, 30.0% at ss and 17.9% at ff for 10 kΩ from 1, and by 2.1%, 2.9% and 1.8% for 100 kΩ. Every candidate up to 3 kΩ gives minus half the ramp (−1248 ps to −1250 ps at 1.5 ns slew, tt), because the output crosses the 10% level when the pull connects.
+     - Every disable point also solves the DC point with the pull connected, and fails when the driven level lies more than 5% of the supply from its rail, half of the 10% criterion. The review suggested a quarter, which 100 kΩ misses at ss (2.9%).
+     - ``a disable edge is refused where the pull moves the driven level past 5% of the supply`` in ``tests/unit/char/test_char.cpp``, and the guard's refusals in ``tests/cases/tristate/pull/result.txt``.
+   * - T3
+     - high
+     - The 25% gate cannot pass. Medians against the kit, tt/ss/ff: 1 kΩ 257/236/339%, 3 kΩ 220/204/286%, 10 kΩ 77/251/128%, 30 kΩ 100/84/262%, 100 kΩ 489/242/900%. The kit's tables are flat in load, while a resistive pull adds about 0.1 × R × C (247 ps at 10 kΩ and 0.22 pF).
+     - The definition is not tuned toward the kit. The candidates are run before the build, the value written when every candidate fails is the least worst of those that pass the guard (100 kΩ), and the gate's misses stand in ``signoff/pending`` as ``omitted:three_state_disable`` rows with their figures, which leave the twin's disable arcs out of the written library.
+     - ``tests/cases/tristate/pull/run.sh`` and ``make pull``.
+   * - T4
+     - high
+     - signoff's arcs check loads the output with the whole index value, one Z capacitance more than the table means. At tt, first index, 10 ps slew, the twin's A to Z fall is 94.3 ps with the index less its own Z and 111.4 ps with the whole index (+18%), and its rise 61.5 ps against 86.9 ps (+41%). The review also found that the own check H subtracts the same capacitance as the writer, so an error in that value cancels.
+     - The index stays the total net capacitance, because OpenSTA adds a three-state driver's own pin capacitance to its load (``report_net``), and the issue asks for it. An item of signoff's that fails by this offset stands in ``signoff/pending`` under a row that starts with ``tool:``, and H stands in. H loads the output with the index less the capacitance that the library states, which is how OpenSTA reads the table for a given external load, so the cancellation is that of the convention and not an error. The review's view that such rows should not start with ``tool:`` is recorded here.
+     - ``make tristate``, and the ``signoff run`` of each build.
+   * - T5
+     - medium
+     - A disable run does not settle in the sense of every node: at ss a foot node is at −0.30 V, −0.19 V and −0.09 V at 1 ns, 100 ns and 2 µs. The output alone reaches 1% of its pull rail after 4.5 τ (21.6 ns at 10 kΩ and 0.47 pF).
+     - A disable run's settling is judged on the output alone, within 1% of the pull's rail, and lasts six time constants of the larger of settle_kohm and pull_kohm times the load index.
+     - Every disable deck of ``make lib``, whose settled range the pool checks.
+   * - T6
+     - medium
+     - Loading the models costs 7.3 s to 8.6 s of CPU a process, against 0.10 s to 0.14 s a batched disable edge. ngspice without a maximum step steps at tstep (629 s against 9.3 s for a 2 µs run).
+     - Points stay batched in decks as for the other arcs, and every run gives its maximum step.
+     - ``make bench``.
+   * - T7
+     - medium
+     - The 100 ns window has not converged at ss (A low: 5.33 fF to 5.46 fF from 1 ns to 100 ns), and the level of A moves the value by 1.02 fF at ss, 0.94 fF at tt and 0.88 fF at ff, about eight times as much.
+     - The window is 1 ns after the ramp, the time of an edge of another driver on the net. A is held low and the value with A high is written to the fragment's CSV as the spread.
+     - The ``capacitance`` and ``capacitance_spread`` rows of each three-state cell's fragment.
+   * - T8
+     - low
+     - Two same-direction edges with ``alter`` between them are sound, since every ``tran`` solves a new DC point. A measure is lost when the next transient runs, ``alterparam`` with ``reset`` drops earlier alters, and the pull's rail changes between the edges too.
+     - Each edge's values are kept in variables and echoed together, the side input, the pull's rail and its control are altered before every edge, and no ``reset`` is used. A wrong side level ends the output at the wrong rail, which the settled range check fails.
+     - Every enable and disable deck of ``make lib``.
+
+Not run in the review: a control written as a time expression instead of a PWL source, the pull that signoff's own enable decks use, the dependence of an enable delay on the history of the stack node, the own cells, which did not exist yet, and the whole grid cost of buf_8.

@@ -204,8 +204,14 @@ std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falli
   for (const auto &[tag, edge] : {std::pair<std::string, const ThreeStateEdge *>{"a", &falling_output},
                                   {"b", &rising_output}}) {
     auto output = output_edge(edge->output_rises, thresholds, vdd);
-    if (edge->disable)
-      output.delay_level = edge->output_rises ? vdd * kDisableShare : vdd * (1 - kDisableShare);
+    if (edge->disable) {
+      // the run ends soon after the 10% crossing; the edge from 5% to 10% plans its step, because
+      // the pull's whole transient lasts hundreds of times longer at large loads
+      auto level = [&](double share) { return edge->output_rises ? vdd * share : vdd * (1 - share); };
+      output.delay_level = level(kDisableShare);
+      output.first_level = level(kDisableShare / 2);
+      output.second_level = level(kDisableShare);
+    }
 
     // the pull holds the starting rail until before the ramp, or pulls toward the other from it
     bool toward_high = edge->disable == edge->output_rises;

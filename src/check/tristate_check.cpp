@@ -28,6 +28,7 @@ constexpr double kPullSwitch = 0.1e-12;   // s, the pull's switching time
 constexpr double kTimeConstants = 10.0;   // settling after the ramp, in output time constants
 constexpr double kStepsPerEdge = 20.0;
 constexpr double kCoarseSteps = 200.0;
+constexpr std::size_t kEdgesPerDeck = 16;
 
 // ngspice must reach the stop itself, so each run goes a little further
 constexpr double kRunPast = 1.01;
@@ -291,7 +292,9 @@ Timing timing(const CheckCell &cell, const CornerSetup &corner, const EdgeSpec &
   out.ramp = input_ramp(corner.conventions, edge.input_rises, edge.slew) * 1e-9;
   double kohm = edge.type == TimingType::Disable ? pull_kohm : cell.settle_kohm;
   out.stop = kLead + out.ramp + cell.settle_ns * 1e-9 + kTimeConstants * kohm * 1e3 * edge.total_load * 1e-12;
-  out.coarse = std::min(out.ramp / 10.0, out.stop / kCoarseSteps);
+  // under truncation-error control, which follows the ramp; a step bound of a tenth of the ramp
+  // over a disable run of hundreds of ns would cost hundreds of thousands of steps
+  out.coarse = out.stop / kCoarseSteps;
   return out;
 }
 
@@ -308,32 +311,23 @@ std::string node_of(const CheckCell &cell, const std::string &port) {
 
 }  // namespace
 
-std::string edge_deck(const std::string &deck_template, const CheckCell &cell, const CornerSetup &corner,
-                      const EdgeSpec &edge, double pull_kohm, const std::string &title) {
+namespace {
+
+// the .control lines of one edge: a coarse run that places the output's edge and gives its level
+// at the stop, then a run capped at a twentieth of the faster of ramp and edge that stops soon after
+// the edge, since a disable edge's pull transient lasts far longer than its 10% crossing
+std::string edge_control(const CheckCell &cell, const CornerSetup &corner, const EdgeSpec &edge, double pull_kohm,
+                         int point) {
   const auto &conventions = corner.conventions;
   double vdd = corner.vdd;
   if (!(edge.external_load > 0))
     throw TristateError(cell.name + " at " + point_text(edge.slew, edge.total_load) + ": external load " +
                         format_number(edge.external_load) + " pF is not above zero");
-  for (const auto &pin : cell.inputs) {
-    auto name = lower(pin);
-    if (name == "vpwr" || name == "vgnd" || name == "pull_on" || name == "0")
-      throw TristateError("cell " + cell.name + ": pin name " + pin + " is a deck node");
-  }
   auto times = timing(cell, corner, edge, pull_kohm);
-
-  auto subckt = deck::find_subckt(cell.netlist, cell.name);
-  std::string connections;
-  for (const auto &port : subckt.ports) connections += (connections.empty() ? "" : " ") + node_of(cell, port);
-
-  std::string side_sources;
-  for (const auto &[pin, level] : edge.side)
-    side_sources += "v_" + pin + " " + pin + " 0 " + format_number(level ? vdd : 0.0) + "\n";
-
   auto first = format_number(edge.input_rises ? 0.0 : vdd);
   auto second = format_number(edge.input_rises ? vdd : 0.0);
-  auto input_wave = "0 " + first + " " + format_number(kLead) + " " + first + " " +
-                    format_number(kLead + times.ramp) + " " + second;
+  auto ramp_end = kLead + times.ramp;
+  auto input_wave = "0 " + first + " " + format_number(kLead) + " " + first + " " + format_number(ramp_end) + " " + second;
 
   // enable: held at the far rail until half the lead; disable: pulling from the start of the ramp
   std::string pull_wave = "0 0";
@@ -350,64 +344,130 @@ std::string edge_deck(const std::string &deck_template, const CheckCell &cell, c
   double output_pct = edge.output_rises ? conventions.output_threshold_pct_rise : conventions.output_threshold_pct_fall;
   double lower_pct = edge.output_rises ? conventions.slew_lower_threshold_pct_rise : conventions.slew_lower_threshold_pct_fall;
   double upper_pct = edge.output_rises ? conventions.slew_upper_threshold_pct_rise : conventions.slew_upper_threshold_pct_fall;
+  auto level = [&](double share) { return edge.output_rises ? share * vdd : (1 - share) * vdd; };
   double delay_level = vdd * output_pct / 100.0;
-  if (edge.type == TimingType::Disable) delay_level = edge.output_rises ? kDisableShare * vdd : (1 - kDisableShare) * vdd;
+  double edge_first = level(0.1), edge_second = level(0.9);
   double slew_first = vdd * (edge.output_rises ? lower_pct : upper_pct) / 100.0;
   double slew_second = vdd * (edge.output_rises ? upper_pct : lower_pct) / 100.0;
+  if (edge.type == TimingType::Disable) {
+    // the output's edge from half the disable share to all of it; its slew is not judged
+    delay_level = level(kDisableShare);
+    edge_first = slew_first = level(kDisableShare / 2);
+    edge_second = slew_second = level(kDisableShare);
+  }
+  auto direction = std::string(edge.output_rises ? "rise" : "fall");
+  auto output = "v(" + cell.output + ")";
 
-  return deck::fill(deck_template,
-                    {{"title", title},
-                     {"models", corner.models},
-                     {"netlist", cell.netlist},
-                     {"temp", format_number(corner.temperature)},
-                     {"vdd", format_number(vdd)},
-                     {"side_sources", side_sources},
-                     {"pin", edge.related_pin},
-                     {"input_wave", input_wave},
-                     {"connections", connections},
-                     {"subckt", cell.name},
-                     {"output", cell.output},
-                     {"load", format_number(edge.external_load * 1e-12)},
-                     {"pull_wave", pull_wave},
-                     {"pull_rail", format_number(pull_rail)},
-                     {"pull_ohm", format_number(pull_kohm * 1e3)},
-                     {"coarse_step", format_number(times.coarse)},
-                     {"run_stop", format_number(times.stop * kRunPast)},
-                     {"edge_first", format_number(vdd * (edge.output_rises ? 0.1 : 0.9))},
-                     {"edge_second", format_number(vdd * (edge.output_rises ? 0.9 : 0.1))},
-                     {"direction", edge.output_rises ? "rise" : "fall"},
-                     {"ramp", format_number(times.ramp)},
-                     {"steps_per_edge", format_number(kStepsPerEdge)},
-                     {"input_level", format_number(vdd * input_pct / 100.0)},
-                     {"input_direction", edge.input_rises ? "rise" : "fall"},
-                     {"delay_level", format_number(delay_level)},
-                     {"slew_first", format_number(slew_first)},
-                     {"slew_second", format_number(slew_second)},
-                     {"stop", format_number(times.stop)}});
+  std::ostringstream out;
+  out << "* edge " << point << "\n";
+  out << "unset final cap stop\n";
+  out << "alter @vin[pwl] = [ " << input_wave << " ]\n";
+  out << "alter cload = " << format_number(edge.external_load * 1e-12) << "\n";
+  out << "alter @vpull[pwl] = [ " << pull_wave << " ]\n";
+  out << "alter vrail dc = " << format_number(pull_rail) << "\n";
+  for (const auto &[pin, high] : edge.side) out << "alter v_" << pin << " dc = " << format_number(high ? vdd : 0.0) << "\n";
+
+  // coarse run
+  out << "tran " << format_number(times.coarse) << " " << format_number(times.stop * kRunPast) << "\n";
+  out << "meas tran edge_first when " << output << "=" << format_number(edge_first) << " " << direction << "=1\n";
+  out << "meas tran edge_second when " << output << "=" << format_number(edge_second) << " " << direction << "=1\n";
+  out << "meas tran final find " << output << " at=" << format_number(times.stop) << "\n";
+  out << "let cap = abs(edge_second - edge_first)\n";
+  out << "if " << format_number(times.ramp) << " < cap\n  let cap = " << format_number(times.ramp) << "\nend\n";
+  out << "let cap = cap / " << format_number(kStepsPerEdge) << "\n";
+  out << "let stop = edge_second + 0.1 * abs(edge_second - edge_first)\n";
+  out << "if stop < " << format_number(ramp_end) << "\n  let stop = " << format_number(ramp_end) << "\nend\n";
+  out << "let stop = stop + 4 * cap\n";
+  out << "set final = \"$&final\"\nset cap = \"$&cap\"\nset stop = \"$&stop\"\n";
+  out << "destroy all\n";
+
+  // measured run
+  out << "tran $cap $stop 0 $cap\n";
+  out << "meas tran delay trig v(" << edge.related_pin << ") val=" << format_number(vdd * input_pct / 100.0) << " "
+      << (edge.input_rises ? "rise" : "fall") << "=1 targ " << output << " val=" << format_number(delay_level) << " "
+      << direction << "=1\n";
+  out << "meas tran slew trig " << output << " val=" << format_number(slew_first) << " " << direction << "=1 targ "
+      << output << " val=" << format_number(slew_second) << " " << direction << "=1\n";
+  out << "meas tran start find " << output << " at=0\n";
+  out << "let steps = length(time)\n";
+  out << "echo \"SM point=" << point << " delay=$&delay slew=$&slew start=$&start final=$final steps=$&steps\"\n";
+  out << "destroy all\n";
+  return out.str();
+}
+
+}  // namespace
+
+std::string edges_deck(const std::string &deck_template, const CheckCell &cell, const CornerSetup &corner,
+                       const std::vector<EdgeSpec> &edges, double pull_kohm, const std::string &title) {
+  if (edges.empty()) throw TristateError("cell " + cell.name + ": a deck without edges");
+  for (const auto &pin : cell.inputs) {
+    auto name = lower(pin);
+    if (name == "vpwr" || name == "vgnd" || name == "pull_on" || name == "pull_rail" || name == "0")
+      throw TristateError("cell " + cell.name + ": pin name " + pin + " is a deck node");
+  }
+  const auto &related = edges.front().related_pin;
+  std::string controls;
+  for (std::size_t k = 0; k < edges.size(); ++k) {
+    if (edges[k].related_pin != related || edges[k].side.size() != edges.front().side.size())
+      throw TristateError("cell " + cell.name + ": one deck holds edges of one related pin");
+    controls += edge_control(cell, corner, edges[k], pull_kohm, static_cast<int>(k));
+  }
+
+  auto subckt = deck::find_subckt(cell.netlist, cell.name);
+  std::string connections;
+  for (const auto &port : subckt.ports) connections += (connections.empty() ? "" : " ") + node_of(cell, port);
+  std::string side_sources;
+  for (const auto &[pin, level] : edges.front().side)
+    side_sources += "v_" + pin + " " + pin + " 0 " + format_number(level ? corner.vdd : 0.0) + "\n";
+
+  return deck::fill(deck_template, {{"title", title},
+                                    {"models", corner.models},
+                                    {"netlist", cell.netlist},
+                                    {"temp", format_number(corner.temperature)},
+                                    {"vdd", format_number(corner.vdd)},
+                                    {"side_sources", side_sources},
+                                    {"pin", related},
+                                    {"connections", connections},
+                                    {"subckt", cell.name},
+                                    {"output", cell.output},
+                                    {"pull_ohm", format_number(pull_kohm * 1e3)},
+                                    {"edges", controls}});
+}
+
+std::string edge_deck(const std::string &deck_template, const CheckCell &cell, const CornerSetup &corner,
+                      const EdgeSpec &edge, double pull_kohm, const std::string &title) {
+  return edges_deck(deck_template, cell, corner, {edge}, pull_kohm, title);
+}
+
+pool::Job edges_job(const std::string &name, const std::string &deck_template, const CheckCell &cell,
+                    const CornerSetup &corner, const std::vector<EdgeSpec> &edges, double pull_kohm) {
+  pool::Job job;
+  job.name = name;
+  job.deck = edges_deck(deck_template, cell, corner, edges, pull_kohm, name);
+  job.expect.points = static_cast<int>(edges.size());
+  job.expect.keys = {"delay", "start", "final", "steps"};
+  job.expect.positive_keys = {"slew"};
+  for (const auto &edge : edges) {
+    auto times = timing(cell, corner, edge, pull_kohm);
+    job.cost += times.stop / std::min(times.ramp, 1e-9);
+  }
+  return job;
 }
 
 pool::Job edge_job(const std::string &name, const std::string &deck_template, const CheckCell &cell,
                    const CornerSetup &corner, const EdgeSpec &edge, double pull_kohm) {
-  pool::Job job;
-  job.name = name;
-  job.deck = edge_deck(deck_template, cell, corner, edge, pull_kohm, name);
-  job.expect.points = 1;
-  job.expect.keys = {"delay", "start", "final", "steps"};
-  job.expect.positive_keys = {"slew"};
-  auto times = timing(cell, corner, edge, pull_kohm);
-  job.cost = times.stop / std::min(times.ramp, 1e-9);
-  return job;
+  return edges_job(name, deck_template, cell, corner, {edge}, pull_kohm);
 }
 
-EdgeResult edge_result(const pool::Result &result) {
-  const auto &values = result.points.at(0);
+EdgeResult edge_result(const pool::Result &result, std::size_t point) {
+  const auto &values = result.points.at(point);
   EdgeResult out;
   out.delay = values.at("delay") * 1e9;
   out.transition = values.at("slew") * 1e9;
   out.start = values.at("start");
   out.final = values.at("final");
   out.steps = values.at("steps");
-  out.cpu_seconds = result.ngspice_cpu_seconds;
+  out.cpu_seconds = point == 0 ? result.ngspice_cpu_seconds : 0;
   out.cached = result.cached;
   return out;
 }
@@ -649,8 +709,6 @@ CheckOutcome check_output(const CheckOutput &output, const CornerSetup &corner, 
                        (edge.output_rises ? "r" : "f") + "|" + format_number(slew) + "|" + format_number(index);
             auto found = edge_index.find(key);
             if (found == edge_index.end()) {
-              auto name = cell.name + "_" + corner.corner + "_" + std::to_string(edges.size());
-              jobs.push_back(edge_job(name, deck_template, cell, corner, edge, pull_kohm));
               found = edge_index.emplace(key, edges.size()).first;
               edges.push_back(edge);
               edge_where.push_back("arc " + label + " (" + (edge.state().empty() ? "no side inputs" : edge.state()) +
@@ -669,15 +727,42 @@ CheckOutcome check_output(const CheckOutput &output, const CornerSetup &corner, 
     }
   }
 
+  // decks of the edges of one related pin, batched because loading the models costs several seconds
+  std::vector<std::vector<std::size_t>> batches;
+  std::map<std::string, std::size_t> open;
+  for (std::size_t k = 0; k < edges.size(); ++k) {
+    auto key = edges[k].related_pin;
+    auto found = open.find(key);
+    if (found == open.end() || batches[found->second].size() >= kEdgesPerDeck) {
+      open[key] = batches.size();
+      batches.emplace_back();
+      found = open.find(key);
+    }
+    batches[found->second].push_back(k);
+  }
+  for (std::size_t b = 0; b < batches.size(); ++b) {
+    std::vector<EdgeSpec> batch;
+    for (auto k : batches[b]) batch.push_back(edges[k]);
+    try {
+      jobs.push_back(edges_job(cell.name + "_" + corner.corner + "_" + std::to_string(b), deck_template, cell, corner,
+                               batch, pull_kohm));
+    } catch (const std::exception &error) {
+      outcome.failures.push_back(cell.name + " at " + corner.corner + ": " + error.what());
+      return outcome;
+    }
+  }
+
   // runs
-  std::vector<EdgeResult> results;
+  std::vector<EdgeResult> results(edges.size());
+  std::vector<pool::Result> done;
   try {
-    auto done = pool::run(jobs, options);
-    for (const auto &result : done) results.push_back(edge_result(result));
+    done = pool::run(jobs, options);
+    for (std::size_t b = 0; b < done.size(); ++b)
+      for (std::size_t j = 0; j < batches[b].size(); ++j) results[batches[b][j]] = edge_result(done[b], j);
   } catch (const pool::JobFailed &error) {
     std::string where = "deck " + error.deck;
-    for (std::size_t k = 0; k < jobs.size(); ++k)
-      if (jobs[k].name == error.deck) where = edge_where[k];
+    for (std::size_t b = 0; b < jobs.size(); ++b)
+      if (jobs[b].name == error.deck) where = "deck " + error.deck + " of " + std::to_string(batches[b].size()) + " edges, the first " + edge_where[batches[b].front()];
     outcome.failures.push_back(cell.name + " at " + corner.corner + " " + where + ": ngspice run " + error.deck +
                                " failed: " + error.why);
     return outcome;
@@ -685,11 +770,11 @@ CheckOutcome check_output(const CheckOutput &output, const CornerSetup &corner, 
     outcome.failures.push_back(cell.name + " at " + corner.corner + ": the runs failed: " + error.what());
     return outcome;
   }
-  outcome.decks = static_cast<int>(results.size());
+  outcome.decks = static_cast<int>(jobs.size());
+  for (const auto &result : done) outcome.cached_decks += result.cached ? 1 : 0;
   std::vector<bool> settled(results.size(), true);
   for (std::size_t k = 0; k < results.size(); ++k) {
     outcome.ngspice_cpu_seconds += results[k].cpu_seconds;
-    if (results[k].cached) ++outcome.cached_decks;
     auto problem = settle_problem(edges[k], results[k], corner.vdd);
     if (!problem.empty()) {
       settled[k] = false;

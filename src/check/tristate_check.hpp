@@ -96,6 +96,9 @@ std::vector<EdgeSpec> table_edges(const CheckCell &cell, const ArcSpec &arc, con
 // full-swing time of the input ramp, ns
 double input_ramp(const liberty::Conventions &conventions, bool input_rises, double slew);
 
+// one deck of edges of one related pin, each run from its own DC point; edge_deck holds one
+std::string edges_deck(const std::string &deck_template, const CheckCell &cell, const CornerSetup &corner,
+                       const std::vector<EdgeSpec> &edges, double pull_kohm, const std::string &title);
 std::string edge_deck(const std::string &deck_template, const CheckCell &cell, const CornerSetup &corner,
                       const EdgeSpec &edge, double pull_kohm, const std::string &title);
 
@@ -110,9 +113,12 @@ struct EdgeResult {
   bool cached = false;
 };
 
+pool::Job edges_job(const std::string &name, const std::string &deck_template, const CheckCell &cell,
+                    const CornerSetup &corner, const std::vector<EdgeSpec> &edges, double pull_kohm);
 pool::Job edge_job(const std::string &name, const std::string &deck_template, const CheckCell &cell,
                    const CornerSetup &corner, const EdgeSpec &edge, double pull_kohm);
-EdgeResult edge_result(const pool::Result &result);
+// the values of one edge of a deck; a deck's ngspice CPU goes to its first edge
+EdgeResult edge_result(const pool::Result &result, std::size_t point = 0);
 
 // the output must start within 1% of the supply of its first rail and end within 1% of its last
 // (the pull rail for a disable edge); "" or what is wrong

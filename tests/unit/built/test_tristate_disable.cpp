@@ -111,10 +111,10 @@ TEST_CASE("the disable delay of ebufn_4 at tt grows with the load by the pull's 
   check_hand_calculation(runs, light, heavy);
 }
 
-// A listed miss: at loads inside the kit's grid the pull, connected at the start of the input ramp,
-// divides against the driver while it turns off and lifts the output by a load-dependent amount, so
-// the difference exceeds the hand calculation (cell_rise 33.5 ps against 31.6 ps when first run).
-TEST_CASE("the disable delay of ebufn_4 at tt between 0.1 and 0.4 pF against the hand calculation", "[!mayfail]") {
+// Loads inside the kit's grid. With a pull of 1 kOhm the pull divided against the driver while it
+// turned off, and the difference exceeded the hand calculation (cell_rise 33.5 ps against 31.6 ps);
+// the pull of 100 kOhm moves the driven level by 2% of the supply at most, and the case holds.
+TEST_CASE("the disable delay of ebufn_4 at tt between 0.1 and 0.4 pF against the hand calculation") {
   const double light = 0.1, heavy = 0.4;
   auto runs = disable_runs(light, heavy);
   REQUIRE(runs.results.size() == 4);

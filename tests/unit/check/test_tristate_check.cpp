@@ -310,11 +310,14 @@ TEST_CASE("the deck ramps the input over the slew's full swing and pulls with th
   auto deck = edge_deck(deck_template, cell, corner, edge, 2.5, "case");
   CHECK(deck.find("xdut A TE_B vgnd vgnd vpwr vpwr Z made_up_tbuf") != std::string::npos);
   CHECK(deck.find("/2500") != std::string::npos);
-  CHECK(deck.find("cload Z 0 1.5e-14") != std::string::npos);
-  CHECK(deck.find("vin TE_B 0 pwl(0 0 1e-12 0 5.01e-10 1.8)") != std::string::npos);
+  CHECK(deck.find("alter cload = 1.5e-14") != std::string::npos);
+  CHECK(deck.find("vin TE_B 0 pwl(0 0 1 0)") != std::string::npos);
+  CHECK(deck.find("alter @vin[pwl] = [ 0 0 1e-12 0 5.01e-10 1.8 ]") != std::string::npos);
   CHECK(deck.find("v_A A 0 0\n") != std::string::npos);
+  CHECK(deck.find("alter v_A dc = 0\n") != std::string::npos);
+  CHECK(deck.find("alter vrail dc = 1.8") != std::string::npos);
   CHECK(deck.find("val=0.18 rise=1") != std::string::npos);
-  CHECK(deck.find("pwl(0 0 9e-13 0 1e-12 1)") != std::string::npos);
+  CHECK(deck.find("alter @vpull[pwl] = [ 0 0 9e-13 0 1e-12 1 ]") != std::string::npos);
 }
 
 TEST_CASE("an external load at or below zero fails naming the cell and point") {
