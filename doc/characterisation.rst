@@ -6,7 +6,7 @@ The characteriser ``smchar`` reads each corner's conventions from the kit's Libe
 Flow
 ----
 
-``make`` builds the libraries, and ``make check`` also runs the unit tests, the convergence check, the Yosys mapping and the sign-off. The cell lists come from ``cells/library.toml``: ``smchar cells`` writes the library names and the own and twin cells to ``build/cells.mk``, which the Makefile includes, so a cell is entered in one place. A twin is named by its own cell's ``twin`` key.
+``make`` builds the libraries, and ``make check`` also runs the unit tests, the convergence check, the three-state check, the pull gate, the Yosys mapping and the sign-off. The cell lists come from ``cells/library.toml``: ``smchar cells`` writes the library names and the own and twin cells to ``build/cells.mk``, which the Makefile includes, so a cell is entered in one place. A twin is named by its own cell's ``twin`` key.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +33,13 @@ Flow
    * - ``yosys``
      - Maps a small design onto every written library with ``src/tools/yosys_map.sh`` and simulates it against the design, then checks that one library holds a table of a shape other than 7 by 7 (see the Views chapter).
    * - ``tristate``
-     - Runs ``smchar tristate-check`` for each corner on that corner's written libraries (see Three-state check). It is not part of ``check`` yet.
+     - Runs ``smchar tristate-check`` for each corner on that corner's written libraries (see Three-state check).
+   * - ``pull``
+     - Runs ``smchar pull-check`` on every twin's fragment at every corner (see Pull gate).
    * - ``check``
-     - Brings the libraries up to date, then runs ``test``, ``convergence``, ``yosys`` and ``signoff``. The characterisation comes first because some tests read its results.
+     - Brings the libraries up to date, then runs ``test``, ``convergence``, ``tristate``, ``pull``, ``yosys`` and ``signoff``. The characterisation comes first because some tests read its results.
    * - ``bench``
-     - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks, points and side states, the wall time, the CPU time of the run and of its ngspice processes, and ngspice CPU per side state, point, deck and time point. It then prints the cold run by cell and corner, times one side state of each twin at ss on its kit grid and the grid's centres with ``smchar sample`` (the built twins and those of ``tests/cases/bench/remaining_twins.toml``), and projects the twelve cells and the macro from these figures. The projection takes the built cells as measured and each cell not built yet from its probe. It is a benchmark and is not part of ``check``.
+     - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks, points and side states, the wall time, the CPU time of the run and of its ngspice processes, and ngspice CPU per side state, point, deck and time point. It then prints the cold run by cell and corner, times one side state of each twin at ss on its kit grid and the grid's centres with ``smchar sample`` (ebufn_4 with Z as a plain output, from ``tests/cases/bench/plain_ebufn_4.toml``, because ``sample`` takes no three-state output), and projects the macro from these figures beside the twelve cells as measured. It is a benchmark and is not part of ``check``.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +84,19 @@ Flow
      - The output's max_capacitance in pF.
    * - ``capacitance``
      - ``rise_capacitance``, ``fall_capacitance``
-     - An input's capacitance in pF, with the side state, slew and load at which it was measured.
+     - An input's capacitance in pF, with the side state, slew and load at which it was measured, or a three-state output's with its driver off.
+   * - ``capacitance_spread``
+     - ``rise_capacitance``, ``fall_capacitance``
+     - A three-state output's capacitance with the function's inputs high, which is not written to the library.
+   * - ``load_index``
+     - ``external_loads``
+     - A three-state output's external loads in pF, the kit's index less the capacitance that the kit states for the pin.
+   * - ``kit_median``
+     - ``three_state_disable``
+     - A twin's median relative error of its disable tables against the kit's (see Pull gate).
+   * - ``omitted``
+     - the timing type
+     - An arc that ``signoff/pending`` leaves out of the written cell at this corner.
    * - ``result``
      - ``written`` or ``omitted``
      - Whether the cell goes into the library, with the reason when it is left out. The merge takes the same flag from the cell's ``.stats.json``.
@@ -253,7 +267,7 @@ Three-state check
 
 ``smchar tristate-check`` simulates the tables of every three-state output of the written libraries a second time, with its own deck (``decks/tristate_check.sp``) and its own code (``src/check/tristate_check.cpp``), which shares no stimulus code with the characteriser. A three-state output is a pin with a ``three_state`` attribute. Its combinational and three_state_enable groups are judged by cell_rise, cell_fall, rise_transition and fall_transition, and its three_state_disable groups by cell_rise (from 0) and cell_fall (from 1).
 
-Each table is run at twelve points that no grid holds: the centres of the grid cells in the first, middle and last interval of each axis, and three points at one third of one interval and two thirds of the other, the last of them in the last interval of both axes. Each run is one edge from the DC state of its first input level, with the input ramped straight over the slew's full swing and the output loaded with the index less the output's own capacitance as the library states it. A coarse run places the output edge, and the measured run caps the step at a twentieth of the faster of input ramp and output edge (10% to 90% of the supply). The pull of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`` holds the output at the far rail until half of the 1 ps lead for an enable edge, and is connected over the 0.1 ps before the input ramp for a disable edge. A disable delay runs from the enable pin's threshold crossing to the output leaving its driven level by 10% of the supply. An arc of several side states takes the largest value of each table over them.
+Each table is run at twelve points that no grid holds: the centres of the grid cells in the first, middle and last interval of each axis, and three points at one third of one interval and two thirds of the other, the last of them in the last interval of both axes. Each edge is run from the DC state of its first input level, with the input ramped straight over the slew's full swing and the output loaded with the index less the output's own capacitance as the library states it. A coarse run under ngspice's truncation-error control places the output edge (10% to 90% of the supply, or 10% to 20% for a disable edge) and gives the output's level at the stop. The measured run then caps the step at a twentieth of the faster of input ramp and output edge and ends soon after the edge. The edges of one related pin share decks of up to 16 edges, set by ``alter`` before each, because loading the models costs several seconds of CPU a process. The pull of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`` holds the output at the far rail until half of the 1 ps lead for an enable edge, and is connected over the 0.1 ps before the input ramp for a disable edge. A disable delay runs from the enable pin's threshold crossing to the output leaving its driven level by 10% of the supply. An arc of several side states takes the largest value of each table over them.
 
 A value passes within 5% of the simulated value or 2 ps, whichever is larger. The check fails on a value past the bound, on a three-state output without a three_state_disable group, on a missing, garbled or misshapen table, on a library of another corner, on an external load at or below zero, on an output that does not start within 1% of the supply of its first rail or end within 1% of its last (the pull rail after a disable edge), and on any failed ngspice run. Each row of ``build/tristate/CORNER.csv`` holds cell, corner, arc, table, slew, index, external load, the table's and the simulated value, the error and the bound, in ns and pF, and the summary prints the worst error over its bound of each cell, corner and arc.
 
@@ -346,7 +360,7 @@ The pull is a resistance of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`
    * - disable
      - Open at the DC point, so the driven level before the edge is the full rail. It is connected toward the other rail between 1 ps and 1.1 ps, at the start of the input ramp.
 
-The disable delay runs from the enable pin's input threshold to the output leaving its driven level by 10% of the supply, at 0.1 × vdd rising for cell_rise (from 0) and 0.9 × vdd falling for cell_fall (from 1). This is the Liberty Reference Manual's three_state_disable arc (the timing group's timing_type, three-state arcs), whose cell_rise is the 0-to-Z change and cell_fall the 1-to-Z change. The output's slews through the pull are measured to plan the edge run's step and are not written, and refinement and the convergence check judge cell_rise and cell_fall alone. The settling run of a disable edge lasts the ramp, settle_ns and six time constants of the larger of settle_kohm and pull_kohm times the load index, and the output alone must end within 1% of the pull's rail. Inner nodes of the cell are not judged, because at ss a stack node is still moving after microseconds.
+The disable delay runs from the enable pin's input threshold to the output leaving its driven level by 10% of the supply, at 0.1 × vdd rising for cell_rise (from 0) and 0.9 × vdd falling for cell_fall (from 1). This is the Liberty Reference Manual's three_state_disable arc (the timing group's timing_type, three-state arcs), whose cell_rise is the 0-to-Z change and cell_fall the 1-to-Z change. The pull's whole transient lasts hundreds of times longer than the crossing at large loads, so the output's edge from 10% to 20% of the swing stands in for the slew thresholds in the plan of the edge run, whose step it caps and which ends soon after the 20% crossing. Its time is not written, and refinement and the convergence check judge cell_rise and cell_fall alone. The settling run of a disable edge lasts the ramp, settle_ns and six time constants of the larger of settle_kohm and pull_kohm times the load index, and the output alone must end within 1% of the pull's rail. Inner nodes of the cell are not judged, because at ss a stack node is still moving after microseconds.
 
 A pull that fights the driver before it turns off moves the output at its connection, and the 10% crossing then measures the pull's connection rather than the cell. Every disable point therefore also solves the DC point with the pull connected, and the run fails when the driven level lies more than 5% of the supply from its rail there, half of the 10% at which the delay is taken. ebufn_4 holds its high level against a pull of 10 kΩ only to 21% of the supply at tt, so a pull of that order cannot measure cell_fall.
 

@@ -340,6 +340,7 @@ std::vector<ConvergenceRow> convergence(ArcContext &context, const std::vector<t
         row.output = context.arc->output;
         row.related_pin = context.arc->related_pin;
         row.state = state_label(context.arc->states[state]);
+        if (context.arc->type != arcs::TimingType::Combinational) row.state += " " + arcs::liberty_name(context.arc->type);
         row.slew = point.first;
         row.load = point.second;
         row.figure = table::kFigureNames[figure];
@@ -838,10 +839,13 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     job.expect.keys = {"rise_capacitance", "fall_capacitance", "rise_end", "fall_end", "steps_a", "steps_b"};
     job.expect.positive_keys = {"rise_capacitance", "fall_capacitance"};
     if (slowest->type == arcs::TimingType::ThreeStateEnable) {
-      // the enable pin moves with the output held low by the pull while it floats, so both ends sit at 0
+      // the enable pin moves with the output held low by the pull while it floats, so both ends sit at
+      // 0; the output then settles through the pull into the whole index
+      auto held = drive;
+      held.settle_kohm = std::max(drive.settle_kohm, cell.pull_kohm);
       fields["pull_ohms"] = format_number(cell.pull_kohm * 1e3);
       fields["points"] = "alter cload " + format_number(load * 1e-12) + "\nalter vpull_to dc = 0\nalter @vpull_on[pwl] = [ 0 1 ]\n" +
-                         pincap_point(thresholds_now, slew, load, drive, setup.vdd, nodes);
+                         pincap_point(thresholds_now, slew, slowest->first_load, held, setup.vdd, nodes);
       job.deck = deck::fill(setup.tristate_template, fields);
       auto low = settled_ranges(setup.vdd).at("fall_end");
       job.expect.ranges = {{"rise_end", low}, {"fall_end", low}};

@@ -32,6 +32,7 @@ constexpr double kRunPast = 1.01;
 struct OutputEdge {
   std::string prefix, direction;
   double delay_level, first_level, second_level;
+  double slew_first = -1, slew_second = -1;  // the edge run's slew levels, when not first and second
 };
 
 OutputEdge output_edge(bool rises, const Thresholds &thresholds, double vdd) {
@@ -98,8 +99,10 @@ std::string edge_runs(const std::string &tag, const SettleRun &run, double share
   out << "meas tran delay_" << tag << " trig v(" << nodes.input << ") val=" << format_number(input_level) << " "
       << (input_rises ? "rise" : "fall") << "=1 targ v(" << nodes.output << ") val=" << format_number(edge.delay_level)
       << " " << edge.direction << "=1\n";
-  out << "meas tran slew_" << tag << " trig v(" << nodes.output << ") val=" << format_number(edge.first_level) << " "
-      << edge.direction << "=1 targ v(" << nodes.output << ") val=" << format_number(edge.second_level) << " "
+  auto slew_first = edge.slew_first < 0 ? edge.first_level : edge.slew_first;
+  auto slew_second = edge.slew_second < 0 ? edge.second_level : edge.slew_second;
+  out << "meas tran slew_" << tag << " trig v(" << nodes.output << ") val=" << format_number(slew_first) << " "
+      << edge.direction << "=1 targ v(" << nodes.output << ") val=" << format_number(slew_second) << " "
       << edge.direction << "=1\n";
   out << "let steps_" << tag << " = $settled_" << tag << " + length(time)\n";
   out << keep("delay_" + tag) << keep("slew_" + tag) << keep("steps_" + tag);
@@ -205,12 +208,18 @@ std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falli
                                   {"b", &rising_output}}) {
     auto output = output_edge(edge->output_rises, thresholds, vdd);
     if (edge->disable) {
-      // the run ends soon after the 10% crossing; the edge from 5% to 10% plans its step, because
-      // the pull's whole transient lasts hundreds of times longer at large loads
+      // the run ends soon after the 20% crossing, and the edge from 10% to 20% plans its step,
+      // because the pull's whole transient lasts hundreds of times longer at large loads; the 10%
+      // point lies a whole such edge before the stop, well beyond the settling run's error
       auto level = [&](double share) { return edge->output_rises ? vdd * share : vdd * (1 - share); };
       output.delay_level = level(kDisableShare);
-      output.first_level = level(kDisableShare / 2);
-      output.second_level = level(kDisableShare);
+      output.first_level = level(kDisableShare);
+      output.second_level = level(2 * kDisableShare);
+
+      // the edge run's own edge, from half the share to all of it, ends at the delay's crossing and
+      // so before the stop, which the settling run places only to its looser step
+      output.slew_first = level(kDisableShare / 2);
+      output.slew_second = level(kDisableShare);
     }
 
     // the pull holds the starting rail until before the ramp, or pulls toward the other from it

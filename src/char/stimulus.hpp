@@ -104,8 +104,8 @@ struct ThreeStateEdge {
   std::string setup;     // deck lines ahead of the edge's runs, such as side inputs
 };
 
-// share of the swing by which a disabled output leaves its driven level; the edge between half of it
-// and all of it plans a disable edge's step and stop, and its time is measured but not written
+// share of the swing by which a disabled output leaves its driven level; the edge between it and
+// twice it plans a disable edge's step and stop, and its time is measured but not written
 constexpr double kDisableShare = 0.1;
 
 // .control lines of one point of a three-state arc: edge a, whose output falls, then edge b, whose

@@ -350,10 +350,13 @@ std::string edge_control(const CheckCell &cell, const CornerSetup &corner, const
   double slew_first = vdd * (edge.output_rises ? lower_pct : upper_pct) / 100.0;
   double slew_second = vdd * (edge.output_rises ? upper_pct : lower_pct) / 100.0;
   if (edge.type == TimingType::Disable) {
-    // the output's edge from half the disable share to all of it; its slew is not judged
+    // the output's edge from the disable share to twice it, which places the 10% point well before
+    // the measured run's stop, and a slew from half the share to all of it, which is not judged
     delay_level = level(kDisableShare);
-    edge_first = slew_first = level(kDisableShare / 2);
-    edge_second = slew_second = level(kDisableShare);
+    edge_first = level(kDisableShare);
+    edge_second = level(2 * kDisableShare);
+    slew_first = level(kDisableShare / 2);
+    slew_second = level(kDisableShare);
   }
   auto direction = std::string(edge.output_rises ? "rise" : "fall");
   auto output = "v(" + cell.output + ")";

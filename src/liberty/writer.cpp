@@ -169,10 +169,15 @@ std::string write_cell(const CellModel &cell, const Conventions &conventions) {
       if (!timing.sdf_cond.empty()) out << "                sdf_cond : " << quoted(timing.sdf_cond) << ";\n";
       write_table(out, "cell_rise", timing.cell_rise, time, capacitance, where);
       write_table(out, "cell_fall", timing.cell_fall, time, capacitance, where);
-      // a disable arc has delays only: its output floats once it has left the driven level
+      // A disable arc's output floats once it has left its driven level, so it has no slew of its
+      // own. OpenSTA warns on a disable group without transitions, and Liberty's scalar zero states
+      // that none is driven, as the kit's disable groups do.
       if (timing.timing_type != "three_state_disable") {
         write_table(out, "rise_transition", timing.rise_transition, time, capacitance, where);
         write_table(out, "fall_transition", timing.fall_transition, time, capacitance, where);
+      } else {
+        for (const char *name : {"rise_transition", "fall_transition"})
+          out << "                " << name << " (\"scalar\") {\n                    values(\"0\");\n                }\n";
       }
       out << "            }\n";
     }

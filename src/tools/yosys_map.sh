@@ -239,6 +239,8 @@ table_shapes() {
       next
     }
     table && /^[ \t]*}/ {
+      # a disable arc'"'"'s scalar transitions carry no index and no template of a shape
+      if (name == "scalar" && !rows && !columns) { table = 0; next }
       if (!rows || !columns) { print "table at line " start " has no index"; exit 1 }
       if (name ~ /^del_1_[0-9]+_[0-9]+$/) {
         split(name, parts, "_")

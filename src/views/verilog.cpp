@@ -143,6 +143,8 @@ std::vector<PathDelay> path_delays(const character::CellSpec &cell, const libert
             text_of(*candidate, "when") == arc.when && (stated.empty() ? "combinational" : stated) == type)
           timing = candidate;
       }
+      // a library may leave a disable arc out (the pull gate), and the path then keeps its enable delays
+      if (!timing && arc.type == arcs::TimingType::ThreeStateDisable) continue;
       if (!timing) throw SpecError(where + ": no timing group in " + library.args.at(0));
 
       PathDelay path;
@@ -193,10 +195,18 @@ std::vector<PathDelay> path_delays(const character::CellSpec &cell, const libert
       }
       out.push_back(path);
     }
-    for (const auto &path : out)
-      if (std::any_of(path.three_state.begin(), path.three_state.end(), [](double delay) { return std::isnan(delay); }))
+    for (auto &path : out) {
+      if (path.three_state.empty()) continue;
+      auto &delays = path.three_state;
+      if (std::isnan(delays[0]) || std::isnan(delays[1]))
         throw SpecError("cell " + cell.name + ": the path of " + path.related_pin + " to " + path.output +
-                        " lacks its enable or disable arc");
+                        " lacks its enable arc");
+      if (std::isnan(delays[2]) || std::isnan(delays[4])) {
+        path.rise = delays[0];
+        path.fall = delays[1];
+        delays.clear();
+      }
+    }
   }
   return out;
 }

@@ -172,3 +172,43 @@ TEST_CASE("the driver waveform is the straight ramp", "[liberty][writer]") {
   conventions.slew_upper_threshold_pct_fall = 70;
   CHECK_THROWS_WITH(merge_library("case_merged", conventions, {first}), ContainsSubstring("slew thresholds"));
 }
+
+TEST_CASE("a three-state output states its expression and capacitance, and its disable arc drives no slew",
+          "[liberty][writer]") {
+  Conventions conventions = case_conventions("1ns", "pf");
+  CellModel cell = make_cell("sm_tbuf_4", kSlews, kLoads);
+  auto &output = cell.outputs.front();
+  output.name = "Z";
+  output.function = "A";
+  output.three_state = "!EN";
+  output.rise_capacitance = 0.0051;
+  output.fall_capacitance = 0.0053;
+  auto disable = make_timing("EN", kSlews, kLoads);
+  disable.timing_type = "three_state_disable";
+  output.timing.push_back(disable);
+
+  Group group = parse_text(write_cell(cell, conventions), "cell");
+  const Group *pin = group.group("pin", "Z");
+  REQUIRE(pin);
+  CHECK(pin->attribute("three_state")->values.at(0) == "!EN");
+  CHECK(std::stod(pin->attribute("capacitance")->values.at(0)) == Approx(0.0052));
+  CHECK(std::stod(pin->attribute("rise_capacitance")->values.at(0)) == Approx(0.0051));
+  auto timings = pin->groups_of("timing");
+  REQUIRE(timings.size() == 2);
+  CHECK(timings[1]->attribute("timing_type")->values.at(0) == "three_state_disable");
+  CHECK(read_table(*timings[1]->group("cell_rise")).at(1, 2) == Approx(disable.cell_rise.at(1, 2)));
+  for (const char *name : {"rise_transition", "fall_transition"}) {
+    const Group *scalar = timings[1]->group(name);
+    REQUIRE(scalar);
+    CHECK(scalar->args.at(0) == "scalar");
+    CHECK(scalar->attribute("values")->values.at(0) == "0");
+  }
+
+  // the header names the pull, and a three-state cell without one fails
+  auto merged = merge_library("sm_cells__tt_025C_1v80", conventions, {write_cell(cell, conventions)}, 100);
+  CHECK_THAT(merged, ContainsSubstring("a pull of 100 kohm"));
+  CHECK_THROWS_WITH(merge_library("sm_cells__tt_025C_1v80", conventions, {write_cell(cell, conventions)}),
+                    ContainsSubstring("needs the pull resistance"));
+  output.rise_capacitance = 0;
+  CHECK_THROWS(write_cell(cell, conventions));
+}

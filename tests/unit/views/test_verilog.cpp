@@ -357,9 +357,19 @@ TEST_CASE("a three-state output floats while disabled and takes six delays from 
   CHECK_THAT(model, ContainsSubstring("assign Z = (~EN) ? 1'bz : (A);"));
   CHECK_THAT(model, ContainsSubstring("(EN => Z) = (0.3, 0.4, 0.05, 0.3, 0.06, 0.4);"));
 
-  // without its disable group the path is incomplete
+  // a library that leaves the disable arc out gives the path its two enable delays
   auto partial = "library (\"made_up\") { time_unit : \"1ns\"; cell (\"sm_tbuf_4\") { pin (\"Z\") { " +
                  group("A", "positive_unate", "combinational", 0.1, 0.2) +
                  group("EN", "positive_unate", "three_state_enable", 0.3, 0.4) + "} } }";
-  CHECK_THROWS(sm::views::path_delays(cell, sm::liberty::parse_text(partial, "made_up")));
+  auto enable_only = sm::views::path_delays(cell, sm::liberty::parse_text(partial, "made_up"));
+  REQUIRE(enable_only.size() == 2);
+  CHECK(enable_only[1].three_state.empty());
+  CHECK(enable_only[1].rise == Catch::Approx(0.3));
+  CHECK(enable_only[1].fall == Catch::Approx(0.4));
+
+  // without its enable group the path fails
+  auto disable_only = "library (\"made_up\") { time_unit : \"1ns\"; cell (\"sm_tbuf_4\") { pin (\"Z\") { " +
+                      group("A", "positive_unate", "combinational", 0.1, 0.2) +
+                      group("EN", "negative_unate", "three_state_disable", 0.05, 0.06) + "} } }";
+  CHECK_THROWS(sm::views::path_delays(cell, sm::liberty::parse_text(disable_only, "made_up")));
 }

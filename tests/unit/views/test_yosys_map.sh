@@ -85,5 +85,11 @@ sed 's/("del_1_2_3")/("del_1_7_7")/' "$cases/nand_missing.lib" > "$scratch/misna
 check "a table whose template names another shape fails" fail "names del_1_7_7 but is 2x3" \
   bash "$script" --shapes "$scratch/misnamed.lib"
 check "a missing library fails the shape check" fail "no such Liberty file" bash "$script" --shapes "$scratch/absent.lib"
+# a disable arc's scalar transitions are passed over, and add no shape
+awk '/^ *cell_fall *\(/ && !done { print "                rise_transition (\"scalar\") {\n                    values(\"0\");\n                }"; done = 1 } { print }' \
+  "$cases/square_7x7.lib" > "$scratch/scalar.lib"
+check "scalar tables add no shape" fail "only 7 by 7 tables" bash "$script" --shapes "$scratch/scalar.lib"
+check "scalar tables beside a library past 7 by 7 pass" pass "nand_missing: tables 2x3 (4)" \
+  bash "$script" --shapes "$scratch/scalar.lib" "$cases/nand_missing.lib"
 
 ((failures == 0)) || { echo "$failures checks failed"; exit 1; }
