@@ -362,9 +362,9 @@ The pull is a resistance of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`
 
 The disable delay runs from the enable pin's input threshold to the output leaving its driven level by 10% of the supply, at 0.1 × vdd rising for cell_rise (from 0) and 0.9 × vdd falling for cell_fall (from 1). This is the Liberty Reference Manual's three_state_disable arc (the timing group's timing_type, three-state arcs), whose cell_rise is the 0-to-Z change and cell_fall the 1-to-Z change. The pull's whole transient lasts hundreds of times longer than the crossing at large loads, so the output's edge from 10% to 20% of the swing stands in for the slew thresholds in the plan of the edge run, whose step it caps and which ends soon after the 20% crossing. Its time is not written, and refinement and the convergence check judge cell_rise and cell_fall alone. The settling run of a disable edge lasts the ramp, settle_ns and six time constants of the larger of settle_kohm and pull_kohm times the load index, and the output alone must end within 1% of the pull's rail. Inner nodes of the cell are not judged, because at ss a stack node is still moving after microseconds.
 
-A pull that fights the driver before it turns off moves the output at its connection, and the 10% crossing then measures the pull's connection rather than the cell. Every disable point therefore also solves the DC point with the pull connected, and the run fails when the driven level lies more than 5% of the supply from its rail there, half of the 10% at which the delay is taken. ebufn_4 holds its high level against a pull of 10 kΩ only to 21% of the supply at tt, so a pull of that order cannot measure cell_fall.
+A pull that fights the driver before it turns off moves the output at its connection, and the 10% crossing then measures the pull's connection rather than the cell. Before the edges of a disable arc run, a deck therefore solves the DC points of both its edges with the pull connected, and the run fails when the driven level lies more than 5% of the supply from its rail there, half of the 10% at which the delay is taken. Every disable point solves them again and is held to the same bound. The check comes first because an edge whose output jumps past both planning levels at the pull's connection gets a step fitted to that jump, and its run would not end. ebufn_4 holds its high level against a pull of 10 kΩ only to 21% of the supply at tt, so a pull of that order cannot measure cell_fall.
 
-The pull was chosen by ``tests/cases/tristate/pull/run.sh`` (``smchar pull-sweep`` and ``smchar pull-choose``), which simulates the ebufn_4 twin's disable tables on the kit grid for each candidate at each corner and compares them with the kit's. Its figures are in ``result.txt`` beside it. Candidates of 1 to 30 kΩ move the driven level past the guard at every corner. Of the others, 100 kΩ comes nearest the kit, at medians of several hundred per cent, and 300 kΩ is further. The kit's disable tables are flat in load (at tt its cell_fall stays within 41.4 ps to 42.1 ps from 5.7 fF to 225 fF), while the 10% point of a resistive pull lies about 0.1 × R × C after the driver turns off. No pull that passes the guard reproduces them, so no candidate meets the 25% median that the gate asks for. ``pull_kohm`` is 100 kΩ, and the twin's disable arcs are left out of the written library at every corner (see Pull gate).
+The pull was chosen by ``tests/cases/tristate/pull/run.sh`` (``smchar pull-sweep`` and ``smchar pull-choose``), which simulates the ebufn_4 twin's disable tables on the kit grid for each candidate at each corner and compares them with the kit's. Its figures are in ``result.txt`` beside it. Candidates of 1 to 30 kΩ move the driven level past the guard at every corner (from 1 at ss by 90.9%, 73.6%, 30.0% and 9.8% of the supply). Of the others, 100 kΩ comes nearest the kit, with medians of 486%, 242% and 1097% at tt, ss and ff on the kit grid, and 300 kΩ lies further (1819%, 999% and 3936%). The kit's disable tables are flat in load (at tt its cell_fall stays within 41.4 ps to 42.1 ps from 5.7 fF to 225 fF), while the 10% point of a resistive pull lies about 0.1 × R × C after the driver turns off. No pull that passes the guard reproduces them, so no candidate meets the 25% median that the gate asks for. ``pull_kohm`` is 100 kΩ, and the twin's disable arcs are left out of the written library at every corner (see Pull gate).
 
 Output capacitance
 ~~~~~~~~~~~~~~~~~~
@@ -655,6 +655,78 @@ The median bound for plain netlists is 25%, and the arcs bound is 5% or 2 ps. Th
 The grids of S are those of the arcs when !A0&A1, when A0&!A1 and the default arc for sm_mux2_1, and of the positive_unate and negative_unate arcs for the twin. Every arc came out in one round of the side-state rule. The B1 arcs of both a21oi cells refine A1=1 A2=0 alone and confirm the other two states at the centres and corners of the final grid, and the mux data inputs refine both of their states, each of which is greatest in some figure on the kit grid.
 
 The convergence check misses at one point of the B1 arc of both a21oi cells at tt and ss, the table corner of the largest slew and the smallest load, where cell_fall is negative. At ss the own cell's value is −10.17 ps against −12.48 ps in the reference (2.3 ps, 11.6 times the bound of 0.2 ps). The output there falls through a knee near its 50% crossing, where the stack node between the A1 and A2 devices discharges into Y, and the edge run's step of a twentieth of the 555 ps transition (27.7 ps) cannot follow it. The crossing moves by 2.3 ps between that step and a quarter of it, while the 20% and 80% crossings move by less than 0.5 ps. In a probe deck with collinear input breakpoints every 7 ps over the 400 ps around the crossing, the value is −12.76 ps against −12.64 ps with a sixteenth of the step. The four cell and corner pairs stand in ``signoff/pending`` as listed misses of the check.
+The x8 driver and the three-state buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures in this section come from ``make check`` at commit 9625840 with eight job slots. The kit median over all six twins is 10.23% at tt_025C_1v80, 18.19% at ss_100C_1v60 and 12.16% at ff_n40C_1v95, against 25%. ebufn_4 is the furthest twin at tt (20.4%) and at ss (28.8%), and nand2_1 at ff (14.1%).
+
+.. list-table:: signoff on the new cells
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Cell
+     - liberty
+     - logic
+     - arcs
+     - refinement, worst residual over bound and final grids
+   * - sm_buf_8
+     - 3 of 3 at each corner
+     - 2 of 2 at each corner
+     - 9 of 9 at each corner
+     - 0.86 (14x13), 0.89 (12x12), 0.83 (20x21)
+   * - buf_8
+     - 3 of 3
+     - 2 of 2
+     - 9 of 9
+     - 0.92 (15x14), 0.96 (12x11), 0.86 (21x17)
+   * - sm_tbuf_4
+     - 3 of 3 at tt and ff, left out at ss
+     - 2 of 2 at tt and ff
+     - 6 of 18 at tt, 7 of 18 at ff, the misses under a ``tool:`` row
+     - tt 0.87, 0.76, 0.60; ss left out (enable cell_fall 1.48); ff 0.99, 0.74, 0.79
+   * - ebufn_4
+     - 3 of 3
+     - 2 of 2
+     - 6, 5 and 4 of 18, the misses under a ``tool:`` row
+     - tt 0.64, 0.74, 0.78; ss 0.93, 0.75, 0.85; ff 0.88, 0.75, 0.73
+
+The residuals of the three-state cells are given for the data arc, the enable arc and the disable arc in that order, at tt, ss and ff. Every item of signoff's arcs check that misses on the two three-state cells is a table of Z, and signoff loads Z with the whole index value, one own capacitance more than the table means (see Load index of a three-state output and the design review, T4). The three-state check stands in for those items. Its worst value at every corner is within half of its bound.
+
+.. list-table:: Three-state check, worst value over its bound
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Cell and arc
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - sm_tbuf_4 disable
+     - 0.30 (cell_rise, 131.7 ps against 133.7 ps)
+     - left out
+     - 0.28 (cell_fall, 2217 ps against 2186 ps)
+   * - sm_tbuf_4 enable
+     - 0.17
+     - left out
+     - 0.14
+   * - sm_tbuf_4 data
+     - 0.44
+     - left out
+     - 0.49
+   * - ebufn_4 enable
+     - 0.37
+     - 0.16
+     - 0.37
+   * - ebufn_4 data
+     - 0.30
+     - 0.22
+     - 0.43
+
+The twin ebufn_4 is faster than the kit at its first load index. Its A to Z cell_rise there is 62.2 ps against the kit's 93.1 ps at tt, 94.3 ps against 173.6 ps at ss and 45.2 ps against 62.7 ps at ff, and its enable cell_rise 34.0 ps against 61.8 ps at tt. The kit's values at that index lie near the twin's with the whole index as external load (86.9 ps for the A to Z rise at tt in the design review's T4), so the kit's tables look as though its decks loaded Z with the index and its own capacitance besides. The first entries are read from ``build/lib/sm_twins__CORNER.lib`` and the kit's Liberty. The disable arcs of ebufn_4 lie 668.6%, 221.0% and 2298% from the kit's at the median at tt, ss and ff with the pull of 100 kΩ, and are left out (see Pull gate). The own cell's disable arcs are written, and the three-state check holds them to a second simulation.
+
+Z of sm_tbuf_4 takes 4.93 fF on its rising and 5.20 fF on its falling edge at tt with A low, and that of ebufn_4 5.11 fF and 5.38 fF, against the 5.204 fF that the kit states. With A high the twin's values are 6.31 fF and 6.01 fF (``capacitance_spread`` rows). sm_tbuf_4 at ss is left out, because cell_fall of its enable arc misses the refinement bound after four passes by 1.48 ps at slew 2.38 ns and index 6.17 fF, where the delay crosses zero.
+
+Its first netlist had the enable devices next to Z. The stack node between them then held the rail while Z floated at the other, shared its charge with Z as the enable turned on, and gave rise_transition of the enable arc a jump that no refinement met (14.5% off at tt, 15.0% at ss after four passes). With the data devices next to Z the stack node follows Z while it floats, and the arc meets the bound at tt and ff.
+
 
 Offset study
 ~~~~~~~~~~~~

@@ -3,7 +3,7 @@ Design review
 
 The design was read against the requirements alone, in ordinary operation, at its limits, under errors and mode changes, and against the time budget. Each finding below comes with a case that fails, and the design was changed for each. The last column names the test or run that covers the finding, or the row of ``signoff/pending`` that stands for it while its part is not built.
 
-The characterisation of ``sm_inv_2``, ``sm_nand2_1``, ``sm_a21oi_1`` and ``sm_mux2_1`` and of their twins at the three corners is built, with the cells' Verilog models and the Yosys mapping of the cell libraries. The Ceff engine, the macro and its views are not.
+The characterisation of the six cells of ``sm_cells`` and of their twins at the three corners is built, with the three-state arcs, the cells' Verilog models and the Yosys mapping of the cell libraries. The Ceff engine, the macro and its views are not.
 
 Findings
 --------
@@ -51,7 +51,7 @@ Findings
      - medium
      - The kit indexes a three-state output by the total net capacitance. ebufn_4's Z index at tt starts at 0.0057039 pF, which is 0.0005 pF of external load plus Z's own 0.005204 pF. A deck loaded with the index value while the Liberty also states Z's capacitance counts that capacitance twice and moves the twin's cell_rise by 31% at the first point.
      - A deck on a three-state output loads it with the index value less the output's own capacitance, which is measured with the driver off.
-     - The ebufn_4 twin against the kit's tables at the first load index, and the reference median. Not built yet, because the three-state cells are not characterised (``sampledmacro:liberty:sm_tbuf_4/*/present`` and ``sampledmacro:liberty:sky130_fd_sc_hd__ebufn_4/*/present``).
+     - Built, with the external loads taken as the kit's index less the Z capacitance that the kit states (T1 below). The ebufn_4 twin against the kit's tables at the first load index and the reference median are in the manual's Results.
    * - R8
      - medium
      - The first line printed by ``ngspice -v`` holds only asterisks. A cache key built from that line does not change with the version, and a shared cache would return results of another version.
@@ -82,7 +82,7 @@ A second reading of the plan found three more cases. Their rules are now part of
    * - 3
      - The three-state disable delay depends on the pull resistor, whose value was never set. With 200 fF on the output, the 10% point lies at 0.105RC, which is 21 ps with 1 kΩ and 210 ps with 10 kΩ.
      - One pull resistance serves every cell, twin, macro and check deck and is stated in this manual and in the Liberty. It is chosen by comparing the disable tables of the ebufn_4 twin with the kit's, and that comparison is gated.
-     - Not built yet (``miss:tristate:pull``).
+     - Built: ``pull_kohm`` in ``cells/library.toml``, the header comment of every library that holds a three-state cell, ``tests/cases/tristate/pull`` and ``make pull``. No candidate meets the gate (T2 and T3 below), so the twin's disable arcs are left out under ``omitted:three_state_disable`` rows.
 
 Start state, time step and budget
 ---------------------------------
@@ -117,7 +117,7 @@ The revised start state, time step rule, convergence check and budget were read 
      - medium
      - Z's capacitance with the driver off at ss depends on the integration window and the start state, because the PMOS stack node creeps for microseconds.
      - One stated integration window and start rule for every deck that measures Z, with A at a stated level and the spread over A reported.
-     - Not built yet, because the three-state cells are not characterised (``sampledmacro:liberty:sm_tbuf_4/*/present``).
+     - Built, with the window changed to 1 ns after the ramp (T7 below): the ``capacitance`` and ``capacitance_spread`` rows of each three-state cell's fragment. The macro's pin-capacitance check is not built yet (``unbuilt:macro:pin_capacitance``).
 
 Settling and edge runs
 ---------------------

@@ -178,11 +178,42 @@ void tally(Counts &counts, const pool::Result &result, int points) {
   for (const auto &line : result.points) counts.steps += line.at("steps_a") + line.at("steps_b");
 }
 
+// a deck of DC points alone counts its CPU and no measured point
+void tally_sag(Counts &counts, const pool::Result &result) {
+  counts.decks += 1;
+  counts.cached_decks += result.cached ? 1 : 0;
+  counts.ngspice_cpu_seconds += result.ngspice_cpu_seconds;
+}
+
 // settling and edge runs of each listed side state at its listed points; share and reltol are
 // those of the tables or of the convergence reference
 std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vector<StateRequest> &requests,
                                              double share, double reltol, Counts &counts, const std::string &tag) {
   const auto &setup = *context.setup;
+
+  // a pull that moves the driven level past the guard measures its own connection, so the DC
+  // points are checked before any edge runs, which would otherwise take a step fitted to that jump
+  if (context.arc->type == arcs::TimingType::ThreeStateDisable && !requests.empty()) {
+    std::string body;
+    for (std::size_t position = 0; position < requests.size(); ++position) {
+      const auto &pair = context.arc->states[requests[position].first];
+      body += disable_sag_point(static_cast<int>(position), side_levels(pair.others_high, setup.vdd),
+                                side_levels(pair.others, setup.vdd), context.arc->related_rises, setup.vdd,
+                                nodes_of(context, requests[position].first));
+    }
+    auto job = arc_job(context, requests.front().first, tag + " driven levels", tag + "_sag", reltol, body,
+                       static_cast<int>(requests.size()), 1);
+    job.expect.keys = {"fall_sag", "rise_sag"};
+    auto result = pool::run({job}, *context.options).at(0);
+    tally_sag(counts, result);
+    for (std::size_t position = 0; position < requests.size(); ++position) {
+      const auto &line = result.points.at(position);
+      auto where = "deck " + job.name + " point " + std::to_string(position);
+      check_sag(line.at("fall_sag"), setup.vdd, setup.vdd, context.cell->pull_kohm, where + " (fall_sag)");
+      check_sag(line.at("rise_sag"), 0.0, setup.vdd, context.cell->pull_kohm, where + " (rise_sag)");
+    }
+  }
+
   std::vector<pool::Job> jobs;
   std::vector<std::pair<std::size_t, std::vector<Point>>> plan;
   for (std::size_t position = 0; position < requests.size(); ++position) {

@@ -196,6 +196,28 @@ std::string arc_point(const ArcPoint &point, const SettleRun &falling, const Set
   return out.str();
 }
 
+namespace {
+
+// the driven level with the pull connected, at the DC point of the edge's first vector
+std::string sag_lines(const std::string &tag, bool input_rises, double vdd, const Nodes &nodes) {
+  auto first = format_number(input_rises ? 0.0 : vdd);
+  return "unset sag_" + tag + "\nalter @vin[pwl] = [ 0 " + first + " 1 " + first + " ]\n" +
+         "alter @vpull_on[pwl] = [ 0 1 1 1 ]\nop\nlet sag_" + tag + " = v(" + nodes.output + ")\n" + keep("sag_" + tag) +
+         "destroy all\n";
+}
+
+}  // namespace
+
+std::string disable_sag_point(int index, const std::string &falling_sides, const std::string &rising_sides,
+                              bool input_rises, double vdd, const Nodes &nodes) {
+  std::ostringstream out;
+  out << "* point " << index << " driven levels with the pull connected\n";
+  out << falling_sides << "alter vpull_to dc = 0\n" << sag_lines("a", input_rises, vdd, nodes);
+  out << rising_sides << "alter vpull_to dc = " << format_number(vdd) << "\n" << sag_lines("b", input_rises, vdd, nodes);
+  out << "echo \"SM point=" << index << " fall_sag=$sag_a rise_sag=$sag_b\"\n";
+  return out.str();
+}
+
 std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falling_output,
                               const ThreeStateEdge &rising_output, bool input_rises, double share,
                               const Thresholds &thresholds, double vdd, const Nodes &nodes) {
@@ -229,11 +251,7 @@ std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falli
     auto setup = edge->setup + "alter vpull_to dc = " + format_number(toward_high ? vdd : 0.0) + "\n";
     auto p = output.prefix;
     if (edge->disable) {
-      // the driven level with the pull connected, at the DC point of the edge's first vector
-      auto first = format_number(input_rises ? 0.0 : vdd);
-      setup += "unset sag_" + tag + "\nalter @vin[pwl] = [ 0 " + first + " 1 " + first + " ]\n" +
-               "alter @vpull_on[pwl] = [ 0 1 1 1 ]\nop\nlet sag_" + tag + " = v(" + nodes.output + ")\n" +
-               keep("sag_" + tag) + "destroy all\n";
+      setup += sag_lines(tag, input_rises, vdd, nodes);
       keys += " " + p + "_sag=$sag_" + tag;
     }
     setup += "alter @vpull_on[pwl] = " + on + "\n";

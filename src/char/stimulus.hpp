@@ -115,6 +115,12 @@ std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falli
                               const ThreeStateEdge &rising_output, bool input_rises, double share,
                               const Thresholds &thresholds, double vdd, const Nodes &nodes);
 
+// .control lines of one point that solves only the DC points of a disable arc's two edges with the pull
+// connected: the side inputs that leave the output high, with the pull toward 0 (fall_sag), then those
+// that leave it low, with the pull toward the supply (rise_sag); keys fall_sag and rise_sag, in volts
+std::string disable_sag_point(int index, const std::string &falling_sides, const std::string &rising_sides,
+                              bool input_rises, double vdd, const Nodes &nodes);
+
 // .control lines of an output-capacitance deck: the output is driven like an input with its driver
 // off, each edge from the steady state of its first level, and the charge is integrated from the
 // start of the ramp to window (s) after its end; keys rise_capacitance, fall_capacitance, steps_a

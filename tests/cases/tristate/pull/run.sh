@@ -20,7 +20,9 @@ done
   head -n 1 "$work/tt_025C_1v80.csv"
   for corner in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95; do tail -n +2 "$work/$corner.csv"; done
   echo
-  grep -h "past the 5%" "$work"/*.err | sed 's/^pull-sweep: deck [^ ]* point 0: //' || true
+  for corner in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95; do
+    grep -h "past the 5%" "$work/$corner.err" | sed "s/^pull-sweep: deck [^ ]* point 0 /$corner /" || true
+  done
   echo
   "$smchar" pull-choose "$work"/tt_025C_1v80.csv "$work"/ss_100C_1v60.csv "$work"/ff_n40C_1v95.csv
 } > "$out/result.txt"
