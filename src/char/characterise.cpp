@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -107,6 +108,7 @@ struct ArcContext {
   std::vector<std::map<Point, Values>> measured;  // every state of the arc, by the index into arc->states
   int batch = 0;
   double load_offset = 0;  // pF, a three-state output's own capacitance, which its load index holds
+  std::set<std::size_t> sag_checked;  // disable arcs: states whose driven levels passed the guard
 };
 
 // the output must sit within 1% of its rail at the end of each settling run, checked before the cache keeps it
@@ -193,24 +195,30 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
 
   // a pull that moves the driven level past the guard measures its own connection, so the DC
   // points are checked before any edge runs, which would otherwise take a step fitted to that jump
-  if (context.arc->type == arcs::TimingType::ThreeStateDisable && !requests.empty()) {
+  std::vector<std::size_t> unguarded;
+  if (context.arc->type == arcs::TimingType::ThreeStateDisable)
+    for (const auto &[state, points] : requests)
+      if (!context.sag_checked.count(state) && std::find(unguarded.begin(), unguarded.end(), state) == unguarded.end())
+        unguarded.push_back(state);
+  if (!unguarded.empty()) {
     std::string body;
-    for (std::size_t position = 0; position < requests.size(); ++position) {
-      const auto &pair = context.arc->states[requests[position].first];
+    for (std::size_t position = 0; position < unguarded.size(); ++position) {
+      const auto &pair = context.arc->states[unguarded[position]];
       body += disable_sag_point(static_cast<int>(position), side_levels(pair.others_high, setup.vdd),
                                 side_levels(pair.others, setup.vdd), context.arc->related_rises, setup.vdd,
-                                nodes_of(context, requests[position].first));
+                                nodes_of(context, unguarded[position]));
     }
-    auto job = arc_job(context, requests.front().first, tag + " driven levels", tag + "_sag", reltol, body,
-                       static_cast<int>(requests.size()), 1);
+    auto job = arc_job(context, unguarded.front(), tag + " driven levels", tag + "_sag", reltol, body,
+                       static_cast<int>(unguarded.size()), 1);
     job.expect.keys = {"fall_sag", "rise_sag"};
     auto result = pool::run({job}, *context.options).at(0);
     tally_sag(counts, result);
-    for (std::size_t position = 0; position < requests.size(); ++position) {
+    for (std::size_t position = 0; position < unguarded.size(); ++position) {
       const auto &line = result.points.at(position);
       auto where = "deck " + job.name + " point " + std::to_string(position);
       check_sag(line.at("fall_sag"), setup.vdd, setup.vdd, context.cell->pull_kohm, where + " (fall_sag)");
       check_sag(line.at("rise_sag"), 0.0, setup.vdd, context.cell->pull_kohm, where + " (rise_sag)");
+      context.sag_checked.insert(unguarded[position]);
     }
   }
 
@@ -525,6 +533,13 @@ std::string csv_header() { return "record,cell,corner,output,related_pin,name,va
 
 namespace {
 
+const table::Grid &twin_grid(const CellSpec &cell, const CornerSetup &setup) {
+  auto found = setup.conventions.grids.find(cell.twin);
+  if (found == setup.conventions.grids.end())
+    throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
+  return found->second;
+}
+
 // the output's enable pins at a level that disables it, the function's inputs at the stated level
 std::map<std::string, bool> disabled_state(const CellSpec &cell, const std::string &output, bool data_high) {
   auto off = arcs::parse(cell.three_states.at(output));
@@ -550,10 +565,8 @@ OutputCapacitance output_capacitance(const CellSpec &cell, const std::string &ou
   auto subckt = deck::find_subckt(cell.netlist, cell.name);
   arcs::SideState state;
   state.others = disabled_state(cell, output, data_high);
-  auto grid = setup.conventions.grids.find(cell.twin);
-  if (grid == setup.conventions.grids.end())
-    throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
-  double slew = grid->second.slews[grid->second.slews.size() / 2];
+  const auto &grid = twin_grid(cell, setup);
+  double slew = grid.slews[grid.slews.size() / 2];
 
   pool::Job job;
   job.name = job_tag(cell.name + "_" + output + "_outcap_" + (data_high ? "high" : "low"));
@@ -635,10 +648,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
   outcome.model.name = cell.name;
   outcome.model.area = cell.area;
 
-  auto grid_found = setup.conventions.grids.find(cell.twin);
-  if (grid_found == setup.conventions.grids.end())
-    throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
-  const auto &start = grid_found->second;
+  const auto &start = twin_grid(cell, setup);
 
   auto subckt = deck::find_subckt(cell.netlist, cell.name);
   auto wiring = connections(cell, subckt);
@@ -916,13 +926,11 @@ std::array<table::Table, 4> three_state_grid(const CellSpec &cell, const CornerS
                                              arcs::TimingType type, Counts &counts) {
   if (!cell.is_twin || !cell.three_states.count(output) || !cell.kit_capacitance.count(output))
     throw std::runtime_error("cell " + cell.name + " is no twin with a three-state output " + output);
-  auto grid = setup.conventions.grids.find(cell.twin);
-  if (grid == setup.conventions.grids.end())
-    throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
+  const auto &grid = twin_grid(cell, setup);
   auto own = output_capacitance(cell, output, false, setup, options, counts);
-  auto external = external_loads(grid->second.loads, cell.kit_capacitance.at(output),
+  auto external = external_loads(grid.loads, cell.kit_capacitance.at(output),
                                  "cell " + cell.name + " output " + output + " at " + setup.corner);
-  table::Grid index{grid->second.slews, {}};
+  table::Grid index{grid.slews, {}};
   for (double load : external) index.loads.push_back(load + own.mean());
 
   auto every = output_arcs(cell, output);
@@ -968,11 +976,8 @@ Sample sample(const CellSpec &cell, const CornerSetup &setup, const DriveBounds 
                                        " has no side state '" + state + "'");
 
   if (points.empty()) {
-    auto grid = setup.conventions.grids.find(cell.twin);
-    if (grid == setup.conventions.grids.end())
-      throw std::runtime_error("conventions of " + setup.corner + " hold no grid for " + cell.twin);
-    const auto &slews = grid->second.slews;
-    const auto &loads = grid->second.loads;
+    const auto &slews = twin_grid(cell, setup).slews;
+    const auto &loads = twin_grid(cell, setup).loads;
     for (double slew : slews)
       for (double load : loads) points.emplace_back(slew, load);
     for (std::size_t i = 0; i + 1 < slews.size(); ++i)

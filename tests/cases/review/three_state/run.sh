@@ -2,7 +2,7 @@
 # review decks for the three-state plan; needs PDK_ROOT, ngspice 45, python3; runs on cores 6 and 7
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
-export WORK=${WORK:-/tmp/review3s/run}
+export WORK=${WORK:-$(mktemp -d)}
 export OMP_NUM_THREADS=1
 mkdir -p "$WORK"
 

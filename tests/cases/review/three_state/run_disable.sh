@@ -1,6 +1,6 @@
 # ebufn_4 twin disable delays on the kit grid for each pull candidate, then medians against the kit
 here=$(cd "$(dirname "$0")" && pwd)
-work=${WORK:-/tmp/review3s/run}
+work=${WORK:-$(mktemp -d)}
 pulls=${PULLS:-100,300,1000,3000,10000,30000,100000}
 export OMP_NUM_THREADS=1
 core=6

@@ -1,6 +1,6 @@
 # z capacitance of the ebufn_4 twin: corner, a level, direction, windows 1, 10, 100 ns
 here=$(cd "$(dirname "$0")" && pwd)
-work=${WORK:-/tmp/review3s/run}
+work=${WORK:-$(mktemp -d)}
 export OMP_NUM_THREADS=1
 for corner in tt ss ff; do
   dir=$work/zcap_$corner
