@@ -445,7 +445,7 @@ Each deck reads the same model files, so a file's digest and the list of files i
 Run time
 --------
 
-``make bench`` at commit c9aeb0f characterised the eight cells (sm_inv_2, sm_nand2_1, sm_a21oi_1, sm_mux2_1 and their twins) at the three corners from a cold cache and again from a warm one, with six job slots under ``taskset -c 2-7``. The ngspice CPU below is that of the tables and pin capacitances. The convergence reference took 351.2 s more in the cold run.
+``make bench`` at commit 59deef0 characterised the twelve cells (the six of ``sm_cells`` and their twins) at the three corners from a cold cache and again from a warm one, with six job slots under ``taskset -c 2-7``. The ngspice CPU below is that of the tables, pin capacitances and output capacitances. The convergence reference took 613.5 s more in the cold run.
 
 .. list-table::
    :header-rows: 1
@@ -460,19 +460,19 @@ Run time
      - ngspice CPU
      - ngspice CPU a point
    * - cold
-     - 502
-     - 31138
-     - 84
-     - 500.5 s
-     - 2568.8 s
-     - 2192.1 s
-     - 0.070 s
+     - 716
+     - 39734
+     - 108
+     - 874.0 s
+     - 4963.7 s
+     - 4313.7 s
+     - 0.109 s
    * - warm
-     - 502 cached
-     - 31138
-     - 84
-     - 2.5 s
-     - 12.0 s
+     - 716 cached
+     - 39734
+     - 108
+     - 3.8 s
+     - 18.5 s
      - 0
      -
 
@@ -486,51 +486,71 @@ Run time
      - ff_n40C_1v95
      - CPU a point
    * - sm_inv_2
-     - 14.3 s
+     - 18.0 s
      - 43.7 s
-     - 26.7 s
-     - 0.024 to 0.034 s
+     - 22.4 s
+     - 0.028 to 0.034 s
    * - inv_2
-     - 25.0 s
-     - 60.4 s
-     - 25.7 s
-     - 0.035 to 0.049 s
+     - 25.6 s
+     - 55.6 s
+     - 32.4 s
+     - 0.044 to 0.045 s
    * - sm_nand2_1
-     - 43.6 s
-     - 81.5 s
-     - 53.3 s
-     - 0.043 to 0.047 s
+     - 43.4 s
+     - 84.2 s
+     - 48.4 s
+     - 0.042 to 0.048 s
    * - nand2_1
-     - 35.6 s
-     - 55.3 s
-     - 53.3 s
-     - 0.043 to 0.046 s
+     - 38.1 s
+     - 55.9 s
+     - 41.9 s
+     - 0.036 to 0.046 s
    * - sm_a21oi_1
-     - 81.6 s
-     - 125.1 s
-     - 106.7 s
-     - 0.050 to 0.058 s
+     - 84.9 s
+     - 127.5 s
+     - 108.5 s
+     - 0.051 to 0.059 s
    * - a21oi_1
-     - 87.5 s
-     - 165.3 s
-     - 103.0 s
-     - 0.050 to 0.060 s
+     - 88.0 s
+     - 150.5 s
+     - 103.3 s
+     - 0.050 to 0.057 s
    * - sm_mux2_1
-     - 124.2 s
-     - 197.3 s
-     - 156.5 s
-     - 0.139 to 0.169 s
-   * - mux2_1
-     - 141.4 s
-     - 195.2 s
+     - 125.9 s
      - 190.0 s
-     - 0.136 to 0.165 s
+     - 146.7 s
+     - 0.140 to 0.163 s
+   * - mux2_1
+     - 147.2 s
+     - 194.3 s
+     - 198.7 s
+     - 0.142 to 0.164 s
+   * - sm_buf_8
+     - 117.7 s
+     - 78.6 s
+     - 282.7 s
+     - 0.245 to 0.292 s
+   * - buf_8
+     - 192.9 s
+     - 90.9 s
+     - 285.9 s
+     - 0.319 to 0.399 s
+   * - sm_tbuf_4
+     - 145.1 s
+     - 215.2 s (left out)
+     - 181.4 s
+     - 0.169 to 0.184 s
+   * - ebufn_4
+     - 129.2 s
+     - 285.1 s
+     - 134.1 s
+     - 0.242 to 0.243 s
 
-The four cells built first take 518.4 s for their 12,325 points (0.042 s a point), against 559.0 s (0.045 s) under ``taskset -c 0,1`` and 571.1 s with eight slots at commit 1e7d4ec, so their cost a point did not rise. Figures move by about 6% between runs of one build. The a21oi cells cost little more a point than the NANDs, and the only B1 state refined in full is A1=1 A2=0 at every corner. The mux cells cost about three times as much a point, because every arc of theirs refines two states, and the mux's netlist costs about twice as much a time point.
+The x8 cells cost six to ten times as much a point as the inverters. Their loads reach 5 pF, and at the fastest slew the edge run's step follows a ramp of 16.7 ps across an output edge of some 10 ns. They need fewer points than the other cells, because their single arc refines to 12 by 11 up to 21 by 17. The three-state cells cost about four times as much a point as the inverters, over three arcs. The eight cells built earlier took 2,175 s here against 2,192 s at commit c9aeb0f.
 
-The whole of ``.ci/run`` on a clean clone of commit 7b55995 with an empty HOME under ``taskset -c 0,1`` (packages, build, characterisation of the eight cells, tests, convergence check, Yosys mapping and sign-off) took 28 min 10 s of wall, with 2383.6 s of ngspice CPU for the tables and 397.9 s for the convergence reference, against the 45 minutes that ``make check`` may take on two cores. Its libraries are byte for byte those of ``make lib`` with eight slots.
+The whole of ``.ci/run`` on a clean clone of commit 9625840 with an empty HOME under ``taskset -c 0,1`` (packages, build, characterisation of the twelve cells, tests, convergence check, three-state check, pull gate, Yosys mapping and sign-off) took 2,845.6 s of wall (47 min 26 s), with 4,331.6 s of ngspice CPU for the tables and 604.9 s for the convergence reference. That is past the 45 minutes that ``make check`` may take on two cores, and it stands in ``signoff/pending`` as ``miss:budget:characterisation``. Its libraries are byte for byte those of ``make lib`` with eight slots, and those of commit 7c946f2, whose disable guard runs once for each state.
 
-The budget of ``miss:budget:characterisation`` is 500 s of ngspice CPU for the four cells built first at three corners. The projection of ``make bench`` takes one side state of each twin at ss on its kit grid and the grid's centres.
+The projection of ``make bench`` takes one side state of each twin at ss on its kit grid and the grid's centres, ebufn_4 with Z as a plain output.
 
 .. list-table::
    :header-rows: 1
@@ -541,31 +561,31 @@ The budget of ``miss:budget:characterisation`` is 500 s of ngspice CPU for the f
      - Time points a point
      - CPU a time point
    * - inv_2
-     - 0.054 s
+     - 0.062 s
      - 830
-     - 0.065 ms
+     - 0.075 ms
    * - nand2_1
-     - 0.057 s
+     - 0.060 s
      - 894
-     - 0.064 ms
+     - 0.068 ms
    * - a21oi_1
-     - 0.065 s
+     - 0.071 s
      - 816
-     - 0.080 ms
+     - 0.087 ms
    * - mux2_1
-     - 0.164 s
+     - 0.163 s
      - 1119
      - 0.146 ms
    * - buf_8
-     - 0.402 s
-     - 1454
-     - 0.276 ms
+     - 0.345 s
+     - 1448
+     - 0.238 ms
    * - ebufn_4
-     - 0.233 s
+     - 0.239 s
      - 963
-     - 0.242 ms
+     - 0.248 ms
 
-The built cells are taken as measured. Each cell not built yet is projected as its side states (buf_8 1, tbuf 3, for the own cell and the twin each) times the built cells' points a side state at that corner (285 at tt, 454 at ss, 374 at ff) times its CPU a point. That is its probe's figure scaled by the ratio of a refined point of the built inverters and NANDs to their probe point at that corner (0.70 to 0.79). The macro is taken as 10 side states whose point costs as much as one point of each of its six cells. The projection comes to 4,036 s for the twelve cells and 8,168 s for the macro at three corners, 12,204 s together, against 5,400 s of CPU that two cores give in 45 minutes. The macro's figure is an estimate, because its netlist is not built.
+The twelve cells are taken as measured. The macro is taken as 10 side states of the cells' points a side state at each corner (284 at tt, 435 at ss, 385 at ff), a point costing one point of each of its six cells' probes scaled by the ratio of a refined point of the inverters and NANDs to their probe point at that corner (0.62 to 0.72). The projection comes to 6,970 s for the macro, and with the twelve cells' 4,314 s to 11,284 s at three corners, against 5,400 s of CPU that two cores give in 45 minutes. The macro's figure is an estimate, because its netlist is not built.
 
 Results
 -------
