@@ -362,7 +362,7 @@ The pull is a resistance of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`
 
 The disable delay runs from the enable pin's input threshold to the output leaving its driven level by 10% of the supply, at 0.1 × vdd rising for cell_rise (from 0) and 0.9 × vdd falling for cell_fall (from 1). This is the Liberty Reference Manual's three_state_disable arc (the timing group's timing_type, three-state arcs), whose cell_rise is the 0-to-Z change and cell_fall the 1-to-Z change. The pull's whole transient lasts hundreds of times longer than the crossing at large loads, so the output's edge from 10% to 20% of the swing stands in for the slew thresholds in the plan of the edge run, whose step it caps and which ends soon after the 20% crossing. Its time is not written, and refinement and the convergence check judge cell_rise and cell_fall alone. The settling run of a disable edge lasts the ramp, settle_ns and six time constants of the larger of settle_kohm and pull_kohm times the load index, and the output alone must end within 1% of the pull's rail. Inner nodes of the cell are not judged, because at ss a stack node is still moving after microseconds.
 
-A pull that fights the driver before it turns off moves the output at its connection, and the 10% crossing then measures the pull's connection rather than the cell. Before the edges of a disable arc run, a deck therefore solves the DC points of both its edges with the pull connected, and the run fails when the driven level lies more than 5% of the supply from its rail there, half of the 10% at which the delay is taken. Every disable point solves them again and is held to the same bound. The check comes first because an edge whose output jumps past both planning levels at the pull's connection gets a step fitted to that jump, and its run would not end. ebufn_4 holds its high level against a pull of 10 kΩ only to 21% of the supply at tt, so a pull of that order cannot measure cell_fall.
+A pull that fights the driver before it turns off moves the output at its connection, and the 10% crossing then measures the pull's connection rather than the cell. Before the edges of a disable arc run, a deck therefore solves the DC points of both its edges with the pull connected, and the run fails when the driven level lies more than 5% of the supply from its rail there, half of the 10% at which the delay is taken. The check comes first because an edge whose output jumps past both planning levels at the pull's connection gets a step fitted to that jump, and its run would not end. ebufn_4 holds its high level against a pull of 10 kΩ only to 21% of the supply at tt, so a pull of that order cannot measure cell_fall.
 
 The pull was chosen by ``tests/cases/tristate/pull/run.sh`` (``smchar pull-sweep`` and ``smchar pull-choose``), which simulates the ebufn_4 twin's disable tables on the kit grid for each candidate at each corner and compares them with the kit's. Its figures are in ``result.txt`` beside it. Candidates of 1 to 30 kΩ move the driven level past the guard at every corner (from 1 at ss by 90.9%, 73.6%, 30.0% and 9.8% of the supply). Of the others, 100 kΩ comes nearest the kit, with medians of 486%, 242% and 1097% at tt, ss and ff on the kit grid, and 300 kΩ lies further (1819%, 999% and 3936%). The kit's disable tables are flat in load (at tt its cell_fall stays within 41.4 ps to 42.1 ps from 5.7 fF to 225 fF), while the 10% point of a resistive pull lies about 0.1 × R × C after the driver turns off. No pull that passes the guard reproduces them, so no candidate meets the 25% median that the gate asks for. ``pull_kohm`` is 100 kΩ, and the twin's disable arcs are left out of the written library at every corner (see Pull gate).
 

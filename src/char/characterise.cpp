@@ -272,7 +272,6 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
       job.expect.keys.insert(job.expect.keys.end(), {"cell_rise", "cell_fall", "steps_a", "steps_b"});
       job.expect.positive_keys = {"rise_transition", "fall_transition", "rise_last", "fall_last",
                                   "rise_edge",       "fall_edge",       "rise_cap",  "fall_cap"};
-      if (disable) job.expect.keys.insert(job.expect.keys.end(), {"fall_sag", "rise_sag"});
       job.expect.ranges = settled_ranges(setup.vdd);
       jobs.push_back(job);
       plan.emplace_back(position, block);
@@ -288,11 +287,6 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
     for (std::size_t k = 0; k < block.size(); ++k) {
       const auto &line = results[j].points[k];
       auto where = "deck " + jobs[j].name + " point " + std::to_string(k);
-      if (context.arc->type == arcs::TimingType::ThreeStateDisable) {
-        double vdd = context.setup->vdd;
-        for (const auto &[key, rail] : {std::pair<std::string, double>{"fall_sag", vdd}, {"rise_sag", 0.0}})
-          check_sag(line.at(key), rail, vdd, context.cell->pull_kohm, where + " (" + key + ")");
-      }
       if (context.arc->type != arcs::TimingType::Combinational) {
         bool rises = context.arc->related_rises;
         double ramp = (rises ? ramp_rise(context.thresholds, block[k].first) : ramp_fall(context.thresholds, block[k].first)) * 1e-9;

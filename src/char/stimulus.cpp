@@ -250,10 +250,6 @@ std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falli
                             : "[ 0 1 " + format_number(kLead * 0.4) + " 1 " + format_number(kLead * 0.5) + " 0 ]";
     auto setup = edge->setup + "alter vpull_to dc = " + format_number(toward_high ? vdd : 0.0) + "\n";
     auto p = output.prefix;
-    if (edge->disable) {
-      setup += sag_lines(tag, input_rises, vdd, nodes);
-      keys += " " + p + "_sag=$sag_" + tag;
-    }
     setup += "alter @vpull_on[pwl] = " + on + "\n";
     out << edge_runs(tag, edge->run, share, input_rises, output, thresholds, vdd, nodes, setup);
     keys += " cell_" + p + "=$delay_" + tag + " " + p + "_transition=$slew_" + tag + " " + p + "_last=$last_" + tag +

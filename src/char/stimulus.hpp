@@ -109,8 +109,7 @@ struct ThreeStateEdge {
 constexpr double kDisableShare = 0.1;
 
 // .control lines of one point of a three-state arc: edge a, whose output falls, then edge b, whose
-// output rises, both with the related pin moving the same way; keys as for arc_point, and for a
-// disable arc fall_sag and rise_sag, the output's volts at the DC point with the pull connected
+// output rises, both with the related pin moving the same way; keys as for arc_point
 std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falling_output,
                               const ThreeStateEdge &rising_output, bool input_rises, double share,
                               const Thresholds &thresholds, double vdd, const Nodes &nodes);
