@@ -9,6 +9,9 @@ vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 {side_sources}
 vin {pin} 0 pwl(0 0 1 0)
+
+* breakpoints of the edge run, which resolve the faster of the ramp and the output edge
+vstep n_step 0 pwl(0 0 1 0)
 xdut {connections} {subckt}
 cload {output} 0 1e-15
 

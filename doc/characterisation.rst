@@ -217,13 +217,36 @@ Each edge is run twice in the same ngspice session.
      - Time step
      - What it gives
    * - settling run
-     - ngspice's truncation-error control alone, with breakpoints at the ramp corners and a print step of a fiftieth of the run
+     - ngspice's truncation-error control alone, at the deck's reltol and ngspice's own trtol (7) and chgtol (1e-14 C), with breakpoints at the ramp corners and a print step of a fiftieth of the run
      - the output within 1% of its rail at the stop, the time at which the output crosses its last slew threshold, and the output's transition time between the slew thresholds
    * - edge run
-     - at most a twentieth of the faster of the input ramp and that output transition, from the start until past both the ramp's end and the output's last slew crossing by a tenth of the transition and four steps
+     - a twentieth of the faster of the input ramp and that output transition (the fine step) wherever that faster one lies, a twentieth of the slower one elsewhere, and truncation-error control at a tenth of the deck's reltol, trtol 1 and chgtol 1e-16 C, until past the input's delay threshold and the output's last slew crossing by a tenth of the transition and four fine steps
      - the delay and the slew written to the tables
 
-The step cap therefore holds within the ramp and the output edge that follows it, and the settling tail is left to ngspice's error control. ngspice has no step limit that changes during one transient, so the edge is split into the two runs rather than into two halves of one. The deck works out the edge run's cap and stop in its ``.control`` block from the settling run's results, prints both, and the characteriser checks every printed plan against its own rule (``plan_edge`` in ``src/char/stimulus.cpp``) to the six digits printed. A point whose deck planned otherwise fails the run.
+The fine step is kept where it is needed by collinear breakpoints of the step source ``vstep``, which drives nothing. After a breakpoint ngspice starts at a tenth of the time to the next one and at most doubles its step, so breakpoints two fine steps apart keep every step within one fine step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Ramp against output transition
+     - Cap
+     - Breakpoints two fine steps apart
+   * - ramp shorter
+     - a twentieth of the output transition
+     - along the ramp (9, and 39 in the convergence reference)
+   * - ramp up to ten times longer
+     - the fine step
+     - none
+   * - ramp more than ten times longer
+     - a twentieth of the ramp
+     - from one transition and one settling step before the output's last slew crossing to a tenth of a transition and one settling step after it
+
+The three bands keep the steps where the waveforms move and pay for breakpoints only where they save steps. A fast ramp into a heavy load no longer holds the ramp's step across an output edge that lasts nanoseconds, and a slow ramp into a light load no longer holds the output edge's step across a ramp of several nanoseconds. Between the two bands a breakpoint costs about four time points, more than the fine step saves. The window of the slow band is widened by the settling run's print step on either side, because the settling run places the output's crossings only to that step, and it places a fast edge under a slow ramp up to 1.74 times too long (design review, K4).
+
+The truncation-error control of the edge run follows a knee of the output that the cap alone misses. With ngspice's default chgtol of 1e-14 C, larger than the charge on a cell's own nodes, the control never limits the step, and the step is the cap alone. At sm_a21oi_1 at ss, B1 rising with A1 high and A2 low, 5 ns and 0.5 fF, Y falls through its 50% crossing just as the A1 stack node starts to share its charge with it, and the first build's cap of a twentieth of the 533 ps transition wrote -10.17 ps against -12.64 ps from a run with a sixteenth of that cap. The case is ``tests/cases/step/a21oi_ss_knee.sp``, which runs the point at a sixteenth and a sixty-fourth of that cap, and the built tests hold the written value to it within 0.2 ps (``test_knee.cpp``) and show that the first build's rule, applied as the patch ``tests/faults/old_step_rule.patch`` to a copy of the sources, misses it (``test_old_step_rule.sh``). Breakpoints placed around each crossing that the settling run found, spaced by an eighth or a sixteenth of the time that the output took there to move 10% of the swing, gave -12.32 ps and -12.41 ps with the old truncation-error settings, still past the convergence check's 0.2 ps, because the error is made over the whole approach to the crossing (``tests/cases/step/run.sh`` and its ``result.txt``). Every option is set in the ``.control`` block before its run, because an option holds for the rest of the session.
+
+The deck works out the edge run's plan in its ``.control`` block from the settling run's results, prints the cap, the stop, the number of breakpoints and the first of them, and the characteriser checks every printed plan against its own rule (``plan_edge`` in ``src/char/stimulus.cpp``) to the six digits printed. The count of the slow band may differ by one where the printed digits round it. A point whose deck planned otherwise fails the run.
 
 .. list-table::
    :header-rows: 1
@@ -232,15 +255,15 @@ The step cap therefore holds within the ramp and the output edge that follows it
    * - Setting
      - Value
    * - Settling stop
-     - the ramp plus 0.2 ns plus six time constants of settle_kohm times the external load
+     - the ramp plus settle_ns plus six time constants of settle_kohm times the external load
    * - settle_kohm
      - an upper bound on the cell's output resistance at every corner (6 kΩ for sm_inv_2, 12 kΩ for sm_nand2_1), set for each cell in ``cells/library.toml`` and taken by its twin
    * - Settled output
      - within 1% of the supply from its rail at the settling stop, or the deck fails before its result is cached
-   * - Edge run step cap
+   * - Fine step
      - a twentieth of the faster of the full input ramp and the output's transition time (not derated)
    * - Integration method
-     - gear, with reltol 1e-4 in both runs
+     - gear, with reltol 1e-4 in the settling run and 1e-5 in the edge run
    * - Threads
      - ``num_threads=1`` in the deck's options. ngspice obeys it, while ``OMP_NUM_THREADS`` in the environment does not change its thread count, and without the option it runs two threads
 
@@ -248,26 +271,26 @@ A failed measurement prints nothing, so its point fails the deck. Each run clear
 
 Delay is measured from the input's delay threshold to the output's delay threshold. Output slew is the time between the output's slew thresholds, divided by the derate. The other inputs are held at their rails by DC sources, and the output is loaded by a capacitor whose value is the index load.
 
-The cap follows the output edge as well as the input, because a light load with a slow input gives an output edge far faster than the ramp. It follows the measured transition and not a bound on it, because at large loads the bound that the first build used (5 ps plus 0.5 kΩ times the load) is several times faster than the real edge.
+The fine step follows the output edge as well as the input, because a light load with a slow input gives an output edge far faster than the ramp. It follows the measured transition and not a bound on it, because at large loads the bound that the first build used (5 ps plus 0.5 kΩ times the load) is several times faster than the real edge.
 
 Deck size
 ~~~~~~~~~
 
-An arc deck holds points of one side state. The points of a refinement batch are packed into as many decks as their estimated time points allow at about 40,000 each, which is some ten times the model load of about 0.3 s of CPU, and into no more decks than job slots (``--jobs``, which make sets to ``JOBS``). Each point goes to the lightest deck in order of falling cost. The estimate takes the settling runs at 90 time points each and the edge runs at their stop over their cap, with the output transition guessed as the larger of a tenth of the ramp and 0.7 × settle_kohm × load. The estimate only balances the decks.
+An arc deck holds points of one side state. The points of a refinement batch are packed into as many decks as their estimated time points allow at about 40,000 each, which is some ten times the model load of about 0.3 s of CPU, and into no more decks than job slots (``--jobs``, which make sets to ``JOBS``). Each point goes to the lightest deck in order of falling cost. The estimate takes the settling runs at 90 time points each and the edge runs at their stop over their cap plus four time points a breakpoint, with the output transition guessed as the larger of a tenth of the ramp and 0.7 × settle_kohm × load. The estimate only balances the decks.
 
 Convergence check
 ~~~~~~~~~~~~~~~~~
 
-After the arcs of a pin are refined, every side state of the pin is run again at six points of the largest grid that it was refined on, or of the twin's grid for a state that was only confirmed, with a quarter of the step cap and reltol 1e-5, ten times tighter. The reference runs its own settling runs, so it shares no value with the run that it checks. The points are the four corners of the grid and two interior grid points, the one whose input ramp is nearest its rise_transition and the one nearest its fall_transition, by |ln(ramp / transition)|. There the edge run's cap passes from the ramp to the output edge. A tie keeps the first point in slew and load order, and the second pick passes over the first.
+After the arcs of a pin are refined, every side state of the pin is run again at six points of the largest grid that it was refined on, or of the twin's grid for a state that was only confirmed. The reference follows the same rule with a quarter of the fine step, the cap and the breakpoint spacing, and with reltol ten times tighter (1e-5 in its settling runs, 1e-6 in its edge runs). It runs its own settling runs, so it shares no value with the run that it checks. At the a21oi point of the stimulus it gives -12.63 ps against -12.65 ps from a run with a sixty-fourth of the table's cap (``test_knee.cpp``). The points are the four corners of the grid and two interior grid points, the one whose input ramp is nearest its rise_transition and the one nearest its fall_transition, by |ln(ramp / transition)|. There the edge run passes from breakpoints along the ramp to the fine step throughout. A tie keeps the first point in slew and load order, and the second pick passes over the first.
 
-Each of cell_rise, cell_fall, rise_transition and fall_transition must lie within 0.5% of the reference or 0.2 ps, whichever is larger. The values go to ``build/frag/CORNER/CELL.convergence.csv``, and ``make convergence``, which ``make check`` runs, reads every cell's file at every corner with ``smchar convergence``. It prints the worst value of each cell and corner and fails on any value past its bound, on a missing or garbled file and on a file without a point. A cell and corner with a value past the bound is a listed miss, and does not fail the check, when ``signoff/pending`` holds a row ``miss:convergence:CELL/CORNER`` for it. Such a row fails the check when its cell and corner stay within the bound or were not judged, because it must then be removed.
+Each of cell_rise, cell_fall, rise_transition and fall_transition must lie within 0.5% of the reference or 0.2 ps, whichever is larger. The values go to ``build/frag/CORNER/CELL.convergence.csv``, and ``make convergence``, which ``make check`` runs, reads every cell's file at every corner with ``smchar convergence``. It prints the worst value of each cell and corner and fails on any value past its bound, on a missing or garbled file and on a file without a point. A table value that lies past the specification's bound against its reference, 5% of it or 2 ps, whichever is larger, leaves its cell out at that corner. ``smchar run`` writes no fragment Liberty for it and names the worst such value, its reference and the bound as the cell's reason, like a table that misses refinement, and the cell must stand in ``signoff/pending`` by name with that figure. The check fails on a written cell with such a value. A cell and corner with a value past the check's bound and within the specification's is a listed miss, and does not fail the check, when ``signoff/pending`` holds a row ``miss:convergence:CELL/CORNER`` for it. Such a row fails the check when its cell and corner stay within the bound, when a value of it lies past the specification's bound, or when it was not judged, because it must then be removed. The rule is judged at the check's six points of each state and not at the other points of the tables.
 
 Three-state check
 ~~~~~~~~~~~~~~~~~
 
 ``smchar tristate-check`` simulates the tables of every three-state output of the written libraries a second time, with its own deck (``decks/tristate_check.sp``) and its own code (``src/check/tristate_check.cpp``), which shares no stimulus code with the characteriser. A three-state output is a pin with a ``three_state`` attribute. Its combinational and three_state_enable groups are judged by cell_rise, cell_fall, rise_transition and fall_transition, and its three_state_disable groups by cell_rise (from 0) and cell_fall (from 1).
 
-Each table is run at twelve points that no grid holds: the centres of the grid cells in the first, middle and last interval of each axis, and three points at one third of one interval and two thirds of the other, the last of them in the last interval of both axes. Each edge is run from the DC state of its first input level, with the input ramped straight over the slew's full swing and the output loaded with the index less the output's own capacitance as the library states it. A coarse run under ngspice's truncation-error control places the output edge (10% to 90% of the supply, or 10% to 20% for a disable edge) and gives the output's level at the stop. The measured run then caps the step at a twentieth of the faster of input ramp and output edge and ends soon after the edge. The edges of one related pin share decks of up to 16 edges, set by ``alter`` before each, because loading the models costs several seconds of CPU a process. The pull of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`` holds the output at the far rail until half of the 1 ps lead for an enable edge, and is connected over the 0.1 ps before the input ramp for a disable edge. A disable delay runs from the enable pin's threshold crossing to the output leaving its driven level by 10% of the supply. An arc of several side states takes the largest value of each table over them.
+Each table is run at twelve points that no grid holds: the centres of the grid cells in the first, middle and last interval of each axis, and three points at one third of one interval and two thirds of the other, the last of them in the last interval of both axes. Each edge is run from the DC state of its first input level, with the input ramped straight over the slew's full swing and the output loaded with the index less the output's own capacitance as the library states it. A coarse run under ngspice's truncation-error control places the output edge (10% to 90% of the supply, or 10% to 20% for a disable edge) and gives the output's level at the stop. The measured run then caps the step at a twentieth of the faster of input ramp and output edge and ends soon after the edge. This check keeps that rule and ngspice's own truncation-error settings, and does not share the step rule of the characteriser. The edges of one related pin share decks of up to 16 edges, set by ``alter`` before each, because loading the models costs several seconds of CPU a process. The pull of ``pull_kohm`` in ``[deck]`` of ``cells/library.toml`` holds the output at the far rail until half of the 1 ps lead for an enable edge, and is connected over the 0.1 ps before the input ramp for a disable edge. A disable delay runs from the enable pin's threshold crossing to the output leaving its driven level by 10% of the supply. An arc of several side states takes the largest value of each table over them.
 
 A value passes within 5% of the simulated value or 2 ps, whichever is larger. The check fails on a value past the bound, on a three-state output without a three_state_disable group, on a missing, garbled or misshapen table, on a library of another corner, on an external load at or below zero, on an output that does not start within 1% of the supply of its first rail or end within 1% of its last (the pull rail after a disable edge), and on any failed ngspice run. Each row of ``build/tristate/CORNER.csv`` holds cell, corner, arc, table, slew, index, external load, the table's and the simulated value, the error and the bound, in ns and pF, and the summary prints the worst error over its bound of each cell, corner and arc.
 
@@ -381,9 +404,9 @@ Grid refinement
 
 The twin's grid is kept, and points are added where bilinear interpolation between them misses. After the grid is simulated, the centre of every grid cell is simulated as well and compared with the bilinear value of its four corners (their mean) in all four tables. The bound at a centre is half the arc bound, 2.5% of the simulated value or 1 ps, whichever is larger.
 
-For each grid cell that misses, the midpoints of its four edges are simulated and compared with linear interpolation along their edges, under the same bound. Where the edge midpoints of exactly one axis miss, that axis is split at the cell's midpoint. Where the edges of both axes miss, or of neither, the edges do not account for the miss alone, and both axes are split. Splitting one axis in those cases, as the first plan did, left a twisted cell near the zero crossing of cell_fall at large slews and small loads missing after four passes, because its load axis was split three times while the error lay along slew. In the first full ``make lib`` with that rule, sm_inv_2 at ff_n40C_1v95 missed by 1.15 ps against a bound of 1 ps, and five of the twelve cell and corner pairs were left out. With the rule above the same run leaves none out. The new index value applies to the whole table, so the new row or column is simulated across every load or slew. This is repeated until a pass inserts nothing, for at most four passes, so the last pass only checks the centres of the final grid. No point is simulated twice.
+For each grid cell that misses, the midpoints of its four edges are simulated and compared with linear interpolation along their edges, under the same bound. Where the edge midpoints of exactly one axis miss, that axis is split at the cell's midpoint. Where the edges of both axes miss, or of neither, the edges do not account for the miss alone, and both axes are split. Splitting one axis in those cases, as the first plan did, left a twisted cell near the zero crossing of cell_fall at large slews and small loads missing after four passes, because its load axis was split three times while the error lay along slew. In the first full ``make lib`` with that rule, sm_inv_2 at ff_n40C_1v95 missed by 1.15 ps against a bound of 1 ps, and five of the twelve cell and corner pairs were left out. With the rule above the same run leaves none out. The new index value applies to the whole table, so the new row or column is simulated across every load or slew. This is repeated until a pass inserts nothing, for at most six passes, so the last pass only checks the centres of the final grid. No point is simulated twice.
 
-The centre error of the final grid that is largest against its bound is written to the fragment's CSV as the refinement residual. A table that still misses after the fourth pass leaves its cell out of the library. Its reason and error stand in the fragment's CSV and on the output of ``smchar``, and the cell must be listed in ``signoff/pending`` by name with that error.
+The centre error of the final grid that is largest against its bound is written to the fragment's CSV as the refinement residual. A table that still misses after the sixth pass leaves its cell out of the library. Its reason and error stand in the fragment's CSV and on the output of ``smchar``, and the cell must be listed in ``signoff/pending`` by name with that error.
 
 Pin capacitance
 ---------------
@@ -417,7 +440,7 @@ The pool runs the decks of one cell and corner in parallel, with as many workers
 
 Each worker owns a run folder ``wN`` under the run root. Before every job the pool copies the kit's ngspice initialisation (``$PDK_ROOT/sky130A/libs.tech/ngspice/spinit``, or the file given by ``--spiceinit``) into it as ``.spiceinit``, because the kit's device models assume its ``set ngbehavior=hsa``, and then runs ``ngspice -b`` there on the deck, behind the launcher prefix when one is given. A batch system can therefore run the same jobs with a prefix such as ``srun -n1 -c1`` and a cache folder on a shared file system. Only a local stand-in launcher is tested. Jobs start longest first, by the estimated time points of their decks, and the results are returned in their original order.
 
-There are no time-outs and no retries, and every limit is a count, such as the four refinement passes. A job fails in any of these cases:
+There are no time-outs and no retries, and every limit is a count, such as the six refinement passes. A job fails in any of these cases:
 
 * the ngspice initialisation file is missing or is not in the run folder after the copy,
 * ngspice exits with a status other than zero,
@@ -445,40 +468,48 @@ Each deck reads the same model files, so a file's digest and the list of files i
 Run time
 --------
 
-``make bench`` at commit 59deef0 characterised the twelve cells (the six of ``sm_cells`` and their twins) at the three corners from a cold cache and again from a warm one, with six job slots under ``taskset -c 2-7``. The ngspice CPU below is that of the tables, pin capacitances and output capacitances. The convergence reference took 613.5 s more in the cold run.
+``make bench`` characterised the twelve cells (the six of ``sm_cells`` and their twins) at the three corners from a cold cache and again from a warm one, with six job slots under ``taskset -c 2-7``, on the sources of commit COMMIT_RULE and, for comparison, at commit 59deef0 under the first build's step rule. The ngspice CPU below is that of the tables, pin capacitances and output capacitances, and the convergence reference is counted apart.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 12 12 12 14 14 14
+   :widths: 16 10 10 12 14 14 12 12
 
    * - Run
      - Decks
      - Points
-     - Side states
      - Wall
      - CPU of the run
      - ngspice CPU
-     - ngspice CPU a point
-   * - cold
+     - A point
+     - Reference
+   * - cold, COMMIT_RULE
+     - 649
+     - 40136
+     - 736.7 s
+     - 4156.3 s
+     - 3948.0 s
+     - 0.098 s
+     - 175.8 s
+   * - warm, COMMIT_RULE
+     - 649 cached
+     - 40136
+     - 11.3 s
+     - 28.8 s
+     - 0
+     -
+     - 0
+   * - cold, 59deef0
      - 716
      - 39734
-     - 108
      - 874.0 s
      - 4963.7 s
      - 4313.7 s
      - 0.109 s
-   * - warm
-     - 716 cached
-     - 39734
-     - 108
-     - 3.8 s
-     - 18.5 s
-     - 0
-     -
+     - 613.5 s
 
-.. list-table:: ngspice CPU of the cold run by cell
+.. list-table:: ngspice CPU of the cold runs by cell, COMMIT_RULE against 59deef0
    :header-rows: 1
-   :widths: 28 14 14 14 30
+   :widths: 22 18 18 18 24
 
    * - Cell
      - tt_025C_1v80
@@ -486,69 +517,67 @@ Run time
      - ff_n40C_1v95
      - CPU a point
    * - sm_inv_2
-     - 18.0 s
-     - 43.7 s
-     - 22.4 s
-     - 0.028 to 0.034 s
+     - 22.1 s (18.0 s)
+     - 33.0 s (43.7 s)
+     - 26.1 s (22.4 s)
+     - 0.028 to 0.036 s
    * - inv_2
-     - 25.6 s
-     - 55.6 s
-     - 32.4 s
-     - 0.044 to 0.045 s
+     - 27.3 s (25.6 s)
+     - 42.7 s (55.6 s)
+     - 33.8 s (32.4 s)
+     - 0.036 to 0.048 s
    * - sm_nand2_1
-     - 43.4 s
-     - 84.2 s
-     - 48.4 s
-     - 0.042 to 0.048 s
+     - 56.1 s (43.4 s)
+     - 72.8 s (84.2 s)
+     - 51.6 s (48.4 s)
+     - 0.040 to 0.056 s
    * - nand2_1
-     - 38.1 s
-     - 55.9 s
-     - 41.9 s
-     - 0.036 to 0.046 s
+     - 48.7 s (38.1 s)
+     - 44.6 s (55.9 s)
+     - 51.6 s (41.9 s)
+     - 0.037 to 0.059 s
    * - sm_a21oi_1
-     - 84.9 s
-     - 127.5 s
-     - 108.5 s
-     - 0.051 to 0.059 s
+     - 113.5 s (84.9 s)
+     - 116.8 s (127.5 s)
+     - 141.0 s (108.5 s)
+     - 0.054 to 0.075 s
    * - a21oi_1
-     - 88.0 s
-     - 150.5 s
-     - 103.3 s
-     - 0.050 to 0.057 s
+     - 102.4 s (88.0 s)
+     - 155.4 s (150.5 s)
+     - 130.2 s (103.3 s)
+     - 0.055 to 0.067 s
    * - sm_mux2_1
-     - 125.9 s
-     - 190.0 s
-     - 146.7 s
-     - 0.140 to 0.163 s
+     - 143.9 s (125.9 s)
+     - 143.1 s (190.0 s)
+     - 153.3 s (146.7 s)
+     - 0.124 to 0.162 s
    * - mux2_1
-     - 147.2 s
-     - 194.3 s
-     - 198.7 s
-     - 0.142 to 0.164 s
+     - 134.7 s (147.2 s)
+     - 145.7 s (194.3 s)
+     - 190.3 s (198.7 s)
+     - 0.123 to 0.136 s
    * - sm_buf_8
-     - 117.7 s
-     - 78.6 s
-     - 282.7 s
-     - 0.245 to 0.292 s
+     - 90.3 s (117.7 s)
+     - 46.5 s (78.6 s)
+     - 192.7 s (282.7 s)
+     - 0.147 to 0.223 s
    * - buf_8
-     - 192.9 s
-     - 90.9 s
-     - 285.9 s
-     - 0.319 to 0.399 s
+     - 106.3 s (192.9 s)
+     - 55.7 s (90.9 s)
+     - 191.9 s (285.9 s)
+     - 0.195 to 0.233 s
    * - sm_tbuf_4
-     - 145.1 s
-     - 215.2 s (left out)
-     - 181.4 s
-     - 0.169 to 0.184 s
+     - 164.8 s (145.1 s)
+     - 253.1 s (215.2 s, left out)
+     - 212.5 s (181.4 s)
+     - 0.166 to 0.203 s
    * - ebufn_4
-     - 129.2 s
-     - 285.1 s
-     - 134.1 s
-     - 0.242 to 0.243 s
+     - 106.8 s (129.2 s)
+     - 227.0 s (285.1 s)
+     - 119.9 s (134.1 s)
+     - 0.193 to 0.225 s
 
-The x8 cells cost six to ten times as much a point as the inverters. Their loads reach 5 pF, and at the fastest slew the edge run's step follows a ramp of 16.7 ps across an output edge of some 10 ns. They need fewer points than the other cells, because their single arc refines to 12 by 11 up to 21 by 17. The three-state cells cost about four times as much a point as the inverters, over three arcs. The eight cells built earlier took 2,175 s here against 2,192 s at commit c9aeb0f.
-
-The whole of ``.ci/run`` on a clean clone of commit 9625840 with an empty HOME under ``taskset -c 0,1`` (packages, build, characterisation of the twelve cells, tests, convergence check, three-state check, pull gate, Yosys mapping and sign-off) took 2,845.6 s of wall (47 min 26 s), with 4,331.6 s of ngspice CPU for the tables and 604.9 s for the convergence reference. That is past the 45 minutes that ``make check`` may take on two cores, and it stands in ``signoff/pending`` as ``miss:budget:characterisation``. Its libraries are byte for byte those of ``make lib`` with eight slots, and those of commit 7c946f2, whose disable guard runs once for each state.
+The step rule cut the tables' ngspice CPU by 8.5% and the reference's by 71%. The x8 cells lost 23% to 45% of theirs, because a fast ramp into a pF load no longer holds the ramp's step across an output edge of nanoseconds, and a slow ramp into a light load no longer holds a fast output edge's step across the ramp. The inverters, NANDs and AOIs gained up to 34% at tt and ff, because the edge run's truncation-error control now limits the step on their small nodes, where the first build took the cap alone. The x8 cells still cost five to six times as much a point as the inverters, and three times as much a time point.
 
 The projection of ``make bench`` takes one side state of each twin at ss on its kit grid and the grid's centres, ebufn_4 with Z as a plain output.
 
@@ -561,34 +590,63 @@ The projection of ``make bench`` takes one side state of each twin at ss on its 
      - Time points a point
      - CPU a time point
    * - inv_2
-     - 0.062 s
-     - 830
-     - 0.075 ms
+     - 0.044 s
+     - 553
+     - 0.079 ms
    * - nand2_1
-     - 0.060 s
-     - 894
-     - 0.068 ms
+     - 0.050 s
+     - 595
+     - 0.083 ms
    * - a21oi_1
-     - 0.071 s
-     - 816
-     - 0.087 ms
+     - 0.058 s
+     - 600
+     - 0.097 ms
    * - mux2_1
-     - 0.163 s
-     - 1119
-     - 0.146 ms
+     - 0.110 s
+     - 741
+     - 0.149 ms
    * - buf_8
-     - 0.345 s
-     - 1448
-     - 0.238 ms
+     - 0.184 s
+     - 778
+     - 0.237 ms
    * - ebufn_4
-     - 0.239 s
-     - 963
-     - 0.248 ms
+     - 0.175 s
+     - 769
+     - 0.227 ms
 
-The twelve cells are taken as measured. The macro is taken as 10 side states of the cells' points a side state at each corner (284 at tt, 435 at ss, 385 at ff), a point costing one point of each of its six cells' probes scaled by the ratio of a refined point of the inverters and NANDs to their probe point at that corner (0.62 to 0.72). The projection comes to 6,970 s for the macro, and with the twelve cells' 4,314 s to 11,284 s at three corners, against 5,400 s of CPU that two cores give in 45 minutes. The macro's figure is an estimate, because its netlist is not built.
+The twelve cells are taken as measured. The macro is taken as 10 side states of the cells' points a side state at each corner (283 at tt, 444 at ss, 388 at ff), a point costing one point of each of its six cells' probes scaled by the ratio of a refined point of the inverters and NANDs to their probe point at that corner (0.77 to 1.10). The projection comes to 6,255 s for the macro, and with the twelve cells' 3,948 s to 10,203 s at three corners, against 5,400 s of CPU that two cores give in 45 minutes. The macro's figure is an estimate, because its netlist is not built. At commit 59deef0 the same projection gave 6,970 s and 11,284 s.
+
+CI_RUN_PARAGRAPH
 
 Results
 -------
+
+The step rule of the edge run (see Stimulus) was characterised in ``make check`` at commit COMMIT_RULE with eight job slots, from the cache of its ``make bench``. Every cell is written at every corner. sm_inv_2 at ss_100C_1v60 meets refinement after four passes with a residual of 0.99 of its bound (cell_fall at slew 2.984 ns and 2.41 fF, 34.71 ps against 33.72 ps bilinear), and sm_tbuf_4 at ss after five, with 0.97 of the bound in cell_fall of its enable arc (slew 4.395 ns, index 10.7 fF, -22.53 ps). One table of 87 took a fifth pass and none a sixth. The convergence check judged 2,520 values and found none past its bound. The worst is cell_fall of B to Y of nand2_1 at ss (slew 5 ns, 0.5 fF, 20.87 ps against 20.99 ps), at 0.60 of the bound. At the a21oi point of the stimulus the table holds -12.59 ps against -12.64 ps from a run with a sixteenth of the cap, where the first build wrote -10.17 ps.
+
+.. list-table:: signoff in that build, against commit 78a4abe
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Figure
+     - COMMIT_RULE
+     - 78a4abe
+   * - Verdict
+     - OPEN, 4 passed, open: liberty, arcs
+     - OPEN, 4 passed, open: liberty, arcs
+   * - liberty items
+     - 132 of 135, the three misses the macro
+     - 126 of 131
+   * - arcs items
+     - 648 of 720, the 72 misses tables of Z under ``tool:`` rows
+     - 631 of 693
+   * - Kit median, tt, ss, ff
+     - 10.27%, 18.31%, 12.33%
+     - 10.23%, 18.19%, 12.16%
+   * - Worst arcs item outside the three-state outputs
+     - BEFORE_WORST_NEW
+     - BEFORE_WORST_OLD
+
+The worst arcs item is taken as the largest difference between table and ngspice over the bound of 5% or 2 ps, for a delay against the slowest state and for a slew against the nearest end of the range of the states' slews, as signoff judges them. The three-state check judged 216 values at each corner and found none past its bound, the worst at 0.50 of it (sm_tbuf_4 A to Z cell_rise at ff). Yosys maps the comparator with every written library at every corner, sm_cells at ss_100C_1v60 among them.
 
 The figures below come from ``signoff run signoff/sampledmacro.toml`` in ``make check`` at commit 7b55995 with eight job slots. OpenSTA reads each library with no complaint and Yosys reads it, the logic of every cell agrees with its transistors at every corner, and all 549 items of signoff's arcs check pass (496 delay and slew items at grid points and between them, and the pin capacitances). The senses of every arc fit the function. sm_inv_2 at ss_100C_1v60 is left out, because its A to Y cell_fall misses the refinement bound by 1.0107 ps against 1 ps at one centre of its final grid (slew 2.984 ns, load 2.41 fF, 34.7 ps simulated), and it stands in ``signoff/pending``.
 
@@ -743,7 +801,7 @@ The residuals of the three-state cells are given for the data arc, the enable ar
 
 The twin ebufn_4 is faster than the kit at its first load index. Its A to Z cell_rise there is 62.2 ps against the kit's 93.1 ps at tt, 94.3 ps against 173.6 ps at ss and 45.2 ps against 62.7 ps at ff, and its enable cell_rise 34.0 ps against 61.8 ps at tt. The kit's values at that index lie near the twin's with the whole index as external load (86.9 ps for the A to Z rise at tt in the design review's T4), so the kit's tables look as though its decks loaded Z with the index and its own capacitance besides. The first entries are read from ``build/lib/sm_twins__CORNER.lib`` and the kit's Liberty. The disable arcs of ebufn_4 lie 668.6%, 221.0% and 2298% from the kit's at the median at tt, ss and ff with the pull of 100 kΩ, and are left out (see Pull gate). The own cell's disable arcs are written, and the three-state check holds them to a second simulation.
 
-Z of sm_tbuf_4 takes 4.93 fF on its rising and 5.20 fF on its falling edge at tt with A low, and that of ebufn_4 5.11 fF and 5.38 fF, against the 5.204 fF that the kit states. With A high the twin's values are 6.31 fF and 6.01 fF (``capacitance_spread`` rows). sm_tbuf_4 at ss is left out, because cell_fall of its enable arc misses the refinement bound after four passes by 1.48 ps at slew 2.38 ns and index 6.17 fF, where the delay crosses zero.
+Z of sm_tbuf_4 takes 4.93 fF on its rising and 5.20 fF on its falling edge at tt with A low, and that of ebufn_4 5.11 fF and 5.38 fF, against the 5.204 fF that the kit states. With A high the twin's values are 6.31 fF and 6.01 fF (``capacitance_spread`` rows). With four refinement passes sm_tbuf_4 at ss was left out, because cell_fall of its enable arc missed the refinement bound by 1.48 ps at slew 2.38 ns and index 6.17 fF, where the delay crosses zero.
 
 Its first netlist had the enable devices next to Z. The stack node between them then held the rail while Z floated at the other, shared its charge with Z as the enable turned on, and gave rise_transition of the enable arc a jump that no refinement met (14.5% off at tt, 15.0% at ss after four passes). With the data devices next to Z the stack node follows Z while it floats, and the arc meets the bound at tt and ff.
 

@@ -171,8 +171,8 @@ The plan for the simulation set-up (the kit's ngspice init in every run folder, 
    * - T8
      - low
      - At ss inv_2, 10 ps and 0.705 pF, the falling edge alone takes 8,394 time points, 45% of the sample's edge-run points, because the ramp's cap holds over the whole slow output edge. Capping the edge run at a twentieth of the output edge and placing 20 collinear breakpoints along the ramp stayed within 0.26 of the convergence bound for inv_2 and 0.24 for nand2 with ten times fewer points. Dropping the ramp's cap altogether missed the bound (1.39 for nand2).
-     - Not adopted, because it changes the cap rule of the plan within the output edge. It is the next cut of the budget if the rule is changed.
-     - None yet.
+     - Adopted with the edge-run step rule below (K1), with breakpoints two fine steps apart along the ramp.
+     - ``a fast ramp into a heavy load is capped by the output edge after the ramp, and the ramp is split`` in ``tests/unit/char/test_char.cpp``, the convergence check and ``make bench``.
    * - T9
      - low
      - settle_kohm was not stated for the own cells in the plan. For the kit cells the bound is loose, with the output within 1.25e-5 of the swing at the settling stop against the 1e-2 allowed.
@@ -304,3 +304,49 @@ The plan for the three-state cells (arcs, pull, disable measurement, output capa
      - Every enable and disable deck of ``make lib``.
 
 Not run in the review: a control written as a time expression instead of a PWL source, the pull that signoff's own enable decks use, the dependence of an enable delay on the history of the stack node, the own cells, which did not exist yet, and the whole grid cost of buf_8.
+
+Edge-run step rule
+------------------
+
+The plan for the edge run's time step, the refinement limit and the rule that leaves out a value past the specification's bound was read against the requirements of its issue alone, with short ngspice runs of own cells and kit twins at all three corners. The script that backs the findings is ``tests/cases/review/step/step.py`` with ``run.sh``. Each figure names the set of ``step.py`` that made it, and ``run.sh`` runs every set but was not run end to end. The plan as it was read capped the edge run at a twentieth of the output transition throughout, with collinear breakpoints every twentieth of the ramp where the ramp is the faster, tightened the edge run's truncation-error control to reltol 1e-5, trtol 1 and chgtol 1e-16, and ran the edge run to the end of the ramp. In the table, r is the error over the convergence check's bound (delay and slew) against a run with a sixteenth of the cap at reltol 1e-6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - K1
+     - high
+     - The plan saved 12% of the edge runs' CPU over the 85 points of the kit grid at ss (sm_buf_8, sm_a21oi_1 and sm_inv_2 together, 29.1 s to 25.7 s, set ``cost``), not the tenfold of T8. The largest run fell from 15,032 to 1,586 points, but a slow ramp into a light load kept a twentieth of its fast output edge across the whole ramp of 8.3 ns, 1,400 to 2,230 points an edge at 5 ns and 0.5 fF (set ``settle``), and the 108 edges at the crossover points grew from 9,884 to 26,975 points (set ``kit_middle``). ``make lib`` of the plan as it was read, built but not committed, took 5,388.5 s of ngspice CPU for the tables against 4,313.7 s for the first build in ``make bench`` at commit 59deef0.
+     - The edge run resolves the faster of the ramp and the output edge to a twentieth of it and the slower to a twentieth of its own. Breakpoints two fine steps apart cover the ramp where it is the faster, and the output edge as the settling run placed it, widened by the settling run's step, where the ramp is more than ten times longer. In between, the fine step caps the whole run. The run stops after the input's delay threshold and the output's last slew crossing instead of at the end of the ramp. The first build of this rule stopped a tenth of a transition after the settling run's last crossing and failed a deck of sm_mux2_1 at ss (S to X rising at 5 ns and 0.5 fF, a 41 ps edge placed by a settling run of 190 ps steps), so the stop carries the settling step as well.
+     - ``make bench`` and the convergence check; the plan's unit tests in ``tests/unit/char/test_char.cpp``.
+   * - K2
+     - medium
+     - Six passes let a table with a jump grow far larger than four, because the centre error at a jump does not halve with a split. A diagonal jump split every pass reaches a 193 by 193 grid and 86,389 points for one side state against 5,461 with four passes (set ``passes``, counted, not simulated).
+     - Not adopted. The tables of this library are continuous by rule (an arc takes the largest value of each figure over its states), a table that still misses after six passes leaves its cell out, and the count is a limit by count. In the first ``make lib`` of the plan one table of 87 used a fifth pass (sm_tbuf_4 at ss, the enable arc whose cell_fall crosses zero) and none a sixth.
+     - The ``passes`` row of every table in the fragments' CSV, and ``make bench``.
+   * - K3
+     - low
+     - A finer run at reltol 1e-7 and chgtol 1e-18 stopped with a time step too small at 2 edges (kit a21oi_1 tt A1 at 10 ps and 74 fF, kit buf_8 ff at 79.4 ps and 167 fF, sets ``kit_fast`` and ``kit_middle``).
+     - The finer runs of the tests stay at reltol 1e-6 and chgtol 1e-16. At the a21oi point a sixteenth of the cap at reltol 1e-6 agrees with the run at reltol 1e-7 within 0.010 ps (set ``a21oi``).
+     - ``tests/cases/step/a21oi_ss_knee.sp``.
+   * - K4
+     - low
+     - The settling run's print step (176 ps at ss and 5 ns) is longer than fast output edges under slow ramps, and it reads them 1.12 to 1.74 times too long (sm_buf_8, sm_mux2_1 and sm_tbuf_4 at 5 ns and 0.5 fF, set ``settle``). The plan stayed within r 0.18 there.
+     - The window of breakpoints around a fast output edge is widened by the settling step on either side, and the stop by one settling step.
+     - The convergence check at the grid corners of slow ramps and light loads.
+   * - K5
+     - low
+     - No written value past the bound is judged only at the check's six points of each state. The first build's rule missed the check's bound at 7 of 9 points of sm_a21oi_1 at ss (A1=1 A2=0, slews 1.77 to 5 ns, loads 0.5 to 1.3 fF, set ``a21oi_scan``), up to 12.36 times, and the check saw only the grid corner. The plan's worst there was r 0.40.
+     - The manual states that the rule is judged at the check's points. The built test holds the a21oi point of the stimulus, a grid corner.
+     - ``test_knee.cpp`` and ``test_old_step_rule.sh`` under ``tests/unit/built/``.
+
+Also run in the review and found to hold: at the a21oi point the first build's rule was 2.48 ps off the finest run (r 12.41) and the plan 0.09 ps (r 0.45); the reference was within 0.022 ps of a run sixteen times finer, so it can decide that a value lies past 2 ps, also for a delay near zero; an option set in ``.control`` holds for the next run, and setting ngspice's own values before the settling run restores it exactly (73 points, as without the edge run before it); the plan stayed within r 0.45 at slow ramps into light loads, fast ramps into loads up to 5 pF, the crossover points and the a21oi scan; and no edge run stopped before its last crossing.
+
+The issue's candidate for the knee, breakpoints around each crossing that the settling run found, was measured on the a21oi point with the old truncation-error settings (``tests/cases/step/run.sh``, figures in ``result.txt`` beside it). Spaced by an eighth and a sixteenth of the time that the output took to move 10% of the swing there, they gave -12.32 ps and -12.41 ps against -12.64 ps, still past the check's 0.2 ps. Breakpoints every 5 ps from before the 80% crossing to the 50% crossing gave -12.65 ps, so the error is made over the whole approach to the crossing rather than at it. The truncation-error control with chgtol below the charge of the cell's nodes follows that approach wherever it lies (-12.56 ps with the cap of the first build).
+
+Not run in the review: the ff half of the a21oi scan, the own cells' fast ramps and most of their crossover points, three-state enable and disable arcs with the pull, the three-state check's deck and the pin-capacitance decks, refinement itself, and the rule that was built for K1, which ``make bench`` and the convergence check measure instead.

@@ -4,6 +4,6 @@ module sky130_fd_sc_hd__buf_8 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.0432566, 0.0686549);
+    (A => X) = (0.0432614, 0.0686669);
   endspecify
 endmodule

@@ -5,7 +5,7 @@ module sky130_fd_sc_hd__ebufn_4 (A, TE_B, Z);
   output Z;
   assign Z = (TE_B) ? 1'bz : (A);
   specify
-    (A => Z) = (0.0621881, 0.0948361);
-    (TE_B => Z) = (0.0340439, 0.0571414);
+    (A => Z) = (0.0622055, 0.0948606);
+    (TE_B => Z) = (0.0340676, 0.0571589);
   endspecify
 endmodule

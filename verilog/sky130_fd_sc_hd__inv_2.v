@@ -4,6 +4,6 @@ module sky130_fd_sc_hd__inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.015001, 0.0092797);
+    (A => Y) = (0.0150071, 0.00927944);
   endspecify
 endmodule

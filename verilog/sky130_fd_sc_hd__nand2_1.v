@@ -5,7 +5,7 @@ module sky130_fd_sc_hd__nand2_1 (A, B, Y);
   output Y;
   assign Y = ~A | ~B;
   specify
-    (A => Y) = (0.0197552, 0.0159628);
-    (B => Y) = (0.0282978, 0.0194984);
+    (A => Y) = (0.019766, 0.0159647);
+    (B => Y) = (0.0283271, 0.0195008);
   endspecify
 endmodule

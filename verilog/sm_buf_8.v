@@ -4,6 +4,6 @@ module sm_buf_8 (A, X);
   output X;
   assign X = A;
   specify
-    (A => X) = (0.0492368, 0.0818447);
+    (A => X) = (0.0492426, 0.0818636);
   endspecify
 endmodule

@@ -4,6 +4,6 @@ module sm_inv_2 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0145217, 0.00914658);
+    (A => Y) = (0.0145263, 0.00914646);
   endspecify
 endmodule

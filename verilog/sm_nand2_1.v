@@ -5,7 +5,7 @@ module sm_nand2_1 (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.0218238, 0.0130864);
-    (B => Y) = (0.0345758, 0.0165138);
+    (A => Y) = (0.0218404, 0.0130867);
+    (B => Y) = (0.0346022, 0.0165128);
   endspecify
 endmodule

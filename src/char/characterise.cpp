@@ -224,6 +224,7 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
 
   std::vector<pool::Job> jobs;
   std::vector<std::pair<std::size_t, std::vector<Point>>> plan;
+  std::vector<std::vector<std::array<SettleRun, 2>>> plan_runs;
   for (std::size_t position = 0; position < requests.size(); ++position) {
     const auto &[state, points] = requests[position];
     const auto &arc = *context.arc;
@@ -246,6 +247,7 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
     for (std::size_t group = 0; group < groups.size(); ++group) {
       std::string body;
       std::vector<Point> block;
+      std::vector<std::array<SettleRun, 2>> block_runs;
       double cost = 0;
       for (auto index : groups[group]) {
         auto [slew, load] = points[index];
@@ -255,19 +257,20 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
           const auto &pair = arc.states[state];
           ThreeStateEdge falling{runs[index][0], false, disable, side_levels(disable ? pair.others_high : pair.others, setup.vdd)};
           ThreeStateEdge rising{runs[index][1], true, disable, side_levels(disable ? pair.others : pair.others_high, setup.vdd)};
-          body += three_state_point(point, falling, rising, arc.related_rises, share, context.thresholds, setup.vdd,
-                                    nodes_of(context, state));
+          body += three_state_point(point, falling, rising, arc.related_rises, share, reltol, context.thresholds,
+                                    setup.vdd, nodes_of(context, state));
         } else {
-          body += arc_point(point, runs[index][0], runs[index][1], share, context.thresholds, setup.vdd,
+          body += arc_point(point, runs[index][0], runs[index][1], share, reltol, context.thresholds, setup.vdd,
                             nodes_of(context, state));
         }
         block.push_back(points[index]);
+        block_runs.push_back(runs[index]);
         cost += costs[index];
       }
       auto job = arc_job(context, state, tag, tag + "_b" + std::to_string(group), reltol, body,
                          static_cast<int>(block.size()), cost);
       for (const auto *prefix : {"rise", "fall"})
-        for (const auto *key : {"_transition", "_last", "_edge", "_end", "_cap", "_stop"})
+        for (const auto *key : {"_transition", "_last", "_edge", "_end", "_cap", "_stop", "_breakpoints", "_from"})
           job.expect.keys.push_back(prefix + std::string(key));
       job.expect.keys.insert(job.expect.keys.end(), {"cell_rise", "cell_fall", "steps_a", "steps_b"});
       job.expect.positive_keys = {"rise_transition", "fall_transition", "rise_last", "fall_last",
@@ -275,6 +278,7 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
       job.expect.ranges = settled_ranges(setup.vdd);
       jobs.push_back(job);
       plan.emplace_back(position, block);
+      plan_runs.push_back(block_runs);
     }
   }
 
@@ -287,16 +291,17 @@ std::vector<std::map<Point, Values>> measure(ArcContext &context, const std::vec
     for (std::size_t k = 0; k < block.size(); ++k) {
       const auto &line = results[j].points[k];
       auto where = "deck " + jobs[j].name + " point " + std::to_string(k);
+      const auto &[edge_a, edge_b] = plan_runs[j][k];
+      const auto &thresholds = context.thresholds;
       if (context.arc->type != arcs::TimingType::Combinational) {
         bool rises = context.arc->related_rises;
-        double ramp = (rises ? ramp_rise(context.thresholds, block[k].first) : ramp_fall(context.thresholds, block[k].first)) * 1e-9;
-        check_plan(line, "fall", ramp, share, where);
-        check_plan(line, "rise", ramp, share, where);
+        check_plan(line, "fall", edge_a.ramp, edge_a.step, share, input_share(thresholds, rises), where);
+        check_plan(line, "rise", edge_b.ramp, edge_b.step, share, input_share(thresholds, rises), where);
         out[position][block[k]] = point_values(line, context.thresholds.derate);
         continue;
       }
-      check_plan(line, follows ? "fall" : "rise", ramp_fall(context.thresholds, block[k].first) * 1e-9, share, where);
-      check_plan(line, follows ? "rise" : "fall", ramp_rise(context.thresholds, block[k].first) * 1e-9, share, where);
+      check_plan(line, follows ? "fall" : "rise", edge_a.ramp, edge_a.step, share, input_share(thresholds, false), where);
+      check_plan(line, follows ? "rise" : "fall", edge_b.ramp, edge_b.step, share, input_share(thresholds, true), where);
       out[position][block[k]] = point_values(line, context.thresholds.derate);
     }
   }
@@ -434,20 +439,29 @@ std::size_t first_greatest(const std::vector<double> &values) {
   return best;
 }
 
-void check_plan(const measure::PointValues &line, const std::string &prefix, double ramp, double share,
-                const std::string &where) {
+void check_plan(const measure::PointValues &line, const std::string &prefix, double ramp, double settle_step,
+                double share, double input_share, const std::string &where) {
   auto value_of = [&](const std::string &key) {
     auto found = line.find(prefix + key);
     if (found == line.end()) throw std::runtime_error(where + ": no " + prefix + key);
     return found->second;
   };
-  auto expected = plan_edge(ramp, {value_of("_last"), value_of("_edge")}, share);
-  for (const auto &[key, value] : {std::pair<std::string, double>{"_cap", expected.cap}, {"_stop", expected.stop}}) {
+  auto expected = plan_edge(ramp, {value_of("_last"), value_of("_edge"), settle_step}, share, input_share);
+  std::vector<std::pair<std::string, double>> times = {{"_cap", expected.cap}, {"_stop", expected.stop}};
+  if (expected.breakpoints) times.emplace_back("_from", expected.from);
+  for (const auto &[key, value] : times) {
     double printed = value_of(key);
     if (std::abs(printed - value) > kPlanAgreement * std::abs(value))
       throw std::runtime_error(where + ": the deck's " + prefix + key + " " + format_number(printed) +
                                " is not the plan's " + format_number(value));
   }
+
+  // a count that the printed digits put at a whole number may round either way
+  double count = value_of("_breakpoints");
+  bool counted = ramp > kSlowRamp * value_of("_edge");
+  if (std::abs(count - expected.breakpoints) > (counted ? 1 : 0))
+    throw std::runtime_error(where + ": the deck set " + format_number(count) + " breakpoints, the plan " +
+                             std::to_string(expected.breakpoints));
 }
 
 std::vector<std::vector<std::size_t>> pack_points(const std::vector<double> &costs, std::size_t slots,
@@ -836,6 +850,14 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
          "larger output slew at the largest input slew reaches " +
              format_number(setup.conventions.default_max_transition) + " ns"});
     outcome.model.outputs.push_back(pin);
+  }
+
+  // a table value that its reference puts past the specification's bound is not written
+  auto past = judge_specification(outcome.convergence_rows);
+  if (past.count) {
+    outcome.written = false;
+    outcome.omitted_reason = specification_reason(past);
+    return outcome;
   }
 
   // pin capacitance, at the side state of each pin's slowest arc; a disable arc leaves the output floating

@@ -99,11 +99,11 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
 // lists its indices in rising order
 std::vector<std::vector<std::size_t>> pack_points(const std::vector<double> &costs, std::size_t slots, double least);
 
-// the edge-run plan that a deck printed for one output edge (keys PREFIX_last, _edge, _cap and
-// _stop), against plan_edge on the settling values it printed; throws naming where on a difference
-// beyond the printed digits or on a missing key
-void check_plan(const measure::PointValues &line, const std::string &prefix, double ramp, double share,
-                const std::string &where);
+// the edge-run plan that a deck printed for one output edge (keys PREFIX_last, _edge, _cap, _stop,
+// _breakpoints and _from), against plan_edge on the settling values it printed and the settling run's
+// step; throws naming where on a difference beyond the printed digits or on a missing key
+void check_plan(const measure::PointValues &line, const std::string &prefix, double ramp, double settle_step,
+                double share, double input_share, const std::string &where);
 
 // one side state of one arc at given points, with the tables' settings or the convergence
 // reference's; no points means the twin's grid and the centres of its cells

@@ -17,6 +17,8 @@ namespace {
 
 constexpr double kRelativeBound = 0.005;
 constexpr double kAbsoluteBound = 0.0002;  // ns
+constexpr double kSpecificationRelative = 0.05;
+constexpr double kSpecificationAbsolute = 0.002;  // ns
 constexpr std::size_t kFields = 10;
 
 // index of the interior point whose slew is nearest the figure, skipping one index
@@ -87,6 +89,37 @@ std::vector<Point> convergence_points(const table::Grid &grid,
 
 double convergence_bound(double reference) { return std::max(kRelativeBound * std::abs(reference), kAbsoluteBound); }
 
+double specification_bound(double reference) {
+  return std::max(kSpecificationRelative * std::abs(reference), kSpecificationAbsolute);
+}
+
+SpecificationVerdict judge_specification(const std::vector<ConvergenceRow> &rows) {
+  SpecificationVerdict verdict;
+  for (const auto &row : rows) {
+    if (!std::isfinite(row.value) || !std::isfinite(row.reference))
+      throw ConvergenceError(row.cell + " at " + row.corner + ": " + row.figure + " of " + row.related_pin + " to " +
+                             row.output + " at slew " + format_number(row.slew) + " load " + format_number(row.load) +
+                             " has no finite value or reference");
+    double ratio = std::abs(row.value - row.reference) / specification_bound(row.reference);
+    if (!(ratio > 1.0)) continue;
+    if (verdict.count == 0 || ratio > verdict.worst_ratio) {
+      verdict.worst = row;
+      verdict.worst_ratio = ratio;
+    }
+    ++verdict.count;
+  }
+  return verdict;
+}
+
+std::string specification_reason(const SpecificationVerdict &verdict) {
+  const auto &row = verdict.worst;
+  return row.figure + " of " + row.related_pin + " to " + row.output + " (" + row.state + ") at slew " +
+         format_number(row.slew) + " ns load " + format_number(row.load) + " pF is " + format_number(row.value * 1e3) +
+         " ps against " + format_number(row.reference * 1e3) + " ps in the convergence reference, past the bound of " +
+         format_number(specification_bound(row.reference) * 1e3) + " ps (" + std::to_string(verdict.count) +
+         " values past it)";
+}
+
 std::string convergence_header() { return "cell,corner,output,related_pin,state,slew,load,figure,value,reference"; }
 
 std::string convergence_line(const ConvergenceRow &row) {
@@ -140,6 +173,7 @@ std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_converge
     }
     ++verdict.rows;
     if (ratio > 1.0) ++verdict.misses;
+    if (std::abs(row.value - row.reference) > specification_bound(row.reference)) ++verdict.past_specification;
   }
   return verdicts;
 }
@@ -177,16 +211,23 @@ std::vector<std::string> convergence_failures(
     const std::map<std::pair<std::string, std::string>, ConvergenceVerdict> &verdicts,
     const std::map<std::pair<std::string, std::string>, std::string> &listed) {
   std::vector<std::string> failures;
-  for (const auto &[key, verdict] : verdicts)
-    if (verdict.misses && !listed.count(key))
-      failures.push_back(key.first + " at " + key.second + ": " + std::to_string(verdict.misses) +
-                         " values past the bound, and no row lists them");
+  for (const auto &[key, verdict] : verdicts) {
+    auto where = key.first + " at " + key.second + ": ";
+    if (verdict.past_specification && verdict.written)
+      failures.push_back(where + std::to_string(verdict.past_specification) +
+                         " values past the specification's bound, and the cell was written");
+    else if (verdict.misses && !verdict.past_specification && !listed.count(key))
+      failures.push_back(where + std::to_string(verdict.misses) + " values past the bound, and no row lists them");
+  }
   for (const auto &[key, reason] : listed) {
     auto found = verdicts.find(key);
+    auto where = key.first + " at " + key.second + ": ";
     if (found == verdicts.end())
-      failures.push_back(key.first + " at " + key.second + ": listed as a miss but not judged");
+      failures.push_back(where + "listed as a miss but not judged");
+    else if (found->second.past_specification)
+      failures.push_back(where + "listed as a miss but past the specification's bound, which leaves the cell out");
     else if (!found->second.misses)
-      failures.push_back(key.first + " at " + key.second + ": listed as a miss but within the bound; the row must go");
+      failures.push_back(where + "listed as a miss but within the bound; the row must go");
   }
   return failures;
 }

@@ -36,6 +36,22 @@ struct ConvergenceRow {
 // the larger of 0.5% of the reference and 0.2 ps, in ns
 double convergence_bound(double reference);
 
+// the specification's bound on a written value, the larger of 5% of the reference and 2 ps, in ns
+double specification_bound(double reference);
+
+// A value past the specification's bound against its reference leaves its cell out at that corner.
+// count is the number of such rows and worst the one furthest past its bound, the first on a tie;
+// a value or reference that is not finite throws naming the row.
+struct SpecificationVerdict {
+  int count = 0;
+  ConvergenceRow worst;
+  double worst_ratio = 0;
+};
+SpecificationVerdict judge_specification(const std::vector<ConvergenceRow> &rows);
+
+// the reason a cell is left out, naming the worst row, its error and the bound
+std::string specification_reason(const SpecificationVerdict &verdict);
+
 std::string convergence_header();
 std::string convergence_line(const ConvergenceRow &row);
 
@@ -48,6 +64,8 @@ struct ConvergenceVerdict {
   double worst_ratio = 0;
   int rows = 0;
   int misses = 0;           // rows whose error exceeds the bound
+  int past_specification = 0;  // rows whose error exceeds the specification's bound as well
+  bool written = true;      // whether the cell was written at that corner
 };
 
 // per cell and corner
@@ -63,8 +81,9 @@ std::map<std::pair<std::string, std::string>, std::string> listed_convergence_mi
 std::map<std::pair<std::string, std::string>, std::string> listed_rows(const std::string &pending_path,
                                                                        const std::string &prefix);
 
-// what fails the check: a cell and corner with a value past the bound that no row lists, and a
-// row whose cell and corner has none, or whose cell and corner was not judged
+// what fails the check: a cell and corner with a value past the bound and within the
+// specification's that no row lists; a row whose cell and corner has no such value, or was not
+// judged; and a written cell and corner with a value past the specification's bound
 std::vector<std::string> convergence_failures(
     const std::map<std::pair<std::string, std::string>, ConvergenceVerdict> &verdicts,
     const std::map<std::pair<std::string, std::string>, std::string> &listed);

@@ -25,6 +25,7 @@ constexpr double kPastCaps = 4.0;
 
 // time points of a settling run, about what the inverter and the NAND take at three corners
 constexpr double kSettleCost = 90.0;
+constexpr double kBreakpointCost = 4.0;
 
 // ngspice must reach the stop time itself, so each run goes a little further
 constexpr double kRunPast = 1.01;
@@ -52,27 +53,37 @@ std::string pwl(bool input_rises, double ramp, double stop, double vdd) {
   return out.str();
 }
 
+// breakpoints two fine steps apart along a ramp that is faster than the output edge
+int ramp_breakpoints(double share) { return static_cast<int>(std::lround(kStepsPerEdge / 2 / share)) - 1; }
+
+std::string options(double reltol, double trtol, double chgtol) {
+  return "option reltol=" + format_number(reltol) + " trtol=" + format_number(trtol) +
+         " chgtol=" + format_number(chgtol) + "\n";
+}
+
 // a measured value outlives its plot as a variable of the same name; the variable is cleared
 // before each run, so that a failed measure prints nothing rather than the last point's value
 std::string keep(const std::string &name) { return "set " + name + " = \"$&" + name + "\"\n"; }
 std::string clear(const std::string &names) { return "unset " + names + "\n"; }
 
 // settling run, plan and edge run of one input edge; the plan's lines follow plan_edge
-std::string edge_runs(const std::string &tag, const SettleRun &run, double share, bool input_rises,
+std::string edge_runs(const std::string &tag, const SettleRun &run, double share, double reltol, bool input_rises,
                       const OutputEdge &edge, const Thresholds &thresholds, double vdd, const Nodes &nodes,
                       const std::string &setup = "") {
   std::ostringstream out;
   auto end = run.stop * kRunPast;
   auto ramp = format_number(run.ramp);
-  auto ramp_end = format_number(kLead + run.ramp);
   auto input_level = vdd * (input_rises ? thresholds.input_rise : thresholds.input_fall) / 100.0;
-  auto names = {"last", "edge", "end", "cap", "stop", "delay", "slew", "settled", "steps"};
+  auto input_time = format_number(kLead + run.ramp * input_share(thresholds, input_rises));
+  auto names = {"last", "edge", "end", "fine", "cap", "stop", "split", "from", "delay", "slew", "settled", "steps"};
   std::string all;
   for (const auto *name : names) all += std::string(all.empty() ? "" : " ") + name + "_" + tag;
   out << clear(all);
   out << setup;
 
   // settling run
+  out << options(reltol, kSettleTrtol, kSettleChgtol);
+  out << "alter @vstep[pwl] = [ 0 0 1 0 ]\n";
   out << "alter @vin[pwl] = " << pwl(input_rises, run.ramp, end, vdd) << "\n";
   out << "tran " << format_number(run.step) << " " << format_number(end) << "\n";
   out << "meas tran last_" << tag << " when v(" << nodes.output << ")=" << format_number(edge.second_level) << " "
@@ -83,18 +94,45 @@ std::string edge_runs(const std::string &tag, const SettleRun &run, double share
   out << "meas tran end_" << tag << " find v(" << nodes.output << ") at=" << format_number(run.stop) << "\n";
   out << "let settled_" << tag << " = length(time)\n";
 
-  // plan
-  out << "let cap_" << tag << " = edge_" << tag << "\n";
-  out << "if " << ramp << " < cap_" << tag << "\n  let cap_" << tag << " = " << ramp << "\nend\n";
-  out << "let cap_" << tag << " = cap_" << tag << " / " << format_number(kStepsPerEdge) << " * "
-      << format_number(share) << "\n";
-  out << "let stop_" << tag << " = last_" << tag << " + " << format_number(kPastTransition) << " * edge_" << tag
-      << "\n";
-  out << "if stop_" << tag << " < " << ramp_end << "\n  let stop_" << tag << " = " << ramp_end << "\nend\n";
-  out << "let stop_" << tag << " = stop_" << tag << " + " << format_number(kPastCaps) << " * cap_" << tag << "\n";
-  for (const auto *name : {"last", "edge", "end", "cap", "stop", "settled"}) out << keep(name + std::string("_") + tag);
+  // plan, by the rule of plan_edge
+  auto t = [&](const std::string &name) { return name + "_" + tag; };
+  auto share_text = format_number(share);
+  auto steps = format_number(kStepsPerEdge);
+  out << "let " << t("fine") << " = " << t("edge") << "\n";
+  out << "if " << ramp << " < " << t("fine") << "\n  let " << t("fine") << " = " << ramp << "\nend\n";
+  out << "let " << t("fine") << " = " << t("fine") << " / " << steps << " * " << share_text << "\n";
+  out << "let " << t("cap") << " = " << t("fine") << "\n";
+  out << "let " << t("split") << " = 0\n";
+  out << "let " << t("from") << " = 0\n";
+  out << "if " << ramp << " < " << t("edge") << "\n";
+  out << "  let " << t("cap") << " = " << t("edge") << " / " << steps << " * " << share_text << "\n";
+  out << "  let " << t("from") << " = " << format_number(kLead) << " + 2 * " << t("fine") << "\n";
+  out << "  let " << t("split") << " = " << ramp_breakpoints(share) << "\n";
+  out << "end\n";
+  out << "if " << ramp << " > " << format_number(kSlowRamp) << " * " << t("edge") << "\n";
+  out << "  let " << t("cap") << " = " << ramp << " / " << steps << " * " << share_text << "\n";
+  out << "  let " << t("from") << " = " << t("last") << " - " << t("edge") << " - " << format_number(run.step) << "\n";
+  out << "  if " << t("from") << " < " << format_number(kLead) << "\n    let " << t("from") << " = "
+      << format_number(kLead) << "\n  end\n";
+  out << "  let " << t("split") << " = floor((" << t("last") << " + " << format_number(kPastTransition) << " * "
+      << t("edge") << " + " << format_number(run.step) << " - " << t("from") << ") / (2 * " << t("fine") << ")) + 1\n";
+  out << "end\n";
+  out << "let " << t("stop") << " = " << t("last") << " + " << format_number(kPastTransition) << " * " << t("edge")
+      << " + " << format_number(run.step) << "\n";
+  out << "if " << t("stop") << " < " << input_time << "\n  let " << t("stop") << " = " << input_time << "\nend\n";
+  out << "let " << t("stop") << " = " << t("stop") << " + " << format_number(kPastCaps) << " * " << t("fine") << "\n";
+  for (const auto *name : {"last", "edge", "end", "cap", "stop", "split", "from", "settled"})
+    out << keep(name + std::string("_") + tag);
 
-  // edge run
+  // edge run; the step source carries the breakpoints and drives nothing
+  out << options(reltol * kEdgeReltolShare, kEdgeTrtol, kEdgeChgtol);
+  out << "if " << t("split") << " > 0\n";
+  out << "  let " << t("index") << " = vector(2 * " << t("split") << ")\n";
+  out << "  let " << t("pair") << " = floor(" << t("index") << " / 2)\n";
+  out << "  let " << t("pwl") << " = (1 - (" << t("index") << " - 2 * " << t("pair") << ")) * (" << t("from")
+      << " + " << t("pair") << " * 2 * " << t("fine") << ")\n";
+  out << "  alter @vstep[pwl] = " << t("pwl") << "\n";
+  out << "end\n";
   out << "tran $cap_" << tag << " $stop_" << tag << " 0 $cap_" << tag << "\n";
   out << "meas tran delay_" << tag << " trig v(" << nodes.input << ") val=" << format_number(input_level) << " "
       << (input_rises ? "rise" : "fall") << "=1 targ v(" << nodes.output << ") val=" << format_number(edge.delay_level)
@@ -130,6 +168,10 @@ Thresholds thresholds(const liberty::Conventions &conventions) {
   return out;
 }
 
+double input_share(const Thresholds &thresholds, bool input_rises) {
+  return (input_rises ? thresholds.input_rise : 100.0 - thresholds.input_fall) / 100.0;
+}
+
 double ramp_rise(const Thresholds &thresholds, double slew) {
   return slew * thresholds.derate / ((thresholds.upper_rise - thresholds.lower_rise) / 100.0);
 }
@@ -147,50 +189,72 @@ SettleRun plan_settle(const Thresholds &thresholds, bool input_rises, double sle
   return run;
 }
 
-EdgeRun plan_edge(double ramp, const Settled &settled, double share) {
+EdgeRun plan_edge(double ramp, const Settled &settled, double share, double input_share) {
   check_positive(ramp, "the input ramp");
   check_positive(settled.last, "the output's last slew crossing");
   check_positive(settled.transition, "the output transition");
   check_positive(share, "the share of the step cap");
+  if (!std::isfinite(settled.step) || settled.step < 0)
+    throw std::invalid_argument("the settling run's step must be finite and not below zero");
+  if (!(input_share > 0) || !(input_share < 1)) throw std::invalid_argument("the input threshold must lie inside the ramp");
   EdgeRun run;
   run.ramp = ramp;
-  run.cap = std::min(ramp, settled.transition) / kStepsPerEdge * share;
-  run.stop = std::max(kLead + ramp, settled.last + kPastTransition * settled.transition) + kPastCaps * run.cap;
+  run.fine = std::min(ramp, settled.transition) / kStepsPerEdge * share;
+  run.cap = run.fine;
+  run.spacing = 2 * run.fine;
+  if (ramp < settled.transition) {
+    run.cap = settled.transition / kStepsPerEdge * share;
+    run.from = kLead + run.spacing;
+    run.breakpoints = ramp_breakpoints(share);
+  } else if (ramp > kSlowRamp * settled.transition) {
+    run.cap = ramp / kStepsPerEdge * share;
+    run.from = std::max(kLead, settled.last - settled.transition - settled.step);
+    double to = settled.last + kPastTransition * settled.transition + settled.step;
+    run.breakpoints = static_cast<int>(std::floor((to - run.from) / run.spacing)) + 1;
+  }
+  run.stop = std::max(kLead + ramp * input_share,
+                      settled.last + kPastTransition * settled.transition + settled.step) +
+             kPastCaps * run.fine;
   return run;
 }
 
 double step_limit(const SettleRun &settle, const EdgeRun &edge, double t) {
-  if (t <= edge.stop) return edge.cap;
-  return settle.step;
+  if (t > edge.stop) return settle.step;
+  if (edge.breakpoints > 0 && t >= edge.from && t <= edge.from + edge.spacing * (edge.breakpoints - 1))
+    return std::min(edge.cap, edge.spacing / 2);
+  return edge.cap;
 }
 
-double edge_cost(const EdgeRun &run) { return run.stop / run.cap; }
+// a breakpoint costs about four time points
+double edge_cost(const EdgeRun &run) { return run.stop / run.cap + kBreakpointCost * run.breakpoints; }
 
 double estimate_cost(const SettleRun &falling, const SettleRun &rising, double load, const DriveBounds &drive) {
   double cost = 0;
   for (const auto *run : {&falling, &rising}) {
     double transition = std::max(run->ramp / 10, 0.7 * drive.settle_kohm * 1e3 * load * 1e-12);
-    cost += kSettleCost + edge_cost(plan_edge(run->ramp, {kLead + run->ramp + transition, transition}));
+    cost += kSettleCost + edge_cost(plan_edge(run->ramp, {kLead + run->ramp + transition, transition, run->step}));
   }
   return cost;
 }
 
 std::string arc_point(const ArcPoint &point, const SettleRun &falling, const SettleRun &rising, double share,
-                      const Thresholds &thresholds, double vdd, const Nodes &nodes) {
+                      double reltol, const Thresholds &thresholds, double vdd, const Nodes &nodes) {
   auto edge_a = output_edge(!nodes.output_follows_input, thresholds, vdd);
   auto edge_b = output_edge(nodes.output_follows_input, thresholds, vdd);
   std::ostringstream out;
   out << "* point " << point.index << " slew " << format_number(point.slew) << " ns load "
       << format_number(point.load) << " pF\n";
   out << "alter cload " << format_number(point.load * 1e-12) << "\n";
-  out << edge_runs("a", falling, share, false, edge_a, thresholds, vdd, nodes);
-  out << edge_runs("b", rising, share, true, edge_b, thresholds, vdd, nodes);
+  out << edge_runs("a", falling, share, reltol, false, edge_a, thresholds, vdd, nodes);
+  out << edge_runs("b", rising, share, reltol, true, edge_b, thresholds, vdd, nodes);
   out << "echo \"SM point=" << point.index;
   for (const auto &[tag, edge] : {std::pair<std::string, OutputEdge>{"a", edge_a}, {"b", edge_b}}) {
     auto p = edge.prefix;
     out << " cell_" << p << "=$delay_" << tag << " " << p << "_transition=$slew_" << tag << " " << p << "_last=$last_"
         << tag << " " << p << "_edge=$edge_" << tag << " " << p << "_end=$end_" << tag << " " << p << "_cap=$cap_"
-        << tag << " " << p << "_stop=$stop_" << tag << " steps_" << tag << "=$steps_" << tag;
+        << tag << " " << p << "_stop=$stop_" << tag << " " << p << "_breakpoints=$split_" << tag << " " << p
+        << "_from=$from_" << tag << " steps_" << tag
+        << "=$steps_" << tag;
   }
   out << "\"\n";
   return out.str();
@@ -219,7 +283,7 @@ std::string disable_sag_point(int index, const std::string &falling_sides, const
 }
 
 std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falling_output,
-                              const ThreeStateEdge &rising_output, bool input_rises, double share,
+                              const ThreeStateEdge &rising_output, bool input_rises, double share, double reltol,
                               const Thresholds &thresholds, double vdd, const Nodes &nodes) {
   std::ostringstream out;
   out << "* point " << point.index << " slew " << format_number(point.slew) << " ns load "
@@ -251,10 +315,11 @@ std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falli
     auto setup = edge->setup + "alter vpull_to dc = " + format_number(toward_high ? vdd : 0.0) + "\n";
     auto p = output.prefix;
     setup += "alter @vpull_on[pwl] = " + on + "\n";
-    out << edge_runs(tag, edge->run, share, input_rises, output, thresholds, vdd, nodes, setup);
+    out << edge_runs(tag, edge->run, share, reltol, input_rises, output, thresholds, vdd, nodes, setup);
     keys += " cell_" + p + "=$delay_" + tag + " " + p + "_transition=$slew_" + tag + " " + p + "_last=$last_" + tag +
             " " + p + "_edge=$edge_" + tag + " " + p + "_end=$end_" + tag + " " + p + "_cap=$cap_" + tag + " " + p +
-            "_stop=$stop_" + tag + " steps_" + tag + "=$steps_" + tag;
+            "_stop=$stop_" + tag + " " + p + "_breakpoints=$split_" + tag + " " + p + "_from=$from_" + tag + " steps_" + tag +
+            "=$steps_" + tag;
   }
   out << "echo \"SM point=" << point.index << keys << "\"\n";
   return out.str();

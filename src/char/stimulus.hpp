@@ -17,6 +17,9 @@ struct Thresholds {
 
 Thresholds thresholds(const liberty::Conventions &conventions);
 
+// the share of the ramp at which the input crosses its delay threshold
+double input_share(const Thresholds &thresholds, bool input_rises);
+
 // full-swing time of a straight ramp whose lower-to-upper time over the derate is the slew
 double ramp_rise(const Thresholds &thresholds, double slew);
 double ramp_fall(const Thresholds &thresholds, double slew);
@@ -27,6 +30,16 @@ double ramp_fall(const Thresholds &thresholds, double slew);
 // output settles and finds where its edge lies, and an edge run whose step is capped from the
 // start until the output has passed its last slew threshold, which gives the values.
 constexpr double kLead = 1e-12;
+
+// ngspice's default chgtol of 1e-14 C exceeds the charge on a cell's own nodes, so its truncation-error
+// control never limits the step and a knee of the output is followed by the cap alone. The edge run
+// therefore tightens the control; the settling run keeps ngspice's defaults, which every settling run
+// sets again because an option holds for the rest of the session.
+constexpr double kEdgeReltolShare = 0.1;  // of the deck's reltol, which the settling run takes
+constexpr double kEdgeTrtol = 1.0;
+constexpr double kEdgeChgtol = 1e-16;
+constexpr double kSettleTrtol = 7.0;
+constexpr double kSettleChgtol = 1e-14;
 
 // bounds on a cell's output: settle_ns and settle_kohm bound the time it takes to settle from
 // above (settle_ns at no load, settle_kohm its output resistance), edge_kohm and edge_gain bound
@@ -53,20 +66,36 @@ SettleRun plan_settle(const Thresholds &thresholds, bool input_rises, double sle
 struct Settled {
   double last = 0;        // crossing of the output's last slew threshold
   double transition = 0;  // time between the output's slew thresholds, not derated
+  double step = 0;        // the settling run's print step, which bounds how far off its crossings may lie
 };
+
+// The edge run resolves the faster of the input ramp and the output edge to a twentieth of it (fine,
+// times share) and the slower to a twentieth of its own (cap). Where the ramp is the faster, collinear
+// breakpoints cover the ramp; where the output edge is more than kSlowRamp times faster, breakpoints
+// cover the output edge as the settling run placed it, widened by the settling run's step on either
+// side. Between two breakpoints ngspice starts at a tenth of their spacing and at most doubles its
+// step, so breakpoints two fine steps apart keep every step within one. In between the two, the cap
+// is the fine step itself. The run stops after the input's threshold and the output's last slew
+// crossing, by a tenth of the transition, the settling run's step and four fine steps.
+constexpr double kSlowRamp = 10.0;
 
 struct EdgeRun {
   double ramp = 0;
-  double cap = 0;   // largest step: a twentieth of the faster of the ramp and the output edge, times share
-  double stop = 0;  // past both the ramp and the output's last slew threshold
+  double fine = 0;         // a twentieth of the faster of ramp and output edge, times share
+  double cap = 0;          // largest step
+  int breakpoints = 0;     // collinear breakpoints of the step source, 0 where the cap is fine
+  double from = 0;         // the first of them
+  double spacing = 0;      // two fine steps
+  double stop = 0;         // past the input's threshold and the output's last slew threshold
 };
 
-// share 1 for the tables, 0.25 for the convergence reference; throws on a settling result
-// that is not finite and above zero
-EdgeRun plan_edge(double ramp, const Settled &settled, double share = 1.0);
+// share 1 for the tables, 0.25 for the convergence reference; input_share is the input threshold's
+// share of the ramp; throws on a settling result that is not finite and above zero
+EdgeRun plan_edge(double ramp, const Settled &settled, double share = 1.0, double input_share = 0.5);
 
-// largest step ngspice may take at time t of one measured edge: the edge run's cap up to its
-// stop, and beyond it, where only the settling run goes on, the settling run's own limit
+// largest step ngspice may take at time t of one measured edge: within the breakpoints half their
+// spacing, the edge run's cap elsewhere up to its stop, and beyond it, where only the settling run
+// goes on, the settling run's own limit
 double step_limit(const SettleRun &settle, const EdgeRun &edge, double t);
 
 // time points of an edge run
@@ -88,10 +117,10 @@ struct Nodes {
 // run, the edge run's plan worked out in the deck by the rule of plan_edge, and the edge run. Keys,
 // with P the output's direction (rise or fall): cell_P and P_transition (seconds, the slew not yet
 // divided by the derate) of the edge run; P_last, P_edge and P_end (volts at the settling stop) of
-// the settling run; P_cap and P_stop of the plan; steps_a and steps_b, the time points of both runs
-// of each edge.
+// the settling run; P_cap, P_stop, P_breakpoints and P_from of the plan; steps_a and steps_b, the time points
+// of both runs of each edge. reltol is the deck's, which the settling runs take.
 std::string arc_point(const ArcPoint &point, const SettleRun &falling, const SettleRun &rising, double share,
-                      const Thresholds &thresholds, double vdd, const Nodes &nodes);
+                      double reltol, const Thresholds &thresholds, double vdd, const Nodes &nodes);
 
 // An edge of a three-state arc. The pull is a resistance from the output to a rail. An enable edge
 // starts with the output held by the pull at the rail it leaves, and the pull is released before
@@ -111,7 +140,7 @@ constexpr double kDisableShare = 0.1;
 // .control lines of one point of a three-state arc: edge a, whose output falls, then edge b, whose
 // output rises, both with the related pin moving the same way; keys as for arc_point
 std::string three_state_point(const ArcPoint &point, const ThreeStateEdge &falling_output,
-                              const ThreeStateEdge &rising_output, bool input_rises, double share,
+                              const ThreeStateEdge &rising_output, bool input_rises, double share, double reltol,
                               const Thresholds &thresholds, double vdd, const Nodes &nodes);
 
 // .control lines of one point that solves only the DC points of a disable arc's two edges with the pull

@@ -46,7 +46,7 @@ using Evaluator = std::function<std::map<Point, Values>(const std::vector<Point>
 struct RefineOptions {
   double relative_bound = 0.025;  // half of the 5% arc bound
   double absolute_bound = 0.001;  // ns, half of the 2 ps arc bound
-  int max_passes = 4;
+  int max_passes = 6;
   std::array<bool, 4> figures = {true, true, true, true};  // the figures that are written and judged
 };
 

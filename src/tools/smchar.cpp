@@ -120,14 +120,21 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
 int convergence(const std::vector<std::string> &files, const std::string &pending) {
   if (files.empty()) throw std::runtime_error("convergence needs the files of every cell and corner");
   std::vector<sm::character::ConvergenceRow> rows;
+  std::map<std::pair<std::string, std::string>, bool> written;
+  const std::string suffix = ".convergence.csv";
   for (const auto &file : files) {
     auto part = sm::character::read_convergence(file);
+    if (file.size() <= suffix.size() || file.compare(file.size() - suffix.size(), suffix.size(), suffix) != 0)
+      throw std::runtime_error(file + " is not named CELL" + suffix);
+    bool cell_written = sm::character::fragment_written(file.substr(0, file.size() - suffix.size()) + ".csv");
+    for (const auto &row : part) written[{row.cell, row.corner}] = cell_written;
     rows.insert(rows.end(), part.begin(), part.end());
   }
   int misses = 0, values = 0;
   auto listed = pending.empty() ? std::map<std::pair<std::string, std::string>, std::string>{}
                                 : sm::character::listed_convergence_misses(pending);
   auto verdicts = sm::character::judge_convergence(rows);
+  for (auto &[key, verdict] : verdicts) verdict.written = written.at(key);
   std::cout << std::setprecision(4);
   for (const auto &[key, verdict] : verdicts) {
     const auto &worst = verdict.worst;
@@ -138,6 +145,9 @@ int convergence(const std::vector<std::string> &files, const std::string &pendin
               << " ps, " << verdict.worst_ratio * 100 << "% of the bound of "
               << sm::character::convergence_bound(worst.reference) * 1e3 << " ps";
     if (verdict.misses) std::cout << ", " << verdict.misses << " values past the bound";
+    if (verdict.past_specification)
+      std::cout << ", " << verdict.past_specification << " past the specification's bound"
+                << (verdict.written ? "" : ", the cell is left out");
     if (verdict.misses && listed.count(key)) std::cout << ", a listed miss in " << pending << ": " << listed.at(key);
     std::cout << "\n";
     misses += verdict.misses;

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 
 #include "char/characterise.hpp"
 #include "char/library.hpp"
@@ -65,47 +66,133 @@ TEST_CASE("a settling run lasts the ramp, the time to settle and six time consta
   CHECK(slow_cell.stop == Approx(light.stop + 1.3e-9));
 }
 
-// the plan caps every step within the ramp and the output edge, and leaves the tail to the settling run
+// the plan holds every step within the ramp to a twentieth of the ramp and within the output edge to a
+// twentieth of the edge, and leaves the tail to the settling run
 void check_windows(const SettleRun &settle, const EdgeRun &edge, const Settled &settled) {
-  double cap = std::min(settle.ramp, settled.transition) / 20;
+  double ramp_cap = settle.ramp / 20 * 1.000001;
+  double edge_cap = settled.transition / 20 * 1.000001;
   double output_start = settled.last - settled.transition;
-  for (double t = 0; t <= kLead + settle.ramp; t += settle.ramp / 97) CHECK(step_limit(settle, edge, t) <= cap);
+  if (settle.ramp < settled.transition)
+    for (double t = edge.from; t < kLead + settle.ramp - edge.spacing; t += settle.ramp / 97)
+      CHECK(step_limit(settle, edge, t) <= ramp_cap);
   for (double t = output_start; t <= settled.last; t += settled.transition / 89)
-    CHECK(step_limit(settle, edge, t) <= cap);
+    CHECK(step_limit(settle, edge, t) <= edge_cap);
   CHECK(edge.stop >= settled.last);
-  CHECK(edge.stop >= kLead + settle.ramp);
+  CHECK(edge.stop >= kLead + settle.ramp / 2);
   CHECK(edge.stop < settle.stop);
   for (double t = edge.stop * 1.001; t < settle.stop; t += (settle.stop - edge.stop) / 13)
-    CHECK(step_limit(settle, edge, t) > 10 * cap);
+    CHECK(step_limit(settle, edge, t) == settle.step);
 }
 
-TEST_CASE("a slow ramp into a light load is capped by the output edge within both windows only") {
+TEST_CASE("a slow ramp with a fast output edge is split around every crossing of the edge and stops after it") {
   // 1.5 ns slew, 1 fF: the output moves for 40 ps in the middle of a 2.5 ns ramp
   auto settle = plan_settle(kit_like(), true, 1.5, 0.001, {0.2, 6, 0.5, 20});
-  Settled settled{1.3e-9, 40e-12};
+  Settled settled{1.3e-9, 40e-12, settle.step};
   auto edge = plan_edge(settle.ramp, settled);
-  CHECK(edge.cap == Approx(40e-12 / 20));
-  CHECK(edge.stop == Approx(kLead + settle.ramp + 4 * edge.cap));
+  CHECK(edge.fine == Approx(40e-12 / 20));
+  CHECK(edge.cap == Approx(settle.ramp / 20));
+  CHECK(edge.spacing == Approx(4e-12));
+
+  // from a transition and a settling step before the last crossing to a tenth of a transition and a step after it
+  CHECK(edge.from == Approx(1.3e-9 - 40e-12 - settle.step));
+  double to = 1.3e-9 + 4e-12 + settle.step;
+  CHECK(edge.breakpoints == static_cast<int>(std::floor((to - edge.from) / 4e-12)) + 1);
+  CHECK(edge.from + edge.spacing * (edge.breakpoints - 1) <= to);
+  CHECK(edge.from + edge.spacing * edge.breakpoints > to);
+  CHECK(edge.stop == Approx(1.3e-9 + 4e-12 + settle.step + 4 * edge.fine));
+  CHECK(edge.stop < kLead + settle.ramp);
   check_windows(settle, edge, settled);
 }
 
-TEST_CASE("a fast ramp into a heavy load is capped by the ramp through the whole output edge") {
+TEST_CASE("a ramp up to ten times the output edge takes the fine step throughout and no breakpoints") {
+  Settled settled{1.5e-9, 1e-10, 2e-11};
+  auto within = plan_edge(0.999e-9, settled);
+  CHECK(within.breakpoints == 0);
+  CHECK(within.cap == Approx(1e-10 / 20));
+  CHECK(within.cap == within.fine);
+  auto beyond = plan_edge(1.001e-9, settled);
+  CHECK(beyond.breakpoints > 0);
+  CHECK(beyond.cap == Approx(1.001e-9 / 20));
+  CHECK(beyond.fine == Approx(within.fine));
+}
+
+TEST_CASE("a fast ramp into a heavy load is capped by the output edge after the ramp, and the ramp is split") {
   // 10 ps slew, 0.3 pF: the output takes 1.2 ns between its thresholds and ends 1.5 ns in
   auto settle = plan_settle(kit_like(), false, 0.01, 0.3, {0.2, 6, 0.5, 20});
-  Settled settled{1.5e-9, 1.2e-9};
+  Settled settled{1.5e-9, 1.2e-9, settle.step};
   auto edge = plan_edge(settle.ramp, settled);
-  CHECK(edge.cap == Approx(0.01e-9 / 0.6 / 20));
-  CHECK(edge.stop == Approx(1.5e-9 + 0.1 * 1.2e-9 + 4 * edge.cap));
+  CHECK(edge.cap == Approx(1.2e-9 / 20));
+  CHECK(edge.fine == Approx(settle.ramp / 20));
+  CHECK(edge.breakpoints == 9);
+  CHECK(edge.from == Approx(kLead + settle.ramp / 10));
+  CHECK(edge.stop == Approx(1.5e-9 + 0.1 * 1.2e-9 + settle.step + 4 * edge.fine));
+  CHECK(step_limit(settle, edge, kLead + settle.ramp / 2) == Approx(settle.ramp / 20));
+  CHECK(step_limit(settle, edge, kLead + settle.ramp * 1.5) == Approx(1.2e-9 / 20));
   check_windows(settle, edge, settled);
+
+  // the first build's cap of a twentieth of the ramp took 1,944 steps to the stop, the plan 27 and 9 breakpoints
+  CHECK(edge_cost(edge) < 1.62e-9 / (0.01e-9 / 0.6 / 20) / 10);
 }
 
-TEST_CASE("the convergence reference takes a quarter of the cap over the same window") {
-  Settled settled{1.5e-9, 1.2e-9};
-  auto edge = plan_edge(0.1e-9, settled);
-  auto reference = plan_edge(0.1e-9, settled, 0.25);
+TEST_CASE("a ramp just faster than the output edge is split, one just slower is not") {
+  Settled settled{1.5e-9, 1e-10, 2e-11};
+  CHECK(plan_edge(0.999e-10, settled).breakpoints == 9);
+  CHECK(plan_edge(1.001e-10, settled).breakpoints == 0);
+  CHECK(plan_edge(1.001e-10, settled).cap == Approx(plan_edge(0.999e-10, settled).cap));
+}
+
+TEST_CASE("the convergence reference takes a quarter of each step and spacing over the same windows") {
+  Settled fast{1.5e-9, 1.2e-9, 3e-11};
+  auto edge = plan_edge(0.1e-9, fast);
+  auto reference = plan_edge(0.1e-9, fast, 0.25);
   CHECK(reference.cap == Approx(edge.cap / 4));
+  CHECK(reference.fine == Approx(edge.fine / 4));
+  CHECK(reference.breakpoints == 39);
   CHECK(reference.stop <= edge.stop);
   CHECK(reference.stop >= 1.5e-9);
+
+  Settled slow{1.3e-9, 40e-12, 5e-11};
+  edge = plan_edge(2.5e-9, slow);
+  reference = plan_edge(2.5e-9, slow, 0.25);
+  CHECK(reference.cap == Approx(edge.cap / 4));
+  CHECK(reference.spacing == Approx(edge.spacing / 4));
+  CHECK(reference.from == Approx(edge.from));
+  CHECK(std::abs(reference.breakpoints - 4 * (edge.breakpoints - 1) - 1) <= 3);
+}
+
+TEST_CASE("the stop follows the input's delay threshold where the output is done before it") {
+  Thresholds thresholds = kit_like();
+  thresholds.input_rise = 40;
+  thresholds.input_fall = 40;
+  CHECK(input_share(thresholds, true) == Approx(0.4));
+  CHECK(input_share(thresholds, false) == Approx(0.6));
+  Settled early{0.3e-9, 20e-12, 1e-11};
+  auto edge = plan_edge(2e-9, early, 1.0, 0.6);
+  CHECK(edge.stop == Approx(kLead + 1.2e-9 + 4 * 1e-12));
+  CHECK_THROWS(plan_edge(2e-9, early, 1.0, 0));
+  CHECK_THROWS(plan_edge(2e-9, early, 1.0, 1));
+  CHECK_THROWS(plan_edge(2e-9, Settled{0.3e-9, 20e-12, -1}));
+}
+
+TEST_CASE("the edge run tightens the truncation-error control and each settling run restores ngspice's own") {
+  auto falling = plan_settle(kit_like(), false, 0.01, 0.3, {0.2, 6, 0.5, 20});
+  auto rising = plan_settle(kit_like(), true, 0.01, 0.3, {0.2, 6, 0.5, 20});
+  auto deck = arc_point({0, 0.01, 0.3}, falling, rising, 1.0, 1e-4, kit_like(), 1.8, {"n_A", "n_Y", false});
+  auto settling = "option reltol=0.0001 trtol=7 chgtol=1e-14\nalter @vstep[pwl] = [ 0 0 1 0 ]\nalter @vin[pwl]";
+  auto edge = "option reltol=1e-05 trtol=1 chgtol=1e-16\nif split_";
+  auto first_settling = deck.find(settling), first_edge = deck.find(edge);
+  REQUIRE(first_settling != std::string::npos);
+  REQUIRE(first_edge != std::string::npos);
+  CHECK(first_settling < first_edge);
+  auto second_settling = deck.find(settling, first_edge);
+  REQUIRE(second_settling != std::string::npos);
+  CHECK(deck.find(edge, second_settling) != std::string::npos);
+  CHECK_THAT(deck, ContainsSubstring("  alter @vstep[pwl] = pwl_a\nend\ntran $cap_a $stop_a 0 $cap_a\n"));
+
+  auto reference = arc_point({0, 0.01, 0.3}, falling, rising, 0.25, 1e-5, kit_like(), 1.8, {"n_A", "n_Y", false});
+  CHECK_THAT(reference, ContainsSubstring("option reltol=1e-05 trtol=7 chgtol=1e-14\n"));
+  CHECK_THAT(reference, ContainsSubstring("option reltol=1e-06 trtol=1 chgtol=1e-16\n"));
+  CHECK_THAT(reference, ContainsSubstring("  let split_b = 39\n"));
 }
 
 TEST_CASE("a settling result that is missing or not above zero has no plan") {
@@ -119,7 +206,7 @@ TEST_CASE("a point measures each edge from its steady state in the right sense")
   Nodes inverting{"n_A", "n_Y", false};
   auto falling = plan_settle(kit_like(), false, 0.1, 0.01, {0.2, 6, 0.5, 20});
   auto rising = plan_settle(kit_like(), true, 0.1, 0.01, {0.2, 6, 0.5, 20});
-  auto deck = arc_point({3, 0.1, 0.01}, falling, rising, 1.0, kit_like(), 1.8, inverting);
+  auto deck = arc_point({3, 0.1, 0.01}, falling, rising, 1.0, 1e-4, kit_like(), 1.8, inverting);
   CHECK_THAT(deck, ContainsSubstring("alter cload 1e-14"));
   CHECK_THAT(deck, ContainsSubstring("alter @vin[pwl] = [ 0 1.8 1e-12 1.8 "));
   CHECK_THAT(deck, ContainsSubstring("alter @vin[pwl] = [ 0 0 1e-12 0 "));
@@ -127,12 +214,12 @@ TEST_CASE("a point measures each edge from its steady state in the right sense")
   CHECK_THAT(deck, ContainsSubstring("meas tran last_b when v(n_Y)=0.36 fall=1"));
   CHECK_THAT(deck, ContainsSubstring("trig v(n_A) val=0.9 fall=1 targ v(n_Y) val=0.9 rise=1"));
   CHECK_THAT(deck, ContainsSubstring("trig v(n_A) val=0.9 rise=1 targ v(n_Y) val=0.9 fall=1"));
-  CHECK_THAT(deck, ContainsSubstring("unset last_a edge_a end_a cap_a stop_a delay_a slew_a settled_a steps_a"));
+  CHECK_THAT(deck, ContainsSubstring("unset last_a edge_a end_a fine_a cap_a stop_a split_a from_a delay_a slew_a settled_a steps_a"));
   CHECK_THAT(deck, ContainsSubstring("tran $cap_a $stop_a 0 $cap_a"));
   CHECK_THAT(deck, ContainsSubstring("SM point=3 cell_rise=$delay_a rise_transition=$slew_a rise_last=$last_a "));
   CHECK_THAT(deck, ContainsSubstring(" cell_fall=$delay_b fall_transition=$slew_b "));
 
-  auto following = arc_point({0, 0.1, 0.01}, falling, rising, 0.25, kit_like(), 1.8, {"n_A", "n_X", true});
+  auto following = arc_point({0, 0.1, 0.01}, falling, rising, 0.25, 1e-5, kit_like(), 1.8, {"n_A", "n_X", true});
   CHECK_THAT(following, ContainsSubstring("SM point=0 cell_fall=$delay_a"));
   CHECK_THAT(following, ContainsSubstring(" * 0.25"));
 }
@@ -147,19 +234,39 @@ TEST_CASE("a pin-capacitance deck integrates each edge from the ramp to its sett
 }
 
 TEST_CASE("the deck's own plan of an edge run must be the plan's rule") {
-  auto plan = plan_edge(1e-10, {3e-10, 1e-10}, 1.0);
-  sm::measure::PointValues line{{"rise_last", 3e-10}, {"rise_edge", 1e-10}, {"rise_cap", plan.cap},
-                                {"rise_stop", plan.stop}};
-  CHECK_NOTHROW(check_plan(line, "rise", 1e-10, 1.0, "here"));
+  // the ramp is the faster: nine breakpoints, whose count must be exact
+  auto plan = plan_edge(1e-10, {3e-10, 2e-10, 1e-11}, 1.0);
+  REQUIRE(plan.breakpoints == 9);
+  sm::measure::PointValues line{{"rise_last", 3e-10}, {"rise_edge", 2e-10}, {"rise_cap", plan.cap},
+                                {"rise_stop", plan.stop}, {"rise_breakpoints", 9}, {"rise_from", plan.from}};
+  CHECK_NOTHROW(check_plan(line, "rise", 1e-10, 1e-11, 1.0, 0.5, "here"));
   line["rise_cap"] = plan.cap * (1 + 5e-6);
-  CHECK_NOTHROW(check_plan(line, "rise", 1e-10, 1.0, "here"));
+  CHECK_NOTHROW(check_plan(line, "rise", 1e-10, 1e-11, 1.0, 0.5, "here"));
   line["rise_cap"] = plan.cap * (1 + 2e-5);
-  CHECK_THROWS_WITH(check_plan(line, "rise", 1e-10, 1.0, "here"), ContainsSubstring("rise_cap"));
+  CHECK_THROWS_WITH(check_plan(line, "rise", 1e-10, 1e-11, 1.0, 0.5, "here"), ContainsSubstring("rise_cap"));
   line["rise_cap"] = plan.cap;
   line["rise_stop"] = plan.stop * (1 - 2e-5);
-  CHECK_THROWS_WITH(check_plan(line, "rise", 1e-10, 1.0, "here"), ContainsSubstring("rise_stop"));
-  CHECK_THROWS(check_plan(line, "rise", 1e-10, 0.25, "here"));
-  CHECK_THROWS_WITH(check_plan(line, "fall", 1e-10, 1.0, "here"), ContainsSubstring("fall_last"));
+  CHECK_THROWS_WITH(check_plan(line, "rise", 1e-10, 1e-11, 1.0, 0.5, "here"), ContainsSubstring("rise_stop"));
+  line["rise_stop"] = plan.stop;
+  line["rise_from"] = plan.from * (1 + 2e-5);
+  CHECK_THROWS_WITH(check_plan(line, "rise", 1e-10, 1e-11, 1.0, 0.5, "here"), ContainsSubstring("rise_from"));
+  line["rise_from"] = plan.from;
+  line["rise_breakpoints"] = 10;
+  CHECK_THROWS_WITH(check_plan(line, "rise", 1e-10, 1e-11, 1.0, 0.5, "here"), ContainsSubstring("breakpoints"));
+  line["rise_breakpoints"] = 9;
+  CHECK_THROWS(check_plan(line, "rise", 1e-10, 1e-11, 0.25, 0.5, "here"));
+  CHECK_THROWS_WITH(check_plan(line, "fall", 1e-10, 1e-11, 1.0, 0.5, "here"), ContainsSubstring("fall_last"));
+
+  // the output edge is the faster by more than ten: the count may round by one either way, not by two
+  auto slow = plan_edge(2.5e-9, {1.3e-9, 40e-12, 5e-11}, 1.0);
+  sm::measure::PointValues counted{{"fall_last", 1.3e-9}, {"fall_edge", 40e-12}, {"fall_cap", slow.cap},
+                                   {"fall_stop", slow.stop}, {"fall_from", slow.from}};
+  for (int off : {-1, 0, 1}) {
+    counted["fall_breakpoints"] = slow.breakpoints + off;
+    CHECK_NOTHROW(check_plan(counted, "fall", 2.5e-9, 5e-11, 1.0, 0.5, "here"));
+  }
+  counted["fall_breakpoints"] = slow.breakpoints + 2;
+  CHECK_THROWS(check_plan(counted, "fall", 2.5e-9, 5e-11, 1.0, 0.5, "here"));
 }
 
 TEST_CASE("points are packed into no more decks than slots, each about the least cost or more") {

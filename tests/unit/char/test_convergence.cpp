@@ -208,3 +208,77 @@ TEST_CASE("a cell and corner past the bound is a listed miss only under its own 
   CHECK_THROWS_WITH(listed_convergence_misses((cases / "pending_no_corner").string()), ContainsSubstring("CELL/CORNER"));
   CHECK_THROWS_WITH(listed_convergence_misses((cases / "pending_no_reason").string()), ContainsSubstring("no reason"));
 }
+
+TEST_CASE("a value past 5% or 2 ps of its reference, whichever is larger, is past the specification's bound") {
+  auto past = [](double value, double reference) {
+    return judge_specification({row("sm_a21oi_1", value, reference)}).count;
+  };
+  SECTION("2 ps is the larger at -12.5 ps") {
+    CHECK(specification_bound(-0.0125) == Approx(0.002));
+    CHECK(past(-0.0125 + 0.002001, -0.0125) == 1);
+    CHECK(past(-0.0125 - 0.002001, -0.0125) == 1);
+    CHECK(past(-0.0125 + 0.001999, -0.0125) == 0);
+    CHECK(past(-0.0125 - 0.001999, -0.0125) == 0);
+  }
+  SECTION("5% is the larger at 100 ps") {
+    CHECK(specification_bound(0.1) == Approx(0.005));
+    CHECK(past(0.105001, 0.1) == 1);
+    CHECK(past(0.094999, 0.1) == 1);
+    CHECK(past(0.104999, 0.1) == 0);
+    CHECK(past(0.095001, 0.1) == 0);
+  }
+  SECTION("a value or reference that is not finite fails and names its row") {
+    CHECK_THROWS_WITH(judge_specification({row("sm_a21oi_1", 0.1, std::nan(""))}),
+                      ContainsSubstring("sm_a21oi_1") && ContainsSubstring("no finite value or reference"));
+    CHECK_THROWS(judge_specification({row("sm_a21oi_1", INFINITY, 0.1)}));
+  }
+}
+
+TEST_CASE("the worst value past the specification's bound is picked in either order, the first on a tie") {
+  auto small = row("sm_a21oi_1", 0.107, 0.1, "cell_rise");
+  auto large = row("sm_a21oi_1", 0.11, 0.1, "cell_fall");
+  auto within = row("sm_a21oi_1", 0.1, 0.1, "rise_transition");
+  for (const auto &rows : {std::vector<ConvergenceRow>{small, large, within}, std::vector<ConvergenceRow>{within, large, small}}) {
+    auto verdict = judge_specification(rows);
+    CHECK(verdict.count == 2);
+    CHECK(verdict.worst.figure == "cell_fall");
+    CHECK(verdict.worst_ratio == Approx(2.0));
+  }
+  auto tie = row("sm_a21oi_1", 0.11, 0.1, "fall_transition");
+  CHECK(judge_specification({tie, large}).worst.figure == "fall_transition");
+  CHECK(judge_specification({large, tie}).worst.figure == "cell_fall");
+
+  auto reason = specification_reason(judge_specification({small, large}));
+  CHECK_THAT(reason, ContainsSubstring("cell_fall of A to Y") && ContainsSubstring("110 ps against 100 ps") &&
+                         ContainsSubstring("bound of 5 ps") && ContainsSubstring("2 values past it"));
+}
+
+TEST_CASE("a value past the specification's bound leaves its cell out, and only one within it stands as a listed miss") {
+  auto listed = listed_convergence_misses((cases / "pending").string());
+  REQUIRE(listed.count({"sm_a21oi_1", "ss_100C_1v60"}));
+  auto verdicts_of = [](double value, bool written) {
+    auto verdicts = judge_convergence({row("sm_a21oi_1", value, -0.0125)});
+    for (auto &[key, verdict] : verdicts) verdict.written = written;
+    return verdicts;
+  };
+
+  // just past 2 ps: left out, and not under a convergence row
+  auto verdicts = verdicts_of(-0.0125 + 0.002001, false);
+  CHECK(verdicts.begin()->second.past_specification == 1);
+  CHECK(convergence_failures(verdicts, {}).empty());
+  auto failures = convergence_failures(verdicts, listed);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("leaves the cell out"));
+  failures = convergence_failures(verdicts_of(-0.0125 + 0.002001, true), {});
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("the cell was written"));
+
+  // just under 2 ps: a listed miss, and a failure without its row
+  verdicts = verdicts_of(-0.0125 + 0.001999, true);
+  CHECK(verdicts.begin()->second.past_specification == 0);
+  CHECK(verdicts.begin()->second.misses == 1);
+  CHECK(convergence_failures(verdicts, listed).empty());
+  failures = convergence_failures(verdicts, {});
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("no row lists them"));
+}

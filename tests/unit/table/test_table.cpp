@@ -340,6 +340,43 @@ TEST_CASE("a function that never converges stops at max_passes", "[table][refine
         result.grid.slews.size() * result.grid.loads.size() + cells);
 }
 
+TEST_CASE("refinement runs until a pass inserts nothing, at most six passes", "[table][refine]") {
+  RefineOptions options;
+  CHECK(options.max_passes == 6);
+  options.relative_bound = 0.0;
+
+  SECTION("a table that needs a fifth pass is written") {
+    // a slew interval of h misses by 0.5 h^2 / 4 at its centre, 1.95 ps at the fourth pass and 0.49 ps at the fifth
+    Recorder recorder;
+    recorder.function = [](double slew, double load) { return same(0.5 * slew * slew + 0.1 * load); };
+    RefineResult result = refine(unit_grid(), recorder.evaluator(), options);
+    CHECK(result.converged);
+    CHECK(result.passes == 5);
+    CHECK(result.grid.slews.size() == 17);
+  }
+
+  SECTION("a residual just under the target at the sixth pass is written, one just past it is not") {
+    for (double share : {0.999, 1.001}) {
+      // the sixth pass checks slew intervals of 1/32, whose centres miss by share times the 1 ps target
+      Recorder recorder;
+      recorder.function = [share](double slew, double) { return same(4.096 * share * slew * slew); };
+      RefineResult result = refine(unit_grid(), recorder.evaluator(), options);
+      CHECK(result.passes == 6);
+      CHECK(result.residual.error == Approx(0.001 * share));
+      CHECK(result.converged == (share < 1.0));
+    }
+  }
+
+  SECTION("a table that still misses after the sixth pass is not") {
+    Recorder recorder;
+    recorder.function = [](double slew, double load) { return same(1.0 + std::sin(1000.0 * slew + 1731.0 * load)); };
+    RefineResult result = refine({{0.0, 0.1, 0.2}, {0.0, 0.1}}, recorder.evaluator(), options);
+    CHECK_FALSE(result.converged);
+    CHECK(result.passes == 6);
+    CHECK(result.residual.error > result.residual.bound);
+  }
+}
+
 TEST_CASE("one pass at most checks only", "[table][refine]") {
   RefineOptions options;
   options.max_passes = 1;

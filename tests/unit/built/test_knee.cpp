@@ -1,0 +1,98 @@
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "char/convergence.hpp"
+#include "deck/deck.hpp"
+#include "fragment.hpp"
+#include "liberty/liberty.hpp"
+#include "point_run.hpp"
+
+namespace {
+
+std::string replace_all(std::string text, const std::string &from, const std::string &to) {
+  for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+    text.replace(at, from.size(), to);
+  return text;
+}
+
+std::size_t grid_index(const std::vector<double> &grid, double value) {
+  for (std::size_t i = 0; i < grid.size(); ++i)
+    if (std::fabs(grid[i] - value) <= 1e-6 * value) return i;
+  return grid.size();
+}
+
+}  // namespace
+
+TEST_CASE("sm_a21oi_1 at ss writes the B1 to Y fall at the knee of Y within 0.2 ps of a run sixteen times finer") {
+  // fine runs
+  built::TemporaryFolder folder;
+  auto pdk = sm::deck::expand_environment("$PDK_ROOT");
+  auto deck = sm::deck::read_text(built::kSourceDir + "/tests/cases/step/a21oi_ss_knee.sp");
+  deck = replace_all(replace_all(deck, "PDK_ROOT", pdk), "CELLS", built::kSourceDir + "/cells");
+  built::write_text(folder.path() / "knee.sp", deck);
+  std::filesystem::copy_file(pdk + "/sky130A/libs.tech/ngspice/spinit", folder.path() / ".spiceinit");
+  auto command = "cd '" + folder.path().string() + "' && ngspice -b knee.sp > run.log 2>&1";
+  int status = std::system(command.c_str());
+  auto log = sm::deck::read_text((folder.path() / "run.log").string());
+  INFO("ngspice log\n" << log.substr(log.size() > 3000 ? log.size() - 3000 : 0));
+  REQUIRE(status == 0);
+  auto values = built::measures(log);
+  for (auto name : {"slew_ns", "load_pf", "fall_fine", "fall_finest", "y_start"}) {
+    REQUIRE(values.count(name) == 1);
+    REQUIRE(std::isfinite(values[name]));
+  }
+  REQUIRE(std::fabs(values["y_start"] - 1.6) < 0.016);
+  double fine = values["fall_fine"] * 1e12;
+  double finest = values["fall_finest"] * 1e12;
+
+  // the convergence reference's row of the state at that point
+  auto rows = sm::character::read_convergence(built::kSourceDir + "/build/frag/ss_100C_1v60/sm_a21oi_1.convergence.csv");
+  const sm::character::ConvergenceRow *row = nullptr;
+  for (const auto &candidate : rows)
+    if (candidate.related_pin == "B1" && candidate.output == "Y" && candidate.state == "A1=1 A2=0" &&
+        candidate.figure == "cell_fall" && std::fabs(candidate.slew - values["slew_ns"]) <= 1e-6 * values["slew_ns"] &&
+        std::fabs(candidate.load - values["load_pf"]) <= 1e-6 * values["load_pf"]) {
+      REQUIRE(row == nullptr);
+      row = &candidate;
+    }
+  REQUIRE(row != nullptr);
+  double state_value = row->value * 1e3;
+  double reference = row->reference * 1e3;
+
+  // written table, whose arc takes the largest cell_fall over the states of B1
+  auto library = sm::liberty::parse_file(built::kSourceDir + "/build/lib/sm_cells__ss_100C_1v60.lib");
+  auto *time_unit = library.attribute("time_unit");
+  REQUIRE(time_unit != nullptr);
+  REQUIRE(time_unit->values == std::vector<std::string>{"1ns"});
+  auto *cell = library.group("cell", "sm_a21oi_1");
+  REQUIRE(cell != nullptr);
+  auto *pin = cell->group("pin", "Y");
+  REQUIRE(pin != nullptr);
+  const sm::liberty::Group *timing = nullptr;
+  for (auto *group : pin->groups_of("timing")) {
+    auto *related = group->attribute("related_pin");
+    if (related && related->values.at(0) == "B1" && !group->attribute("when")) timing = group;
+  }
+  REQUIRE(timing != nullptr);
+  auto *fall = timing->group("cell_fall");
+  REQUIRE(fall != nullptr);
+  auto table = sm::liberty::read_table(*fall);
+  auto i = grid_index(table.index_1, values["slew_ns"]);
+  auto j = grid_index(table.index_2, values["load_pf"]);
+  REQUIRE(i < table.index_1.size());
+  REQUIRE(j < table.index_2.size());
+  double written = table.at(i, j) * 1e3;
+
+  // agreement
+  INFO("fine " << fine << " ps, finest " << finest << " ps, state " << state_value << " ps, reference " << reference
+               << " ps, written " << written << " ps");
+  CHECK(std::fabs(fine - finest) <= 0.05);
+  CHECK(std::fabs(written - state_value) <= 1e-6);
+  CHECK(std::fabs(written - fine) <= 0.2);
+  CHECK(std::fabs(reference - finest) <= 0.2);
+}
