@@ -15,6 +15,7 @@
 
 #include "deck/deck.hpp"
 #include "fragment.hpp"
+#include "liberty/liberty.hpp"
 
 namespace built {
 
@@ -70,6 +71,45 @@ inline std::pair<int, std::string> run_point(const std::string &slew_ns, const s
   auto command = "cd '" + folder.path().string() + "' && ngspice -b sm_inv_2_point.sp > run.log 2>&1";
   int status = std::system(command.c_str());
   return {status, sm::deck::read_text((folder.path() / "run.log").string())};
+}
+
+// a deck of tests/cases whose PDK_ROOT and CELLS stand for the kit and the cells folder, run in a
+// folder of its own with the kit's init; exit status and log
+inline std::pair<int, std::string> run_case(const std::string &relative_path) {
+  TemporaryFolder folder;
+  auto pdk = sm::deck::expand_environment("$PDK_ROOT");
+  auto deck = sm::deck::read_text(kSourceDir + "/" + relative_path);
+  for (const auto &[from, to] : {std::pair<std::string, std::string>{"PDK_ROOT", pdk}, {"CELLS", kSourceDir + "/cells"}})
+    for (auto at = deck.find(from); at != std::string::npos; at = deck.find(from, at + to.size()))
+      deck.replace(at, from.size(), to);
+  write_text(folder.path() / "case.sp", deck);
+  fs::copy_file(pdk + "/sky130A/libs.tech/ngspice/spinit", folder.path() / ".spiceinit");
+  auto command = "cd '" + folder.path().string() + "' && ngspice -b case.sp > run.log 2>&1";
+  int status = std::system(command.c_str());
+  return {status, sm::deck::read_text((folder.path() / "run.log").string())};
+}
+
+// index of a grid value that a deck printed to seven significant digits, or the grid's size
+inline std::size_t grid_index(const std::vector<double> &grid, double value) {
+  for (std::size_t i = 0; i < grid.size(); ++i)
+    if (std::fabs(grid[i] - value) <= 1e-6 * value) return i;
+  return grid.size();
+}
+
+// the first timing group of a cell's output whose related_pin is the pin, without a when condition
+// when plain is set; nullptr when there is none
+inline const sm::liberty::Group *timing_group(const sm::liberty::Group &library, const std::string &cell,
+                                              const std::string &output, const std::string &related_pin,
+                                              bool plain) {
+  auto *cell_group = library.group("cell", cell);
+  if (!cell_group) return nullptr;
+  auto *pin = cell_group->group("pin", output);
+  if (!pin) return nullptr;
+  for (auto *group : pin->groups_of("timing")) {
+    auto *related = group->attribute("related_pin");
+    if (related && related->values.at(0) == related_pin && !(plain && group->attribute("when"))) return group;
+  }
+  return nullptr;
 }
 
 }  // namespace built

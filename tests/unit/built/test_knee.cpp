@@ -12,33 +12,9 @@
 #include "liberty/liberty.hpp"
 #include "point_run.hpp"
 
-namespace {
-
-std::string replace_all(std::string text, const std::string &from, const std::string &to) {
-  for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-    text.replace(at, from.size(), to);
-  return text;
-}
-
-std::size_t grid_index(const std::vector<double> &grid, double value) {
-  for (std::size_t i = 0; i < grid.size(); ++i)
-    if (std::fabs(grid[i] - value) <= 1e-6 * value) return i;
-  return grid.size();
-}
-
-}  // namespace
-
 TEST_CASE("sm_a21oi_1 at ss writes the B1 to Y fall at the knee of Y within 0.2 ps of a run sixteen times finer") {
   // fine runs
-  built::TemporaryFolder folder;
-  auto pdk = sm::deck::expand_environment("$PDK_ROOT");
-  auto deck = sm::deck::read_text(built::kSourceDir + "/tests/cases/step/a21oi_ss_knee.sp");
-  deck = replace_all(replace_all(deck, "PDK_ROOT", pdk), "CELLS", built::kSourceDir + "/cells");
-  built::write_text(folder.path() / "knee.sp", deck);
-  std::filesystem::copy_file(pdk + "/sky130A/libs.tech/ngspice/spinit", folder.path() / ".spiceinit");
-  auto command = "cd '" + folder.path().string() + "' && ngspice -b knee.sp > run.log 2>&1";
-  int status = std::system(command.c_str());
-  auto log = sm::deck::read_text((folder.path() / "run.log").string());
+  auto [status, log] = built::run_case("tests/cases/step/a21oi_ss_knee.sp");
   INFO("ngspice log\n" << log.substr(log.size() > 3000 ? log.size() - 3000 : 0));
   REQUIRE(status == 0);
   auto values = built::measures(log);
@@ -69,21 +45,13 @@ TEST_CASE("sm_a21oi_1 at ss writes the B1 to Y fall at the knee of Y within 0.2 
   auto *time_unit = library.attribute("time_unit");
   REQUIRE(time_unit != nullptr);
   REQUIRE(time_unit->values == std::vector<std::string>{"1ns"});
-  auto *cell = library.group("cell", "sm_a21oi_1");
-  REQUIRE(cell != nullptr);
-  auto *pin = cell->group("pin", "Y");
-  REQUIRE(pin != nullptr);
-  const sm::liberty::Group *timing = nullptr;
-  for (auto *group : pin->groups_of("timing")) {
-    auto *related = group->attribute("related_pin");
-    if (related && related->values.at(0) == "B1" && !group->attribute("when")) timing = group;
-  }
+  auto *timing = built::timing_group(library, "sm_a21oi_1", "Y", "B1", true);
   REQUIRE(timing != nullptr);
   auto *fall = timing->group("cell_fall");
   REQUIRE(fall != nullptr);
   auto table = sm::liberty::read_table(*fall);
-  auto i = grid_index(table.index_1, values["slew_ns"]);
-  auto j = grid_index(table.index_2, values["load_pf"]);
+  auto i = built::grid_index(table.index_1, values["slew_ns"]);
+  auto j = built::grid_index(table.index_2, values["load_pf"]);
   REQUIRE(i < table.index_1.size());
   REQUIRE(j < table.index_2.size());
   double written = table.at(i, j) * 1e3;

@@ -13,34 +13,9 @@
 #include "liberty/liberty.hpp"
 #include "point_run.hpp"
 
-namespace {
-
-std::string replace_all(std::string text, const std::string &from, const std::string &to) {
-  for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-    text.replace(at, from.size(), to);
-  return text;
-}
-
-// the deck prints its point to seven significant digits
-std::size_t grid_index(const std::vector<double> &grid, double value) {
-  for (std::size_t i = 0; i < grid.size(); ++i)
-    if (std::fabs(grid[i] - value) <= 1e-6 * value) return i;
-  return grid.size();
-}
-
-}  // namespace
-
 TEST_CASE("sm_nand2_1 at ss writes the B to Y fall from the steady state and not the shorter one after a preceding fall of B") {
   // both starts
-  built::TemporaryFolder folder;
-  auto pdk = sm::deck::expand_environment("$PDK_ROOT");
-  auto deck = sm::deck::read_text(built::kSourceDir + "/tests/cases/start_state/nand2_ss.sp");
-  deck = replace_all(replace_all(deck, "PDK_ROOT", pdk), "CELLS", built::kSourceDir + "/cells");
-  built::write_text(folder.path() / "nand2_ss.sp", deck);
-  std::filesystem::copy_file(pdk + "/sky130A/libs.tech/ngspice/spinit", folder.path() / ".spiceinit");
-  auto command = "cd '" + folder.path().string() + "' && ngspice -b nand2_ss.sp > run.log 2>&1";
-  int status = std::system(command.c_str());
-  auto log = sm::deck::read_text((folder.path() / "run.log").string());
+  auto [status, log] = built::run_case("tests/cases/start_state/nand2_ss.sp");
   INFO("ngspice log\n" << log.substr(log.size() > 3000 ? log.size() - 3000 : 0));
   REQUIRE(status == 0);
   auto values = built::measures(log);
@@ -74,21 +49,13 @@ TEST_CASE("sm_nand2_1 at ss writes the B to Y fall from the steady state and not
     REQUIRE(built::number(attribute->values.at(0)) == value);
   }
 
-  auto *cell = library.group("cell", "sm_nand2_1");
-  REQUIRE(cell != nullptr);
-  auto *pin = cell->group("pin", "Y");
-  REQUIRE(pin != nullptr);
-  const sm::liberty::Group *timing = nullptr;
-  for (auto *group : pin->groups_of("timing")) {
-    auto *related = group->attribute("related_pin");
-    if (related && related->values.at(0) == "B") timing = group;
-  }
+  auto *timing = built::timing_group(library, "sm_nand2_1", "Y", "B", false);
   REQUIRE(timing != nullptr);
   auto *fall = timing->group("cell_fall");
   REQUIRE(fall != nullptr);
   auto table = sm::liberty::read_table(*fall);
-  auto i = grid_index(table.index_1, values["slew_ns"]);
-  auto j = grid_index(table.index_2, values["load_pf"]);
+  auto i = built::grid_index(table.index_1, values["slew_ns"]);
+  auto j = built::grid_index(table.index_2, values["load_pf"]);
   REQUIRE(i < table.index_1.size());
   REQUIRE(j < table.index_2.size());
   double written = table.at(i, j) * 1e3;
