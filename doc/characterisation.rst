@@ -468,7 +468,7 @@ Each deck reads the same model files, so a file's digest and the list of files i
 Run time
 --------
 
-``make bench`` characterised the twelve cells (the six of ``sm_cells`` and their twins) at the three corners from a cold cache and again from a warm one, with six job slots under ``taskset -c 2-7``, on the sources of commit COMMIT_RULE and, for comparison, at commit 59deef0 under the first build's step rule. The ngspice CPU below is that of the tables, pin capacitances and output capacitances, and the convergence reference is counted apart.
+``make bench`` characterised the twelve cells (the six of ``sm_cells`` and their twins) at the three corners from a cold cache and again from a warm one, with six job slots under ``taskset -c 2-7``, on the sources of commit a399f57 and, for comparison, at commit 59deef0 under the first build's step rule. The ngspice CPU below is that of the tables, pin capacitances and output capacitances, and the convergence reference is counted apart.
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +482,7 @@ Run time
      - ngspice CPU
      - A point
      - Reference
-   * - cold, COMMIT_RULE
+   * - cold, a399f57
      - 649
      - 40136
      - 736.7 s
@@ -490,7 +490,7 @@ Run time
      - 3948.0 s
      - 0.098 s
      - 175.8 s
-   * - warm, COMMIT_RULE
+   * - warm, a399f57
      - 649 cached
      - 40136
      - 11.3 s
@@ -507,7 +507,7 @@ Run time
      - 0.109 s
      - 613.5 s
 
-.. list-table:: ngspice CPU of the cold runs by cell, COMMIT_RULE against 59deef0
+.. list-table:: ngspice CPU of the cold runs by cell, a399f57 against 59deef0
    :header-rows: 1
    :widths: 22 18 18 18 24
 
@@ -616,19 +616,19 @@ The projection of ``make bench`` takes one side state of each twin at ss on its 
 
 The twelve cells are taken as measured. The macro is taken as 10 side states of the cells' points a side state at each corner (283 at tt, 444 at ss, 388 at ff), a point costing one point of each of its six cells' probes scaled by the ratio of a refined point of the inverters and NANDs to their probe point at that corner (0.77 to 1.10). The projection comes to 6,255 s for the macro, and with the twelve cells' 3,948 s to 10,203 s at three corners, against 5,400 s of CPU that two cores give in 45 minutes. The macro's figure is an estimate, because its netlist is not built. At commit 59deef0 the same projection gave 6,970 s and 11,284 s.
 
-CI_RUN_PARAGRAPH
+The whole of ``.ci/run`` on a clean clone of commit a399f57 with an empty HOME under ``taskset -c 0,1`` (packages, build, characterisation of the twelve cells, tests, convergence check, three-state check, pull gate, Yosys mapping and sign-off) took 2,597.6 s of wall (43 min 18 s), with 4,020.3 s of ngspice CPU for the tables and 189.1 s for the convergence reference. That is within the 45 minutes that ``make check`` may take on two cores. During its first 21 minutes a clean clone of commit 78a4abe ran ``make check`` on four other cores. Its libraries are byte for byte those of ``make check`` with eight slots. At commit 9625840 the same run took 2,845.6 s (47 min 26 s), with 4,331.6 s and 604.9 s of ngspice CPU.
 
 Results
 -------
 
-The step rule of the edge run (see Stimulus) was characterised in ``make check`` at commit COMMIT_RULE with eight job slots, from the cache of its ``make bench``. Every cell is written at every corner. sm_inv_2 at ss_100C_1v60 meets refinement after four passes with a residual of 0.99 of its bound (cell_fall at slew 2.984 ns and 2.41 fF, 34.71 ps against 33.72 ps bilinear), and sm_tbuf_4 at ss after five, with 0.97 of the bound in cell_fall of its enable arc (slew 4.395 ns, index 10.7 fF, -22.53 ps). One table of 87 took a fifth pass and none a sixth. The convergence check judged 2,520 values and found none past its bound. The worst is cell_fall of B to Y of nand2_1 at ss (slew 5 ns, 0.5 fF, 20.87 ps against 20.99 ps), at 0.60 of the bound. At the a21oi point of the stimulus the table holds -12.59 ps against -12.64 ps from a run with a sixteenth of the cap, where the first build wrote -10.17 ps.
+The step rule of the edge run (see Stimulus) was characterised in ``make check`` at commit a399f57 with eight job slots, from the cache of its ``make bench``. Every cell is written at every corner. sm_inv_2 at ss_100C_1v60 meets refinement after four passes with a residual of 0.99 of its bound (cell_fall at slew 2.984 ns and 2.41 fF, 34.71 ps against 33.72 ps bilinear), and sm_tbuf_4 at ss after five, with 0.97 of the bound in cell_fall of its enable arc (slew 4.395 ns, index 10.7 fF, -22.53 ps). One table of 87 took a fifth pass and none a sixth. The convergence check judged 2,520 values and found none past its bound. The worst is cell_fall of B to Y of nand2_1 at ss (slew 5 ns, 0.5 fF, 20.91 ps against 20.97 ps), at 0.31 of the bound, and every other cell and corner stays within 0.25 of it. At the a21oi point of the stimulus the table holds -12.59 ps against -12.64 ps from a run with a sixteenth of the cap, where the first build wrote -10.17 ps.
 
-.. list-table:: signoff in that build, against commit 78a4abe
+.. list-table:: signoff in that build, and in ``make check`` of a clean clone of commit 78a4abe with four slots
    :header-rows: 1
    :widths: 28 36 36
 
    * - Figure
-     - COMMIT_RULE
+     - a399f57
      - 78a4abe
    * - Verdict
      - OPEN, 4 passed, open: liberty, arcs
@@ -643,8 +643,8 @@ The step rule of the edge run (see Stimulus) was characterised in ``make check``
      - 10.27%, 18.31%, 12.33%
      - 10.23%, 18.19%, 12.16%
    * - Worst arcs item outside the three-state outputs
-     - BEFORE_WORST_NEW
-     - BEFORE_WORST_OLD
+     - 0.45 of the bound (sm_mux2_1 at ss, fall_transition of S to X when !A0&A1 between grid points, 61.60 ps against 63.01 ps)
+     - 0.42, the same item (61.69 ps)
 
 The worst arcs item is taken as the largest difference between table and ngspice over the bound of 5% or 2 ps, for a delay against the slowest state and for a slew against the nearest end of the range of the states' slews, as signoff judges them. The three-state check judged 216 values at each corner and found none past its bound, the worst at 0.50 of it (sm_tbuf_4 A to Z cell_rise at ff). Yosys maps the comparator with every written library at every corner, sm_cells at ss_100C_1v60 among them.
 

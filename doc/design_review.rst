@@ -102,7 +102,7 @@ The revised start state, time step rule, convergence check and budget were read 
      - high
      - The budget scaled four measured cells by cell count. Counted by side states and by measured cost per step, the twelve cells cost about 26,000 s at the first build's method.
      - Budgets are counted by side states. The cuts are the kit's init, the steady start, the edge-following step, larger decks, full grids only for the slowest side state where it is slowest everywhere sampled, and a macro grid fitted to its shape.
-     - Built: ``make bench`` prints ngspice CPU per side state, per cell and corner, per point and per deck, and a projection of the twelve cells and the macro from one side state of each remaining twin. Its figures are in the manual, and the miss stands in ``signoff/pending`` as ``miss:budget:characterisation``.
+     - Built: ``make bench`` prints ngspice CPU per side state, per cell and corner, per point and per deck, and a projection of the twelve cells and the macro from one side state of each remaining twin. Its figures are in the manual. Since the step rule of the edge-run review below, ``.ci/run`` of the twelve cells takes 43 min 18 s on two cores (commit a399f57), and the macro's projected cost stands under its unbuilt rows.
    * - S2
      - high
      - The decks ran without the kit's ngspice initialisation. The inv_2 twin at ff (558.6 ps, 213.9 fF) gave a rise_transition of 1040 ps, against 1012 ps with ``set ngbehavior=hsa`` and 1015 ps in signoff's run.
