@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -110,6 +111,22 @@ inline const sm::liberty::Group *timing_group(const sm::liberty::Group &library,
     if (related && related->values.at(0) == related_pin && !(plain && group->attribute("when"))) return group;
   }
   return nullptr;
+}
+
+// a value of a table of that timing group at a grid point that a deck printed, in the library's units;
+// nothing when the group, the table or the point is missing
+inline std::optional<double> table_value(const sm::liberty::Group &library, const std::string &cell,
+                                         const std::string &output, const std::string &related_pin, bool plain,
+                                         const std::string &table_name, double slew, double load) {
+  auto *timing = timing_group(library, cell, output, related_pin, plain);
+  if (!timing) return std::nullopt;
+  auto *group = timing->group(table_name);
+  if (!group) return std::nullopt;
+  auto table = sm::liberty::read_table(*group);
+  auto i = grid_index(table.index_1, slew);
+  auto j = grid_index(table.index_2, load);
+  if (i >= table.index_1.size() || j >= table.index_2.size()) return std::nullopt;
+  return table.at(i, j);
 }
 
 }  // namespace built

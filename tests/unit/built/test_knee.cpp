@@ -45,16 +45,9 @@ TEST_CASE("sm_a21oi_1 at ss writes the B1 to Y fall at the knee of Y within 0.2 
   auto *time_unit = library.attribute("time_unit");
   REQUIRE(time_unit != nullptr);
   REQUIRE(time_unit->values == std::vector<std::string>{"1ns"});
-  auto *timing = built::timing_group(library, "sm_a21oi_1", "Y", "B1", true);
-  REQUIRE(timing != nullptr);
-  auto *fall = timing->group("cell_fall");
-  REQUIRE(fall != nullptr);
-  auto table = sm::liberty::read_table(*fall);
-  auto i = built::grid_index(table.index_1, values["slew_ns"]);
-  auto j = built::grid_index(table.index_2, values["load_pf"]);
-  REQUIRE(i < table.index_1.size());
-  REQUIRE(j < table.index_2.size());
-  double written = table.at(i, j) * 1e3;
+  auto value = built::table_value(library, "sm_a21oi_1", "Y", "B1", true, "cell_fall", values["slew_ns"], values["load_pf"]);
+  REQUIRE(value.has_value());
+  double written = *value * 1e3;
 
   // agreement
   INFO("fine " << fine << " ps, finest " << finest << " ps, state " << state_value << " ps, reference " << reference

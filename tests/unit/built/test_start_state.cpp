@@ -49,16 +49,9 @@ TEST_CASE("sm_nand2_1 at ss writes the B to Y fall from the steady state and not
     REQUIRE(built::number(attribute->values.at(0)) == value);
   }
 
-  auto *timing = built::timing_group(library, "sm_nand2_1", "Y", "B", false);
-  REQUIRE(timing != nullptr);
-  auto *fall = timing->group("cell_fall");
-  REQUIRE(fall != nullptr);
-  auto table = sm::liberty::read_table(*fall);
-  auto i = built::grid_index(table.index_1, values["slew_ns"]);
-  auto j = built::grid_index(table.index_2, values["load_pf"]);
-  REQUIRE(i < table.index_1.size());
-  REQUIRE(j < table.index_2.size());
-  double written = table.at(i, j) * 1e3;
+  auto value = built::table_value(library, "sm_nand2_1", "Y", "B", false, "cell_fall", values["slew_ns"], values["load_pf"]);
+  REQUIRE(value.has_value());
+  double written = *value * 1e3;
 
   // agreement
   double tolerance = std::max(0.005 * steady, 0.2);
