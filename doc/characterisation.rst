@@ -223,7 +223,7 @@ Each edge is run twice in the same ngspice session.
      - a twentieth of the faster of the input ramp and that output transition (the fine step) wherever that faster one lies, a twentieth of the slower one elsewhere, and truncation-error control at a tenth of the deck's reltol, trtol 1 and chgtol 1e-16 C, until past the input's delay threshold and the output's last slew crossing by a tenth of the transition and four fine steps
      - the delay and the slew written to the tables
 
-The fine step is kept where it is needed by collinear breakpoints of the step source ``vstep``, which drives nothing. After a breakpoint ngspice starts at a tenth of the time to the next one and at most doubles its step, so breakpoints two fine steps apart keep every step within one fine step.
+The fine step is kept where it is needed by breakpoints of the step source ``vstep``, which drives nothing. After a breakpoint ngspice starts at a tenth of the time to the next one and at most doubles its step, so breakpoints two fine steps apart keep every step within one fine step.
 
 .. list-table::
    :header-rows: 1
@@ -732,7 +732,7 @@ The median bound for plain netlists is 25%, and the arcs bound is 5% or 2 ps. Th
 
 The grids of S are those of the arcs when !A0&A1, when A0&!A1 and the default arc for sm_mux2_1, and of the positive_unate and negative_unate arcs for the twin. Every arc came out in one round of the side-state rule. The B1 arcs of both a21oi cells refine A1=1 A2=0 alone and confirm the other two states at the centres and corners of the final grid, and the mux data inputs refine both of their states, each of which is greatest in some figure on the kit grid.
 
-The convergence check misses at one point of the B1 arc of both a21oi cells at tt and ss, the table corner of the largest slew and the smallest load, where cell_fall is negative. At ss the own cell's value is −10.17 ps against −12.48 ps in the reference (2.3 ps, 11.6 times the bound of 0.2 ps). The output there falls through a knee near its 50% crossing, where the stack node between the A1 and A2 devices discharges into Y, and the edge run's step of a twentieth of the 555 ps transition (27.7 ps) cannot follow it. The crossing moves by 2.3 ps between that step and a quarter of it, while the 20% and 80% crossings move by less than 0.5 ps. In a probe deck with collinear input breakpoints every 7 ps over the 400 ps around the crossing, the value is −12.76 ps against −12.64 ps with a sixteenth of the step. The four cell and corner pairs stand in ``signoff/pending`` as listed misses of the check.
+The convergence check misses at one point of the B1 arc of both a21oi cells at tt and ss, the table corner of the largest slew and the smallest load, where cell_fall is negative. At ss the own cell's value is −10.17 ps against −12.48 ps in the reference (2.3 ps, 11.6 times the bound of 0.2 ps). The output there falls through a knee near its 50% crossing, where the stack node between the A1 and A2 devices discharges into Y, and the edge run's step of a twentieth of the 555 ps transition (27.7 ps) cannot follow it. The crossing moves by 2.3 ps between that step and a quarter of it, while the 20% and 80% crossings move by less than 0.5 ps. In a probe deck with collinear input breakpoints every 7 ps over the 400 ps around the crossing, the value is −12.76 ps against −12.64 ps with a sixteenth of the step. The four cell and corner pairs stood in ``signoff/pending`` as listed misses of the check until the step rule of commit a399f57 (see Stimulus), under which none of them misses.
 The x8 driver and the three-state buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -70,7 +70,7 @@ struct Settled {
 };
 
 // The edge run resolves the faster of the input ramp and the output edge to a twentieth of it (fine,
-// times share) and the slower to a twentieth of its own (cap). Where the ramp is the faster, collinear
+// times share) and the slower to a twentieth of its own (cap). Where the ramp is the faster,
 // breakpoints cover the ramp; where the output edge is more than kSlowRamp times faster, breakpoints
 // cover the output edge as the settling run placed it, widened by the settling run's step on either
 // side. Between two breakpoints ngspice starts at a tenth of their spacing and at most doubles its
@@ -83,7 +83,7 @@ struct EdgeRun {
   double ramp = 0;
   double fine = 0;         // a twentieth of the faster of ramp and output edge, times share
   double cap = 0;          // largest step
-  int breakpoints = 0;     // collinear breakpoints of the step source, 0 where the cap is fine
+  int breakpoints = 0;     // breakpoints of the step source, which drives nothing, 0 where the cap is fine
   double from = 0;         // the first of them
   double spacing = 0;      // two fine steps
   double stop = 0;         // past the input's threshold and the output's last slew threshold
