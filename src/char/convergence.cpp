@@ -93,6 +93,14 @@ double specification_bound(double reference) {
   return std::max(kSpecificationRelative * std::abs(reference), kSpecificationAbsolute);
 }
 
+namespace {
+
+double specification_ratio(const ConvergenceRow &row) {
+  return std::abs(row.value - row.reference) / specification_bound(row.reference);
+}
+
+}  // namespace
+
 SpecificationVerdict judge_specification(const std::vector<ConvergenceRow> &rows) {
   SpecificationVerdict verdict;
   for (const auto &row : rows) {
@@ -100,7 +108,7 @@ SpecificationVerdict judge_specification(const std::vector<ConvergenceRow> &rows
       throw ConvergenceError(row.cell + " at " + row.corner + ": " + row.figure + " of " + row.related_pin + " to " +
                              row.output + " at slew " + format_number(row.slew) + " load " + format_number(row.load) +
                              " has no finite value or reference");
-    double ratio = std::abs(row.value - row.reference) / specification_bound(row.reference);
+    double ratio = specification_ratio(row);
     if (!(ratio > 1.0)) continue;
     if (verdict.count == 0 || ratio > verdict.worst_ratio) {
       verdict.worst = row;
@@ -173,7 +181,7 @@ std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_converge
     }
     ++verdict.rows;
     if (ratio > 1.0) ++verdict.misses;
-    if (std::abs(row.value - row.reference) > specification_bound(row.reference)) ++verdict.past_specification;
+    if (specification_ratio(row) > 1.0) ++verdict.past_specification;
   }
   return verdicts;
 }

@@ -18,10 +18,10 @@ constexpr double kFastestOutputEdge = 5e-12;
 constexpr double kStepsPerEdge = 20.0;
 constexpr double kSettleSteps = 50.0;
 
-// the edge run goes this far past the output's last slew threshold, in transitions and caps,
-// because the settling run places that crossing only to its own looser step
+// the edge run goes this far past the output's last slew threshold, in transitions and fine steps,
+// and a settling step more, because the settling run places that crossing only to its own looser step
 constexpr double kPastTransition = 0.1;
-constexpr double kPastCaps = 4.0;
+constexpr double kPastFineSteps = 4.0;
 
 // time points of a settling run, about what the inverter and the NAND take at three corners
 constexpr double kSettleCost = 90.0;
@@ -120,7 +120,7 @@ std::string edge_runs(const std::string &tag, const SettleRun &run, double share
   out << "let " << t("stop") << " = " << t("last") << " + " << format_number(kPastTransition) << " * " << t("edge")
       << " + " << format_number(run.step) << "\n";
   out << "if " << t("stop") << " < " << input_time << "\n  let " << t("stop") << " = " << input_time << "\nend\n";
-  out << "let " << t("stop") << " = " << t("stop") << " + " << format_number(kPastCaps) << " * " << t("fine") << "\n";
+  out << "let " << t("stop") << " = " << t("stop") << " + " << format_number(kPastFineSteps) << " * " << t("fine") << "\n";
   for (const auto *name : {"last", "edge", "end", "cap", "stop", "split", "from", "settled"})
     out << keep(name + std::string("_") + tag);
 
@@ -214,7 +214,7 @@ EdgeRun plan_edge(double ramp, const Settled &settled, double share, double inpu
   }
   run.stop = std::max(kLead + ramp * input_share,
                       settled.last + kPastTransition * settled.transition + settled.step) +
-             kPastCaps * run.fine;
+             kPastFineSteps * run.fine;
   return run;
 }
 
