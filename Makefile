@@ -22,12 +22,26 @@ endif
 
 CELLS := $(OWN_CELLS) $(TWIN_CELLS)
 FRAGMENTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
-LIBRARIES := $(foreach corner,$(CORNERS),build/lib/$(OWN_LIBRARY)__$(corner).lib build/lib/$(TWIN_LIBRARY)__$(corner).lib)
+LIBRARY_NAMES := $(foreach corner,$(CORNERS),$(OWN_LIBRARY)__$(corner) $(TWIN_LIBRARY)__$(corner))
 
-.PHONY: all build conventions frag lib test convergence tristate pull verilog yosys check signoff bench clean
+# the fixed sample that make check characterises afresh; its libraries take every other cell from lib/
+SAMPLE_FRAGMENTS := $(foreach corner,$(CORNERS),$(foreach cell,$(SAMPLE_OWN_$(corner)) $(SAMPLE_TWIN_$(corner)),$(FRAG_ROOT)/$(corner)/$(cell).csv))
+LIBRARIES := $(foreach name,$(LIBRARY_NAMES),build/lib/$(name).lib)
+COMMITTED := $(foreach name,$(LIBRARY_NAMES),lib/$(name).lib)
+
+# the release: every cell at every corner, with the provenance and the rows that the checks read
+RELEASE := build/release
+RELEASE_LIBRARIES := $(foreach name,$(LIBRARY_NAMES),$(RELEASE)/lib/$(name).lib)
+RELEASE_REPORTS := $(RELEASE)/report/convergence.csv $(RELEASE)/report/kit_median.csv
+CHARACTERISER := src/char src/deck src/measure src/table src/arcs src/liberty src/tools/smchar.cpp
+PROVENANCE_INPUTS := --library $(LIBRARY_SPEC) $(foreach corner,$(CORNERS),--corner $(corner)) --conventions-dir build/conventions \
+  $(foreach deck,$(DECKS),--deck $(deck)) $(foreach source,$(CHARACTERISER),--source $(source))
+
+.PHONY: all build conventions frag sample characterise release release-gates provenance lib test convergence tristate \
+  pull verilog yosys check signoff bench clean
 .DELETE_ON_ERROR:
 
-all: lib
+all: characterise
 
 SOURCES := CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.hpp')
 
@@ -57,27 +71,73 @@ build/conventions/%.json: $(LIBRARY_SPEC) $(SMCHAR)
 
 .SECONDEXPANSION:
 
-# one cell at one corner; '+' hands make's jobserver to the pool
-$(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIBRARY_SPEC) $(DECKS) $(wildcard cells/*.spice) $(SMCHAR) signoff/pending
+# one cell at one corner; '+' hands make's jobserver to the pool. An own cell's fragment follows its own
+# netlist, so that a change to one cell re-characterises that cell alone
+$(FRAG_ROOT)/%.csv: build/conventions/$$(firstword $$(subst /, ,$$*)).json $(LIBRARY_SPEC) $(DECKS) $$(wildcard cells/$$(lastword $$(subst /, ,$$*)).spice) $(SMCHAR) signoff/pending
 	+$(SMCHAR) run --corner $(word 1,$(subst /, ,$*)) --cell $(word 2,$(subst /, ,$*)) \
 	  --conventions $< --library $(LIBRARY_SPEC) --frag-dir $(dir $@) --pending signoff/pending \
 	  --cache $(CACHE) --run-root $(RUN_ROOT)/$* --jobs $(JOBS)
 
 frag: $(FRAGMENTS)
 
-# each fragment's .stats.json says whether its cell was written or left out
-define merge_rule
-build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(LIBRARY_SPEC) $(foreach cell,$(3),build/frag/$(2)/$(cell).csv) $(SMCHAR)
+sample: $(SAMPLE_FRAGMENTS)
+
+# the release's libraries, from every fragment; each fragment's .stats.json says whether its cell was
+# written or left out
+define release_rule
+$(RELEASE)/lib/$(1)__$(2).lib: build/conventions/$(2).json $(LIBRARY_SPEC) $(foreach cell,$(3),$(FRAG_ROOT)/$(2)/$(cell).csv) $(SMCHAR)
+	@mkdir -p $$(dir $$@)
 	$(SMCHAR) merge --conventions build/conventions/$(2).json --library $(LIBRARY_SPEC) --library-name $(1)__$(2) --out $$@ \
-	  $(foreach cell,$(3),build/frag/$(2)/$(cell).csv)
+	  $(foreach cell,$(3),$(FRAG_ROOT)/$(2)/$(cell).csv)
 endef
+
+# the libraries that make check judges: the sample's fresh groups, and every other cell as committed
+define sample_rule
+build/lib/$(1)__$(2).lib: build/conventions/$(2).json $(LIBRARY_SPEC) lib/$(1)__$(2).lib $(foreach cell,$(3),$(FRAG_ROOT)/$(2)/$(cell).csv) $(SMCHAR) signoff/pending
+	@mkdir -p $$(dir $$@)
+	$(SMCHAR) merge --conventions build/conventions/$(2).json --library $(LIBRARY_SPEC) --library-name $(1)__$(2) --out $$@ \
+	  --committed lib/$(1)__$(2).lib --pending signoff/pending $(foreach cell,$(3),$(FRAG_ROOT)/$(2)/$(cell).csv)
+endef
+
 # the cell list is read before these rules are made
 ifneq ($(OWN_LIBRARY),)
-$(foreach corner,$(CORNERS),$(eval $(call merge_rule,$(OWN_LIBRARY),$(corner),$(OWN_CELLS))))
-$(foreach corner,$(CORNERS),$(eval $(call merge_rule,$(TWIN_LIBRARY),$(corner),$(TWIN_CELLS))))
+$(foreach corner,$(CORNERS),$(eval $(call release_rule,$(OWN_LIBRARY),$(corner),$(OWN_CELLS))))
+$(foreach corner,$(CORNERS),$(eval $(call release_rule,$(TWIN_LIBRARY),$(corner),$(TWIN_CELLS))))
+$(foreach corner,$(CORNERS),$(eval $(call sample_rule,$(OWN_LIBRARY),$(corner),$(SAMPLE_OWN_$(corner)))))
+$(foreach corner,$(CORNERS),$(eval $(call sample_rule,$(TWIN_LIBRARY),$(corner),$(SAMPLE_TWIN_$(corner)))))
 endif
 
+$(RELEASE_REPORTS) &: $(FRAGMENTS) $(SMCHAR)
+	@mkdir -p $(RELEASE)/report
+	$(SMCHAR) report --convergence $(RELEASE)/report/convergence.csv --kit-median $(RELEASE)/report/kit_median.csv $(FRAGMENTS)
+
+$(RELEASE)/lib/provenance.csv: $(RELEASE_LIBRARIES) $(RELEASE_REPORTS) $(SMCHAR) $(foreach corner,$(CORNERS),build/conventions/$(corner).json)
+	$(SMCHAR) provenance --write $@ $(PROVENANCE_INPUTS) --lib-dir $(RELEASE)/lib \
+	  --convergence $(RELEASE)/report/convergence.csv --kit-median $(RELEASE)/report/kit_median.csv
+
+characterise: $(RELEASE_LIBRARIES) $(RELEASE_REPORTS) $(RELEASE)/lib/provenance.csv
+
+# every reference run and every twin's disable arcs judged in full before lib/ and report/ are replaced
+release-gates: characterise
+	$(SMCHAR) convergence --pending signoff/pending $(FRAGMENTS:.csv=.convergence.csv)
+	$(SMCHAR) pull-check --pending signoff/pending $(foreach corner,$(CORNERS),$(foreach cell,$(TWIN_CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
+
+# a user's ngspice init must not take part, so the release runs with an empty HOME
+release:
+	rm -rf $(RELEASE)/home
+	mkdir -p $(RELEASE)/home
+	HOME=$(CURDIR)/$(RELEASE)/home $(MAKE) release-gates
+	mkdir -p lib report
+	rm -f lib/*.lib lib/provenance.csv
+	cp $(RELEASE_LIBRARIES) $(RELEASE)/lib/provenance.csv lib/
+	cp $(RELEASE_REPORTS) report/
+
 lib: $(LIBRARIES)
+
+# the committed release against its inputs, without a simulation
+provenance: conventions
+	$(SMCHAR) provenance --check lib/provenance.csv $(PROVENANCE_INPUTS) --lib-dir lib \
+	  --convergence report/convergence.csv --kit-median report/kit_median.csv
 
 # the models are committed, and the views test fails when they differ from a fresh run; their specify
 # delays come from the committed tt samples, which signoff's rebuilt check holds to the fresh build
@@ -99,11 +159,12 @@ yosys: $(YOSYS_SUMMARIES)
 	src/tools/yosys_map.sh --shapes $(LIBRARIES)
 
 test: build
-	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
+	cd $(CMAKE_DIR) && SM_JOBS=$(JOBS) ctest --output-on-failure -j$(JOBS)
 
-# every cell's reference runs, written beside its fragment; fails when a value moved past the bound
-convergence: frag
-	$(SMCHAR) convergence --pending signoff/pending $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(FRAG_ROOT)/$(corner)/$(cell).convergence.csv))
+# the sample's reference runs, written beside its fragments, and the release's rows of every other cell;
+# fails when a value moved past the bound
+convergence: sample
+	$(SMCHAR) convergence --pending signoff/pending --committed report/convergence.csv $(SAMPLE_FRAGMENTS:.csv=.convergence.csv)
 
 # the three-state outputs of each corner's written libraries, simulated again at unseen points;
 # libraries without a three-state cell are read and passed over, and a corner with none fails
@@ -117,14 +178,16 @@ tristate: $(TRISTATE_REPORTS)
 
 # the twins' disable arcs against the kit's, which calibrate the pull: a median above 25% fails
 # unless a row omitted:three_state_disable:CELL/CORNER leaves the arc out and names its figure
-pull: frag
-	$(SMCHAR) pull-check --pending signoff/pending $(foreach corner,$(CORNERS),$(foreach cell,$(TWIN_CELLS),$(FRAG_ROOT)/$(corner)/$(cell).csv))
+pull: sample
+	$(SMCHAR) pull-check --pending signoff/pending --committed report/kit_median.csv \
+	  $(foreach corner,$(CORNERS),$(foreach cell,$(SAMPLE_TWIN_$(corner)),$(FRAG_ROOT)/$(corner)/$(cell).csv))
 
 signoff: lib
 	signoff run signoff/sampledmacro.toml
 
-# the characterisation comes first, because some tests read its results
+# the sample's characterisation comes first, because some tests read its results
 check: lib
+	$(MAKE) provenance
 	$(MAKE) test
 	$(MAKE) convergence
 	$(MAKE) tristate

@@ -6,7 +6,7 @@ The characteriser ``smchar`` reads each corner's conventions from the kit's Libe
 Flow
 ----
 
-``make`` builds the libraries, and ``make check`` also runs the unit tests, the convergence check, the three-state check, the pull gate, the Yosys mapping and the sign-off. The cell lists come from ``cells/library.toml``: ``smchar cells`` writes the library names and the own and twin cells to ``build/cells.mk``, which the Makefile includes, so a cell is entered in one place. A twin is named by its own cell's ``twin`` key.
+The complete libraries are built by ``make release`` and committed in ``lib/`` with their provenance, and ``make check`` characterises a fixed sample of cells afresh on every landing. The cell lists come from ``cells/library.toml``: ``smchar cells`` writes the library names, the own and twin cells and the sample of each corner to ``build/cells.mk``, which the Makefile includes, so a cell is entered in one place. A twin is named by its own cell's ``twin`` key.
 
 .. list-table::
    :header-rows: 1
@@ -20,26 +20,86 @@ Flow
      - Runs ``smchar conventions`` for each corner, which reads the kit header and the twins' grids.
    * - ``frag``
      - Runs ``smchar run`` for every cell at every corner.
+   * - ``sample``
+     - Runs ``smchar run`` for the cells of the sample and their twins.
+   * - ``characterise``
+     - The default target. Writes the release into ``build/release/``: each library at each corner merged from every cell's fragment, ``report/convergence.csv`` and ``report/kit_median.csv`` with ``smchar report``, and ``lib/provenance.csv`` with ``smchar provenance --write``.
+   * - ``release``
+     - Runs ``release-gates`` with an empty HOME, which makes ``characterise`` and then runs ``smchar convergence`` on every cell's reference runs and ``smchar pull-check`` on every twin, and then replaces ``lib/`` and ``report/`` with the files of ``build/release/``.
+   * - ``provenance``
+     - Runs ``smchar provenance --check`` on ``lib/provenance.csv`` (see Release and sample).
    * - ``lib``
-     - Runs ``smchar merge`` for each library and corner. This is the default target.
+     - Runs ``smchar merge --committed`` for each library and corner, which merges the sample's fresh cells with the committed group of every other cell into ``build/lib/``.
    * - ``test``
      - Runs the unit tests with ``ctest``.
    * - ``signoff``
-     - Runs ``signoff run signoff/sampledmacro.toml`` on the written libraries.
+     - Runs ``signoff run signoff/sampledmacro.toml`` on the merged libraries.
    * - ``convergence``
-     - Runs ``smchar convergence`` on every cell's reference runs at every corner (see Convergence check).
+     - Runs ``smchar convergence`` on the sample's reference runs and the committed rows of every other cell and corner (see Convergence check).
    * - ``verilog``
      - Runs ``smviews verilog``, which writes the committed Verilog model of every cell from its function (see the Views chapter).
    * - ``yosys``
-     - Maps a small design onto every written library with ``src/tools/yosys_map.sh`` and simulates it against the design, then checks that one library holds a table of a shape other than 7 by 7 (see the Views chapter).
+     - Maps a small design onto every merged library with ``src/tools/yosys_map.sh`` and simulates it against the design, then checks that one library holds a table of a shape other than 7 by 7 (see the Views chapter).
    * - ``tristate``
-     - Runs ``smchar tristate-check`` for each corner on that corner's written libraries (see Three-state check).
+     - Runs ``smchar tristate-check`` for each corner on that corner's merged libraries (see Three-state check).
    * - ``pull``
-     - Runs ``smchar pull-check`` on every twin's fragment at every corner (see Pull gate).
+     - Runs ``smchar pull-check`` on the sample's twins and the committed medians of the others (see Pull gate).
    * - ``check``
-     - Brings the libraries up to date, then runs ``test``, ``convergence``, ``tristate``, ``pull``, ``yosys`` and ``signoff``. The characterisation comes first because some tests read its results.
+     - Brings the merged libraries up to date, then runs ``provenance``, ``test``, ``convergence``, ``tristate``, ``pull``, ``yosys`` and ``signoff``. The sample's characterisation comes first because some tests read its results.
    * - ``bench``
      - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks, points and side states, the wall time, the CPU time of the run and of its ngspice processes, and ngspice CPU per side state, point, deck and time point. It then prints the cold run by cell and corner, times one side state of each twin at ss on its kit grid and the grid's centres with ``smchar sample`` (ebufn_4 with Z as a plain output, from ``tests/cases/bench/plain_ebufn_4.toml``, because ``sample`` takes no three-state output), and projects the macro from these figures beside the twelve cells as measured. It is a benchmark and is not part of ``check``.
+
+Release and sample
+------------------
+
+The sample is the ``[sample]`` table of ``cells/library.toml``, a fixed list that never depends on the commit. It holds every arc type (a single state, several side states, three-state enable and disable), a kit twin at every corner, and the inverter of the planted NMOS-length fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Corner
+     - Cells characterised by ``make check``, each with its twin
+   * - tt_025C_1v80
+     - sm_inv_2, sm_nand2_1, sm_tbuf_4
+   * - ss_100C_1v60
+     - sm_nand2_1
+   * - ff_n40C_1v95
+     - sm_nand2_1
+
+``smchar merge --committed lib/LIBRARY__CORNER.lib`` writes each cell of the library description in its order, from the sample's fresh fragment when the sample holds it and otherwise as its group stands in the committed library, read by the project's Liberty reader. A fresh cell that the committed library lacks fails the merge, because the release is then older than the sample. A cell in neither fails too, unless a row ``NAME:liberty:CELL/CORNER/present`` of ``signoff/pending`` leaves it out. signoff, OpenSTA, Yosys, the three-state check and every built test read these merged libraries, and signoff's ``[[rebuilt]]`` compares them with ``lib/`` within 1% or 0.5 ps, which holds the sample's fresh values to the committed ones.
+
+``lib/provenance.csv`` holds the SHA-256 of each input of every cell's characterisation at every corner. Inputs are named relative to the project or to ``$PDK_ROOT``, never by a machine path and never by a cache key, because a key also holds absolute paths and the deck packing, which follows the number of job slots. An input that is the same for every cell of a corner is written once with the cell ``*``, and one that is the same for every cell and corner with both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Input
+     - Cell and corner
+     - Digest of
+   * - the cell netlist
+     - ``CELL,*``
+     - ``cells/CELL.spice``, or the kit's SPICE file for a twin
+   * - the cell's entry of ``cells/library.toml``
+     - ``CELL,*``
+     - the cell's table (a twin's own cell's), ``[deck]``, the top-level keys and ``[own]`` or ``[twins]``, as toml++ writes them, so that comments and the sample do not count
+   * - the model files
+     - ``*,CORNER``
+     - ``sky130.lib.spice`` with the corner's section and every file that it includes
+   * - the corner's conventions
+     - ``*,CORNER``
+     - ``build/conventions/CORNER.json``, the kit path in it named from ``$PDK_ROOT``
+   * - each deck template, the kit's ngspice init, the whole ``ngspice -v`` output, each source of the characteriser
+     - ``*,*``
+     - the file or the output
+   * - the cell's group, its convergence rows and its kit_median rows
+     - ``CELL,CORNER``
+     - the group as it stands in ``lib/``, and its rows in ``report/``
+
+``make check`` recomputes every digest without a simulation and fails, naming the cell, corner and input, when one differs, when an input is new, or when a committed row is no longer an input. A committed library can therefore never be older than the sources that made it. A change that moves an input needs ``make release`` before it lands. The release reuses the result cache, whose key covers the filled deck and every file that it reads, so a change that leaves every deck as it was costs only the merge.
+
+The convergence check and the pull gate judge the sample's fresh rows and read the release's rows for every other cell and corner from ``report/convergence.csv`` and ``report/kit_median.csv``. Each prints how many cells and corners it ran and how many it read. A listed miss of a cell outside the sample is judged from its committed row, and a listed miss that no row covers fails.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +117,12 @@ Flow
      - Counts of side states, decks, points, cached decks and time points, the ngspice CPU time, the same for the convergence reference, and whether the cell was written.
    * - ``build/frag/CORNER/CELL.convergence.csv``
      - The convergence reference of every arc and side state: point, figure, the table's value and the reference's, in ns.
+   * - ``build/release/lib/LIBRARY__CORNER.lib``
+     - The release's library, merged from every cell's fragment, ``sm_cells`` for the own cells and ``sm_twins`` for the twins.
+   * - ``build/release/lib/provenance.csv``, ``build/release/report/``
+     - The release's provenance and the rows that the checks read, which ``make release`` copies to ``lib/`` and ``report/``.
    * - ``build/lib/LIBRARY__CORNER.lib``
-     - The merged library, ``sm_cells`` for the own cells and ``sm_twins`` for the twins.
+     - The library that ``make check`` judges, merged from the sample's fragments and the committed groups.
    * - ``build/tristate/CORNER.csv``
      - The three-state check's values at every point of every table of a three-state output.
    * - ``build/run/CORNER/CELL/wN``

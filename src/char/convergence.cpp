@@ -136,20 +136,25 @@ std::string convergence_line(const ConvergenceRow &row) {
          format_number(row.value) + "," + format_number(row.reference);
 }
 
-std::vector<ConvergenceRow> read_convergence(const std::string &path) {
+namespace {
+
+// rows of a cell's file, or of the release's report with a written flag ending each row
+std::vector<ConvergenceRow> read_rows(const std::string &path, const std::string &header,
+                                      std::map<std::pair<std::string, std::string>, bool> *written) {
   std::ifstream file(path);
   if (!file) throw ConvergenceError("cannot read " + path);
   std::string line;
-  if (!std::getline(file, line) || line != convergence_header())
-    throw ConvergenceError(path + ": the first line is not the convergence header");
+  if (!std::getline(file, line) || line != header)
+    throw ConvergenceError(path + ": the first line is not the header " + header);
+  std::size_t expected = kFields + (written ? 1 : 0);
   std::vector<ConvergenceRow> rows;
   int number_of_line = 1;
   while (std::getline(file, line)) {
     ++number_of_line;
     auto where = path + " line " + std::to_string(number_of_line);
     auto fields = split(line);
-    if (fields.size() != kFields)
-      throw ConvergenceError(where + ": " + std::to_string(fields.size()) + " fields, not " + std::to_string(kFields));
+    if (fields.size() != expected)
+      throw ConvergenceError(where + ": " + std::to_string(fields.size()) + " fields, not " + std::to_string(expected));
     ConvergenceRow row;
     row.cell = fields[0];
     row.corner = fields[1];
@@ -163,10 +168,59 @@ std::vector<ConvergenceRow> read_convergence(const std::string &path) {
     row.reference = number(fields[9], where + " reference");
     if (row.cell.empty() || row.corner.empty() || row.figure.empty())
       throw ConvergenceError(where + ": no cell, corner or figure");
+    if (written) {
+      const auto &flag = fields[kFields];
+      if (flag != "0" && flag != "1") throw ConvergenceError(where + ": the written flag '" + flag + "' is not 0 or 1");
+      auto [entry, added] = written->emplace(std::make_pair(row.cell, row.corner), flag == "1");
+      if (!added && entry->second != (flag == "1"))
+        throw ConvergenceError(where + ": " + row.cell + " at " + row.corner + " is both written and left out");
+    }
     rows.push_back(row);
   }
   if (rows.empty()) throw ConvergenceError(path + " holds no convergence point");
   return rows;
+}
+
+}  // namespace
+
+std::vector<ConvergenceRow> read_convergence(const std::string &path) {
+  return read_rows(path, convergence_header(), nullptr);
+}
+
+std::string committed_convergence_header() { return convergence_header() + ",written"; }
+
+std::string committed_convergence_line(const ConvergenceRow &row, bool written) {
+  return convergence_line(row) + (written ? ",1" : ",0");
+}
+
+CommittedConvergence read_committed_convergence(const std::string &path) {
+  CommittedConvergence committed;
+  committed.rows = read_rows(path, committed_convergence_header(), &committed.written);
+  return committed;
+}
+
+JudgedConvergence combine_convergence(const std::vector<ConvergenceRow> &fresh,
+                                      const std::map<std::pair<std::string, std::string>, bool> &fresh_written,
+                                      const CommittedConvergence &committed) {
+  JudgedConvergence out;
+  for (const auto &row : fresh) {
+    auto key = std::make_pair(row.cell, row.corner);
+    if (!fresh_written.count(key))
+      throw ConvergenceError(row.cell + " at " + row.corner + ": a fresh row without its cell's written flag");
+    out.rows.push_back(row);
+    out.written[key] = fresh_written.at(key);
+    out.fresh.insert(key);
+    ++out.fresh_rows;
+  }
+  for (const auto &row : committed.rows) {
+    auto key = std::make_pair(row.cell, row.corner);
+    if (out.fresh.count(key)) continue;
+    out.rows.push_back(row);
+    out.written[key] = committed.written.at(key);
+    out.committed.insert(key);
+    ++out.committed_rows;
+  }
+  return out;
 }
 
 std::map<std::pair<std::string, std::string>, ConvergenceVerdict> judge_convergence(
@@ -213,6 +267,23 @@ std::map<std::pair<std::string, std::string>, std::string> listed_rows(const std
     listed[{key.substr(0, slash), key.substr(slash + 1)}] = reason;
   }
   return listed;
+}
+
+bool listed_left_out(const std::string &pending_path, const std::string &cell, const std::string &corner) {
+  if (pending_path.empty()) return false;
+  std::ifstream file(pending_path);
+  if (!file) throw ConvergenceError("no pending list " + pending_path);
+  const std::string item = ":liberty:" + cell + "/" + corner + "/present";
+  std::string line;
+  while (std::getline(file, line)) {
+    auto end = line.find_first_of(" \t");
+    auto key = line.substr(0, end);
+    bool reason = end != std::string::npos && line.find_first_not_of(" \t", end) != std::string::npos;
+    if (key.size() > item.size() && key.compare(key.size() - item.size(), item.size(), item) == 0 &&
+        key.find(':') == key.size() - item.size() && reason)
+      return true;
+  }
+  return false;
 }
 
 std::vector<std::string> convergence_failures(

@@ -2,6 +2,7 @@
 
 #include <functional>
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -59,6 +60,29 @@ std::string convergence_line(const ConvergenceRow &row);
 // a finite number throws naming the file and line
 std::vector<ConvergenceRow> read_convergence(const std::string &path);
 
+// report/convergence.csv of a release: every row of every cell and corner, each ending in 1 when the
+// cell was written at that corner and 0 when it was left out; a garbled flag, or a cell and corner
+// with both, throws naming the line
+std::string committed_convergence_header();
+std::string committed_convergence_line(const ConvergenceRow &row, bool written);
+struct CommittedConvergence {
+  std::vector<ConvergenceRow> rows;
+  std::map<std::pair<std::string, std::string>, bool> written;
+};
+CommittedConvergence read_committed_convergence(const std::string &path);
+
+// the rows that the check judges: every fresh row, and the committed rows of each cell and corner
+// that no fresh row holds; a fresh row without a written flag throws
+struct JudgedConvergence {
+  std::vector<ConvergenceRow> rows;
+  std::map<std::pair<std::string, std::string>, bool> written;
+  std::set<std::pair<std::string, std::string>> fresh, committed;  // cells and corners run and read
+  int fresh_rows = 0, committed_rows = 0;
+};
+JudgedConvergence combine_convergence(const std::vector<ConvergenceRow> &fresh,
+                                      const std::map<std::pair<std::string, std::string>, bool> &fresh_written,
+                                      const CommittedConvergence &committed);
+
 struct ConvergenceVerdict {
   ConvergenceRow worst;     // the row whose error over its bound is largest, the first on a tie
   double worst_ratio = 0;
@@ -80,6 +104,10 @@ std::map<std::pair<std::string, std::string>, std::string> listed_convergence_mi
 // reason or without CELL/CORNER throws
 std::map<std::pair<std::string, std::string>, std::string> listed_rows(const std::string &pending_path,
                                                                        const std::string &prefix);
+
+// whether a pending list leaves a cell out at a corner by a row NAME:liberty:CELL/CORNER/present with a
+// reason; an empty path is no list, and a missing file throws
+bool listed_left_out(const std::string &pending_path, const std::string &cell, const std::string &corner);
 
 // what fails the check: a cell and corner with a value past the bound and within the
 // specification's that no row lists; a row whose cell and corner has no such value, or was not

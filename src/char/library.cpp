@@ -147,6 +147,26 @@ LibrarySpec read_library(const std::string &path) {
     check_functions(cell);
     library.own.push_back(cell);
   }
+
+  if (auto sample = root["sample"]; sample) {
+    auto corners = sample.as_table();
+    if (!corners) throw SpecError(path + ": [sample] is not a table of corners");
+    for (const auto &[corner, list] : *corners) {
+      auto where = path + " [sample] " + std::string(corner.str());
+      auto array = list.as_array();
+      if (!array) throw SpecError(where + ": is not a list of cells");
+      auto &names = library.sample[std::string(corner.str())];
+      for (const auto &item : *array) {
+        auto name = item.value<std::string>();
+        if (!name) throw SpecError(where + ": holds a non-string");
+        bool own = std::any_of(library.own.begin(), library.own.end(), [&](const CellSpec &cell) { return cell.name == *name; });
+        if (!own) throw SpecError(where + ": " + *name + " is not an own cell");
+        if (std::find(names.begin(), names.end(), *name) != names.end())
+          throw SpecError(where + ": " + *name + " is entered twice");
+        names.push_back(*name);
+      }
+    }
+  }
   return library;
 }
 

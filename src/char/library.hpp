@@ -44,6 +44,7 @@ struct LibrarySpec {
   std::string twin_netlist;
   std::vector<CellSpec> own;
   std::vector<std::string> twins;            // kit cell names, from the cells' twin keys in their order
+  std::map<std::string, std::vector<std::string>> sample;  // corner -> own cells that make check characterises
 };
 
 // every arc of one output by its function and three_state, before the kit's groups or when
@@ -55,7 +56,8 @@ std::vector<arcs::Arc> output_arcs(const CellSpec &cell, const std::string &outp
 // has when conditions
 std::vector<arcs::Arc> cell_arcs(const CellSpec &cell, const std::string &output);
 
-// cells/library.toml; a garbled function or when, or a missing key, throws naming the cell
+// cells/library.toml; a garbled function or when, or a missing key, throws naming the cell, and a
+// sample that names a cell twice or a cell that is not an own cell throws naming it
 LibrarySpec read_library(const std::string &path);
 
 // twins' pins, functions and areas, read from the kit's Liberty at conventions time

@@ -6,6 +6,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "char/characterise.hpp"
 #include "deck/deck.hpp"
 #include "table/table.hpp"
 
@@ -143,7 +144,7 @@ std::vector<std::string> fields_of(const std::string &line) {
 std::vector<KitMedian> read_kit_medians(const std::string &csv_path) {
   std::istringstream lines(deck::read_text(csv_path));
   std::string line;
-  if (!std::getline(lines, line) || line != "record,cell,corner,output,related_pin,name,value,unit,note")
+  if (!std::getline(lines, line) || line != csv_header())
     throw std::runtime_error(csv_path + " is not a fragment's CSV");
   std::vector<KitMedian> out;
   for (int number = 2; std::getline(lines, line); ++number) {
@@ -166,6 +167,26 @@ std::vector<KitMedian> read_kit_medians(const std::string &csv_path) {
     if (used == 0 || used != fields[6].size() || !std::isfinite(row.median) || row.median < 0)
       throw std::runtime_error(where + ": the median '" + fields[6] + "' is not a number");
     out.push_back(row);
+  }
+  return out;
+}
+
+JudgedMedians combine_kit_medians(const std::vector<KitMedian> &fresh,
+                                  const std::set<std::pair<std::string, std::string>> &fresh_fragments,
+                                  const std::vector<KitMedian> &committed) {
+  JudgedMedians out;
+  for (const auto &row : fresh) {
+    auto key = std::make_pair(row.cell, row.corner);
+    if (!fresh_fragments.count(key))
+      throw std::runtime_error(row.cell + " at " + row.corner + ": a fresh median outside the fragments given");
+    out.medians.push_back(row);
+    out.fresh.insert(key);
+  }
+  for (const auto &row : committed) {
+    auto key = std::make_pair(row.cell, row.corner);
+    if (fresh_fragments.count(key)) continue;
+    out.medians.push_back(row);
+    out.committed.insert(key);
   }
   return out;
 }

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -46,6 +47,16 @@ struct KitMedian {
 
 // the kit_median rows of a fragment's CSV; a missing file, another header or a garbled row throws
 std::vector<KitMedian> read_kit_medians(const std::string &csv_path);
+
+// the medians that the gate judges: every fresh one, and the committed ones of each cell and corner
+// whose fragment was not given
+struct JudgedMedians {
+  std::vector<KitMedian> medians;
+  std::set<std::pair<std::string, std::string>> fresh, committed;  // cells and corners run and read
+};
+JudgedMedians combine_kit_medians(const std::vector<KitMedian> &fresh,
+                                  const std::set<std::pair<std::string, std::string>> &fresh_fragments,
+                                  const std::vector<KitMedian> &committed);
 
 // What fails the gate: a median above the bound at a cell and corner that no row lists, a listed cell
 // and corner whose medians are all within the bound, and a listed cell and corner without a median.

@@ -1,8 +1,10 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <nlohmann/json.hpp>
@@ -121,5 +123,31 @@ std::string write_cell(const CellModel &cell, const Conventions &conventions);
 // a library that holds a three_state pin names the pull resistance (kOhm, above zero) in its header
 std::string merge_library(const std::string &library_name, const Conventions &conventions,
                           const std::vector<std::string> &cell_fragments, double pull_kohm = 0);
+
+// name and text of each cell group of a library, in file order; a text runs from the start of the line that opens
+// the group to the end of the line of its closing brace, newline included, so that merge_library given these
+// texts writes the library again byte for byte; a garbled library, a cell group without a name, a cell given
+// twice, or a cell group that shares its first or last line with other text throws naming the source and line
+std::vector<std::pair<std::string, std::string>> cell_group_texts(const std::string &text, const std::string &source);
+
+struct FreshCell {
+  std::string name;
+  bool written = false;  // false: the characterisation left the cell out at this corner
+  std::string text;      // its cell group, when written
+};
+
+struct MergePlan {
+  std::vector<std::string> texts;      // cell groups in the order of the cells given
+  std::vector<std::string> fresh;      // names taken from the sample
+  std::vector<std::string> committed;  // names taken from the committed library
+  std::vector<std::string> left_out;   // names in neither, each either left out by the sample or listed
+};
+
+// cells: every cell of the library, in the library description's order
+// listed_left_out: cells that the pending list names as left out at this corner (names of other libraries are
+// ignored); a plan whose cells were all left out has no texts, and merge_library refuses it
+MergePlan plan_merge(const std::vector<std::string> &cells, const std::vector<FreshCell> &fresh,
+                     const std::string &committed_text, const std::string &committed_source,
+                     const std::set<std::string> &listed_left_out);
 
 }  // namespace sm::liberty

@@ -46,6 +46,11 @@ class Sha256 {
     update(text);
   }
 
+  void update(const std::string &text) {
+    if (EVP_DigestUpdate(context_, text.data(), text.size()) != 1)
+      throw std::runtime_error("SHA-256 failed");
+  }
+
   std::string hex() {
     unsigned char digest[EVP_MAX_MD_SIZE];
     unsigned int size = 0;
@@ -61,10 +66,6 @@ class Sha256 {
   }
 
  private:
-  void update(const std::string &text) {
-    if (EVP_DigestUpdate(context_, text.data(), text.size()) != 1)
-      throw std::runtime_error("SHA-256 failed");
-  }
   EVP_MD_CTX *context_;
 };
 
@@ -92,9 +93,11 @@ std::vector<std::string> netlist_words(const std::string &line) {
 
 using Include = std::pair<fs::path, std::optional<std::string>>;
 
-// a file's contents digest and the files it includes, in order
+// a file's digests and the files it includes, in order; digest carries the field tag of the cache
+// key, and sha256 is of the bytes alone
 struct FileSummary {
   std::string digest;
+  std::string sha256;
   std::vector<Include> includes;
 };
 
@@ -163,20 +166,27 @@ FileSummary summarise(const fs::path &path, const std::optional<std::string> &se
   auto contents = read_text(path.string());
   Sha256 digest;
   digest.field("contents", contents);
-  FileSummary summary{digest.hex(), includes_of(contents, path.parent_path(), path.string(), section)};
+  FileSummary summary{digest.hex(), sha256_hex(contents),
+                      includes_of(contents, path.parent_path(), path.string(), section)};
 
   std::lock_guard<std::mutex> guard(lock);
   known[key] = summary;
   return summary;
 }
 
+struct Visit {
+  fs::path path;
+  std::optional<std::string> section;
+  FileSummary summary;
+};
+
+// depth first, in the order ngspice reads them; a file and section met again is passed over
 class IncludeWalker {
  public:
-  explicit IncludeWalker(Sha256 &hash) : hash_(hash) {}
-
-  void walk(const std::string &text, const fs::path &folder, const std::string &origin,
-            const std::optional<std::string> &section) {
+  std::vector<Visit> walk(const std::string &text, const fs::path &folder, const std::string &origin,
+                          const std::optional<std::string> &section) {
     for (const auto &include : includes_of(text, folder, origin, section)) follow(include, origin);
+    return std::move(visits_);
   }
 
  private:
@@ -190,17 +200,29 @@ class IncludeWalker {
     if (!visited_.insert(visit).second) return;
 
     auto summary = summarise(path, section);
-    hash_.field("file", path.string());
-    hash_.field("section", section.value_or(""));
-    hash_.field("contents", summary.digest);
+    visits_.push_back({path, section, summary});
     for (const auto &child : summary.includes) follow(child, path.string());
   }
 
-  Sha256 &hash_;
   std::set<std::string> visited_;
+  std::vector<Visit> visits_;
 };
 
 }  // namespace
+
+std::string sha256_hex(const std::string &bytes) {
+  Sha256 hash;
+  hash.update(bytes);
+  return hash.hex();
+}
+
+std::vector<IncludedFile> included_files(const std::string &text, const std::string &folder,
+                                         const std::string &origin) {
+  std::vector<IncludedFile> files;
+  for (const auto &visit : IncludeWalker().walk(text, fs::absolute(folder).lexically_normal(), origin, std::nullopt))
+    files.push_back({visit.path.string(), visit.section.value_or(""), visit.summary.sha256});
+  return files;
+}
 
 std::string ngspice_version(const std::string &ngspice) {
   auto program = find_program(ngspice);
@@ -250,8 +272,12 @@ std::string cache_key(const std::string &deck, const std::string &version,
   Sha256 hash;
   hash.field("deck", deck);
 
-  IncludeWalker walker(hash);
-  walker.walk(deck, fs::absolute(deck_folder).lexically_normal(), "the deck", std::nullopt);
+  auto visits = IncludeWalker().walk(deck, fs::absolute(deck_folder).lexically_normal(), "the deck", std::nullopt);
+  for (const auto &visit : visits) {
+    hash.field("file", visit.path.string());
+    hash.field("section", visit.section.value_or(""));
+    hash.field("contents", visit.summary.digest);
+  }
 
   hash.field("version", version);
 

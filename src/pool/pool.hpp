@@ -45,6 +45,22 @@ std::string ngspice_version(const std::string &ngspice);
 // the files ngspice reads before the deck: spinit, and .spiceinit in HOME and in the run folder
 std::vector<std::string> init_files(const std::string &ngspice, const std::string &run_folder);
 
+// SHA-256 of the bytes, as 64 lowercase hex digits
+std::string sha256_hex(const std::string &bytes);
+
+// a file that a netlist reads through .include or .lib; section is the one .lib selects, lower case
+struct IncludedFile {
+  std::string path;     // absolute
+  std::string section;  // empty for .include
+  std::string sha256;   // of the file's bytes
+};
+
+// every file that text reads through .include and .lib, recursively, in the order ngspice reads
+// them and each file and section once; relative names resolve from folder, or from the including
+// file's folder. A missing file throws naming it and the file that includes it, or origin.
+std::vector<IncludedFile> included_files(const std::string &text, const std::string &folder,
+                                         const std::string &origin = "the text");
+
 // SHA-256 over the deck, every file it reads through .include and .lib (recursively),
 // the version text and the init files; throws when an included file is missing.
 // Relative includes of the deck itself are resolved from deck_folder, where it runs.

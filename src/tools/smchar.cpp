@@ -19,6 +19,7 @@
 #include "deck/deck.hpp"
 #include "liberty/liberty.hpp"
 #include "pool/pool.hpp"
+#include "release/provenance.hpp"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
@@ -102,6 +103,7 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
                 {"steps", outcome.counts.steps},
                 {"ngspice_cpu_seconds", outcome.counts.ngspice_cpu_seconds},
                 {"convergence_decks", outcome.convergence_counts.decks},
+                {"convergence_cached_decks", outcome.convergence_counts.cached_decks},
                 {"convergence_points", outcome.convergence_counts.points},
                 {"convergence_cpu_seconds", outcome.convergence_counts.ngspice_cpu_seconds}};
   sm::deck::write_text((folder / (cell_name + ".stats.json")).string(), stats.dump() + "\n");
@@ -117,19 +119,42 @@ int run(const std::string &corner, const std::string &cell_name, const std::stri
   return 0;
 }
 
-int convergence(const std::vector<std::string> &files, const std::string &pending) {
+// cell and corner of a fragment's file, from build/frag/CORNER/CELL.csv or CELL.convergence.csv
+std::pair<std::string, std::string> fragment_key(const std::string &file, const std::string &suffix) {
+  auto name = fs::path(file).filename().string();
+  auto corner = fs::path(file).parent_path().filename().string();
+  if (name.size() <= suffix.size() || name.compare(name.size() - suffix.size(), suffix.size(), suffix) != 0 ||
+      corner.empty())
+    throw std::runtime_error(file + " is not named CORNER/CELL" + suffix);
+  return {name.substr(0, name.size() - suffix.size()), corner};
+}
+
+int convergence(const std::vector<std::string> &files, const std::string &pending, const std::string &committed_path) {
   if (files.empty()) throw std::runtime_error("convergence needs the files of every cell and corner");
-  std::vector<sm::character::ConvergenceRow> rows;
-  std::map<std::pair<std::string, std::string>, bool> written;
+  std::vector<sm::character::ConvergenceRow> fresh;
+  std::map<std::pair<std::string, std::string>, bool> fresh_written;
   const std::string suffix = ".convergence.csv";
   for (const auto &file : files) {
+    auto key = fragment_key(file, suffix);
     auto part = sm::character::read_convergence(file);
-    if (file.size() <= suffix.size() || file.compare(file.size() - suffix.size(), suffix.size(), suffix) != 0)
-      throw std::runtime_error(file + " is not named CELL" + suffix);
-    bool cell_written = sm::character::fragment_written(file.substr(0, file.size() - suffix.size()) + ".csv");
-    for (const auto &row : part) written[{row.cell, row.corner}] = cell_written;
-    rows.insert(rows.end(), part.begin(), part.end());
+    fresh_written[key] = sm::character::fragment_written(file.substr(0, file.size() - suffix.size()) + ".csv");
+    for (const auto &row : part)
+      if (std::make_pair(row.cell, row.corner) != key)
+        throw std::runtime_error(file + " holds a row of " + row.cell + " at " + row.corner);
+    fresh.insert(fresh.end(), part.begin(), part.end());
   }
+  sm::character::CommittedConvergence committed;
+  if (!committed_path.empty()) committed = sm::character::read_committed_convergence(committed_path);
+  auto judged = sm::character::combine_convergence(fresh, fresh_written, committed);
+  const auto &rows = judged.rows;
+  const auto &written = judged.written;
+  std::cout << "convergence: ran " << judged.fresh_rows << " values of " << judged.fresh.size()
+            << " cells and corners in this build";
+  if (!committed_path.empty())
+    std::cout << ", read " << judged.committed_rows << " values of " << judged.committed.size()
+              << " cells and corners from " << committed_path;
+  std::cout << "\n";
+
   int misses = 0, values = 0;
   auto listed = pending.empty() ? std::map<std::pair<std::string, std::string>, std::string>{}
                                 : sm::character::listed_convergence_misses(pending);
@@ -138,7 +163,8 @@ int convergence(const std::vector<std::string> &files, const std::string &pendin
   std::cout << std::setprecision(4);
   for (const auto &[key, verdict] : verdicts) {
     const auto &worst = verdict.worst;
-    std::cout << "convergence: " << key.first << " at " << key.second << ": " << verdict.rows << " values, worst "
+    std::cout << "convergence: " << key.first << " at " << key.second << (judged.committed.count(key) ? " (read)" : " (run)")
+              << ": " << verdict.rows << " values, worst "
               << worst.figure << " of " << worst.related_pin << " to " << worst.output << " ("
               << (worst.state.empty() ? "no side inputs" : worst.state) << ") at slew " << worst.slew << " ns load "
               << worst.load << " pF: " << worst.value * 1e3 << " ps against " << worst.reference * 1e3
@@ -246,18 +272,30 @@ int pull_sweep(const std::string &corner, const std::string &cell_name, const st
 }
 
 // the twins' disable arcs against the kit's, from their fragments; fails on an unlisted miss
-int pull_check(const std::vector<std::string> &files, const std::string &pending, double bound) {
+int pull_check(const std::vector<std::string> &files, const std::string &pending, double bound,
+               const std::string &committed_path) {
   if (files.empty()) throw std::runtime_error("pull-check needs the fragments of the twins with a three-state output");
-  std::vector<sm::character::KitMedian> medians;
+  std::vector<sm::character::KitMedian> fresh;
+  std::set<std::pair<std::string, std::string>> fragments;
   for (const auto &file : files) {
+    fragments.insert(fragment_key(file, ".csv"));
     auto part = sm::character::read_kit_medians(file);
-    medians.insert(medians.end(), part.begin(), part.end());
+    fresh.insert(fresh.end(), part.begin(), part.end());
   }
-  if (medians.empty()) throw std::runtime_error("no fragment given holds a kit_median row of a disable arc");
+  std::vector<sm::character::KitMedian> committed;
+  if (!committed_path.empty()) committed = sm::character::read_kit_medians(committed_path);
+  auto judged = sm::character::combine_kit_medians(fresh, fragments, committed);
+  const auto &medians = judged.medians;
+  if (medians.empty()) throw std::runtime_error("no fragment or committed row holds a kit_median row of a disable arc");
+  std::cout << "pull-check: ran " << judged.fresh.size() << " cells and corners with a disable arc in this build";
+  if (!committed_path.empty())
+    std::cout << ", read " << judged.committed.size() << " from " << committed_path;
+  std::cout << "\n";
   auto listed = sm::character::listed_rows(pending, "omitted:three_state_disable:");
   for (const auto &row : medians) {
     auto key = std::make_pair(row.cell, row.corner);
-    std::cout << "pull-check: " << row.cell << " at " << row.corner << ": disable " << row.related_pin << " to "
+    std::cout << "pull-check: " << row.cell << " at " << row.corner << (judged.committed.count(key) ? " (read)" : " (run)")
+              << ": disable " << row.related_pin << " to "
               << row.output << " median " << row.median * 100 << "% against " << bound * 100 << "%";
     if (listed.count(key)) std::cout << ", left out and listed in " << pending << ": " << listed.at(key);
     std::cout << "\n";
@@ -320,22 +358,61 @@ int cells(const std::string &library_path) {
   for (const auto &twin : library.twins) twins += " " + twin;
   std::cout << "OWN_LIBRARY := " << library.own_library << "\nTWIN_LIBRARY := " << library.twin_library
             << "\nOWN_CELLS :=" << own << "\nTWIN_CELLS :=" << twins << "\n";
+  for (const auto &[corner, names] : library.sample) {
+    std::string own_sample, twin_sample;
+    for (const auto &name : names)
+      for (const auto &cell : library.own)
+        if (cell.name == name) {
+          own_sample += " " + cell.name;
+          twin_sample += " " + cell.twin;
+        }
+    std::cout << "SAMPLE_OWN_" << corner << " :=" << own_sample << "\nSAMPLE_TWIN_" << corner << " :=" << twin_sample
+              << "\n";
+  }
   return 0;
 }
 
+// a library from its cells' fragments; with a committed library, each cell that no fragment holds is
+// taken from it as it stands
 int merge(const std::string &conventions_path, const std::string &library_name, const std::string &out,
-          const std::vector<std::string> &fragments, const std::string &library_path) {
+          const std::vector<std::string> &fragments, const std::string &library_path, const std::string &committed_path,
+          const std::string &pending) {
   auto document = read_json(conventions_path);
   auto conventions = sm::liberty::conventions_from_json(document.at("conventions"));
-  std::vector<std::string> texts;
+  auto library = sm::character::read_library(library_path);
+  std::vector<sm::liberty::FreshCell> fresh;
   for (const auto &fragment : fragments) {
-    if (!sm::character::fragment_written(fragment)) {
-      std::cout << "smchar: merge leaves out the cell of " << fragment << "\n";
-      continue;
-    }
-    auto lib = fs::path(fragment).replace_extension(".lib").string();
-    texts.push_back(sm::deck::read_text(lib));
+    auto key = fragment_key(fragment, ".csv");
+    if (key.second != conventions.corner)
+      throw std::runtime_error(fragment + " is not a fragment of corner " + conventions.corner);
+    sm::liberty::FreshCell cell{key.first, sm::character::fragment_written(fragment), ""};
+    if (cell.written) cell.text = sm::deck::read_text(fs::path(fragment).replace_extension(".lib").string());
+    else std::cout << "smchar: merge leaves out the cell of " << fragment << "\n";
+    fresh.push_back(cell);
   }
+
+  std::vector<std::string> texts;
+  if (committed_path.empty()) {
+    for (const auto &cell : fresh)
+      if (cell.written) texts.push_back(cell.text);
+  } else {
+    std::vector<std::string> cells;
+    if (library_name == library.own_library + "__" + conventions.corner)
+      for (const auto &cell : library.own) cells.push_back(cell.name);
+    else if (library_name == library.twin_library + "__" + conventions.corner)
+      cells = library.twins;
+    else
+      throw std::runtime_error(library_name + " is neither " + library.own_library + " nor " + library.twin_library +
+                               " at " + conventions.corner);
+    std::set<std::string> listed;
+    for (const auto &cell : cells)
+      if (sm::character::listed_left_out(pending, cell, conventions.corner)) listed.insert(cell);
+    auto plan = sm::liberty::plan_merge(cells, fresh, sm::deck::read_text(committed_path), committed_path, listed);
+    std::cout << "smchar: " << library_name << ": " << plan.fresh.size() << " cells from this build, "
+              << plan.committed.size() << " from " << committed_path << ", " << plan.left_out.size() << " left out\n";
+    texts = plan.texts;
+  }
+
   // a library whose cells were all left out is not written, so sign-off sees no such file
   if (texts.empty()) {
     fs::remove(out);
@@ -343,9 +420,53 @@ int merge(const std::string &conventions_path, const std::string &library_name, 
     return 0;
   }
   double pull_kohm = 0;
-  for (const auto &cell : sm::character::read_library(library_path).own) pull_kohm = std::max(pull_kohm, cell.pull_kohm);
+  for (const auto &cell : library.own) pull_kohm = std::max(pull_kohm, cell.pull_kohm);
   sm::deck::write_text(out, sm::liberty::merge_library(library_name, conventions, texts, pull_kohm));
   return 0;
+}
+
+// the release's committed rows: every convergence row with its cell's written flag, and every kit_median row
+int report(const std::vector<std::string> &fragments, const std::string &convergence_out, const std::string &median_out) {
+  if (fragments.empty()) throw std::runtime_error("report needs the fragments of every cell and corner");
+  std::string convergence = sm::character::committed_convergence_header() + "\n";
+  std::string medians = sm::character::csv_header() + "\n";
+  for (const auto &fragment : fragments) {
+    fragment_key(fragment, ".csv");
+    bool written = sm::character::fragment_written(fragment);
+    auto stem = fragment.substr(0, fragment.size() - 4);
+    for (const auto &row : sm::character::read_convergence(stem + ".convergence.csv"))
+      convergence += sm::character::committed_convergence_line(row, written) + "\n";
+    sm::character::read_kit_medians(fragment);
+    std::istringstream lines(sm::deck::read_text(fragment));
+    for (std::string line; std::getline(lines, line);)
+      if (line.rfind("kit_median,", 0) == 0) medians += line + "\n";
+  }
+  sm::deck::write_text(convergence_out, convergence);
+  sm::deck::write_text(median_out, medians);
+  return 0;
+}
+
+// the release's provenance, written or checked against the inputs as they are now
+int provenance(const std::string &write_path, const std::string &check_path, sm::release::ProvenanceSetup setup,
+               const std::string &ngspice) {
+  setup.project_root = fs::current_path().string();
+  setup.pdk_root = sm::deck::pdk_root();
+  setup.ngspice_version = sm::pool::ngspice_version(ngspice);
+  setup.kit_init = kit_spiceinit();
+  setup.combined_models = setup.pdk_root + "/sky130A/libs.tech/combined/sky130.lib.spice";
+  auto rows = sm::release::compute_provenance(setup);
+  if (!write_path.empty()) {
+    sm::deck::write_text(write_path, sm::release::provenance_csv(rows));
+    std::cout << "provenance: " << rows.size() << " inputs written to " << write_path << "\n";
+    return 0;
+  }
+  auto committed = sm::release::read_provenance(check_path);
+  auto failures = sm::release::provenance_failures(committed, rows);
+  std::cout << "provenance: " << rows.size() << " inputs recomputed against the " << committed.size() << " of "
+            << check_path << ", " << failures.size() << " differ\n";
+  for (const auto &failure : failures) std::cerr << "provenance: " << failure << "\n";
+  if (!failures.empty()) std::cerr << "provenance: the committed release is older than its inputs; run make release\n";
+  return failures.empty() ? 0 : 1;
 }
 
 int tristate_check(const std::string &library_path, const std::string &conventions_path,
@@ -482,7 +603,8 @@ int main(int argc, char **argv) {
   auto *convergence_command =
       app.add_subcommand("convergence", "judge the reference runs of every cell and corner; fails on a miss");
   convergence_command->add_option("files", convergence_files, "the cells' CELL.convergence.csv files")->required();
-  std::string pending;
+  std::string pending, committed;
+  convergence_command->add_option("--committed", committed, "report/convergence.csv of the release, for the cells not given");
   convergence_command->add_option("--pending", pending,
                                   "a list whose rows miss:convergence:CELL/CORNER make that cell and corner's misses listed");
 
@@ -504,6 +626,7 @@ int main(int argc, char **argv) {
   pull_command->add_option("files", pull_files, "the fragments' CSV files")->required();
   pull_command->add_option("--pending", pending)->required();
   pull_command->add_option("--bound", pull_bound, "largest median error, a fraction");
+  pull_command->add_option("--committed", committed, "report/kit_median.csv of the release, for the cells not given");
 
   std::vector<std::string> sweep_tables;
   auto *choose_command = app.add_subcommand("pull-choose", "pick the pull from pull-sweep tables of every corner");
@@ -521,6 +644,30 @@ int main(int argc, char **argv) {
   merge_command->add_option("--out", out)->required();
   merge_command->add_option("--library", library);
   merge_command->add_option("fragments", fragments, "the cells' CSV files");
+  merge_command->add_option("--committed", committed, "the release's library, whose groups serve the cells not given");
+  merge_command->add_option("--pending", pending, "a list whose rows NAME:liberty:CELL/CORNER/present leave cells out");
+
+  std::string convergence_out, median_out;
+  auto *report_command = app.add_subcommand("report", "the release's convergence and kit_median rows from every fragment");
+  report_command->add_option("fragments", fragments, "the cells' CSV files")->required();
+  report_command->add_option("--convergence", convergence_out)->required();
+  report_command->add_option("--kit-median", median_out)->required();
+
+  sm::release::ProvenanceSetup provenance_setup;
+  std::string provenance_write, provenance_check;
+  auto *provenance_command =
+      app.add_subcommand("provenance", "the SHA-256 of every input of the release's characterisation, written or checked");
+  auto *write_option = provenance_command->add_option("--write", provenance_write, "write lib/provenance.csv");
+  provenance_command->add_option("--check", provenance_check, "check a committed provenance file")->excludes(write_option);
+  provenance_command->add_option("--library", provenance_setup.library_path)->required();
+  provenance_command->add_option("--corner", provenance_setup.corners)->required();
+  provenance_command->add_option("--conventions-dir", provenance_setup.conventions_dir)->required();
+  provenance_command->add_option("--deck", provenance_setup.deck_templates)->required();
+  provenance_command->add_option("--source", provenance_setup.sources, "a folder or file of the characteriser")->required();
+  provenance_command->add_option("--lib-dir", provenance_setup.lib_dir)->required();
+  provenance_command->add_option("--convergence", provenance_setup.convergence_report)->required();
+  provenance_command->add_option("--kit-median", provenance_setup.kit_median_report)->required();
+  provenance_command->add_option("--ngspice", options.ngspice);
 
   std::vector<std::string> liberty_paths;
   auto *tristate_command = app.add_subcommand(
@@ -553,12 +700,18 @@ int main(int argc, char **argv) {
     if (*sample_command)
       return sample(corner, cell, conventions_path, library, decks, pin, output, state, point_texts, reference,
                     options);
-    if (*convergence_command) return convergence(convergence_files, pending);
+    if (*convergence_command) return convergence(convergence_files, pending, committed);
     if (*choose_command) return pull_choose(sweep_tables, pull_bound);
-    if (*pull_command) return pull_check(pull_files, pending, pull_bound);
+    if (*pull_command) return pull_check(pull_files, pending, pull_bound, committed);
     if (*sweep_command) return pull_sweep(corner, cell, conventions_path, library, decks, candidates, options);
     if (*cells_command) return cells(library);
-    if (*merge_command) return merge(conventions_path, library_name, out, fragments, library);
+    if (*merge_command) return merge(conventions_path, library_name, out, fragments, library, committed, pending);
+    if (*report_command) return report(fragments, convergence_out, median_out);
+    if (*provenance_command) {
+      if (provenance_write.empty() == provenance_check.empty())
+        throw std::runtime_error("provenance needs --write or --check");
+      return provenance(provenance_write, provenance_check, provenance_setup, options.ngspice);
+    }
     if (*tristate_command) return tristate_check(library, conventions_path, liberty_paths, out, decks, options, tristate_pending);
   } catch (const sm::pool::JobFailed &error) {
     std::cerr << "smchar: deck " << error.deck << " failed: " << error.why << "\n";

@@ -26,11 +26,13 @@ TEST_CASE("sm_a21oi_1 at ss writes the B1 to Y fall at the knee of Y within 0.2 
   double fine = values["fall_fine"] * 1e12;
   double finest = values["fall_finest"] * 1e12;
 
-  // the convergence reference's row of the state at that point
-  auto rows = sm::character::read_convergence(built::kSourceDir + "/build/frag/ss_100C_1v60/sm_a21oi_1.convergence.csv");
+  // the convergence reference's row of the state at that point, as the release committed it, because
+  // sm_a21oi_1 is not in the sample
+  auto rows = sm::character::read_committed_convergence(built::kSourceDir + "/report/convergence.csv").rows;
   const sm::character::ConvergenceRow *row = nullptr;
   for (const auto &candidate : rows)
-    if (candidate.related_pin == "B1" && candidate.output == "Y" && candidate.state == "A1=1 A2=0" &&
+    if (candidate.cell == "sm_a21oi_1" && candidate.corner == "ss_100C_1v60" && candidate.related_pin == "B1" &&
+        candidate.output == "Y" && candidate.state == "A1=1 A2=0" &&
         candidate.figure == "cell_fall" && std::fabs(candidate.slew - values["slew_ns"]) <= 1e-6 * values["slew_ns"] &&
         std::fabs(candidate.load - values["load_pf"]) <= 1e-6 * values["load_pf"]) {
       REQUIRE(row == nullptr);

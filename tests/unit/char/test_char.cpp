@@ -347,6 +347,18 @@ TEST_CASE("the project's library description reads") {
   CHECK(library.own[1].functions.at("Y") == "!(A&B)");
 }
 
+TEST_CASE("the sample names own cells once each at each corner") {
+  auto library = read_library(SM_SOURCE_DIR "/cells/library.toml");
+  CHECK(library.sample.at("tt_025C_1v80") == std::vector<std::string>{"sm_inv_2", "sm_nand2_1", "sm_tbuf_4"});
+  CHECK(library.sample.at("ss_100C_1v60") == std::vector<std::string>{"sm_nand2_1"});
+  CHECK(library.sample.at("ff_n40C_1v95") == std::vector<std::string>{"sm_nand2_1"});
+  auto path = [](const std::string &name) { return std::string(SM_SOURCE_DIR) + "/tests/cases/char/" + name + ".toml"; };
+  CHECK_THROWS_WITH(read_library(path("sample_twice")), ContainsSubstring("sm_inv_2 is entered twice"));
+  CHECK_THROWS_WITH(read_library(path("sample_twin")),
+                    ContainsSubstring("[sample] tt_025C_1v80: sky130_fd_sc_hd__inv_2 is not an own cell"));
+  CHECK_THROWS_WITH(read_library(path("sample_number")), ContainsSubstring("holds a non-string"));
+}
+
 TEST_CASE("corner names give the process section") {
   CHECK(process_section("tt_025C_1v80") == "tt");
   CHECK(process_section("ss_100C_1v60") == "ss");

@@ -282,3 +282,67 @@ TEST_CASE("a value past the specification's bound leaves its cell out, and only 
   REQUIRE(failures.size() == 1);
   CHECK_THAT(failures[0], ContainsSubstring("no row lists them"));
 }
+
+TEST_CASE("a listed miss of a cell outside the sample is judged from its committed row") {
+  auto committed = read_committed_convergence((cases.parent_path() / "committed" / "convergence.csv").string());
+  REQUIRE(committed.rows.size() == 4);
+  CHECK(committed.written.at({"sm_a21oi_1", "ss_100C_1v60"}));
+  CHECK_FALSE(committed.written.at({"sm_mux2_1", "ff_n40C_1v95"}));
+
+  // the sample's fresh row of sm_inv_2 replaces the committed one, and the a21oi miss is read
+  auto fresh = row("sm_inv_2", 0.0146, 0.0146);
+  fresh.corner = "tt_025C_1v80";
+  auto judged = combine_convergence({fresh}, {{{"sm_inv_2", "tt_025C_1v80"}, true}}, committed);
+  CHECK(judged.fresh_rows == 1);
+  CHECK(judged.committed_rows == 3);
+  CHECK(judged.fresh.count({"sm_inv_2", "tt_025C_1v80"}));
+  CHECK_FALSE(judged.committed.count({"sm_inv_2", "tt_025C_1v80"}));
+  CHECK(judged.committed.count({"sm_a21oi_1", "ss_100C_1v60"}));
+  auto verdicts = judge_convergence(judged.rows);
+  for (auto &[key, verdict] : verdicts) verdict.written = judged.written.at(key);
+  CHECK(verdicts.at({"sm_inv_2", "tt_025C_1v80"}).worst.value == Approx(0.0146));
+
+  auto listed = listed_convergence_misses((cases.parent_path() / "committed" / "pending").string());
+  REQUIRE(listed.size() == 2);
+  auto failures = convergence_failures(verdicts, listed);
+
+  // the a21oi row is past the bound and listed, so only the buf_8 row, which no row covers, fails
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("sm_buf_8 at ss_100C_1v60") && ContainsSubstring("not judged"));
+
+  // the same listed miss with a committed row within the bound must go
+  auto within = committed;
+  within.rows[0].value = 0.10049;
+  auto again = combine_convergence({}, {}, within);
+  auto within_verdicts = judge_convergence(again.rows);
+  failures = convergence_failures(within_verdicts, {{{"sm_a21oi_1", "ss_100C_1v60"}, "r"}});
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("the row must go"));
+}
+
+TEST_CASE("a committed convergence row that is garbled, or a fresh row without its flag, fails") {
+  auto folder = cases.parent_path() / "committed";
+  CHECK_THROWS_WITH(read_committed_convergence((folder / "garbled_flag.csv").string()),
+                    ContainsSubstring("line 2: the written flag 'yes' is not 0 or 1"));
+  CHECK_THROWS_WITH(read_committed_convergence((folder / "both_flags.csv").string()),
+                    ContainsSubstring("line 3: sm_inv_2 at tt_025C_1v80 is both written and left out"));
+  CHECK_THROWS_WITH(read_committed_convergence((folder / "no_flag.csv").string()), ContainsSubstring("10 fields, not 11"));
+  CHECK_THROWS_WITH(read_committed_convergence((folder / "absent.csv").string()), ContainsSubstring("cannot read"));
+
+  // a cell's own file is not the release's report, nor the other way round
+  CHECK_THROWS_WITH(read_committed_convergence((cases / "garbled_value.csv").string()), ContainsSubstring("header"));
+  CHECK_THROWS_WITH(read_convergence((folder / "convergence.csv").string()), ContainsSubstring("header"));
+
+  CHECK_THROWS_WITH(combine_convergence({row("sm_inv_2", 0.1, 0.1)}, {}, {}), ContainsSubstring("written flag"));
+}
+
+TEST_CASE("a cell is left out of a merge only by its own liberty row with a reason") {
+  auto pending = (cases.parent_path() / "committed" / "pending").string();
+  CHECK(listed_left_out(pending, "sm_mux2_1", "ff_n40C_1v95"));
+  CHECK_FALSE(listed_left_out(pending, "sm_mux2_1", "tt_025C_1v80"));
+  CHECK_FALSE(listed_left_out(pending, "sm_mux2", "ff_n40C_1v95"));
+  CHECK_FALSE(listed_left_out(pending, "sm_buf_8", "tt_025C_1v80"));
+  CHECK_FALSE(listed_left_out("", "sm_mux2_1", "ff_n40C_1v95"));
+  CHECK_THROWS_WITH(listed_left_out((cases / "absent_pending").string(), "sm_mux2_1", "ff_n40C_1v95"),
+                    ContainsSubstring("no pending list"));
+}

@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <set>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
@@ -123,4 +124,26 @@ TEST_CASE("the least worst pull is taken when every candidate is refused") {
   CHECK_THROWS(choose_pull({first, second}, corners, 0.25));
   CHECK(sm::character::least_worst_pull({first, second}, corners).kohm == 30);
   CHECK(sm::character::least_worst_pull({second, first}, corners).kohm == 30);
+}
+
+TEST_CASE("the pull gate reads committed medians for the twins outside the sample") {
+  using sm::character::KitMedian;
+  std::vector<KitMedian> fresh = {{"ebufn", "tt", "Z", "TE_B", 6.68}};
+  std::vector<KitMedian> committed = {{"ebufn", "tt", "Z", "TE_B", 0.1}, {"ebufn", "ss", "Z", "TE_B", 2.21},
+                                      {"ebufn", "ff", "Z", "TE_B", 18.85}};
+  auto judged = sm::character::combine_kit_medians(fresh, {{"ebufn", "tt"}, {"inv", "tt"}}, committed);
+  REQUIRE(judged.medians.size() == 3);
+  CHECK(judged.medians[0].median == Catch::Approx(6.68));
+  CHECK(judged.fresh == std::set<std::pair<std::string, std::string>>{{"ebufn", "tt"}});
+  CHECK(judged.committed == std::set<std::pair<std::string, std::string>>{{"ebufn", "ss"}, {"ebufn", "ff"}});
+
+  // a fresh fragment without its median hides no committed one of the same cell and corner
+  auto dropped = sm::character::combine_kit_medians({}, {{"ebufn", "tt"}}, committed);
+  REQUIRE(dropped.medians.size() == 2);
+  auto failures = sm::character::pull_failures(dropped.medians, {{{"ebufn", "tt"}, "r"}, {{"ebufn", "ss"}, "r"}, {{"ebufn", "ff"}, "r"}}, 0.25);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], Catch::Matchers::ContainsSubstring("ebufn at tt is listed, but no disable arc"));
+
+  CHECK_THROWS(sm::character::combine_kit_medians(fresh, {{"ebufn", "ss"}}, committed));
+  CHECK_THROWS(sm::character::read_kit_medians(write_csv("committed_garbled", "kit_median,ebufn,ss,Z,TE_B,three_state_disable,,,n\n")));
 }
