@@ -682,6 +682,48 @@ The twelve cells are taken as measured. The macro is taken as 10 side states of 
 
 The whole of ``.ci/run`` on a clean clone of commit a399f57 with an empty HOME under ``taskset -c 0,1`` (packages, build, characterisation of the twelve cells, tests, convergence check, three-state check, pull gate, Yosys mapping and sign-off) took 2,597.6 s of wall (43 min 18 s), with 4,020.3 s of ngspice CPU for the tables and 189.1 s for the convergence reference. That is within the 45 minutes that ``make check`` may take on two cores. During its first 21 minutes a clean clone of commit 78a4abe ran ``make check`` on four other cores. Its libraries are byte for byte those of ``make check`` with eight slots. At commit 9625840 the same run took 2,845.6 s (47 min 26 s), with 4,331.6 s and 604.9 s of ngspice CPU.
 
+Release and CI
+~~~~~~~~~~~~~~
+
+The release and the sample were timed at commit bac512a. The release was made from an empty cache in a clean clone with eight job slots under ``taskset -c 2-7``, while the two-core CI run below used the other two cores. Its six libraries, ``lib/provenance.csv`` and both reports came out byte for byte equal to the release committed at bac512a, which had been made on eight slots at another path from the cache of earlier runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - Run
+     - Decks run
+     - Points
+     - Wall
+     - ngspice CPU, tables
+     - ngspice CPU, reference
+   * - ``make release``, empty cache, 36 cells and corners
+     - 757
+     - 40136
+     - 970.1 s
+     - 4740.4 s
+     - 223.6 s
+   * - ``make release`` again after a change to the manual alone
+     - 0
+     - none remade
+     - 0.1 s
+     - 0
+     - 0
+   * - ``make release`` again after a comment added to ``src/char/pull.cpp``
+     - 0 of 757, all cached
+     - 40136
+     - 14.2 s
+     - 0
+     - 0
+   * - ``.ci/run`` on a clean clone under ``taskset -c 0,1``, the sample of 10 cells and corners
+     - 159
+     - 9693
+     - 996.8 s
+     - 765.8 s
+     - 34.7 s
+
+The two-core CI run holds the whole of ``make check``: the provenance check, the sample's characterisation, ctest (the built tests 96.5 s and ``old_step_rule`` 187.7 s of it), the convergence check, the three-state check, the pull gate, the Yosys mapping and signoff, whose checks took 130 s by its report (the fault's build and run 26.0 s of it). The libraries that it merged from the sample's fresh cells, whose decks were packed for two slots, are byte for byte equal to the committed ones. The release's diff at bac512a adds the ss and ff libraries, ``lib/provenance.csv`` (497 rows, 78 kB) and ``report/`` (2,520 convergence rows, 237 kB), and leaves the tt libraries as they were. ``lib/`` holds 1.04 MB. A change of a source that leaves the decks as they were changes one row of ``lib/provenance.csv``.
+
 Results
 -------
 

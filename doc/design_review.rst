@@ -350,3 +350,43 @@ Also run in the review and found to hold: at the a21oi point the first build's r
 The issue's candidate for the knee, breakpoints around each crossing that the settling run found, was measured on the a21oi point with the old truncation-error settings (``tests/cases/step/run.sh``, figures in ``result.txt`` beside it). Spaced by an eighth and a sixteenth of the time that the output took to move 10% of the swing there, they gave -12.32 ps and -12.41 ps against -12.64 ps, still past the check's 0.2 ps. Breakpoints every 5 ps from before the 80% crossing to the 50% crossing gave -12.65 ps, so the error is made over the whole approach to the crossing rather than at it. The truncation-error control with chgtol below the charge of the cell's nodes follows that approach wherever it lies (-12.56 ps with the cap of the first build).
 
 Not run in the review: the ff half of the a21oi scan, the own cells' fast ramps and most of their crossover points, three-state enable and disable arcs with the pull, the three-state check's deck and the pin-capacitance decks, refinement itself, and the rule that was built for K1, which ``make bench`` and the convergence check measure instead.
+
+CI sample and release build
+---------------------------
+
+The plan for a fixed sample in CI and a complete library per release was reviewed before it was built, by reading it against the requirements, signoff's help and the project as it stood. The five findings and their fixes are those of the third round of the architecture's review, and each is now covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - W1
+     - high
+     - Provenance recorded as cache keys fails on every landing, because a key holds the absolute paths of the netlist and the model files, and the deck packing follows the job slots (sm_inv_2 at tt has 8 decks on eight slots and 7 on two).
+     - ``lib/provenance.csv`` holds digests of the inputs themselves, named relative to the project or ``$PDK_ROOT``, with the whole ``ngspice -v`` output and the kit's init. ``make release`` runs with an empty HOME.
+     - ``tests/unit/release/test_provenance.cpp``, in which each input changed alone names itself and a copy of the tree at other paths gives the same rows. The release made on eight slots at ``/work/main`` passed ``make provenance`` in ``.ci/run`` on a clean clone at another path under two cores.
+   * - W2
+     - high
+     - The convergence check and the pull gate fail at the first landing, because the committed misses and the twins' medians exist only in fragments that CI no longer makes.
+     - ``make release`` writes ``report/convergence.csv`` and ``report/kit_median.csv``, whose rows are under provenance. In CI both checks judge the sample's fresh rows, read the committed rows for the rest, and print how many they ran and read.
+     - The committed-row cases in ``tests/unit/char/test_convergence.cpp`` and ``test_pull.cpp`` (a listed miss judged from a committed row, a listed miss with no row, a garbled committed row), and ``make check``, whose pull gate judges the ebufn_4 rows at ss and ff from ``report/kit_median.csv``.
+   * - W3
+     - high
+     - The sample's libraries reach only ``[[rebuilt]]``, while signoff, OpenSTA and Yosys read the committed files, and a library of one function cannot be mapped.
+     - ``make check`` merges whole libraries into ``build/lib/`` from the sample's fresh fragments and the committed groups of every other cell. ``[[corner]]`` lists ``build/lib/``, and ``[[rebuilt]]`` compares ``build/lib/`` with ``lib/``.
+     - ``tests/unit/liberty/test_merge.cpp``, and ``signoff run`` and the Yosys mapping of all six merged libraries in ``make check``.
+   * - W4
+     - high
+     - A fault that remerges a sample which signoff does not read cannot turn signoff's checks from pass to fail.
+     - Follows from W3, because a fault's build remerges ``build/lib/``.
+     - The fault ``inv_nmos_length`` (``tests/faults/inv_nmos_length.patch``), whose build ``make lib`` re-characterises sm_inv_2 at tt alone and which signoff's ``rebuilt`` check catches. The rise/fall, unit and sense faults are not written yet (``unbuilt:fault:*``).
+   * - W5
+     - high
+     - A release from an empty cache costs about 13,500 s of ngspice CPU on two cores, so two landings that each touch the characteriser would not fit in one session.
+     - ``make release`` reuses the result cache, whose key covers the filled deck and every file it reads. CI alone starts from an empty cache.
+     - ``tests/unit/built/test_release_cache.sh`` (ctest ``release_cache``): a change to the manual remakes no fragment, and the sample made again into a fresh folder through the cache runs no ngspice job, counted from the runs' records. The release's run times are given in the manual.
