@@ -354,7 +354,7 @@ Not run in the review: the ff half of the a21oi scan, the own cells' fast ramps 
 CI sample and release build
 ---------------------------
 
-The plan for a fixed sample in CI and a complete library per release was reviewed before it was built, by reading it against the requirements, signoff's help and the project as it stood. The five findings and their fixes are those of the third round of the architecture's review, and each is now covered as follows.
+The five findings of the architecture's third round, on a fixed sample in CI and a complete library per release, were fixed in the design before it was built. Each is now covered as follows.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ The plan for a fixed sample in CI and a complete library per release was reviewe
      - high
      - Provenance recorded as cache keys fails on every landing, because a key holds the absolute paths of the netlist and the model files, and the deck packing follows the job slots (sm_inv_2 at tt has 8 decks on eight slots and 7 on two).
      - ``lib/provenance.csv`` holds digests of the inputs themselves, named relative to the project or ``$PDK_ROOT``, with the whole ``ngspice -v`` output and the kit's init. ``make release`` runs with an empty HOME.
-     - ``tests/unit/release/test_provenance.cpp``, in which each input changed alone names itself and a copy of the tree at other paths gives the same rows. The release made on eight slots at ``/work/main`` passed ``make provenance`` in ``.ci/run`` on a clean clone at another path under two cores.
+     - ``tests/unit/release/test_provenance.cpp``, in which each input changed alone names itself and a copy of the tree at other paths gives the same rows. The release made on eight slots passed ``make provenance`` in ``.ci/run`` on a clean clone at another path under two cores.
    * - W2
      - high
      - The convergence check and the pull gate fail at the first landing, because the committed misses and the twins' medians exist only in fragments that CI no longer makes.
