@@ -32,13 +32,13 @@ COMMITTED := $(foreach name,$(LIBRARY_NAMES),lib/$(name).lib)
 # the release: every cell at every corner, with the provenance and the rows that the checks read
 RELEASE := build/release
 RELEASE_LIBRARIES := $(foreach name,$(LIBRARY_NAMES),$(RELEASE)/lib/$(name).lib)
-RELEASE_REPORTS := $(RELEASE)/report/convergence.csv $(RELEASE)/report/kit_median.csv
+RELEASE_REPORTS := $(RELEASE)/report/convergence.csv $(RELEASE)/report/kit_median.csv $(RELEASE)/report/refinement.csv
 CHARACTERISER := src/char src/deck src/measure src/table src/arcs src/liberty src/tools/smchar.cpp
 PROVENANCE_INPUTS := --library $(LIBRARY_SPEC) $(foreach corner,$(CORNERS),--corner $(corner)) --conventions-dir build/conventions \
   $(foreach deck,$(DECKS),--deck $(deck)) $(foreach source,$(CHARACTERISER),--source $(source))
 
 .PHONY: all build conventions frag sample characterise release release-gates provenance lib test convergence tristate \
-  pull verilog yosys check signoff bench clean
+  pull models models-sample verilog yosys check signoff bench clean
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -109,11 +109,13 @@ endif
 
 $(RELEASE_REPORTS) &: $(FRAGMENTS) $(SMCHAR)
 	@mkdir -p $(RELEASE)/report
-	$(SMCHAR) report --convergence $(RELEASE)/report/convergence.csv --kit-median $(RELEASE)/report/kit_median.csv $(FRAGMENTS)
+	$(SMCHAR) report --convergence $(RELEASE)/report/convergence.csv --kit-median $(RELEASE)/report/kit_median.csv \
+	  --refinement $(RELEASE)/report/refinement.csv $(FRAGMENTS)
 
 $(RELEASE)/lib/provenance.csv: $(RELEASE_LIBRARIES) $(RELEASE_REPORTS) $(SMCHAR) $(foreach corner,$(CORNERS),build/conventions/$(corner).json)
 	$(SMCHAR) provenance --write $@ $(PROVENANCE_INPUTS) --lib-dir $(RELEASE)/lib \
-	  --convergence $(RELEASE)/report/convergence.csv --kit-median $(RELEASE)/report/kit_median.csv
+	  --convergence $(RELEASE)/report/convergence.csv --kit-median $(RELEASE)/report/kit_median.csv \
+	  --refinement $(RELEASE)/report/refinement.csv
 
 characterise: $(RELEASE_LIBRARIES) $(RELEASE_REPORTS) $(RELEASE)/lib/provenance.csv
 
@@ -137,7 +139,7 @@ lib: $(LIBRARIES)
 # the committed release against its inputs, without a simulation
 provenance: conventions
 	$(SMCHAR) provenance --check lib/provenance.csv $(PROVENANCE_INPUTS) --lib-dir lib \
-	  --convergence report/convergence.csv --kit-median report/kit_median.csv
+	  --convergence report/convergence.csv --kit-median report/kit_median.csv --refinement report/refinement.csv
 
 # the models are committed, and the views test fails when they differ from a fresh run; their specify
 # delays come from the committed tt samples, which signoff's rebuilt check holds to the fresh build
@@ -176,6 +178,35 @@ build/tristate/%.csv: build/conventions/%.json $$(filter %__$$*.lib,$(LIBRARIES)
 
 tristate: $(TRISTATE_REPORTS)
 
+# every written combinational arc in ngspice at four points that no fit used, from a deck template of its
+# own; the residual centres come from the release's refinement rows and the sample's fresh fragments
+PLAYBACK_DECKS := decks/playback.sp decks/playback_tristate.sp
+PLAYBACK := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/models/playback/$(corner)/$(cell).csv))
+playback_corner = $(word 1,$(subst /, ,$(1)))
+playback_cell = $(word 2,$(subst /, ,$(1)))
+playback_fresh = $(filter $(FRAG_ROOT)/$(call playback_corner,$(1))/$(call playback_cell,$(1)).csv,$(SAMPLE_FRAGMENTS))
+build/models/playback/%.csv: build/conventions/$$(call playback_corner,$$*).json $$(filter %__$$(call playback_corner,$$*).lib,$(LIBRARIES)) \
+  report/refinement.csv $$(call playback_fresh,$$*) $(PLAYBACK_DECKS) $(LIBRARY_SPEC) $(SMCHAR)
+	@mkdir -p $(dir $@)
+	+$(SMCHAR) playback --corner $(call playback_corner,$*) --cell $(call playback_cell,$*) --conventions $< \
+	  --library $(LIBRARY_SPEC) $(foreach library,$(filter %__$(call playback_corner,$*).lib,$(LIBRARIES)),--liberty $(library)) \
+	  --refinement report/refinement.csv $(foreach fresh,$(call playback_fresh,$*),--refinement $(fresh)) --out $@ \
+	  --cache $(CACHE) --run-root $(RUN_ROOT)/playback/$* --jobs $(JOBS)
+
+# two-point and four-point models of every merged library, their errors at grid points and at the playback
+build/models/summary.csv: $(LIBRARIES) $(PLAYBACK) $(SMCHAR)
+	$(SMCHAR) models --out-dir build/models $(foreach library,$(LIBRARIES),--liberty $(library)) \
+	  $(foreach file,$(PLAYBACK),--playback $(file))
+
+models: build/models/summary.csv
+
+# the committed sample of the coefficients file: the whole-range fits of sm_inv_2 at tt, from the release
+MODELS_SAMPLE := doc/samples/sm_inv_2__tt_025C_1v80.models.csv
+models-sample: $(SMCHAR)
+	@mkdir -p build/models_sample $(dir $(MODELS_SAMPLE))
+	$(SMCHAR) models --out-dir build/models_sample --liberty lib/$(OWN_LIBRARY)__tt_025C_1v80.lib > /dev/null
+	src/tools/models_sample.sh build/models_sample/$(OWN_LIBRARY)__tt_025C_1v80.csv > $(MODELS_SAMPLE)
+
 # the twins' disable arcs against the kit's, which calibrate the pull: a median above 25% fails
 # unless a row omitted:three_state_disable:CELL/CORNER leaves the arc out and names its figure
 pull: sample
@@ -188,6 +219,7 @@ signoff: lib
 # the sample's characterisation comes first, because some tests read its results
 check: lib
 	$(MAKE) provenance
+	$(MAKE) models
 	$(MAKE) test
 	$(MAKE) convergence
 	$(MAKE) tristate

@@ -23,7 +23,7 @@ The complete libraries are built by ``make release`` and committed in ``lib/`` w
    * - ``sample``
      - Runs ``smchar run`` for the cells of the sample and their twins.
    * - ``characterise``
-     - The default target. Writes the release into ``build/release/``: each library at each corner merged from every cell's fragment, ``report/convergence.csv`` and ``report/kit_median.csv`` with ``smchar report``, and ``lib/provenance.csv`` with ``smchar provenance --write``.
+     - The default target. Writes the release into ``build/release/``: each library at each corner merged from every cell's fragment, ``report/convergence.csv``, ``report/kit_median.csv`` and ``report/refinement.csv`` with ``smchar report``, and ``lib/provenance.csv`` with ``smchar provenance --write``.
    * - ``release``
      - Runs ``release-gates`` with an empty HOME, which makes ``characterise`` and then runs ``smchar convergence`` on every cell's reference runs and ``smchar pull-check`` on every twin, and then replaces ``lib/`` and ``report/`` with the files of ``build/release/``.
    * - ``provenance``
@@ -44,8 +44,12 @@ The complete libraries are built by ``make release`` and committed in ``lib/`` w
      - Runs ``smchar tristate-check`` for each corner on that corner's merged libraries (see Three-state check).
    * - ``pull``
      - Runs ``smchar pull-check`` on the sample's twins and the committed medians of the others (see Pull gate).
+   * - ``models``
+     - Runs ``smchar playback`` for every cell and corner and then ``smchar models`` on the merged libraries (see Compact models).
+   * - ``models-sample``
+     - Writes ``doc/samples/sm_inv_2__tt_025C_1v80.models.csv`` from the release.
    * - ``check``
-     - Brings the merged libraries up to date, then runs ``provenance``, ``test``, ``convergence``, ``tristate``, ``pull``, ``yosys`` and ``signoff``. The sample's characterisation comes first because some tests read its results.
+     - Brings the merged libraries up to date, then runs ``provenance``, ``models``, ``test``, ``convergence``, ``tristate``, ``pull``, ``yosys`` and ``signoff``. The sample's characterisation and the models come first because some tests read their results.
    * - ``bench``
      - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks, points and side states, the wall time, the CPU time of the run and of its ngspice processes, and ngspice CPU per side state, point, deck and time point. It then prints the cold run by cell and corner, times one side state of each twin at ss on its kit grid and the grid's centres with ``smchar sample`` (ebufn_4 with Z as a plain output, from ``tests/cases/bench/plain_ebufn_4.toml``, because ``sample`` takes no three-state output), and projects the macro from these figures beside the twelve cells as measured. It is a benchmark and is not part of ``check``.
 
@@ -93,9 +97,12 @@ The sample is the ``[sample]`` table of ``cells/library.toml``, a fixed list tha
    * - each deck template, the kit's ngspice init, the whole ``ngspice -v`` output, each source of the characteriser
      - ``*,*``
      - the file or the output
-   * - the cell's group, its convergence rows and its kit_median rows
+   * - the cell's group, its convergence, kit_median and refinement rows
      - ``CELL,CORNER``
      - the group as it stands in ``lib/``, and its rows in ``report/``
+   * - each library's header, the text outside its cell groups
+     - ``*,CORNER``
+     - the header as it stands in ``lib/``
 
 ``make check`` recomputes every digest without a simulation and fails, naming the cell, corner and input, when one differs, when an input is new, or when a committed row is no longer an input. A committed library can therefore never be older than the sources that made it. A change that moves an input needs ``make release`` before it lands. The release reuses the result cache, whose key covers the filled deck and every file that it reads, so a change that leaves every deck as it was costs only the merge.
 
@@ -123,6 +130,8 @@ The convergence check and the pull gate judge the sample's fresh rows and read t
      - The release's provenance and the rows that the checks read, which ``make release`` copies to ``lib/`` and ``report/``.
    * - ``build/lib/LIBRARY__CORNER.lib``
      - The library that ``make check`` judges, merged from the sample's fragments and the committed groups.
+   * - ``build/models/``
+     - The compact models' coefficients, the playback of each cell and corner, and the summary of their errors.
    * - ``build/tristate/CORNER.csv``
      - The three-state check's values at every point of every table of a three-state output.
    * - ``build/run/CORNER/CELL/wN``
@@ -496,6 +505,175 @@ max_capacitance
 ---------------
 
 An output's max_capacitance is the load at which the larger of its rise and fall output slews, at the largest input slew, reaches the header's default_max_transition. It is interpolated linearly between the two loads around that crossing. When the slew never reaches the limit, the last load is written, and when the first load already exceeds it, the first. Every arc of the output must allow the limit, so the output takes the smallest value over its arcs.
+
+Compact models
+--------------
+
+``smchar models`` fits the compact models of section 3.5 of "Cell delay models", chapter 3 of a static timing analysis text, to every delay and slew table of every merged library (``make models``). No tool reads them. The Ceff engine uses the two-point fits, and each model is played back in ngspice at points that no fit used. Slews are in ns, loads in pF and values in ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Model
+     - Form and points
+     - Fitted
+   * - ``two_point``
+     - t(C) = a1·C + a2 from the first and the last load at one slew, equations (3.9) to (3.12)
+     - once for each slew index, the textbook use over the whole load range
+   * - ``two_point_pair``
+     - the same form from two adjacent loads
+     - for each slew index and each pair of adjacent loads
+   * - ``four_point``
+     - D = k1 + k2·C + k3·s + k4·s·C from the four corners, equations (3.13) to (3.16) with W = (C2 − C1)(s2 − s1)
+     - once on the corners of the table, the textbook use over the whole range
+   * - ``four_point_cell``
+     - the same form from the corners of one grid cell, which equals bilinear interpolation there
+     - for each grid cell
+
+Every closed-form solution is solved again by Eigen's column-pivoting QR on the same points. The relative difference of the two solutions is the largest difference of their values at the fitted points over the largest value there. Above 1e-9 the run fails, naming the arc and both solutions. Two equal loads or slews fail the same way. A scalar table, such as the transitions of a disable arc, holds no model. Between slew indices a two-point model is interpolated linearly in slew between the fits of the two indices around the point, so ``two_point_pair`` and ``four_point_cell`` predict alike everywhere.
+
+``build/models/LIBRARY__CORNER.csv`` holds one row a fit with the columns ``cell, output, related_pin, timing_type, timing_sense, when, figure, model, slew_low, slew_high, load_low, load_high, a1_ns_per_pf, a2_ns, k1_ns, k2_ns_per_pf, k3, k4_per_pf``, where a two-point row leaves the k columns empty and a four-point row the a columns. ``doc/samples/sm_inv_2__tt_025C_1v80.models.csv`` is a committed sample, the whole-range rows of sm_inv_2 at tt written by ``make models-sample`` from the release, and the ctest ``models_sample`` holds it to a fresh one.
+
+The playback runs ``smchar playback`` for each cell and corner (``build/models/playback/CORNER/CELL.csv``) from the template ``decks/playback.sp``, whose circuit and stimulus are those of ``decks/arc.sp``. Because its text differs, no point is read from a table's cache entry. Each timing group of a written cell is run at four points, with every side state that the group holds, and each figure is the largest over them, as its tables take it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Point
+     - Rule
+   * - ``residual``
+     - the centre of the grid cell with the largest refinement residual of the group's pin, from ``report/refinement.csv`` and, for the sample, its fresh fragment
+   * - ``third``
+     - in the cell a third of the way along each index, at 0.3 of its slew span and 0.6 of its load span
+   * - ``two_thirds``
+     - in the cell two thirds of the way along, at 0.6 and 0.3
+   * - ``last``
+     - in the last cell of both indices, at 0.4 and 0.7
+
+A three-state output's load index holds its own capacitance, so the playback takes the pin's capacitance from the library as the part of the index that is not an external capacitor. Its enable and disable arcs are run from ``decks/playback_tristate.sp``, which holds the pull of ``decks/tristate.sp``, and a disable arc's transitions, which the library writes as scalar zeros, are not compared. ``build/models/playback.csv`` holds every point with the simulated value and the four predictions, and ``build/models/summary.csv`` the median and the worst relative error, and the worst error in ps, for each corner, arc class and model, at the grid points that the whole-range fits did not use and at the playback points. These errors are reported and not gated.
+
+The table below comes from ``make models`` on the merged libraries of the commit that adds the compact models, with eight job slots. Each entry gives the median and worst relative error, and the worst error in ps. The worst relative errors of delays fall where a delay crosses zero (slow ramps into light loads), so the worst in ps is the telling figure there. Each corner has 200 playback values of each combinational class, 16 of each enable class and 8 of disable delays, and 70 to 10,000 grid values a class.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 14 14 14 14
+
+   * - Corner
+     - Class
+     - ``two_point``, grid
+     - ``four_point``, grid
+     - ``two_point``, playback
+     - ``four_point``, playback
+     - ``four_point_cell``, playback
+   * - tt
+     - delay
+     - 7.83%, 22327% (335.6 ps)
+     - 19.78%, 22327% (335.6 ps)
+     - 6.19%, 351.9% (142.1 ps)
+     - 17.77%, 364.6% (216.9 ps)
+     - 0.46%, 3.6% (15.6 ps)
+   * - tt
+     - slew
+     - 5.20%, 42.3% (157.7 ps)
+     - 5.66%, 42.5% (157.7 ps)
+     - 3.50%, 35.4% (61.5 ps)
+     - 5.04%, 38.3% (65.1 ps)
+     - 0.36%, 3.5% (24.6 ps)
+   * - tt
+     - enable delay
+     - 6.03%, 2207% (226.4 ps)
+     - 22.62%, 6337% (226.4 ps)
+     - 4.65%, 97.9% (92.7 ps)
+     - 25.49%, 192.8% (125.4 ps)
+     - 0.47%, 2.1% (6.2 ps)
+   * - tt
+     - enable slew
+     - 3.62%, 23.7% (61.7 ps)
+     - 3.41%, 23.0% (61.7 ps)
+     - 2.11%, 23.7% (33.1 ps)
+     - 3.11%, 22.4% (31.3 ps)
+     - 0.11%, 1.4% (11.6 ps)
+   * - tt
+     - disable delay
+     - 0.70%, 6.1% (40.8 ps)
+     - 4.60%, 37.7% (126.3 ps)
+     - 1.06%, 2.6% (23.8 ps)
+     - 3.97%, 11.9% (79.9 ps)
+     - 0.67%, 1.5% (19.2 ps)
+   * - ss
+     - delay
+     - 9.38%, 32864% (1343.7 ps)
+     - 27.79%, 33067% (1343.7 ps)
+     - 5.66%, 271.2% (857.2 ps)
+     - 22.88%, 403.5% (860.4 ps)
+     - 0.39%, 2.9% (52.4 ps)
+   * - ss
+     - slew
+     - 5.80%, 48.0% (540.5 ps)
+     - 6.74%, 48.2% (540.5 ps)
+     - 3.22%, 41.9% (340.7 ps)
+     - 4.60%, 47.7% (331.9 ps)
+     - 0.31%, 2.5% (47.9 ps)
+   * - ss
+     - enable delay
+     - 6.50%, 5118% (1009.5 ps)
+     - 31.33%, 5118% (1009.5 ps)
+     - 6.17%, 954.8% (391.8 ps)
+     - 35.75%, 1126% (538.4 ps)
+     - 0.39%, 4.3% (9.3 ps)
+   * - ss
+     - enable slew
+     - 3.64%, 25.5% (204.9 ps)
+     - 3.31%, 24.3% (204.9 ps)
+     - 2.21%, 25.4% (108.4 ps)
+     - 5.14%, 23.5% (100.3 ps)
+     - 0.06%, 0.8% (9.6 ps)
+   * - ss
+     - disable delay
+     - 1.59%, 10.1% (156.9 ps)
+     - 7.98%, 67.4% (387.8 ps)
+     - 1.96%, 10.4% (109.7 ps)
+     - 7.10%, 23.4% (283.1 ps)
+     - 1.31%, 2.3% (59.5 ps)
+   * - ff
+     - delay
+     - 10.43%, 78490% (308.4 ps)
+     - 21.62%, 99929% (308.4 ps)
+     - 6.86%, 197.5% (237.7 ps)
+     - 21.51%, 231.9% (240.2 ps)
+     - 0.47%, 3.4% (8.8 ps)
+   * - ff
+     - slew
+     - 6.15%, 41.9% (157.6 ps)
+     - 6.28%, 41.9% (157.6 ps)
+     - 4.02%, 39.2% (88.5 ps)
+     - 4.27%, 39.3% (89.9 ps)
+     - 0.31%, 5.4% (6.0 ps)
+   * - ff
+     - enable delay
+     - 10.24%, 10841% (254.6 ps)
+     - 28.87%, 13128% (254.6 ps)
+     - 9.82%, 184.6% (173.2 ps)
+     - 26.25%, 187.7% (176.1 ps)
+     - 0.56%, 1.9% (6.7 ps)
+   * - ff
+     - enable slew
+     - 5.22%, 26.5% (65.6 ps)
+     - 5.09%, 26.5% (65.6 ps)
+     - 4.89%, 26.1% (56.8 ps)
+     - 5.58%, 25.8% (56.7 ps)
+     - 0.23%, 1.2% (13.3 ps)
+   * - ff
+     - disable delay
+     - 0.77%, 7.2% (48.8 ps)
+     - 3.39%, 28.3% (121.8 ps)
+     - 1.03%, 3.4% (35.4 ps)
+     - 5.51%, 16.9% (90.9 ps)
+     - 0.53%, 2.0% (28.7 ps)
+
+The whole-range models miss the tables by 6% to 30% at the median, because a delay is far from linear in load at the light end of an index that spans three decades, and from bilinear in slew and load over the whole table. Within one grid cell the model is the table's own interpolation, and at the playback points it lies within 1.4% of ngspice at the median and within 5.4% at the worst.
 
 Job pool
 --------

@@ -61,7 +61,7 @@ The cells ``sm_inv_2``, ``sm_nand2_1``, ``sm_a21oi_1``, ``sm_mux2_1``, ``sm_buf_
      - −40 C
      - sky130_fd_sc_hd__ff_n40C_1v95
 
-The macro ``sampledmacro``, the compact delay models and the effective-capacitance engine are not built yet. The compact models and Ceff will follow sections 3.5 and 3.6 of "Cell delay models", chapter 3 of a static timing analysis text.
+The compact delay models of section 3.5 of "Cell delay models", chapter 3 of a static timing analysis text, are fitted to every table and played back in ngspice (see Compact models in the Characterisation chapter). The macro ``sampledmacro`` and the effective-capacitance engine, which will follow section 3.6 of the same text, are not built yet.
 
 .. toctree::
    :maxdepth: 2

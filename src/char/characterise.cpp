@@ -1011,4 +1011,30 @@ Sample sample(const CellSpec &cell, const CornerSetup &setup, const DriveBounds 
   return out;
 }
 
+Sample playback(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive, const pool::Options &options,
+                const arcs::Arc &arc, double load_offset, std::vector<Point> points, const PlaybackTemplates &templates) {
+  if (arc.states.empty()) throw std::runtime_error("arc " + arc.related_pin + " to " + arc.output + " has no state");
+  if (templates.combinational.empty() || templates.three_state.empty())
+    throw std::runtime_error("playback needs its deck templates");
+  std::sort(points.begin(), points.end());
+  points.erase(std::unique(points.begin(), points.end()), points.end());
+
+  // the playback's own templates, so that no point is read from the tables' cache entries
+  auto own_setup = setup;
+  own_setup.arc_template = templates.combinational;
+  own_setup.tristate_template = templates.three_state;
+  Sample out;
+  auto context = arc_context(cell, own_setup, arc, drive, options, out.counts);
+  context.load_offset = load_offset;
+  std::vector<StateRequest> requests;
+  for (std::size_t state = 0; state < arc.states.size(); ++state) requests.emplace_back(state, points);
+  auto measured = measure(context, requests, 1.0, kReltol, out.counts, "playback");
+  for (const auto &point : points) {
+    std::vector<Values> states;
+    for (const auto &values : measured) states.push_back(values.at(point));
+    out.values.emplace_back(point, table::largest(states));
+  }
+  return out;
+}
+
 }  // namespace sm::character

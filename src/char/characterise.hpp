@@ -115,6 +115,17 @@ Sample sample(const CellSpec &cell, const CornerSetup &setup, const DriveBounds 
               const std::string &related_pin, const std::string &output, const std::string &state,
               std::vector<table::Point> points, bool reference);
 
+// Every figure of one written arc at the given points, the largest over its side states as its
+// tables take them, with the tables' settings, run from the playback's own templates: one for
+// combinational arcs and one, with the pull, for three-state enable and disable arcs. The load
+// index of a three-state output holds its own capacitance, load_offset in pF, as in its tables.
+struct PlaybackTemplates {
+  std::string combinational, three_state;
+};
+Sample playback(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive, const pool::Options &options,
+                const arcs::Arc &arc, double load_offset, std::vector<table::Point> points,
+                const PlaybackTemplates &templates);
+
 // The tables of one three-state arc of a twin at every point of its kit grid, without refinement,
 // the load index holding the twin's own output capacitance as the library's tables do
 std::array<table::Table, 4> three_state_grid(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,

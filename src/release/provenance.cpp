@@ -272,6 +272,7 @@ std::vector<ProvenanceRow> compute_provenance(const ProvenanceSetup &setup) {
   auto kit_median_path = under(project, setup.kit_median_report);
   auto convergence_lines = lines_of(read_named(convergence_path, "convergence report"));
   auto kit_median_lines = lines_of(read_named(kit_median_path, "kit_median report"));
+  auto refinement_lines = lines_of(read_named(under(project, setup.refinement_report), "refinement report"));
 
   auto combined = under(project, setup.combined_models);
   for (const auto &corner : setup.corners) {
@@ -332,7 +333,14 @@ std::vector<ProvenanceRow> compute_provenance(const ProvenanceSetup &setup) {
             has_kit_median = true;
           }
         }
+        std::string refinement;
+        for (const auto &line : refinement_lines) {
+          auto fields = csv_fields(line);
+          if (fields.size() >= 3 && fields[1] == cell && fields[2] == corner)
+            refinement += (refinement.empty() ? "" : "\n") + line;
+        }
         rows.add(cell, corner, "convergence rows", pool::sha256_hex(convergence));
+        rows.add(cell, corner, "refinement rows", pool::sha256_hex(refinement));
         if (has_kit_median) rows.add(cell, corner, "kit_median rows", pool::sha256_hex(kit_median));
       }
   }

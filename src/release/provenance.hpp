@@ -23,6 +23,7 @@ struct ProvenanceSetup {
   std::string combined_models;              // absolute
   std::string lib_dir;                      // holds LIBRARY__CORNER.lib
   std::string convergence_report, kit_median_report;  // report/convergence.csv, report/kit_median.csv
+  std::string refinement_report;                      // report/refinement.csv
 };
 
 // The digests of every input and output of each cell at each corner, sorted by cell, corner and

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -19,6 +20,8 @@
 #include "deck/deck.hpp"
 #include "liberty/liberty.hpp"
 #include "pool/pool.hpp"
+#include "models/models.hpp"
+#include "models/playback.hpp"
 #include "release/provenance.hpp"
 
 namespace fs = std::filesystem;
@@ -425,11 +428,14 @@ int merge(const std::string &conventions_path, const std::string &library_name, 
   return 0;
 }
 
-// the release's committed rows: every convergence row with its cell's written flag, and every kit_median row
-int report(const std::vector<std::string> &fragments, const std::string &convergence_out, const std::string &median_out) {
+// the release's committed rows: every convergence row with its cell's written flag, every kit_median row,
+// and every refinement residual, whose centre the playback takes
+int report(const std::vector<std::string> &fragments, const std::string &convergence_out, const std::string &median_out,
+           const std::string &refinement_out) {
   if (fragments.empty()) throw std::runtime_error("report needs the fragments of every cell and corner");
   std::string convergence = sm::character::committed_convergence_header() + "\n";
   std::string medians = sm::character::csv_header() + "\n";
+  std::string refinement = sm::character::csv_header() + "\n";
   for (const auto &fragment : fragments) {
     fragment_key(fragment, ".csv");
     bool written = sm::character::fragment_written(fragment);
@@ -440,9 +446,11 @@ int report(const std::vector<std::string> &fragments, const std::string &converg
     std::istringstream lines(sm::deck::read_text(fragment));
     for (std::string line; std::getline(lines, line);)
       if (line.rfind("kit_median,", 0) == 0) medians += line + "\n";
+      else if (line.rfind("refinement,", 0) == 0 && line.find(",residual_") != std::string::npos) refinement += line + "\n";
   }
   sm::deck::write_text(convergence_out, convergence);
   sm::deck::write_text(median_out, medians);
+  sm::deck::write_text(refinement_out, refinement);
   return 0;
 }
 
@@ -467,6 +475,173 @@ int provenance(const std::string &write_path, const std::string &check_path, sm:
   for (const auto &failure : failures) std::cerr << "provenance: " << failure << "\n";
   if (!failures.empty()) std::cerr << "provenance: the committed release is older than its inputs; run make release\n";
   return failures.empty() ? 0 : 1;
+}
+
+// every combinational arc of one cell's written library played back at its four points
+int playback(const std::string &corner, const std::string &cell_name, const std::string &conventions_path,
+             const std::string &library_path, const std::string &decks, const std::vector<std::string> &liberty_paths,
+             const std::vector<std::string> &refinement_paths, const std::string &out, const sm::pool::Options &options) {
+  auto library = sm::character::read_library(library_path);
+  auto document = read_json(conventions_path);
+  auto cell = sm::character::find_cell(library, document.at("twins"), cell_name);
+  auto setup = corner_setup(corner, document, conventions_path, decks);
+  sm::character::PlaybackTemplates templates{sm::deck::read_text(decks + "/playback.sp"),
+                                             sm::deck::read_text(decks + "/playback_tristate.sp")};
+  auto residuals = sm::models::read_residuals(refinement_paths);
+
+  std::optional<sm::liberty::Group> written;
+  for (const auto &path : liberty_paths) {
+    auto parsed = sm::liberty::parse_file(path);
+    if (const auto *group = parsed.group("cell", cell_name)) written = *group;
+  }
+  std::string csv = sm::models::playback_header() + "\n";
+  if (!written) {
+    sm::deck::write_text(out, csv);
+    std::cout << "playback: " << cell_name << " at " << corner << " is not in the libraries given, so nothing is played back\n";
+    return 0;
+  }
+
+  auto text = [](const sm::liberty::Group &group, const std::string &key, const std::string &otherwise) {
+    auto attribute = group.attribute(key);
+    return attribute && !attribute->values.empty() ? attribute->values[0] : otherwise;
+  };
+  sm::character::Counts counts;
+  int arcs_run = 0, points = 0;
+  for (const auto *pin : written->groups_of("pin")) {
+    if (text(*pin, "direction", "") != "output") continue;
+    const auto &output = pin->args.at(0);
+    double offset = pin->attribute("three_state") ? std::stod(text(*pin, "capacitance", "nan")) : 0.0;
+    if (!std::isfinite(offset)) throw std::runtime_error(cell_name + " " + output + " is three-state without a capacitance");
+    auto arcs = sm::character::cell_arcs(cell, output);
+    for (const auto *timing : pin->groups_of("timing")) {
+      auto related = text(*timing, "related_pin", "");
+      auto type = text(*timing, "timing_type", "combinational");
+      auto when = text(*timing, "when", "");
+      auto sense = text(*timing, "timing_sense", "");
+      const sm::arcs::Arc *arc = nullptr;
+      for (const auto &candidate : arcs)
+        if (candidate.related_pin == related && sm::arcs::liberty_name(candidate.type) == type &&
+            candidate.when == when && sm::arcs::liberty_name(candidate.sense) == sense)
+          arc = &candidate;
+      auto where = cell_name + " " + related + " to " + output + (when.empty() ? "" : " when " + when) + " at " + corner;
+      if (!arc) throw std::runtime_error(where + ": the library's timing group matches no arc of the cell");
+      const auto *rise = timing->group("cell_rise");
+      if (!rise) throw std::runtime_error(where + ": no cell_rise table");
+      auto table = sm::liberty::read_table(*rise);
+      auto residual = residuals.find({cell_name, corner, output, related, type});
+      if (residual == residuals.end()) throw std::runtime_error(where + ": no refinement residual in the files given");
+
+      auto chosen = sm::models::playback_points({table.index_1, table.index_2}, residual->second);
+      std::vector<sm::table::Point> at;
+      for (const auto &point : chosen) at.push_back(point.at);
+      auto result = sm::character::playback(cell, setup, {cell.settle_ns, cell.settle_kohm, cell.edge_kohm, cell.edge_gain},
+                                            options, *arc, offset, at, templates);
+      for (const auto &point : chosen) {
+        sm::models::PlaybackRow row{cell_name, corner, output, related, type, sense, when, point.kind, point.at.first, point.at.second};
+        bool found = false;
+        for (const auto &[simulated, values] : result.values)
+          if (simulated == point.at) {
+            row.values = values;
+            found = true;
+          }
+        if (!found) throw std::runtime_error(where + ": no value at a playback point");
+        csv += sm::models::playback_line(row) + "\n";
+      }
+      counts.decks += result.counts.decks;
+      counts.cached_decks += result.counts.cached_decks;
+      counts.ngspice_cpu_seconds += result.counts.ngspice_cpu_seconds;
+      ++arcs_run;
+      points += static_cast<int>(chosen.size());
+    }
+  }
+  sm::deck::write_text(out, csv);
+  std::cout << "playback: " << cell_name << " at " << corner << ": " << arcs_run << " arcs, " << points << " points, "
+            << counts.decks << " decks (" << counts.cached_decks
+            << " cached), ngspice " << counts.ngspice_cpu_seconds << " s CPU\n";
+  return 0;
+}
+
+// the compact models of every written library, their errors at the grid points that the whole-range fits
+// did not use, and at the playback points against ngspice
+int models(const std::vector<std::string> &liberty_paths, const std::vector<std::string> &playback_paths,
+           const std::string &out_dir) {
+  if (liberty_paths.empty()) throw std::runtime_error("models needs the written libraries");
+  static const char *kModels[] = {"two_point", "two_point_pair", "four_point", "four_point_cell"};
+  static const char *kFigures[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  fs::create_directories(out_dir);
+
+  // fits of every library, and the whole-range errors by corner
+  std::map<std::string, std::vector<sm::models::ArcTable>> by_corner;
+  std::map<std::string, std::vector<sm::models::ErrorRow>> grid_rows;
+  for (const auto &path : liberty_paths) {
+    auto name = fs::path(path).stem().string();
+    auto split = name.find("__");
+    if (split == std::string::npos) throw std::runtime_error(path + " is not named LIBRARY__CORNER.lib");
+    auto corner = name.substr(split + 2);
+    auto arcs = sm::models::fit_library(sm::liberty::parse_file(path));
+    sm::deck::write_text((fs::path(out_dir) / (name + ".csv")).string(), sm::models::coefficients_csv(arcs));
+    auto rows = sm::models::error_rows(arcs);
+    auto &corner_rows = grid_rows[corner];
+    corner_rows.insert(corner_rows.end(), rows.begin(), rows.end());
+    auto &corner_arcs = by_corner[corner];
+    corner_arcs.insert(corner_arcs.end(), arcs.begin(), arcs.end());
+  }
+
+  // every model at every playback point
+  std::map<std::string, std::vector<sm::models::ErrorRow>> playback_rows;
+  std::string detail = "cell,corner,output,related_pin,timing_type,timing_sense,when,kind,slew,load,figure,simulated";
+  for (const char *model : kModels) detail += std::string(",") + model;
+  detail += "\n";
+  for (const auto &path : playback_paths)
+    for (const auto &row : sm::models::read_playback(path)) {
+      for (int figure = 0; figure < 4; ++figure) {
+        const sm::models::ArcTable *found = nullptr;
+        for (const auto &arc : by_corner[row.corner])
+          if (arc.cell == row.cell && arc.output == row.output && arc.related_pin == row.related_pin &&
+              arc.timing_type == row.timing_type && arc.timing_sense == row.timing_sense && arc.when == row.when &&
+              arc.figure == kFigures[figure]) {
+            if (found)
+              throw std::runtime_error(row.cell + " " + row.related_pin + " to " + row.output + " " + kFigures[figure] +
+                                       " at " + row.corner + " is given twice in the libraries");
+            found = &arc;
+          }
+        // a disable arc's transitions are scalar in the library and hold no model
+        if (!found) {
+          if (row.timing_type == "three_state_disable" && figure >= 2) continue;
+          throw std::runtime_error(path + ": " + row.cell + " " + row.related_pin + " to " + row.output + " " +
+                                   kFigures[figure] + " at " + row.corner + " is in no library given");
+        }
+        detail += row.cell + "," + row.corner + "," + row.output + "," + row.related_pin + "," + row.timing_type + "," +
+                  row.timing_sense + "," + row.when + "," + row.kind + "," + sm::deck::format_number(row.slew) + "," +
+                  sm::deck::format_number(row.load) + "," + kFigures[figure] + "," +
+                  sm::deck::format_number(row.values[figure]);
+        for (const char *model : kModels) {
+          double predicted = sm::models::predict(found->fits, model, row.slew, row.load);
+          playback_rows[row.corner].push_back({found->arc_class(), model, predicted, row.values[figure]});
+          detail += "," + sm::deck::format_number(predicted);
+        }
+        detail += "\n";
+      }
+    }
+  sm::deck::write_text((fs::path(out_dir) / "playback.csv").string(), detail);
+
+  // summaries
+  std::string summary = "corner,points,arc_class,model,count,median_pct,worst_pct,worst_ps\n";
+  std::cout << std::setprecision(4);
+  auto report = [&](const std::string &corner, const std::string &points, const std::vector<sm::models::ErrorRow> &rows) {
+    for (const auto &line : sm::models::summarise(rows)) {
+      summary += corner + "," + points + "," + line.arc_class + "," + line.model + "," + std::to_string(line.count) + "," +
+                 sm::deck::format_number(line.median * 100) + "," + sm::deck::format_number(line.worst * 100) + "," +
+                 sm::deck::format_number(line.worst_ns * 1e3) + "\n";
+      std::cout << "models: " << corner << " " << points << " " << line.arc_class << " " << line.model << ": "
+                << line.count << " values, median " << line.median * 100 << "%, worst " << line.worst * 100 << "% and "
+                << line.worst_ns * 1e3 << " ps\n";
+    }
+  };
+  for (const auto &[corner, rows] : grid_rows) report(corner, "grid", rows);
+  for (const auto &[corner, rows] : playback_rows) report(corner, "playback", rows);
+  sm::deck::write_text((fs::path(out_dir) / "summary.csv").string(), summary);
+  return 0;
 }
 
 int tristate_check(const std::string &library_path, const std::string &conventions_path,
@@ -647,11 +822,12 @@ int main(int argc, char **argv) {
   merge_command->add_option("--committed", committed, "the release's library, whose groups serve the cells not given");
   merge_command->add_option("--pending", pending, "a list whose rows NAME:liberty:CELL/CORNER/present leave cells out");
 
-  std::string convergence_out, median_out;
+  std::string convergence_out, median_out, refinement_out;
   auto *report_command = app.add_subcommand("report", "the release's convergence and kit_median rows from every fragment");
   report_command->add_option("fragments", fragments, "the cells' CSV files")->required();
   report_command->add_option("--convergence", convergence_out)->required();
   report_command->add_option("--kit-median", median_out)->required();
+  report_command->add_option("--refinement", refinement_out)->required();
 
   sm::release::ProvenanceSetup provenance_setup;
   std::string provenance_write, provenance_check;
@@ -667,9 +843,33 @@ int main(int argc, char **argv) {
   provenance_command->add_option("--lib-dir", provenance_setup.lib_dir)->required();
   provenance_command->add_option("--convergence", provenance_setup.convergence_report)->required();
   provenance_command->add_option("--kit-median", provenance_setup.kit_median_report)->required();
+  provenance_command->add_option("--refinement", provenance_setup.refinement_report)->required();
   provenance_command->add_option("--ngspice", options.ngspice);
 
-  std::vector<std::string> liberty_paths;
+  std::vector<std::string> liberty_paths, refinement_paths;
+  auto *playback_command =
+      app.add_subcommand("playback", "one cell's written arcs in ngspice at four points that no fit used");
+  playback_command->add_option("--corner", corner)->required();
+  playback_command->add_option("--cell", cell)->required();
+  playback_command->add_option("--conventions", conventions_path)->required();
+  playback_command->add_option("--library", library);
+  playback_command->add_option("--decks", decks);
+  playback_command->add_option("--liberty", liberty_paths, "a written library of the corner")->required();
+  playback_command->add_option("--refinement", refinement_paths,
+                               "refinement rows, of report/refinement.csv or a fragment; later files replace earlier rows")->required();
+  playback_command->add_option("--out", out)->required();
+  playback_command->add_option("--jobs", options.jobs);
+  playback_command->add_option("--cache", options.cache_dir);
+  playback_command->add_option("--run-root", options.run_root);
+  playback_command->add_option("--spiceinit", spiceinit);
+
+  std::vector<std::string> playback_paths;
+  std::string out_dir;
+  auto *models_command = app.add_subcommand("models", "two-point and four-point models of written libraries, and their errors");
+  models_command->add_option("--liberty", liberty_paths, "a written library")->required();
+  models_command->add_option("--playback", playback_paths, "a cell's playback file");
+  models_command->add_option("--out-dir", out_dir)->required();
+
   auto *tristate_command = app.add_subcommand(
       "tristate-check", "simulate the tables of every three-state output of written libraries at unseen points");
   tristate_command->add_option("--library", library);
@@ -690,7 +890,7 @@ int main(int argc, char **argv) {
 
   try {
     if (*conventions_command) return conventions(kit, corner, library, out);
-    if (*run_command || *sample_command || *sweep_command || *tristate_command)
+    if (*run_command || *sample_command || *sweep_command || *tristate_command || *playback_command)
       options.spiceinit = spiceinit.empty() ? kit_spiceinit() : spiceinit;
     if (*run_command) {
       std::istringstream words(launcher);
@@ -706,12 +906,15 @@ int main(int argc, char **argv) {
     if (*sweep_command) return pull_sweep(corner, cell, conventions_path, library, decks, candidates, options);
     if (*cells_command) return cells(library);
     if (*merge_command) return merge(conventions_path, library_name, out, fragments, library, committed, pending);
-    if (*report_command) return report(fragments, convergence_out, median_out);
+    if (*report_command) return report(fragments, convergence_out, median_out, refinement_out);
     if (*provenance_command) {
       if (provenance_write.empty() == provenance_check.empty())
         throw std::runtime_error("provenance needs --write or --check");
       return provenance(provenance_write, provenance_check, provenance_setup, options.ngspice);
     }
+    if (*models_command) return models(liberty_paths, playback_paths, out_dir);
+    if (*playback_command)
+      return playback(corner, cell, conventions_path, library, decks, liberty_paths, refinement_paths, out, options);
     if (*tristate_command) return tristate_check(library, conventions_path, liberty_paths, out, decks, options, tristate_pending);
   } catch (const sm::pool::JobFailed &error) {
     std::cerr << "smchar: deck " << error.deck << " failed: " << error.why << "\n";

@@ -211,6 +211,9 @@ struct Tree {
           "sky130_fd_sc_hd__nand2_1,tt_025C_1v80,Y,B,A=1,0.01,0.0005,cell_fall,0.0301,0.0402,0\n");
     write(project / "report/kit_median.csv", "row,cell,corner,output,related_pin,median\n"
                                              "kit_median,sky130_fd_sc_hd__inv_2,tt_025C_1v80,Y,A,0.125\n");
+    write(project / "report/refinement.csv",
+          "record,cell,corner,output,related_pin,name,value,unit,note\n"
+          "refinement,sm_inv_2,tt_025C_1v80,Y,A,residual_cell_fall,0.0008,ns,at slew 0.1 load 0.002\n");
 
     write(combined / "sky130.lib.spice", "* models of the provenance tests\n"
                                          ".lib tt\n"
@@ -243,6 +246,7 @@ struct Tree {
     setup.lib_dir = "lib";
     setup.convergence_report = "report/convergence.csv";
     setup.kit_median_report = "report/kit_median.csv";
+    setup.refinement_report = "report/refinement.csv";
   }
 
   std::vector<std::string> failures(const std::vector<ProvenanceRow> &committed) const {
@@ -286,9 +290,11 @@ TEST_CASE("the release's provenance names every input portably") {
   CHECK_FALSE(find(rows, "sky130_fd_sc_hd__nand2_1", tt, "liberty group"));
   CHECK(find(rows, "sky130_fd_sc_hd__inv_2", tt, "kit_median rows"));
   CHECK_FALSE(find(rows, "sm_inv_2", tt, "kit_median rows"));
+  for (const auto &cell : {"sm_inv_2", "sm_nand2_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1"})
+    CHECK(find(rows, cell, tt, "refinement rows"));
   CHECK(find(rows, "*", tt, "liberty header sm_cells"));
   CHECK(find(rows, "*", tt, "liberty header sm_twins"));
-  CHECK(rows.size() == 32);
+  CHECK(rows.size() == 36);
 
   SECTION("digests are of the bytes, the group text and the rows") {
     using sm::pool::sha256_hex;
@@ -436,6 +442,10 @@ TEST_CASE("each input changed alone names itself and nothing else") {
     CHECK(tree.failures(before) ==
           Messages{"sky130_fd_sc_hd__inv_2 at tt_025C_1v80: kit_median rows differs from the release"});
   }
+  SECTION("a refinement row") {
+    edit(tree.project / "report/refinement.csv", "0.0008", "0.0009");
+    CHECK(tree.failures(before) == Messages{"sm_inv_2 at tt_025C_1v80: refinement rows differs from the release"});
+  }
   SECTION("a kit_median row of a cell that had none") {
     edit(tree.project / "report/kit_median.csv", "0.125\n",
          "0.125\nkit_median,sky130_fd_sc_hd__nand2_1,tt_025C_1v80,Y,A,0.2\n");
@@ -558,6 +568,8 @@ TEST_CASE("missing and unnameable inputs throw naming them") {
                       ContainsSubstring("Liberty library missing") && ContainsSubstring("sm_twins__tt_025C_1v80.lib"));
   }
   SECTION("a missing report") {
+    fs::remove(tree.project / "report/refinement.csv");
+    CHECK_THROWS_WITH(compute_provenance(tree.setup), ContainsSubstring("report/refinement.csv"));
     fs::remove(tree.project / "report/kit_median.csv");
     CHECK_THROWS_WITH(compute_provenance(tree.setup), ContainsSubstring("report/kit_median.csv"));
     fs::remove(tree.project / "report/convergence.csv");
