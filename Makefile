@@ -7,6 +7,7 @@ MAKEFLAGS += -j$(JOBS)
 CMAKE_DIR := build/cmake
 SMCHAR := $(CMAKE_DIR)/bin/smchar
 SMVIEWS := $(CMAKE_DIR)/bin/smviews
+SMCEFF := $(CMAKE_DIR)/bin/smceff
 CACHE ?= build/cache
 FRAG_ROOT ?= build/frag
 RUN_ROOT ?= build/run
@@ -38,7 +39,7 @@ PROVENANCE_INPUTS := --library $(LIBRARY_SPEC) $(foreach corner,$(CORNERS),--cor
   $(foreach deck,$(DECKS),--deck $(deck)) $(foreach source,$(CHARACTERISER),--source $(source))
 
 .PHONY: all build conventions frag sample characterise release release-gates provenance lib test convergence tristate \
-  pull models models-sample verilog yosys check signoff bench clean
+  pull models models-sample ceff verilog yosys check signoff bench clean
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -58,6 +59,11 @@ $(SMCHAR): $(SOURCES)
 $(SMVIEWS): $(SOURCES)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) --target smviews -j$(JOBS)
+	touch $@
+
+$(SMCEFF): $(SOURCES)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) --target smceff -j$(JOBS)
 	touch $@
 
 $(CELL_LIST): $(LIBRARY_SPEC) $(SMCHAR)
@@ -200,6 +206,24 @@ build/models/summary.csv: $(LIBRARIES) $(PLAYBACK) $(SMCHAR)
 
 models: build/models/summary.csv
 
+# the routed nets of the block as SPEF, OpenSTA's reading of it, and the stage of every routed net by
+# effective capacitance at every input slew of its driver's grid
+SPEFS := $(foreach corner,$(CORNERS),build/views/sampledmacro__$(corner).spef)
+CEFF := $(foreach corner,$(CORNERS),build/ceff/$(corner).csv build/ceff/sta_$(corner).txt)
+build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv: macro/routes.toml macro/sampledmacro.v $(SMVIEWS)
+	@mkdir -p build/views
+	$(SMVIEWS) spef --routes macro/routes.toml --verilog macro/sampledmacro.v --corner $* --out build/views/sampledmacro__$*.spef
+
+build/ceff/%.csv: build/views/sampledmacro__%.spef build/lib/$(OWN_LIBRARY)__%.lib $(SMCEFF)
+	$(SMCEFF) --spef $< --verilog macro/sampledmacro.v --liberty build/lib/$(OWN_LIBRARY)__$*.lib --corner $* --out $@
+
+build/ceff/sta_%.txt: build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv build/lib/$(OWN_LIBRARY)__%.lib src/tools/sta_spef.sh
+	src/tools/sta_spef.sh $* $< build/views/sampledmacro__$*.totals.csv $@ build/lib/$(OWN_LIBRARY)__$*.lib
+
+ceff: $(CEFF)
+
+.SECONDARY: $(SPEFS) $(SPEFS:.spef=.totals.csv)
+
 # the committed sample of the coefficients file: the whole-range fits of sm_inv_2 at tt, from the release
 MODELS_SAMPLE := doc/samples/sm_inv_2__tt_025C_1v80.models.csv
 models-sample: $(SMCHAR)
@@ -220,6 +244,7 @@ signoff: lib
 check: lib
 	$(MAKE) provenance
 	$(MAKE) models
+	$(MAKE) ceff
 	$(MAKE) test
 	$(MAKE) convergence
 	$(MAKE) tristate

@@ -49,7 +49,7 @@ The complete libraries are built by ``make release`` and committed in ``lib/`` w
    * - ``models-sample``
      - Writes ``doc/samples/sm_inv_2__tt_025C_1v80.models.csv`` from the release.
    * - ``check``
-     - Brings the merged libraries up to date, then runs ``provenance``, ``models``, ``test``, ``convergence``, ``tristate``, ``pull``, ``yosys`` and ``signoff``. The sample's characterisation and the models come first because some tests read their results.
+     - Brings the merged libraries up to date, then runs ``provenance``, ``models``, ``ceff`` (see the Effective capacitance chapter), ``test``, ``convergence``, ``tristate``, ``pull``, ``yosys`` and ``signoff``. The sample's characterisation and the models come first because some tests read their results.
    * - ``bench``
      - Characterises every cell at every corner from a cold cache and again from a warm one, under ``build/bench``, and prints for each run the decks, cached decks, points and side states, the wall time, the CPU time of the run and of its ngspice processes, and ngspice CPU per side state, point, deck and time point. It then prints the cold run by cell and corner, times one side state of each twin at ss on its kit grid and the grid's centres with ``smchar sample`` (ebufn_4 with Z as a plain output, from ``tests/cases/bench/plain_ebufn_4.toml``, because ``sample`` takes no three-state output), and projects the macro from these figures beside the twelve cells as measured. It is a benchmark and is not part of ``check``.
 

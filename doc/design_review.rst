@@ -3,7 +3,7 @@ Design review
 
 The design was read against the requirements alone, in ordinary operation, at its limits, under errors and mode changes, and against the time budget. Each finding below comes with a case that fails, and the design was changed for each. The last column names the test or run that covers the finding, or the row of ``signoff/pending`` that stands for it while its part is not built.
 
-The characterisation of the six cells of ``sm_cells`` and of their twins at the three corners is built, with the three-state arcs, the cells' Verilog models and the Yosys mapping of the cell libraries. The Ceff engine, the macro and its views are not.
+The characterisation of the six cells of ``sm_cells`` and of their twins at the three corners is built, with the three-state arcs, the cells' Verilog models and the Yosys mapping of the cell libraries. The compact models, the block's routes and SPEF and the Ceff engine are built as well. The sizing sweep, the macro's transistor netlist and characterisation, and the stage and path checks are not.
 
 Findings
 --------

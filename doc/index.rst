@@ -61,11 +61,12 @@ The cells ``sm_inv_2``, ``sm_nand2_1``, ``sm_a21oi_1``, ``sm_mux2_1``, ``sm_buf_
      - −40 C
      - sky130_fd_sc_hd__ff_n40C_1v95
 
-The compact delay models of section 3.5 of "Cell delay models", chapter 3 of a static timing analysis text, are fitted to every table and played back in ngspice (see Compact models in the Characterisation chapter). The macro ``sampledmacro`` and the effective-capacitance engine, which will follow section 3.6 of the same text, are not built yet.
+The compact delay models of section 3.5 of "Cell delay models", chapter 3 of a static timing analysis text, are fitted to every table and played back in ngspice (see Compact models in the Characterisation chapter). The block's structural netlist, its routed nets and their SPEF, and the effective-capacitance engine of section 3.6 of the same text are built (see Effective capacitance). The macro's transistor netlist, its characterisation and the stage checks against it are not.
 
 .. toctree::
    :maxdepth: 2
 
    characterisation
+   ceff
    views
    design_review

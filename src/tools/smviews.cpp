@@ -7,6 +7,7 @@
 
 #include "deck/deck.hpp"
 #include "liberty/liberty.hpp"
+#include "parasitics/parasitics.hpp"
 #include "views/verilog.hpp"
 
 namespace fs = std::filesystem;
@@ -20,6 +21,27 @@ int verilog(const std::string &library, const std::string &kit, const std::strin
   for (const auto &model : models) sm::deck::write_text((fs::path(out_dir) / (model.cell + ".v")).string(), model.text);
   std::cout << "smviews: " << models.size() << " Verilog models in " << out_dir << "\n";
   return 0;
+}
+
+// the routed nets of the block at one corner as SPEF, read back and checked against the routes and the netlist
+int spef(const std::string &routes_path, const std::string &verilog_path, const std::string &corner, const std::string &out) {
+  auto routes = sm::parasitics::read_routes(routes_path);
+  auto design = sm::parasitics::read_structural_verilog(verilog_path);
+  auto nets = sm::parasitics::build_nets(routes, corner);
+  sm::deck::write_text(out, sm::parasitics::write_spef(nets, design.ports, corner, design.name));
+  auto back = sm::parasitics::read_spef(out);
+  sm::parasitics::check_pins(back, design);
+  auto failures = sm::parasitics::compare_totals(nets, back, 0.01);
+  for (const auto &failure : failures) std::cerr << "smviews: " << failure << "\n";
+  std::string totals = "net,total_ff,total_ohm\n";
+  for (const auto &net : nets)
+    totals += net.name + "," + sm::deck::format_number(net.total_pf * 1e3) + "," + sm::deck::format_number(net.total_kohm * 1e3) + "\n";
+  sm::deck::write_text(fs::path(out).replace_extension(".totals.csv").string(), totals);
+  std::cout << "smviews: " << out << ": " << nets.size() << " routed nets";
+  for (const auto &net : nets)
+    std::cout << ", " << net.name << " " << net.total_pf * 1e3 << " fF " << net.total_kohm * 1e3 << " ohm";
+  std::cout << "\n";
+  return failures.empty() ? 0 : 1;
 }
 
 }  // namespace
@@ -38,10 +60,18 @@ int main(int argc, char **argv) {
   verilog_command->add_option("--liberty", liberty_paths,
                               "written libraries whose tables give the specify delays; every cell must be in one");
 
+  std::string routes = "macro/routes.toml", design = "macro/sampledmacro.v", out;
+  auto *spef_command = app.add_subcommand("spef", "the routed nets of the block as SPEF at one corner");
+  spef_command->add_option("--routes", routes);
+  spef_command->add_option("--verilog", design);
+  spef_command->add_option("--corner", corner)->required();
+  spef_command->add_option("--out", out)->required();
+
   CLI11_PARSE(app, argc, argv);
 
   try {
     if (*verilog_command) return verilog(library, kit, corner, liberty_paths, out_dir);
+    if (*spef_command) return spef(routes, design, corner, out);
   } catch (const std::exception &error) {
     std::cerr << "smviews: " << error.what() << "\n";
     return 1;
