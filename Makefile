@@ -39,7 +39,7 @@ PROVENANCE_INPUTS := --library $(LIBRARY_SPEC) $(foreach corner,$(CORNERS),--cor
   $(foreach deck,$(DECKS),--deck $(deck)) $(foreach source,$(CHARACTERISER),--source $(source))
 
 .PHONY: all build conventions frag sample characterise release release-gates provenance lib test convergence tristate \
-  pull models models-sample ceff verilog yosys check signoff bench clean
+  pull models models-sample ceff sizing verilog yosys check signoff bench clean
 .DELETE_ON_ERROR:
 
 all: characterise
@@ -215,7 +215,7 @@ build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv: macro/r
 	$(SMVIEWS) spef --routes macro/routes.toml --verilog macro/sampledmacro.v --corner $* --out build/views/sampledmacro__$*.spef
 
 build/ceff/%.csv: build/views/sampledmacro__%.spef build/lib/$(OWN_LIBRARY)__%.lib $(SMCEFF)
-	$(SMCEFF) --spef $< --verilog macro/sampledmacro.v --liberty build/lib/$(OWN_LIBRARY)__$*.lib --corner $* --out $@
+	$(SMCEFF) stages --spef $< --verilog macro/sampledmacro.v --liberty build/lib/$(OWN_LIBRARY)__$*.lib --corner $* --out $@
 
 build/ceff/sta_%.txt: build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv build/lib/$(OWN_LIBRARY)__%.lib src/tools/sta_spef.sh
 	src/tools/sta_spef.sh $* $< build/views/sampledmacro__$*.totals.csv $@ build/lib/$(OWN_LIBRARY)__$*.lib
@@ -223,6 +223,17 @@ build/ceff/sta_%.txt: build/views/sampledmacro__%.spef build/views/sampledmacro_
 ceff: $(CEFF)
 
 .SECONDARY: $(SPEFS) $(SPEFS:.spef=.totals.csv)
+
+# the shielded route's sizing sweep: sm_buf_8 into each candidate of tests/cases/ceff/sizing against direct
+# ngspice runs at every corner; reported, not gated, and not part of check
+SIZING := $(foreach corner,$(CORNERS),build/ceff/sizing_$(corner).csv)
+build/ceff/sizing_%.csv: build/lib/$(OWN_LIBRARY)__%.lib tests/cases/ceff/sizing/candidates.toml decks/sizing.sp macro/routes.toml $(SMCEFF)
+	+$(SMCEFF) sweep --candidates tests/cases/ceff/sizing/candidates.toml --routes macro/routes.toml \
+	  --liberty build/lib/$(OWN_LIBRARY)__$*.lib --corner $* --out $@ --cache $(CACHE) --run-root $(RUN_ROOT)/sizing/$* \
+	  --jobs $(JOBS) > $(@:.csv=.txt)
+	cat $(@:.csv=.txt)
+
+sizing: $(SIZING)
 
 # the committed sample of the coefficients file: the whole-range fits of sm_inv_2 at tt, from the release
 MODELS_SAMPLE := doc/samples/sm_inv_2__tt_025C_1v80.models.csv

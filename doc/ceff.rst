@@ -37,7 +37,7 @@ Routes
      - 1002.1 Ω
      - 542.7 Ω
 
-The shielded route is the architecture's first candidate, about 0.75 kΩ with 120 fF at the far end. The sizing sweep that is to confirm or replace it is not run yet (``unbuilt:ceff:sizing_sweep``).
+The shielded route is the architecture's first candidate, about 0.75 kΩ with 120 fF at the far end. The sizing sweep below has run, and no candidate meets its bound yet, so the route is not fixed (``unbuilt:ceff:sizing_sweep``).
 
 SPEF
 ----
@@ -124,4 +124,124 @@ Engine
      - 528.2 ps
      - 576.1 ps
 
-The stage checks against direct runs of the macro, the sizing sweep and the separation of total-C from Ceff are not built yet (``unbuilt:ceff:*``), so these figures are the method's alone and are not yet compared with ngspice.
+The ctest ``ceff_sta`` has OpenSTA reduce the same SPEF for the three driver arcs at tt (``report_dcalc``, whose C2 is the near capacitance) and holds the engine's pi model to OpenSTA's within 0.5%. It also prints the engine's Ceff and driver delay beside OpenSTA's at the input slew of OpenSTA's path, which differ because OpenSTA matches charge with a driver model of its own.
+
+.. list-table:: The engine beside OpenSTA at tt (ctest ``ceff_sta`` at the commit that adds it)
+   :header-rows: 1
+   :widths: 10 8 14 14 14 20 20
+
+   * - Net
+     - Edge
+     - Total
+     - Ceff
+     - OpenSTA's Ceff
+     - Driver delay
+     - OpenSTA's driver delay
+   * - an
+     - fall
+     - 5.544 fF
+     - 5.539 fF
+     - 5.539 fF
+     - 50.31 ps
+     - 50.31 ps
+   * - m
+     - rise
+     - 13.41 fF
+     - 13.36 fF
+     - 13.37 fF
+     - 173.5 ps
+     - 173.5 ps
+   * - y_drv
+     - rise
+     - 121.0 fF
+     - 16.93 fF
+     - 42.74 fF
+     - 106.6 ps
+     - 132.3 ps
+   * - y_drv
+     - fall
+     - 121.0 fF
+     - 12.50 fF
+     - 25.23 fF
+     - 135.9 ps
+     - 145.7 ps
+
+On the short and branched nets the two agree, because Ceff is nearly the total. On the shielded net the engine's Ceff is less than half of OpenSTA's, and only the direct runs can tell which stage delay is right. The stage checks against direct runs of the macro, the sizing sweep and the separation of total-C from Ceff are not built yet (``unbuilt:ceff:*``), so the engine's figures are not yet compared with ngspice.
+
+Sizing sweep
+------------
+
+``smceff sweep`` (``make sizing``, not part of ``make check``) has sm_buf_8 drive each candidate of ``tests/cases/ceff/sizing/candidates.toml``: a met1 stub of 2 µm, a li1 resistor of the given resistance at the nominal sheet resistance as a ladder of 24 sections, and a capacitance at the far end, with the corner's own sheet resistance. Each runs at every corner and on both edges. The input slews are the smallest, middle and largest of sm_mux2_1's A0 to X transitions at net m's load over its slew index. The external loads on Y are sm_buf_8's first load index times 1, 4, 16, 64, 256 and 1024, kept up to the first at which the far end's slew reaches default_max_transition. The deck ``decks/sizing.sp`` ramps the input over its whole swing and measures the 50% crossings at the input, at the driver's output and at the far end, and the far end's 20% to 80% slew. Each point compares the direct delay from the driver's input to the far end with the Ceff prediction and with the total-C prediction, both with the Elmore term. A point whose Ceff iteration does not settle within 30 steps counts as a miss. The figures below come from ``make sizing`` with eight job slots at the commit that adds the sweep. Its summary is committed in ``tests/cases/ceff/sizing/result.txt``, and from an empty cache the sweep took 147.6 s, 159.0 s and 156.9 s of ngspice CPU at tt, ss and ff. The ctest ``sizing_sweep`` runs one candidate at one load and checks the arithmetic of its rows.
+
+.. list-table:: Worst Ceff error and least separation (D_totalC − D_Ceff)/D_ngspice of each candidate
+   :header-rows: 1
+   :widths: 8 18 18 14 18 14
+
+   * - Corner
+     - Candidate
+     - Rise, worst error
+     - Rise, separation
+     - Fall, worst error
+     - Fall, separation
+   * - tt
+     - 0.75 kΩ, 120 fF
+     - −28.8%
+     - 41.6%
+     - +7.8%
+     - 24.1%
+   * - tt
+     - 0.5 kΩ, 120 fF
+     - −30.8%
+     - 33.7%
+     - −3.8%
+     - 22.5%
+   * - tt
+     - 1 kΩ, 120 fF
+     - −17.9%
+     - 42.4%
+     - +14.9%
+     - 23.9%
+   * - tt
+     - 0.75 kΩ, 60 fF
+     - −28.3%
+     - 27.0%
+     - +7.4%
+     - 15.7%
+   * - tt
+     - 0.75 kΩ, 240 fF
+     - −29.7%
+     - 55.6%
+     - +8.4%
+     - 33.2%
+   * - tt
+     - 1.5 kΩ, 60 fF
+     - −1.9%
+     - 29.2%
+     - +22.7%
+     - 16.8%
+   * - ss
+     - 0.75 kΩ, 120 fF
+     - −28.7%
+     - 37.1%
+     - +2.9%
+     - 21.5%
+   * - ss
+     - 1.5 kΩ, 60 fF
+     - −2.5%
+     - 26.0%
+     - +19.4%
+     - 14.7%
+   * - ff
+     - 0.75 kΩ, 120 fF
+     - −27.5%, and 3 points unsettled
+     - 42.8%
+     - +8.7%
+     - 22.9%
+   * - ff
+     - 1.5 kΩ, 60 fF
+     - −10.0%
+     - 32.8%
+     - +23.2%
+     - 16.7%
+
+The other candidates at ss and ff are in ``result.txt``, and none of them stays within 9% on both edges either. At ff, 0.75 kΩ with 60 fF or 240 fF also leaves three heavy points unsettled. The near-end crossing shows where the error lies. For 0.75 kΩ and 120 fF at tt on the rise, the driver's delay at Ceff is 107 to 111 ps against 132 to 278 ps at the driver's output in ngspice, as the load on Y grows from 0.5 fF to 512 fF. Ceff stays at 17 to 19 fF, while OpenSTA's reduction of the same net gives 42.7 fF at a similar slew (see the engine's comparison above). The wire delay is 103 to 547 ps in ngspice against an Elmore delay of 91 to 475 ps. On the fall the driver's delay is within 10% and Elmore overstates the wire by 15% to 20%, so the two partly cancel. The rising-edge miss therefore lies in the Ceff of the driver model, a ramp whose 50% crossing sets the charge, and not in the wire term. A change to the Ceff method is a change to the architecture and waits for its review.
