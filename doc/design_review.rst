@@ -390,3 +390,60 @@ The five findings of the architecture's third round, on a fixed sample in CI and
      - A release from an empty cache costs about 13,500 s of ngspice CPU on two cores, so two landings that each touch the characteriser would not fit in one session.
      - ``make release`` reuses the result cache, whose key covers the filled deck and every file it reads. CI alone starts from an empty cache.
      - ``tests/unit/built/test_release_cache.sh`` (ctest ``release_cache``): a change to the manual remakes no fragment, and the sample made again into a fresh folder through the cache runs no ngspice job, counted from the runs' records. The release's run times are given in the manual.
+
+Ceff driver model
+-----------------
+
+The sizing sweep showed that the ramp model of the driver misses the rising edge of the shielded route by 18% to 31% (see the Effective capacitance chapter). A plan to replace it was reviewed before any of it was built, against the issue's requirements and the sweep's results, with a replay of the plan in Python over every row of the three sweeps and four short ngspice runs. The scripts are in ``tests/cases/review/ceff/``. The plan takes the driver as a Thevenin source, a saturated ramp behind Rd = a1/ln 2 from the two-point model of the table's delay. It takes Ceff as the capacitance whose table delay equals the near end's 50% time, and it replaces Elmore by the difference of the 50% crossings of the sink and the near end in the tree's response to that source. The review found that the plan fails the 9% bound at every corner on both edges, even with an exact wire term. The plan is not adopted, and the route stays unfixed (``unbuilt:ceff:sizing_sweep``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - C1
+     - high
+     - Rd = a1/ln 2 gives the source a slew far above the table's, +27% to +40% on the rise and +16% to +52% on the fall into a plain capacitor, so the tail is too slow. At tt, 0.75 kΩ and 120 fF, rising, 0.119 ns and 0.5 fF, the plan gives 264.6 ps against 235.5 ps in ngspice (+12.3%). The worst of each corner is +25.3% at tt, +25.9% at ss and +26.8% at ff.
+     - Fit Rd to the table's slew as well as its delay. With Rd from the slew's slope over ln 4, the replay at the smallest input slew narrows to −10.6% to +9.4%, which still misses. Any source model is prototyped against the sweep's rows before it is built.
+     - A replay test over every row of the three sweeps, both edges and every slew, within 9%; a unit test that the source into a plain capacitor at each load index gives back the table's delay and slew.
+   * - C2
+     - high
+     - A net without resistance no longer gets Ceff equal to its total. A plain 141 fF load on the fall gives Ceff = 89.2 fF and a driver slew of 60.9 ps instead of 85.6 ps, and a 0 kΩ resistor breaks a conductance form of the tree.
+     - A plain capacitor takes Ceff = total and no wire term; the source's start is set so that it gives back the table's delay into the total; 0 kΩ resistors are merged first.
+     - The existing pure-capacitance test at both edges, a tree with a 0 kΩ resistor, and a pi with C1 = 0.
+   * - C3
+     - high
+     - The plan's delays move towards the total-C prediction, so the least separation on the architecture's candidate falls to 14.3%, 13.1% and 12.9% at tt, ss and ff, and to 9.7% over all candidates, against the 20% required.
+     - The plan states where the total-C fault is judged. With up to 9% error allowed, more than 20% separation there needs a total-C error above about 29%.
+     - The separation at the named points at three corners with the new predictor.
+   * - C4
+     - medium
+     - The plan removes the Ceff iteration and the root-sum-square slew rule, which the requirements fix, and not only the wire term, which they let change.
+     - Either the requirement is changed openly, or the source model serves the wire term alone and the iteration and slew rule stay.
+     - A trace of each requirement to the code that serves it.
+   * - C5
+     - medium
+     - Rd jumps where the total crosses a load index: at tt on the fall, 0.75 kΩ and 60 fF, a total of 95.5 fF against 95.6 fF moves Rd from 0.700 to 0.627 kΩ, and the delay falls by 2.2% for 0.1% more load.
+     - Rd from a continuous slope, and one named load that sets the ramp's length and start.
+     - Delay and slew never decrease with load across each index, on both edges.
+   * - C6
+     - medium
+     - The plan states no limit: a total above the last index, a 50% time outside the table's range and an input slew outside the index have no defined result. No failing point was found in the sweep.
+     - Each fails naming the net, the load or slew, and the table.
+     - A case just past each limit on both edges.
+   * - C7
+     - low
+     - Two moments cannot fix two poles. A one-pole fit puts the near end at 201.5 ps against 152.3 ps exactly, and the wire term at 63.0 ps against 112.2 ps.
+     - A pole and a zero from the first two moments, which match the exact tree within 0.3 ps at both ends, with the bisection bracketing the last crossing, because the far end starts with a small undershoot.
+     - The fit against a linear ngspice deck of the tree within 1% at the near end and a far sink.
+   * - C8
+     - medium
+     - The sink slew follows the source's tail, +42% at tt for 0.75 kΩ and 120 fF at 512 fF, and up to +52.6%. It is the next stage's input slew.
+     - The same cause as C1.
+     - The far slew against the sweep's ``far_slew_ns``.
+
+Also run in the review and found to hold: the pi model's near-end 50% time equals the whole tree's (152.3 ps both); the ratio R/(R + Rd) near one half shows no cliff (130.6 to 133.7 ps for Rd from 0.60 to 0.85 kΩ); into a plain capacitor the source's 50% time lies within −11% to +1.4% of the table's delay; and a replay of a whole corner takes about 20 s with no ngspice run.
