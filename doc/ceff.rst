@@ -171,7 +171,7 @@ On the short and branched nets the two agree, because Ceff is nearly the total. 
 Sizing sweep
 ------------
 
-``smceff sweep`` (``make sizing``, not part of ``make check``) has sm_buf_8 drive each candidate of ``tests/cases/ceff/sizing/candidates.toml``: a met1 stub of 2 µm, a li1 resistor of the given resistance at the nominal sheet resistance as a ladder of 24 sections, and a capacitance at the far end, with the corner's own sheet resistance. Each runs at every corner and on both edges. The input slews are the smallest, middle and largest of sm_mux2_1's A0 to X transitions at net m's load over its slew index. The external loads on Y are sm_buf_8's first load index times 1, 4, 16, 64, 256 and 1024, kept up to the first at which the far end's slew reaches default_max_transition. The deck ``decks/sizing.sp`` ramps the input over its whole swing and measures the 50% crossings at the input, at the driver's output and at the far end, and the far end's 20% to 80% slew. Each point compares the direct delay from the driver's input to the far end with the Ceff prediction and with the total-C prediction, both with the Elmore term. A point whose Ceff iteration does not settle within 30 steps counts as a miss. The figures below come from ``make sizing`` with eight job slots at the commit that adds the sweep. Its summary is committed in ``tests/cases/ceff/sizing/result.txt``, and from an empty cache the sweep took 147.6 s, 159.0 s and 156.9 s of ngspice CPU at tt, ss and ff. The ctest ``sizing_sweep`` runs one candidate at one load and checks the arithmetic of its rows.
+``smceff sweep`` (``make sizing``, not part of ``make check``) has sm_buf_8 drive each candidate of ``tests/cases/ceff/sizing/candidates.toml``: a met1 stub of 2 µm, a li1 resistor of the given resistance at the nominal sheet resistance as a ladder of 24 sections, and a capacitance at the far end, with the corner's own sheet resistance. Each runs at every corner and on both edges. The input slews are the smallest, middle and largest of sm_mux2_1's A0 to X transitions at net m's load over its slew index. The external loads on Y are sm_buf_8's first load index times 1, 4, 16, 64, 256, 1024 and 4096, kept up to the first at which the far end's slew reaches default_max_transition. The deck ``decks/sizing.sp`` ramps the input over its whole swing and measures the 50% crossings at the input, at the driver's output and at the far end, and the far end's 20% to 80% slew. Each point compares the direct delay from the driver's input to the far end with the Ceff prediction and with the total-C prediction, both with the Elmore term. A point whose Ceff iteration does not settle within 30 steps counts as a miss. The figures below come from ``make sizing`` with eight job slots at the commit that extends its loads to 4096 times the first index. Its summary is committed in ``tests/cases/ceff/sizing/result.txt``. The sweep took 301.2 s, 299.2 s and 288.6 s of ngspice CPU at tt, ss and ff, counted as the runs without the heaviest load from an empty cache (147.6 s, 159.0 s and 156.9 s) and then the runs at the heaviest load alone (153.6 s, 140.2 s and 131.7 s). The ctest ``sizing_sweep`` runs one candidate at one load and checks the arithmetic of its rows.
 
 .. list-table:: Worst Ceff error and least separation (D_totalC − D_Ceff)/D_ngspice of each candidate
    :header-rows: 1
@@ -185,45 +185,45 @@ Sizing sweep
      - Fall, separation
    * - tt
      - 0.75 kΩ, 120 fF
-     - −28.8%
+     - −32.8%
      - 41.6%
-     - +7.8%
+     - +10.9%
      - 24.1%
    * - tt
      - 0.5 kΩ, 120 fF
-     - −30.8%
+     - −30.8%, and 3 points unsettled
      - 33.7%
-     - −3.8%
+     - −3.9%
      - 22.5%
    * - tt
      - 1 kΩ, 120 fF
-     - −17.9%
+     - −19.7%
      - 42.4%
-     - +14.9%
+     - +18.5%
      - 23.9%
    * - tt
      - 0.75 kΩ, 60 fF
-     - −28.3%
+     - −32.7%
      - 27.0%
-     - +7.4%
+     - +10.8%
      - 15.7%
    * - tt
      - 0.75 kΩ, 240 fF
      - −29.7%
      - 55.6%
-     - +8.4%
+     - +11.0%
      - 33.2%
    * - tt
      - 1.5 kΩ, 60 fF
      - −1.9%
      - 29.2%
-     - +22.7%
+     - +26.5%
      - 16.8%
    * - ss
      - 0.75 kΩ, 120 fF
      - −28.7%
      - 37.1%
-     - +2.9%
+     - +4.8%
      - 21.5%
    * - ss
      - 1.5 kΩ, 60 fF
@@ -233,15 +233,15 @@ Sizing sweep
      - 14.7%
    * - ff
      - 0.75 kΩ, 120 fF
-     - −27.5%, and 3 points unsettled
+     - −27.5%, and 6 points unsettled
      - 42.8%
-     - +8.7%
+     - +12.6%
      - 22.9%
    * - ff
      - 1.5 kΩ, 60 fF
-     - −10.0%
+     - −10.8%
      - 32.8%
-     - +23.2%
+     - +27.6%
      - 16.7%
 
-The other candidates at ss and ff are in ``result.txt``, and none of them stays within 9% on both edges either. At ff, 0.75 kΩ with 60 fF or 240 fF also leaves three heavy points unsettled. The near-end crossing shows where the error lies. For 0.75 kΩ and 120 fF at tt on the rise, the driver's delay at Ceff is 107 to 111 ps against 132 to 278 ps at the driver's output in ngspice, as the load on Y grows from 0.5 fF to 512 fF. Ceff stays at 17 to 19 fF, while OpenSTA's reduction of the same net gives 42.7 fF at a similar slew (see the engine's comparison above). The wire delay is 103 to 547 ps in ngspice against an Elmore delay of 91 to 475 ps. On the fall the driver's delay is within 10% and Elmore overstates the wire by 15% to 20%, so the two partly cancel. The rising-edge miss therefore lies in the Ceff of the driver model, a ramp whose 50% crossing sets the charge, and not in the wire term. A change to the Ceff method is a change to the architecture and waits for its review.
+The other candidates at ss and ff are in ``result.txt``, and none of them stays within 9% on both edges either. At ff, 0.75 kΩ with 60 fF or 240 fF also leaves six heavy points unsettled, and 0.5 kΩ with 120 fF leaves three at tt and three at ss. The near-end crossing shows where the error lies. For 0.75 kΩ and 120 fF at tt on the rise, the driver's delay at Ceff is 107 to 118 ps against 132 to 720 ps at the driver's output in ngspice, as the load on Y grows from 0.5 fF to 2,048 fF. Ceff stays at 17 to 19 fF, while OpenSTA's reduction of the same net gives 42.7 fF at a similar slew (see the engine's comparison above). The wire delay is 103 to 1,877 ps in ngspice against an Elmore delay of 91 to 1,630 ps. On the fall the driver's delay is within 10% and Elmore overstates the wire by 13% to 16%, so the two partly cancel. The rising-edge miss therefore lies in the Ceff of the driver model, a ramp whose 50% crossing sets the charge, and not in the wire term. A change to the Ceff method is a change to the architecture and waits for its review.

@@ -10,4 +10,4 @@ candidates = [[0.75, 120.0], [0.5, 120.0], [1.0, 120.0], [0.75, 60.0], [0.75, 24
 
 # external loads on Y, as multiples of sm_buf_8's first load index; the sweep keeps every load up to the first
 # at which the far end's slew reaches the library's default_max_transition
-load_steps = [1.0, 4.0, 16.0, 64.0, 256.0, 1024.0]
+load_steps = [1.0, 4.0, 16.0, 64.0, 256.0, 1024.0, 4096.0]
