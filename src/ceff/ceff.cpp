@@ -95,23 +95,6 @@ void check_thresholds(double lower, double upper, const std::string &label) {
                     " must satisfy 0 < lower < upper < 1");
 }
 
-// the interval of a strictly increasing axis that holds x, the outer one at either end
-std::size_t interval(const std::vector<double> &axis, double x) {
-  auto above = std::upper_bound(axis.begin(), axis.end(), x);
-  std::size_t upper = static_cast<std::size_t>(above - axis.begin());
-  if (upper == 0) return 0;
-  return std::min(upper - 1, axis.size() - 2);
-}
-
-void check_axis(const std::vector<double> &axis, const std::string &name, const std::string &where) {
-  if (axis.size() < 2)
-    throw CeffError(where + ": " + name + " has " + std::to_string(axis.size()) + " points, at least 2 are needed");
-  for (std::size_t i = 0; i < axis.size(); ++i) {
-    if (!std::isfinite(axis[i])) throw CeffError(where + ": " + name + " holds a value that is not finite");
-    if (i > 0 && !(axis[i] > axis[i - 1]))
-      throw CeffError(where + ": " + name + " is not strictly increasing at " + number(axis[i]));
-  }
-}
 
 }  // namespace
 
@@ -224,8 +207,12 @@ CeffResult iterate_ceff(const PiModel &pi, const std::function<double(double)> &
 }
 
 double table_value(const table::Table &table, double slew, double load, const std::string &where) {
-  check_axis(table.index_1, "index_1", where);
-  check_axis(table.index_2, "index_2", where);
+  try {
+    models::check_axis(table.index_1, "index_1", where);
+    models::check_axis(table.index_2, "index_2", where);
+  } catch (const models::ModelError &error) {
+    throw CeffError(error.what());
+  }
   if (table.values.size() != table.index_1.size() * table.index_2.size())
     throw CeffError(where + ": " + std::to_string(table.values.size()) + " values for a " +
                     std::to_string(table.index_1.size()) + " by " + std::to_string(table.index_2.size()) + " table");
@@ -244,7 +231,7 @@ double table_value(const table::Table &table, double slew, double load, const st
   if (load >= loads.front()) return table::interpolate(table, slew, load);
 
   // below the table
-  std::size_t i = interval(slews, slew);
+  std::size_t i = models::interval(slews, slew);
   double low = models::value(models::two_point(loads[0], table.at(i, 0), loads[1], table.at(i, 1), where), load);
   double high =
       models::value(models::two_point(loads[0], table.at(i + 1, 0), loads[1], table.at(i + 1, 1), where), load);

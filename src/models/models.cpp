@@ -51,23 +51,6 @@ double largest_magnitude(std::initializer_list<double> values) {
 
 double relative(double difference, double scale) { return scale > 0.0 ? difference / scale : difference; }
 
-// the interval of a strictly increasing axis that holds x, the outer one at either end
-std::size_t interval(const std::vector<double> &axis, double x) {
-  auto above = std::upper_bound(axis.begin(), axis.end(), x);
-  std::size_t upper = static_cast<std::size_t>(above - axis.begin());
-  if (upper == 0) return 0;
-  return std::min(upper - 1, axis.size() - 2);
-}
-
-void check_axis(const std::vector<double> &axis, const std::string &name, const std::string &where) {
-  if (axis.size() < 2)
-    throw ModelError(where + ": " + name + " has " + std::to_string(axis.size()) + " points, at least 2 are needed");
-  for (std::size_t i = 0; i < axis.size(); ++i) {
-    if (!std::isfinite(axis[i])) throw ModelError(where + ": " + name + " holds a value that is not finite");
-    if (i > 0 && !(axis[i] > axis[i - 1]))
-      throw ModelError(where + ": " + name + " is not strictly increasing at " + number(axis[i]));
-  }
-}
 
 void check_table(const table::Table &table, const std::string &where) {
   check_axis(table.index_1, "index_1", where);
@@ -161,6 +144,23 @@ std::string csv_number(double value) {
 }
 
 }  // namespace
+
+std::size_t interval(const std::vector<double> &axis, double x) {
+  auto above = std::upper_bound(axis.begin(), axis.end(), x);
+  std::size_t upper = static_cast<std::size_t>(above - axis.begin());
+  if (upper == 0) return 0;
+  return std::min(upper - 1, axis.size() - 2);
+}
+
+void check_axis(const std::vector<double> &axis, const std::string &name, const std::string &where) {
+  if (axis.size() < 2)
+    throw ModelError(where + ": " + name + " has " + std::to_string(axis.size()) + " points, at least 2 are needed");
+  for (std::size_t i = 0; i < axis.size(); ++i) {
+    if (!std::isfinite(axis[i])) throw ModelError(where + ": " + name + " holds a value that is not finite");
+    if (i > 0 && !(axis[i] > axis[i - 1]))
+      throw ModelError(where + ": " + name + " is not strictly increasing at " + number(axis[i]));
+  }
+}
 
 // closed forms
 

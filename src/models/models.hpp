@@ -28,6 +28,12 @@ struct FourPoint {
   double k4 = 0;  // 1/pF
 };
 
+// the interval of a strictly increasing axis that holds x, the outer one at either end
+std::size_t interval(const std::vector<double> &axis, double x);
+
+// at least two points, finite and strictly increasing; else it throws naming where and the axis
+void check_axis(const std::vector<double> &axis, const std::string &name, const std::string &where);
+
 // closed form of (3.11) and (3.16); loads and slews must be strictly increasing, else it throws naming where
 TwoPoint two_point(double c1, double t1, double c2, double t2, const std::string &where);
 FourPoint four_point(double c1, double c2, double s1, double s2, double d1, double d2, double d3, double d4,

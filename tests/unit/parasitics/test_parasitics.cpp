@@ -46,6 +46,7 @@ std::string kit_lef(const std::string &variant) {
 }
 
 const std::string kCases = SM_SOURCE_DIR "/tests/cases/parasitics/";
+const std::string kBlock = std::string(SM_SOURCE_DIR) + "/macro/sampledmacro.v";
 
 // a made-up technology with round values, so that the hand calculations below stay readable
 std::string test_lef(const std::string &m1_rpersq = "0.2", const std::string &units = "  CAPACITANCE PICOFARADS 1 ;\n"
@@ -566,7 +567,7 @@ TEST_CASE("the writer refuses a port or node that the file could not carry") {
 // structural Verilog
 
 TEST_CASE("the block's structural Verilog is read") {
-  auto module = read_structural_verilog(kCases + "sampledmacro.v");
+  auto module = read_structural_verilog(kBlock);
   CHECK(module.name == "sampledmacro");
   CHECK(module.ports == kPorts);
   CHECK(module.instances.size() == 6);
@@ -604,11 +605,11 @@ TEST_CASE("SPEF pins are checked against the structural Verilog") {
   auto nets = build_nets(read_routes(kCases + "routes.toml"), "tt_025C_1v80");
   TemporaryFolder folder;
   auto spef = read_spef(folder.write("sampledmacro.spef", write_spef(nets, kPorts, "tt_025C_1v80")));
-  auto module = read_structural_verilog(kCases + "sampledmacro.v");
+  auto module = read_structural_verilog(kBlock);
   CHECK_NOTHROW(check_pins(spef, module));
 
   // the other form: u_drv:X drives the port's net Y directly, and the routed net takes that name
-  std::string direct = file_text(kCases + "sampledmacro.v");
+  std::string direct = file_text(kBlock);
   direct = replace(replace(direct, ".X(y_drv)", ".X(Y)"), "  assign Y = y_drv;\n", "");
   auto direct_module = read_structural_verilog(folder.write("direct.v", direct));
   CHECK_THROWS_WITH(check_pins(spef, direct_module),
