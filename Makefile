@@ -50,21 +50,12 @@ build:
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j$(JOBS)
 
-# a changed characteriser remakes every fragment; unchanged decks come from the cache
-$(SMCHAR): $(SOURCES)
+# a changed characteriser remakes every fragment; unchanged decks come from the cache. The three tools share
+# their libraries, so one cmake call builds them: two calls at once would write the same archives
+$(SMCHAR) $(SMVIEWS) $(SMCEFF) &: $(SOURCES)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(CMAKE_DIR) --target smchar -j$(JOBS)
-	touch $@
-
-$(SMVIEWS): $(SOURCES)
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(CMAKE_DIR) --target smviews -j$(JOBS)
-	touch $@
-
-$(SMCEFF): $(SOURCES)
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(CMAKE_DIR) --target smceff -j$(JOBS)
-	touch $@
+	cmake --build $(CMAKE_DIR) --target smchar smviews smceff -j$(JOBS)
+	touch $(SMCHAR) $(SMVIEWS) $(SMCEFF)
 
 $(CELL_LIST): $(LIBRARY_SPEC) $(SMCHAR)
 	$(SMCHAR) cells --library $(LIBRARY_SPEC) > $@.part
