@@ -218,8 +218,8 @@ ceff: $(CEFF)
 # the shielded route's sizing sweep: sm_buf_8 into each candidate of tests/cases/ceff/sizing against direct
 # ngspice runs at every corner; reported, not gated, and not part of check
 SIZING := $(foreach corner,$(CORNERS),build/ceff/sizing_$(corner).csv)
-build/ceff/sizing_%.csv: build/lib/$(OWN_LIBRARY)__%.lib tests/cases/ceff/sizing/candidates.toml decks/sizing.sp macro/routes.toml $(SMCEFF)
-	+$(SMCEFF) sweep --candidates tests/cases/ceff/sizing/candidates.toml --routes macro/routes.toml \
+build/ceff/sizing_%.csv: build/lib/$(OWN_LIBRARY)__%.lib tests/cases/ceff/sizing/candidates.toml decks/sizing.sp macro/routes.toml macro/sampledmacro.v $(SMCEFF)
+	+$(SMCEFF) sweep --candidates tests/cases/ceff/sizing/candidates.toml --routes macro/routes.toml --verilog macro/sampledmacro.v \
 	  --liberty build/lib/$(OWN_LIBRARY)__$*.lib --corner $* --out $@ --cache $(CACHE) --run-root $(RUN_ROOT)/sizing/$* \
 	  --jobs $(JOBS) > $(@:.csv=.txt)
 	cat $(@:.csv=.txt)

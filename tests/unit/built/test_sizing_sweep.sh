@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# the sizing sweep on one candidate at one load at tt: its errors and separation follow from the delays it
-# writes, the near-end and wire delays add up to the whole, and a garbled or missing candidates file fails
+# the sizing sweep on one candidate at one load and on the short net at tt: its errors and separation follow from
+# the delays it writes, the near-end and wire delays add up to the whole, and a garbled or missing candidates file,
+# an unknown key of a net and a driver input left open fail
 set -euo pipefail
 smceff=$1
 work=$2
@@ -20,12 +21,18 @@ awk -F, 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
     if (d1 < 0) d1 = -d1; if (d2 < 0) d2 = -d2; if (d3 < 0) d3 = -d3
     if (!(ng > 0) || d1 > 1e-5 || d2 > 1e-5 || d3 > 1e-5 * ng) { print "sizing_sweep: row " NR " does not add up: " $0; bad = 1 }
   }
-  END { if (rows != 6) { print "sizing_sweep: " rows " rows, not 6"; bad = 1 } exit bad }' "$work/sweep.csv"
-for candidates in tests/cases/ceff/sizing/garbled.toml tests/cases/ceff/sizing/absent.toml; do
+  $column["group"] == "net an" { net_rows++ }
+  END {
+    if (rows != 18) { print "sizing_sweep: " rows " rows, not 18"; bad = 1 }
+    if (net_rows != 12) { print "sizing_sweep: " net_rows " rows of net an, not 12"; bad = 1 }
+    exit bad
+  }' "$work/sweep.csv"
+for candidates in tests/cases/ceff/sizing/garbled.toml tests/cases/ceff/sizing/absent.toml \
+  tests/cases/ceff/sizing/net_unknown_key.toml tests/cases/ceff/sizing/net_untied.toml; do
   if "$smceff" sweep --candidates "$candidates" --liberty "$library" --corner tt_025C_1v80 --out "$work/bad.csv" \
        --jobs 1 --cache build/cache --run-root "$work/run" > "$work/bad.out" 2>&1; then
     echo "sizing_sweep: $candidates passes" >&2
     exit 1
   fi
 done
-grep "candidate" "$work/sweep.out"
+grep "candidate\|net an" "$work/sweep.out"

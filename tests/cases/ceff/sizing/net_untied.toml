@@ -1,0 +1,10 @@
+# net m with the mux's select and other data input left open, which must fail
+stub_um = 2.0
+width_um = 0.17
+sections = 24
+candidates = [[0.75, 120.0]]
+load_steps = [1.0]
+
+[[net]]
+name = "m"
+input = "A0"
