@@ -225,6 +225,7 @@ build/ceff/sizing_%.csv: build/lib/$(OWN_LIBRARY)__%.lib tests/cases/ceff/sizing
 	cat $(@:.csv=.txt)
 
 sizing: $(SIZING)
+	src/tools/sizing_choice.sh $(SIZING:.csv=.txt)
 
 # the committed sample of the coefficients file: the whole-range fits of sm_inv_2 at tt, from the release
 MODELS_SAMPLE := doc/samples/sm_inv_2__tt_025C_1v80.models.csv

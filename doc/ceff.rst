@@ -8,7 +8,7 @@ Routes
 
 ``macro/routes.toml`` describes each routed net as straight segments of one routing layer, from the driver pin to each sink pin, with inner nodes named ``NET:K``, and as grounded loads at nodes. A segment of length L and width W has R = RPERSQ·L/W and C = CPERSQDIST·L·W + 2·EDGECAPACITANCE·L, read at run time from the LAYER sections of the kit's technology LEF of sky130_fd_sc_hd. A segment may be split into equal sections, each with half its capacitance at either end. The nominal file serves tt. ss takes the file with the largest sheet resistance (``__max``) and ff the one with the smallest (``__min``), so that the wires run with the transistors. The three files state the same capacitances.
 
-.. list-table:: Totals of the routed nets (``make ceff`` at the commit that adds the routes)
+.. list-table:: Totals of the routed nets (``make ceff`` at the commit that adds the routes, and for y_drv at the commit that fixes its far-end load)
    :header-rows: 1
    :widths: 16 24 16 16 14 14
 
@@ -31,13 +31,13 @@ Routes
      - 83.9 Ω
      - 60.8 Ω
    * - y_drv
-     - shielded, 10 µm of li1 in 24 sections and 120 fF at the port Y
-     - 121.0 fF
+     - shielded, 10 µm of li1 in 24 sections and 240 fF at the port Y
+     - 241.0 fF
      - 754.7 Ω
      - 1002.1 Ω
      - 542.7 Ω
 
-The shielded route is the architecture's first candidate, about 0.75 kΩ with 120 fF at the far end. The sizing sweep below has run, and no candidate meets its bound yet, so the route is not fixed (``unbuilt:ceff:sizing_sweep``).
+The shielded route is the candidate that the sizing sweep below chose, about 0.75 kΩ with 240 fF at the far end.
 
 SPEF
 ----
@@ -60,26 +60,34 @@ Engine
    * - Pi model
      - C2 = y2²/y3, C1 = y1 − C2, R = −y3²/y2³. A net without resistance is its capacitance alone.
    * - Ceff
-     - The driver's output is a ramp whose full swing takes the table slew at the current Ceff over the share of the swing between the slew thresholds, with t50 half of it. With τ = R·C2, Ceff = C1 + C2·(1 − (τ/t50)·(1 − e^(−t50/τ))). The iteration starts from the total, stops at a change below 0.1% and fails the net after 30 steps.
+     - The driver's output is a ramp whose full swing takes the table slew at the current Ceff over the share of the swing between the slew thresholds, with t50 half of it. With τ = R·C2, Ceff = C1 + C2·(1 − (τ/t50)·(1 − e^(−t50/τ))). Ceff is the load that gives back itself. It is solved by secant steps that keep it bracketed between C1 and the total (or the last load index, if that is smaller), halving the value at an end that stays twice in a row. The solve stops when two successive estimates differ by less than 0.1% and fails the net after 30 Ceff values. A root above the last load index fails the net.
    * - Table lookup
      - Bilinear inside the table. Below the first load the two-point model of the first two loads, linear in slew between the slew indices around the input slew. Above the last load, or at an input slew outside the index, the net fails.
+   * - Driver model
+     - A current source into the driver's pin. With v the output's share of its swing, the current is Imax·s(v)·g(t). s is 1 up to a knee and 2y − y², with y = (1 − v)/(1 − knee), above it, so that the output stage saturates and then enters the triode region. g rises linearly from 0 to 1 between a start time and the end of a rise time. The knee follows from the ratio of the slew's slope to the delay's slope over the table's last two loads at its fastest input slew, and Imax from the delay's slope. The rise time and the start then make the source give the table's slew and delay into a lumped Ceff. A slope ratio outside the shape's range, from 1.2 to ln 6/ln 3 for 20% to 80% thresholds, fails the net.
+   * - Wire term
+     - The source drives the whole tree, solved in its modes (the eigenvectors of C^(−1/2)·G·C^(−1/2)), with the driver's current taken implicitly at each step. The step is the smaller of the rise time and the table slew at Ceff over 200. The wire term to a sink is its 50% crossing less the source's 50% crossing into the lumped Ceff.
    * - Stage delay
-     - The table delay at (input slew, Ceff) plus the Elmore delay from the driver to the sink.
+     - The table delay at (input slew, Ceff) plus the wire term.
    * - Sink slew
-     - The table slew at Ceff and the wire's step-response slew, ln((1 − lower)/(1 − upper)) times the Elmore delay, combined as the root of the sum of squares.
+     - The sink's 20% to 80% time in the same run.
 
-``smceff`` writes ``build/ceff/CORNER.csv`` with one row for each routed net, combinational timing group of its driver, edge, grid input slew and sink: total capacitance, Ceff, the pi model, the number of steps, the Elmore delay, the stage delay and slew, and the stage delay at the total capacitance for comparison. ``make ceff`` writes the SPEF, the CSV and OpenSTA's report at each corner, and ``make check`` runs it. No external load is placed on Y yet (``miss:ceff:y_load``).
+Both runs stop on a count of steps, and a sink that has not crossed the upper threshold by then fails the net. The driver model replaces two rules of the first engine, which the sizing sweep showed to miss. One was Elmore's delay as the wire term. The other was the sink slew as the root of the sum of squares of the table slew and ln 4 times the Elmore delay. On the shielded route that rule lies 47.6% to 57.2% below ngspice at the far end, because the wire's step response leaves out the driver's share (the review's replay, in the design review under "Ceff driver model, second plan"). The driver pin of a shielded net is not a sink, and its own crossing in the model can be 35% early. Only sinks are claimed.
 
-.. list-table:: One input slew of each net per corner, the middle of the driver's slew index (``make ceff`` at the commit that adds the engine); A to Y of u_inv, A0 to X of u_mux, A to X of u_drv
+``smceff`` writes ``build/ceff/CORNER.csv`` with one row for each routed net, combinational timing group of its driver, edge, grid input slew and sink. Each row gives the total capacitance, Ceff, the pi model, the number of Ceff values, the driver delay at Ceff, the wire term, the Elmore delay, the stage delay and slew, the total-C delay (the table at the total plus the same wire term) and the four parameters of the driver model. ``make ceff`` writes the SPEF, the CSV and OpenSTA's report at each corner, and ``make check`` runs it. No external load is placed on Y yet (``miss:ceff:y_load``).
+
+.. list-table:: One input slew of each net per corner, the middle of the driver's slew index (``make ceff`` at the commit that adopts the driver model); A to Y of u_inv, A0 to X of u_mux, A to X of u_drv
    :header-rows: 1
-   :widths: 10 10 8 14 14 22 22
+   :widths: 8 8 8 12 12 16 14 14 14
 
    * - Corner
      - Net
      - Edge
      - Total
      - Ceff
-     - Stage delay at Ceff
+     - Driver delay
+     - Wire term
+     - Stage delay
      - At the total
    * - tt
      - an
@@ -87,161 +95,216 @@ Engine
      - 5.54 fF
      - 5.54 fF
      - 158.4 ps
+     - 0.03 ps
+     - 158.4 ps
      - 158.4 ps
    * - tt
      - m
      - fall
      - 13.41 fF
      - 13.36 fF
-     - 301.3 ps
+     - 300.7 ps
+     - 0.5 ps
+     - 301.2 ps
      - 301.5 ps
    * - tt
      - y_drv
      - rise
-     - 121.05 fF
-     - 30.01 fF
-     - 304.2 ps
-     - 392.6 ps
+     - 241.05 fF
+     - 35.26 fF
+     - 218.9 ps
+     - 248.7 ps
+     - 467.6 ps
+     - 662.9 ps
    * - tt
      - y_drv
      - fall
-     - 121.05 fF
-     - 25.96 fF
-     - 514.7 ps
-     - 575.8 ps
+     - 241.05 fF
+     - 28.62 fF
+     - 426.6 ps
+     - 197.6 ps
+     - 624.2 ps
+     - 735.6 ps
    * - ss
      - y_drv
      - rise
-     - 121.05 fF
-     - 24.99 fF
-     - 417.3 ps
-     - 546.0 ps
+     - 241.05 fF
+     - 28.98 fF
+     - 303.1 ps
+     - 339.3 ps
+     - 642.3 ps
+     - 919.9 ps
    * - ff
      - y_drv
      - fall
-     - 121.05 fF
-     - 39.89 fF
-     - 528.2 ps
-     - 576.1 ps
+     - 241.05 fF
+     - 46.96 fF
+     - 468.4 ps
+     - 153.4 ps
+     - 621.7 ps
+     - 709.8 ps
 
-The ctest ``ceff_sta`` has OpenSTA reduce the same SPEF for the three driver arcs at tt (``report_dcalc``, whose C2 is the near capacitance) and holds the engine's pi model to OpenSTA's within 0.5%. It also prints the engine's Ceff and driver delay beside OpenSTA's at the input slew of OpenSTA's path, which differ because OpenSTA matches charge with a driver model of its own.
+The ctest ``ceff_sta`` has OpenSTA reduce the same SPEF for the three driver arcs at each corner (``report_dcalc``, whose C2 is the near capacitance) and holds the engine's pi model to OpenSTA's within 0.5%. At the input slew of OpenSTA's path it also prints the engine's Ceff, driver delay and stage delay to each sink beside OpenSTA's, whose stage delay is the cell delay plus the wire delay of its path (``report_checks``). On nets an and m the two agree within 0.1 ps at every corner. On the shielded net they differ, and the sizing sweep's direct runs at the nearest slew (the smallest of the sweep, within 2% of OpenSTA's) show which is closer.
 
-.. list-table:: The engine beside OpenSTA at tt (ctest ``ceff_sta`` at the commit that adds it)
+.. list-table:: The shielded net y_drv beside OpenSTA and ngspice (ctest ``ceff_sta`` and ``make sizing`` at the commit that adopts the driver model)
    :header-rows: 1
-   :widths: 10 8 14 14 14 20 20
+   :widths: 8 8 12 12 14 14 14
 
-   * - Net
+   * - Corner
      - Edge
-     - Total
      - Ceff
      - OpenSTA's Ceff
-     - Driver delay
-     - OpenSTA's driver delay
-   * - an
-     - fall
-     - 5.544 fF
-     - 5.539 fF
-     - 5.539 fF
-     - 50.31 ps
-     - 50.31 ps
-   * - m
+     - Stage delay
+     - OpenSTA's
+     - ngspice
+   * - tt
      - rise
-     - 13.41 fF
-     - 13.36 fF
-     - 13.37 fF
-     - 173.5 ps
-     - 173.5 ps
-   * - y_drv
-     - rise
-     - 121.0 fF
-     - 16.93 fF
-     - 42.74 fF
-     - 106.6 ps
-     - 132.3 ps
-   * - y_drv
+     - 18.95 fF
+     - 70.88 fF
+     - 369.3 ps
+     - 349.3 ps
+     - 373.8 ps
+   * - tt
      - fall
-     - 121.0 fF
-     - 12.50 fF
-     - 25.23 fF
-     - 135.9 ps
-     - 145.7 ps
+     - 13.07 fF
+     - 241.0 fF
+     - 315.9 ps
+     - 424.8 ps
+     - 306.2 ps
+   * - ss
+     - rise
+     - 21.81 fF
+     - 76.28 fF
+     - 515.8 ps
+     - 493.7 ps
+     - 523.4 ps
+   * - ss
+     - fall
+     - 13.93 fF
+     - 31.08 fF
+     - 454.5 ps
+     - 449.5 ps
+     - 446.1 ps
+   * - ff
+     - rise
+     - 31.62 fF
+     - 100.3 fF
+     - 297.9 ps
+     - 283.8 ps
+     - 305.4 ps
+   * - ff
+     - fall
+     - 16.44 fF
+     - 241.0 fF
+     - 237.9 ps
+     - 315.0 ps
+     - 228.0 ps
 
-On the short and branched nets the two agree, because Ceff is nearly the total. On the shielded net the engine's Ceff is less than half of OpenSTA's, and only the direct runs can tell which stage delay is right. The stage checks against direct runs of the macro, the sizing sweep and the separation of total-C from Ceff are not built yet (``unbuilt:ceff:*``), so the engine's figures are not yet compared with ngspice.
+On the falling edge at tt and ff OpenSTA's Ceff is the whole total, and its stage delay equals the total-C prediction within 1 ps. There it lies 38% above ngspice, while the engine lies within 4.4%.
 
 Sizing sweep
 ------------
 
-``smceff sweep`` (``make sizing``, not part of ``make check``) has sm_buf_8 drive each candidate of ``tests/cases/ceff/sizing/candidates.toml``: a met1 stub of 2 µm, a li1 resistor of the given resistance at the nominal sheet resistance as a ladder of 24 sections, and a capacitance at the far end, with the corner's own sheet resistance. Each runs at every corner and on both edges. The input slews are the smallest, middle and largest of sm_mux2_1's A0 to X transitions at net m's load over its slew index. The external loads on Y are sm_buf_8's first load index times 1, 4, 16, 64, 256, 1024 and 4096, kept up to the first at which the far end's slew reaches default_max_transition. The deck ``decks/sizing.sp`` ramps the input over its whole swing and measures the 50% crossings at the input, at the driver's output and at the far end, and the far end's 20% to 80% slew. Each point compares the direct delay from the driver's input to the far end with the Ceff prediction and with the total-C prediction, both with the Elmore term. A point whose Ceff iteration does not settle within 30 steps counts as a miss. The figures below come from ``make sizing`` with eight job slots at the commit that extends its loads to 4096 times the first index. Its summary is committed in ``tests/cases/ceff/sizing/result.txt``. The sweep took 301.2 s, 299.2 s and 288.6 s of ngspice CPU at tt, ss and ff, counted as the runs without the heaviest load from an empty cache (147.6 s, 159.0 s and 156.9 s) and then the runs at the heaviest load alone (153.6 s, 140.2 s and 131.7 s). The ctest ``sizing_sweep`` runs one candidate at one load and checks the arithmetic of its rows.
+``smceff sweep`` (``make sizing``, not part of ``make check``) has sm_buf_8 drive each candidate of ``tests/cases/ceff/sizing/candidates.toml``: a met1 stub of 2 µm, a li1 resistor of the given resistance at the nominal sheet resistance as a ladder of 24 sections, and a capacitance at the far end, with the corner's own sheet resistance. Each runs at every corner and on both edges. The input slews are the smallest, middle and largest of sm_mux2_1's A0 to X transitions at net m's load over its slew index. The external loads on Y are sm_buf_8's first load index times 1, 4, 16, 64, 256, 1024 and 4096, kept up to the first at which the far end's slew reaches default_max_transition. The short and branched nets of ``macro/routes.toml`` run at the same corners, edges and slews, driven by their own cells (u_inv from A, u_mux from A0 with S and A1 tied low) into their sinks' pin capacitance for the edge. The deck ``decks/sizing.sp`` ramps the input over its whole swing and measures the 50% crossings at the input, at the driver's output and at each sink, and each sink's 20% to 80% slew. Each point compares the direct delay from the driver's input to the sink with the Ceff prediction and with the total-C prediction, and the engine's sink slew with the direct one. A point whose Ceff does not settle counts as a miss.
 
-.. list-table:: Worst Ceff error and least separation (D_totalC − D_Ceff)/D_ngspice of each candidate
+``src/tools/sizing_choice.sh`` then chooses the route. Among the candidates within 9% at every point of every corner, it takes the one with the largest least separation (D_totalC − D_Ceff)/D_ngspice and requires it to exceed 20%. The figures below come from ``make sizing`` with eight job slots at the commit that adopts the driver model, and its summary is committed in ``tests/cases/ceff/sizing/result.txt``. The sweep's 264 decks of a corner took 256.2 s, 240.8 s and 256.6 s of ngspice CPU at tt, ss and ff, counted over runs that found none of them in the cache (at tt two runs, of 261 decks and then of the 3 points that the first engine had left unsettled). The ctest ``sizing_sweep`` runs one candidate at one load and net an, and checks the arithmetic of its rows, and ``sizing_choice`` checks the rule.
+
+.. list-table:: Signed error range of the far-end delay and least separation of each candidate with the driver model (``make sizing`` at the commit that adopts it), and the first engine's worst error with the ramp and Elmore rule (``make sizing`` at the commit that extends the loads to 4096 times the first index)
    :header-rows: 1
-   :widths: 8 18 18 14 18 14
+   :widths: 7 15 16 11 16 11 18
 
    * - Corner
      - Candidate
-     - Rise, worst error
+     - Rise
      - Rise, separation
-     - Fall, worst error
+     - Fall
      - Fall, separation
+     - First engine, worst
    * - tt
      - 0.75 kΩ, 120 fF
-     - −32.8%
+     - −1.2% to −0.6%
      - 41.6%
-     - +10.9%
+     - +3.2% to +4.0%
      - 24.1%
+     - 32.8%
    * - tt
      - 0.5 kΩ, 120 fF
-     - −30.8%, and 3 points unsettled
+     - −2.3% to −2.0%
      - 33.7%
-     - −3.9%
+     - +1.0% to +2.9%
      - 22.5%
+     - 30.8%, 3 unsettled
    * - tt
      - 1 kΩ, 120 fF
-     - −19.7%
+     - +0.2% to +1.1%
      - 42.4%
-     - +18.5%
+     - +3.7% to +5.0%
      - 23.9%
+     - 19.7%
    * - tt
      - 0.75 kΩ, 60 fF
-     - −32.7%
+     - −1.3% to −0.6%
      - 27.0%
-     - +10.8%
+     - +3.2% to +4.0%
      - 15.7%
+     - 32.7%
    * - tt
      - 0.75 kΩ, 240 fF
-     - −29.7%
+     - −1.0% to −0.7%
      - 55.6%
-     - +11.0%
+     - +3.2% to +4.1%
      - 33.2%
+     - 29.7%
    * - tt
      - 1.5 kΩ, 60 fF
-     - −1.9%
+     - +1.7% to +2.7%
      - 29.2%
-     - +26.5%
+     - +2.8% to +6.6%
      - 16.8%
+     - 26.5%
    * - ss
      - 0.75 kΩ, 120 fF
-     - −28.7%
+     - −1.5% to −0.8%
      - 37.1%
-     - +4.8%
+     - +1.7% to +3.1%
      - 21.5%
+     - 28.8%
+   * - ss
+     - 0.75 kΩ, 240 fF
+     - −1.2% to −0.8%
+     - 51.9%
+     - +1.8% to +3.1%
+     - 31.3%
+     - 29.7%
    * - ss
      - 1.5 kΩ, 60 fF
-     - −2.5%
+     - +1.3% to +2.5%
      - 26.0%
-     - +19.4%
+     - +3.1% to +5.4%
      - 14.7%
+     - 19.4%
    * - ff
      - 0.75 kΩ, 120 fF
-     - −27.5%, and 6 points unsettled
+     - −2.4% to −2.0%
      - 42.8%
-     - +12.6%
+     - +4.4% to +5.6%
      - 22.9%
+     - 27.5%, 6 unsettled
+   * - ff
+     - 0.75 kΩ, 240 fF
+     - −2.3% to −2.0%
+     - 57.1%
+     - +4.4% to +5.7%
+     - 32.1%
+     - 31.4%, 6 unsettled
    * - ff
      - 1.5 kΩ, 60 fF
-     - −10.8%
+     - +1.2% to +2.6%
      - 32.8%
-     - +27.6%
+     - +3.8% to +7.9%
      - 16.7%
+     - 27.6%
 
-The other candidates at ss and ff are in ``result.txt``, and none of them stays within 9% on both edges either. At ff, 0.75 kΩ with 60 fF or 240 fF also leaves six heavy points unsettled, and 0.5 kΩ with 120 fF leaves three at tt and three at ss. The near-end crossing shows where the error lies. For 0.75 kΩ and 120 fF at tt on the rise, the driver's delay at Ceff is 107 to 118 ps against 132 to 720 ps at the driver's output in ngspice, as the load on Y grows from 0.5 fF to 2,048 fF. Ceff stays at 17 to 19 fF, while OpenSTA's reduction of the same net gives 42.7 fF at a similar slew (see the engine's comparison above). The wire delay is 103 to 1,877 ps in ngspice against an Elmore delay of 91 to 1,630 ps. On the fall the driver's delay is within 10% and Elmore overstates the wire by 13% to 16%, so the two partly cancel. The rising-edge miss therefore lies in the Ceff of the driver model, a ramp whose 50% crossing sets the charge, and not in the wire term. A change to the Ceff method is a change to the architecture and waits for its review.
+The other candidates at ss and ff are in ``result.txt``. Every candidate stays within 9% at every point of every corner, and no point is left without a settled Ceff. The rule chooses 0.75 kΩ with 240 fF, whose least separation is 31.34% (at ss, falling), and ``macro/routes.toml`` holds it. The next best are 1 kΩ with 120 fF (21.57% at ss) and 0.75 kΩ with 120 fF (21.52% at ss). The candidates with 60 fF and 0.5 kΩ with 120 fF stay below 20%. On the chosen route the far end's slew reaches default_max_transition from 0.512 pF on Y at tt and ss and from 2.048 pF at ff, so Y's max_capacitance for that route lies between 0.128 pF and 0.512 pF. The chosen route's sink slews lie within +3.3% to +6.0% of ngspice. Nets an and m lie within −1.5% to +2.0% of ngspice in delay and −0.8% to +1.0% in slew at every corner.
+
+The separation is that of the lumped-load error at the table lookup, which is where the total-C fault is to be planted. A fault that put the total in place of Ceff as the load that the driver model is fitted to would move the far end by at most 12.2% of ngspice, and by 6.9% on a 0.75 kΩ route (the review's replay), because the model carries the driver's current through the resistance whatever load it was fitted at.

@@ -3,7 +3,7 @@ Design review
 
 The design was read against the requirements alone, in ordinary operation, at its limits, under errors and mode changes, and against the time budget. Each finding below comes with a case that fails, and the design was changed for each. The last column names the test or run that covers the finding, or the row of ``signoff/pending`` that stands for it while its part is not built.
 
-The characterisation of the six cells of ``sm_cells`` and of their twins at the three corners is built, with the three-state arcs, the cells' Verilog models and the Yosys mapping of the cell libraries. The compact models, the block's routes and SPEF and the Ceff engine are built as well. The sizing sweep, the macro's transistor netlist and characterisation, and the stage and path checks are not.
+The characterisation of the six cells of ``sm_cells`` and of their twins at the three corners is built, with the three-state arcs, the cells' Verilog models and the Yosys mapping of the cell libraries. The compact models, the block's routes and SPEF, the Ceff engine with its driver model and the sizing sweep are built as well. The macro's transistor netlist and characterisation, and the stage and path checks are not.
 
 Findings
 --------
@@ -447,3 +447,70 @@ The sizing sweep showed that the ramp model of the driver misses the rising edge
      - The far slew against the sweep's ``far_slew_ns``.
 
 Also run in the review and found to hold: the pi model's near-end 50% time equals the whole tree's (152.3 ps both); the ratio R/(R + Rd) near one half shows no cliff (130.6 to 133.7 ps for Rd from 0.60 to 0.85 kΩ); into a plain capacitor the source's 50% time lies within −11% to +1.4% of the table's delay; and a replay of a whole corner takes about 20 s with no ngspice run.
+
+Ceff driver model, second plan
+------------------------------
+
+After the first plan was left aside, a second one was reviewed before it was built, against the same requirements, with a prototype and its replay of the sweep. The plan keeps the pi model, the charge-matched Ceff and the table lookup at Ceff. It solves Ceff by secant steps inside the bracket from C1 to the total, in place of the plain iteration, and it models the driver as a current source whose shape (saturation, then the triode region) comes from the table's slopes at its heaviest loads and whose start and rise time reproduce the table's delay and slew into Ceff. The wire term becomes the 50% crossing of that source through the whole RC tree less its crossing into the lumped Ceff, and the sink slew becomes the sink's own 20% to 80% time in the same run. The review replayed all 708 swept points at three corners with the prototype and with a general-tree version of its own, ran 46 short ngspice decks of nets an and m and of points between and beyond the swept ones, and scanned the tables of sm_inv_2, sm_mux2_1 and sm_buf_8 at every slew and load. The scripts are in ``tests/cases/review/ceff_driver/``. It found the far-end delays within −2.9% to +7.9% of ngspice and the short and branched nets within −1.5% to +2.7%, except where D2 applies. The plan was adopted with the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - D1
+     - high
+     - With a source model that follows the driver, the far end hardly depends on Ceff. Fitted at the total instead of Ceff, the prototype's far-end delays stay within −5.1% to +0.8% of ngspice at all 708 points, so a fault that moves the fit load to the total is not caught there. The total-C prediction of the plan, the table at the total plus the same wire term, is +15% to +77% off, and no run of a faulted engine other than one that changes the table lookup gives it.
+     - The total-C fault is planted at the table lookup of the stage delay, the classic lumped-load error, and the separation is judged on that prediction. The engine keeps the stage delay as the table delay at Ceff plus the wire term, so that the lookup is one place. A fault that moves the fit load instead is not caught at a far sink. It moves the far end by at most 12.2% of ngspice, and by 6.9% on the 0.75 kΩ line, which the doc on Effective capacitance states.
+     - ``sizing_choice`` on the separation; the fault itself comes with the stage checks (``unbuilt:ceff:separation``).
+   * - D2
+     - high
+     - The shape fitted at the stage's own input slew fails inside the index. For sm_inv_2 falling, the slope ratio at the last two loads is 0.728 at tt (input slew 1.5 ns), 0.739 at ss and 0.687 at ff, outside the shape's range of 1.200 to 1.631, from an input slew of 0.65 ns at tt.
+     - The knee and the peak current come from the fastest slew row, where the ratios are 1.302, 1.317 and 1.293. Start and rise carry the input slew.
+     - ``make ceff`` runs every grid slew of every driver at three corners, and a ratio just outside each end of the range fails (``test_ceff``).
+   * - D3
+     - high
+     - The bisection of the rise time had no stated bracket and clipped silently. Net an at ss, rising, input slew 5 ns, gave a slew of 348 ps against 552 ps in the table and in ngspice.
+     - The upper end doubles under a count until the slew reaches the table's, and the fitted slew must equal the table's within 0.1% or the stage fails, named.
+     - ``test_ceff`` (the fitted model into a lumped load at three loads and two slews gives back the tables).
+   * - D4
+     - medium
+     - No rule was given for the step. A fixed count of 100 over the horizon put the driver pin of the 1 kΩ line 43% late, and a step of 20 ps put the far slew 8% off.
+     - The step is the smaller of the rise time and the table slew at Ceff over 200, the lumped fit uses the table slew over 400, and every run stops on a count of steps and fails, naming the sink, if a sink has not crossed the upper threshold.
+     - ``test_ceff`` halves the step (within 0.5%), and compares a constant current into one RC section with its closed form.
+   * - D5
+     - medium
+     - The driver pin of a shielded net is early, −35.4% for 1 kΩ with 120 fF and 2,048 fF on Y at tt.
+     - Only sinks are claimed. The shielded net has no sink near its driver, and the sweep judges its far end.
+     - The sweep's ``near_ngspice_ns`` and ``near_ceff_ns`` columns are reported, not gated.
+   * - D6
+     - medium
+     - The root-sum-square sink slew, which the requirements fix, lies −47.6% to −57.2% below ngspice at the far end of the shielded line, because the wire's step response leaves out the driver's share.
+     - The sink slew is the sink's own 20% to 80% time in the driver model's run. The requirement is changed openly in the doc on Effective capacitance, and the sweep reports each candidate's worst sink slew error.
+     - The sweep's ``error_slew`` column and summary.
+   * - D7
+     - medium
+     - With the bracket up to the total, a total above the last load index made the net fail as unsettled, although its Ceff lay inside the table.
+     - The bracket stops at the last index, and a Ceff above it fails, named.
+     - ``test_ceff`` with a limit just above and just below the root.
+   * - D8
+     - low
+     - In the prototype a net without resistance gave C2 = 0/0.
+     - The engine's pi model already marks such a net, whose Ceff is its total at once.
+     - ``test_ceff`` on a net with a resistor of zero.
+   * - D9
+     - low
+     - A node without capacitance makes the modal scaling infinite.
+     - Nodes joined by a resistor of zero are merged, and a node left without capacitance fails, named.
+     - ``test_ceff`` on both.
+   * - D10
+     - low
+     - The falling edge's error grows with the resistance and levels off near +7.9% at ff (1.5 kΩ and a 2 kΩ check).
+     - The sweep reports each candidate's worst error at each corner.
+     - ``tests/cases/ceff/sizing/result.txt``.
+
+Also run in the review and found to hold: the secant steps settle every swept point in 4 to 9 steps, within 0.04% of a tight bisection; no table of the three drivers at any slew and load reaches the rise-time failure; the far-end delay has kinks and no jumps in input slew and in the load on Y; and the prototype's 243 stages of one corner take 2.8 s of one core.

@@ -178,32 +178,83 @@ double ceff_of(const PiModel &pi, double t50) {
   return pi.c1 + pi.c2 * (1.0 - shielded);
 }
 
+bool settled(double previous, double next, double tolerance) {
+  // a zero change stops a net of zero capacitance, whose relative bound is zero
+  double change = std::abs(next - previous);
+  return change < tolerance * std::abs(next) || change == 0.0;
+}
+
 CeffResult iterate_ceff(const PiModel &pi, const std::function<double(double)> &slew_at, double lower, double upper,
-                        const std::string &net, int max_steps, double tolerance) {
+                        const std::string &net, int max_steps, double tolerance, double limit) {
   std::string label = "net " + net;
   check_thresholds(lower, upper, label);
-  if (max_steps < 1) throw CeffError(label + ": max_steps must be at least 1");
+  if (max_steps < 2) throw CeffError(label + ": max_steps must be at least 2");
   if (!std::isfinite(tolerance) || !(tolerance > 0.0)) throw CeffError(label + ": tolerance must be positive");
   if (!slew_at) throw CeffError(label + ": no slew callback");
+  if (!(limit > 0.0)) throw CeffError(label + ": the largest load must be positive");
 
   CeffResult result;
-  double previous = pi.c1 + pi.c2;
-  for (int step = 1; step <= max_steps; ++step) {
-    double slew = slew_at(previous);
+  auto excess = [&](double load) {
+    double slew = slew_at(load);
     if (!std::isfinite(slew) || !(slew > 0.0))
-      throw CeffError(label + ": the slew at load " + number(previous) + " pF is " + number(slew) + " ns");
+      throw CeffError(label + ": the slew at load " + number(load) + " pF is " + number(slew) + " ns");
+    ++result.steps;
     result.slew = slew;
     result.t50 = slew / (upper - lower) / 2.0;
     result.ceff = ceff_of(pi, result.t50);
-    result.steps = step;
+    return result.ceff - load;
+  };
 
-    // a zero change stops a net of zero capacitance, whose relative bound is zero
-    double change = std::abs(result.ceff - previous);
-    if (change < tolerance * previous || change == 0.0) return result;
-    previous = result.ceff;
+  // a net without shielding needs no search
+  double total = pi.c1 + pi.c2;
+  if (pi.pure_capacitance || !(pi.c2 > 0.0) || !(pi.r > 0.0)) {
+    if (total > limit) throw CeffError(label + ": the total " + number(total) + " pF lies above the last load index, " + number(limit) + " pF");
+    excess(total);
+    result.ceff = total;
+    return result;
+  }
+
+  // Ceff lies between C1 and the total, where the charge-matched value crosses the load that gave it; the
+  // bracket stops at the table's last load
+  double high = std::min(total, limit), low = pi.c1;
+  double excess_high = excess(high);
+  if (excess_high >= 0.0) {
+    if (high < total)
+      throw CeffError(label + ": Ceff lies above the last load index, " + number(limit) + " pF, with a total of " + number(total) + " pF");
+    result.ceff = total;
+    return result;
+  }
+  double excess_low = excess(low);
+  if (excess_low <= 0.0) {
+    result.ceff = low;
+    return result;
+  }
+
+  // secant steps inside the bracket; the end that stays is halved (Illinois), so that the bracket closes
+  double previous = high;
+  int kept = 0;
+  while (result.steps < max_steps) {
+    double next = (low * excess_high - high * excess_low) / (excess_high - excess_low);
+    double value = excess(next);
+    if (value == 0.0 || settled(previous, next, tolerance)) {
+      result.ceff = next;
+      return result;
+    }
+    previous = next;
+    if (value > 0.0) {
+      low = next;
+      excess_low = value;
+      if (kept == 1) excess_high /= 2.0;
+      kept = 1;
+    } else {
+      high = next;
+      excess_high = value;
+      if (kept == -1) excess_low /= 2.0;
+      kept = -1;
+    }
   }
   throw CeffError(label + ": Ceff did not settle within " + std::to_string(max_steps) + " steps, last " +
-                  number(result.ceff) + " pF");
+                  number(previous) + " pF");
 }
 
 double table_value(const table::Table &table, double slew, double load, const std::string &where) {
@@ -263,18 +314,26 @@ Stage stage(const RcTree &tree, const std::vector<std::string> &sinks, const tab
   std::string slew_where = label + ", driver slew table";
   std::string delay_where = label + ", driver delay table";
   auto slew_at = [&](double load) { return table_value(slew, input_slew, load, slew_where); };
-  CeffResult settled = iterate_ceff(result.pi, slew_at, lower, upper, tree.net);
-  result.ceff = settled.ceff;
-  result.steps = settled.steps;
+  CeffResult solved = iterate_ceff(result.pi, slew_at, lower, upper, tree.net, 30, 1e-3, delay.index_2.back());
+  result.ceff = solved.ceff;
+  result.steps = solved.steps;
   result.driver_delay = table_value(delay, input_slew, result.ceff, delay_where);
   result.driver_slew = table_value(slew, input_slew, result.ceff, slew_where);
+
+  // the wire term: the fitted driver into the whole tree, against the same driver into the lumped Ceff
+  result.driver = fit_driver(delay, slew, input_slew, result.ceff, lower, upper, label);
+  double step = std::min(result.driver_slew, result.driver.rise > 0.0 ? result.driver.rise : result.driver_slew) / 200.0;
+  double lumped = drive_lumped(result.driver, result.ceff, lower, upper, result.driver_slew / 400.0, label).half;
+  auto response = drive_tree(tree, result.driver, sinks, lower, upper, step);
 
   for (const std::string &sink : sinks) {
     StageSink entry;
     entry.node = sink;
     entry.elmore = wire.at(sink);
-    entry.delay = result.driver_delay + entry.elmore;
-    entry.slew = sink_slew(result.driver_slew, entry.elmore, lower, upper);
+    const Crossings &seen = response.at(sink);
+    entry.wire = seen.half - lumped;
+    entry.delay = result.driver_delay + entry.wire;
+    entry.slew = seen.upper - seen.lower;
     result.sinks.push_back(entry);
   }
   return result;

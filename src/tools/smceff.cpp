@@ -76,8 +76,8 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
   };
 
   std::string csv =
-      "corner,net,driver,related_pin,when,edge,input_slew_ns,total_pf,ceff_pf,c1_pf,r_kohm,c2_pf,steps,sink,elmore_ns,"
-      "delay_ns,slew_ns,delay_total_c_ns\n";
+      "corner,net,driver,related_pin,when,edge,input_slew_ns,total_pf,ceff_pf,c1_pf,r_kohm,c2_pf,steps,sink,"
+      "driver_delay_ns,wire_ns,elmore_ns,delay_ns,slew_ns,delay_total_c_ns,knee,imax_pf_per_ns,start_ns,rise_ns\n";
   int rows = 0;
   for (const auto &net : nets) {
     auto [driver_instance, driver_pin] = split(net.driver);
@@ -118,8 +118,11 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
                    sm::deck::format_number(stage.total) + "," + sm::deck::format_number(stage.ceff) + "," +
                    sm::deck::format_number(stage.pi.c1) + "," + sm::deck::format_number(stage.pi.r) + "," +
                    sm::deck::format_number(stage.pi.c2) + "," + std::to_string(stage.steps) + "," + sink.node + "," +
+                   sm::deck::format_number(stage.driver_delay) + "," + sm::deck::format_number(sink.wire) + "," +
                    sm::deck::format_number(sink.elmore) + "," + sm::deck::format_number(sink.delay) + "," +
-                   sm::deck::format_number(sink.slew) + "," + sm::deck::format_number(total_delay + sink.elmore) + "\n";
+                   sm::deck::format_number(sink.slew) + "," + sm::deck::format_number(total_delay + sink.wire) + "," +
+                   sm::deck::format_number(stage.driver.knee) + "," + sm::deck::format_number(stage.driver.imax) + "," +
+                   sm::deck::format_number(stage.driver.start) + "," + sm::deck::format_number(stage.driver.rise) + "\n";
             ++rows;
           }
         }
@@ -495,7 +498,10 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
   std::string csv = "corner,group,r_kohm,edge,input_slew_ns,y_load_pf,sink,total_pf,ceff_pf,wire_ns,slew_ceff_ns,slew_ngspice_ns,"
                     "d_ngspice_ns,d_ceff_ns,d_total_ns,error_ceff,error_total,separation,error_slew,near_ngspice_ns,"
                     "near_ceff_ns,wire_ngspice_ns\n";
-  struct Worst { double ceff = 0, total = 0, slew = 0, separation = 1e9; int count = 0, failures = 0; };
+  struct Worst {
+    double ceff = 0, total = 0, slew = 0, separation = 1e9, limit = 0;
+    int count = 0, failures = 0;
+  };
   std::map<std::size_t, Worst> worst;
   std::map<std::tuple<std::size_t, std::string, double>, bool> reached;
   auto head = [&](const SweepPoint &point) {
@@ -520,7 +526,11 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
         throw std::runtime_error(jobs[point.job].name + ": sink " + point.sinks[k] + " ends at " +
                                  sm::deck::format_number(line.at("v_s" + id)) + " V, not settled at its rail");
       double sink_slew = std::fabs(line.at("t_hi" + id) - line.at("t_lo" + id)) * 1e9;
-      if (point.load > 0 && sink_slew >= max_transition) reached[key] = true;
+      if (point.load > 0 && sink_slew >= max_transition) {
+        reached[key] = true;
+        auto &limit = worst[point.group].limit;
+        limit = limit > 0 ? std::min(limit, point.load) : point.load;
+      }
       double d_ngspice = (line.at("t_s" + id) - line.at("t_in")) * 1e9;
       const auto &sink = point.stage.at(k);
       double error_ceff = (sink.delay - d_ngspice) / d_ngspice, error_slew = (sink.slew - sink_slew) / sink_slew;
@@ -555,6 +565,8 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
     std::cout << "sweep: " << corner << " " << group_names[k] << ": " << w.count << " points, worst Ceff error "
               << w.ceff * 100 << "%, worst total-C error " << w.total * 100 << "%, least separation "
               << (w.separation < 1e8 ? w.separation * 100 : NAN) << "%, worst sink slew error " << w.slew * 100 << "%"
+              << (w.limit > 0 ? ", far slew at default_max_transition from " + sm::deck::format_number(w.limit) + " pF on Y"
+                              : std::string())
               << (w.failures ? ", " + std::to_string(w.failures) + " points without a settled Ceff" : std::string())
               << (w.ceff <= 0.09 && !w.failures ? ", within 9%" : ", past 9%") << "\n";
   std::cout << "sweep: " << corner << ": " << jobs.size() << " decks (" << cached << " cached), ngspice " << cpu << " s CPU\n";

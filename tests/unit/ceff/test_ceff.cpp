@@ -62,16 +62,6 @@ double slew_giving(const PiModel &pi, double target) {
   return 2.0 * std::sqrt(low * high) * (kUpper - kLower);
 }
 
-// a callback that walks a given Ceff sequence: at a load equal to sequence[n] it returns the slew that gives
-// sequence[n + 1]; any other load throws, so that a stray step fails the test
-std::function<double(double)> walker(const PiModel &pi, const std::vector<double> &sequence) {
-  return [pi, sequence](double load) {
-    for (std::size_t n = 0; n + 1 < sequence.size(); ++n)
-      if (std::abs(load - sequence[n]) <= 1e-12) return slew_giving(pi, sequence[n + 1]);
-    throw std::runtime_error("walker: load " + std::to_string(load) + " pF is not in the sequence");
-  };
-}
-
 PiModel hand_pi() {
   PiModel pi;
   pi.c1 = 0.02;
@@ -94,7 +84,7 @@ sm::table::Table uneven_table() {
 sm::table::Table driver_table(double base, double per_pf, double per_ns, double last_load) {
   sm::table::Table table;
   table.index_1 = {0.02, 0.1, 0.4};
-  table.index_2 = {0.005, 0.05, last_load};
+  table.index_2 = {0.005, 0.02, last_load};
   for (double slew : table.index_1)
     for (double load : table.index_2) table.values.push_back(base + per_pf * load + per_ns * slew + 2.0 * slew * load);
   return table;
@@ -224,57 +214,70 @@ TEST_CASE("Ceff at the limits of tau and at one point by hand", "[ceff][formula]
 TEST_CASE("iterate_ceff on a constant slew", "[ceff][iterate]") {
   PiModel pi = hand_pi();
 
-  // the first step leaves the total, the second repeats the first
+  // Ceff no longer depends on the load, so the first secant step lands on it
   CeffResult result = iterate_ceff(pi, [](double) { return 0.06; }, kLower, kUpper, "n_constant");
-  CHECK(result.steps == 2);
+  CHECK(result.steps <= 4);
   CHECK(result.slew == 0.06);
   CHECK(result.t50 == tight(0.05));
-  CHECK(result.ceff == tight(ceff_of(pi, 0.05)));
+  CHECK(result.ceff == Approx(ceff_of(pi, 0.05)).epsilon(1e-12));
 }
 
-TEST_CASE("iterate_ceff on an oscillating callback", "[ceff][iterate]") {
+TEST_CASE("iterate_ceff on a map that overshoots", "[ceff][iterate]") {
   PiModel pi = hand_pi();
 
-  // each step maps c to 0.05 - 0.8 (c - 0.05), so it overshoots and comes back
-  auto target = [](double load) { return 0.05 - 0.8 * (load - 0.05); };
-  auto callback = [&](double load) { return slew_giving(pi, target(load)); };
+  // each load c gives 0.05 - 0.8 (c - 0.05), which a plain iteration needs 33 steps to settle
+  auto callback = [&](double load) { return slew_giving(pi, 0.05 - 0.8 * (load - 0.05)); };
+  CeffResult result = iterate_ceff(pi, callback, kLower, kUpper, "n_swing");
+  CHECK(result.ceff == Approx(0.05).epsilon(1e-6));
+  CHECK(result.steps <= 5);
+}
 
-  // the steps that the stopping rule needs on that sequence
-  int needed = 0;
-  double previous = pi.c1 + pi.c2;
-  for (int step = 1; step < 1000; ++step) {
-    double next = target(previous);
-    if (std::abs(next - previous) < 1e-3 * previous) {
-      needed = step;
-      break;
-    }
-    previous = next;
-  }
-  REQUIRE(needed == 33);
+TEST_CASE("iterate_ceff fails one step past its cap", "[ceff][iterate]") {
+  PiModel pi = hand_pi();
 
-  CHECK_THROWS_WITH(iterate_ceff(pi, callback, kLower, kUpper, "n_swing"), ContainsSubstring("net n_swing"));
-  CHECK_THROWS_WITH(iterate_ceff(pi, callback, kLower, kUpper, "n_swing"), ContainsSubstring("30 steps"));
-  CHECK_THROWS_AS(iterate_ceff(pi, callback, kLower, kUpper, "n_swing", needed - 1), CeffError);
+  // a bent map whose root the secant steps reach slowly, as on a heavily shielded net
+  auto target = [&](double load) { return 0.02 + 0.06 * std::pow((load - 0.02) / 0.06, 0.15) * 0.5; };
+  auto callback = [&](double load) { return slew_giving(pi, std::clamp(target(load), 0.0201, 0.0799)); };
+  CeffResult free = iterate_ceff(pi, callback, kLower, kUpper, "n_bent", 1000);
+  int needed = free.steps;
+  REQUIRE(needed >= 5);
+  CHECK(std::abs(target(free.ceff) - free.ceff) < 2e-3 * free.ceff);
 
+  CHECK_THROWS_WITH(iterate_ceff(pi, callback, kLower, kUpper, "n_bent", needed - 1),
+                    ContainsSubstring("net n_bent") && ContainsSubstring(std::to_string(needed - 1) + " steps"));
   for (int max_steps : {needed, needed + 1}) {
-    CeffResult result = iterate_ceff(pi, callback, kLower, kUpper, "n_swing", max_steps);
+    CeffResult result = iterate_ceff(pi, callback, kLower, kUpper, "n_bent", max_steps);
     CHECK(result.steps == needed);
-    CHECK(result.ceff == Approx(0.05).epsilon(1e-3));
+    CHECK(result.ceff == tight(free.ceff));
   }
 }
 
-TEST_CASE("iterate_ceff stops on a last change just under 0.1%", "[ceff][iterate]") {
-  PiModel pi = hand_pi();
-  double start = pi.c1 + pi.c2;
-
-  // 0.08, 0.07, 0.065, then a change of 0.1% of 0.065 times factor, then no change
-  for (double factor : {1.0001, 0.9999}) {
-    double last = 0.065 * (1.0 - 1e-3 * factor);
-    std::vector<double> sequence = {start, 0.07, 0.065, last, last};
-    CeffResult result = iterate_ceff(pi, walker(pi, sequence), kLower, kUpper, "n_edge");
-    CHECK(result.steps == (factor > 1.0 ? 4 : 3));
-    CHECK(result.ceff == Approx(last).epsilon(1e-12));
+TEST_CASE("the stop rule just under and just past 0.1%", "[ceff][iterate]") {
+  for (double next : {0.065, 0.13}) {
+    CHECK(settled(next * (1.0 + 0.9999e-3), next, 1e-3));
+    CHECK_FALSE(settled(next * (1.0 + 1.0001e-3), next, 1e-3));
+    CHECK(settled(next * (1.0 - 0.9999e-3), next, 1e-3));
+    CHECK_FALSE(settled(next * (1.0 - 1.0001e-3), next, 1e-3));
   }
+  CHECK(settled(0.0, 0.0, 1e-3));
+}
+
+TEST_CASE("iterate_ceff above the table's last load", "[ceff][iterate][errors]") {
+  PiModel pi = hand_pi();
+
+  // the root is 0.05 pF: a limit just above it settles, one just below it fails
+  auto callback = [&](double load) { return slew_giving(pi, 0.05 - 0.8 * (load - 0.05)); };
+  CHECK(iterate_ceff(pi, callback, kLower, kUpper, "n_limit", 30, 1e-3, 0.0501).ceff == Approx(0.05).epsilon(1e-6));
+  CHECK_THROWS_WITH(iterate_ceff(pi, callback, kLower, kUpper, "n_limit", 30, 1e-3, 0.0499),
+                    ContainsSubstring("net n_limit") && ContainsSubstring("above the last load index"));
+
+  // a pure capacitance above the limit
+  PiModel lumped;
+  lumped.c1 = 0.1;
+  lumped.pure_capacitance = true;
+  CHECK(iterate_ceff(lumped, [](double) { return 0.05; }, kLower, kUpper, "n_lumped", 30, 1e-3, 0.1).ceff == 0.1);
+  CHECK_THROWS_AS(iterate_ceff(lumped, [](double) { return 0.05; }, kLower, kUpper, "n_lumped", 30, 1e-3, 0.0999),
+                  CeffError);
 }
 
 TEST_CASE("iterate_ceff refuses bad arguments", "[ceff][iterate][errors]") {
@@ -283,8 +286,9 @@ TEST_CASE("iterate_ceff refuses bad arguments", "[ceff][iterate][errors]") {
   CHECK_THROWS_AS(iterate_ceff(pi, constant, 0.8, 0.2, "n_bad"), CeffError);
   CHECK_THROWS_AS(iterate_ceff(pi, constant, 0.0, 0.8, "n_bad"), CeffError);
   CHECK_THROWS_AS(iterate_ceff(pi, constant, 0.2, 1.0, "n_bad"), CeffError);
-  CHECK_THROWS_AS(iterate_ceff(pi, constant, kLower, kUpper, "n_bad", 0), CeffError);
+  CHECK_THROWS_AS(iterate_ceff(pi, constant, kLower, kUpper, "n_bad", 1), CeffError);
   CHECK_THROWS_AS(iterate_ceff(pi, constant, kLower, kUpper, "n_bad", 30, 0.0), CeffError);
+  CHECK_THROWS_AS(iterate_ceff(pi, constant, kLower, kUpper, "n_bad", 30, 1e-3, 0.0), CeffError);
   CHECK_THROWS_WITH(iterate_ceff(pi, [](double) { return 0.0; }, kLower, kUpper, "n_bad"),
                     ContainsSubstring("net n_bad"));
   CHECK_THROWS_WITH(iterate_ceff(pi, [](double) { return std::nan(""); }, kLower, kUpper, "n_bad"),
@@ -401,51 +405,57 @@ TEST_CASE("one stage of a branched net", "[ceff][stage]") {
   RcTree tree = branched_tree();
   double total = total_capacitance(tree);
   sm::table::Table delay = driver_table(0.015, 1.8, 0.3, 0.2);
-  sm::table::Table slew = driver_table(0.010, 3.1, 0.2, 0.2);
+  sm::table::Table slew = driver_table(0.010, 2.9, 0.2, 0.2);
   double input_slew = 0.06;
 
   Stage result = stage(tree, {"a", "b"}, delay, slew, input_slew, kLower, kUpper);
   CHECK(result.total == tight(0.094));
   CHECK(result.ceff > result.pi.c1);
   CHECK(result.ceff < total);
-  CHECK(result.steps >= 2);
+  CHECK(result.steps >= 3);
 
   // the Ceff that the driver's slew there gives back
-  double settled = table_value(slew, input_slew, result.ceff, "check");
-  double again = ceff_of(result.pi, settled / (kUpper - kLower) / 2.0);
+  double settled_slew = table_value(slew, input_slew, result.ceff, "check");
+  double again = ceff_of(result.pi, settled_slew / (kUpper - kLower) / 2.0);
   CHECK(relative_difference(again, result.ceff) < 1e-3);
 
   CHECK(result.driver_delay == tight(table_value(delay, input_slew, result.ceff, "check")));
-  CHECK(result.driver_slew == tight(settled));
+  CHECK(result.driver_slew == tight(settled_slew));
 
+  // the far branch a lags the near branch b, and both lag the driver's pin
   REQUIRE(result.sinks.size() == 2);
   CHECK(result.sinks[0].node == "a");
   CHECK(result.sinks[0].elmore == tight(0.15));
-  CHECK(result.sinks[0].delay == tight(result.driver_delay + 0.15));
-  CHECK(result.sinks[0].slew == tight(sink_slew(settled, 0.15, kLower, kUpper)));
+  CHECK(result.sinks[0].delay == tight(result.driver_delay + result.sinks[0].wire));
   CHECK(result.sinks[1].node == "b");
   CHECK(result.sinks[1].elmore == tight(0.115));
-  CHECK(result.sinks[1].delay == tight(result.driver_delay + 0.115));
+  CHECK(result.sinks[0].wire > result.sinks[1].wire);
+  CHECK(result.sinks[1].wire > 0.0);
+  CHECK(result.sinks[0].slew > result.driver_slew);
 
   // the sinks the other way round
   Stage turned = stage(reversed(tree), {"b", "a"}, delay, slew, input_slew, kLower, kUpper);
   CHECK(turned.ceff == tight(result.ceff));
   CHECK(turned.sinks[0].node == "b");
-  CHECK(turned.sinks[0].delay == tight(result.sinks[1].delay));
-  CHECK(turned.sinks[1].delay == tight(result.sinks[0].delay));
+  CHECK(turned.sinks[0].delay == Approx(result.sinks[1].delay).epsilon(1e-9));
+  CHECK(turned.sinks[1].delay == Approx(result.sinks[0].delay).epsilon(1e-9));
 }
 
 TEST_CASE("a stage at the edge of the driver's table", "[ceff][stage][errors]") {
   RcTree tree = branched_tree();
   double total = total_capacitance(tree);
 
-  // the iteration starts at the total, so the last load index must reach it
+  // the bracket runs up to the total, so a last load index at the total serves
   sm::table::Table delay = driver_table(0.015, 1.8, 0.3, total);
-  sm::table::Table slew = driver_table(0.010, 3.1, 0.2, total);
-  CHECK_NOTHROW(stage(tree, {"a"}, delay, slew, 0.06, kLower, kUpper));
+  sm::table::Table slew = driver_table(0.010, 2.9, 0.2, total);
+  Stage at_total = stage(tree, {"a"}, delay, slew, 0.06, kLower, kUpper);
 
-  sm::table::Table short_delay = driver_table(0.015, 1.8, 0.3, total * (1.0 - 1e-9));
-  sm::table::Table short_slew = driver_table(0.010, 3.1, 0.2, total * (1.0 - 1e-9));
+  // a last index between Ceff and the total still serves; one just below Ceff does not
+  sm::table::Table mid_delay = driver_table(0.015, 1.8, 0.3, at_total.ceff * 1.01);
+  sm::table::Table mid_slew = driver_table(0.010, 2.9, 0.2, at_total.ceff * 1.01);
+  CHECK(stage(tree, {"a"}, mid_delay, mid_slew, 0.06, kLower, kUpper).ceff == Approx(at_total.ceff).epsilon(2e-3));
+  sm::table::Table short_delay = driver_table(0.015, 1.8, 0.3, at_total.ceff * 0.99);
+  sm::table::Table short_slew = driver_table(0.010, 2.9, 0.2, at_total.ceff * 0.99);
   CHECK_THROWS_WITH(stage(tree, {"a"}, short_delay, short_slew, 0.06, kLower, kUpper),
                     ContainsSubstring("net n_branch") && ContainsSubstring("above the last load index"));
 
@@ -463,12 +473,120 @@ TEST_CASE("a stage on a net without resistance drives the total", "[ceff][stage]
   tree.capacitance = {{"d", 0.004}, {"x", 0.03}};
   tree.resistors = {{"x", "d", 0.0}};
   sm::table::Table delay = driver_table(0.015, 1.8, 0.3, 0.2);
-  sm::table::Table slew = driver_table(0.010, 3.1, 0.2, 0.2);
+  sm::table::Table slew = driver_table(0.010, 2.9, 0.2, 0.2);
 
+  // the model into the lumped total is the table there, so the wire term is zero
   Stage result = stage(tree, {"x"}, delay, slew, 0.06, kLower, kUpper);
   CHECK(result.pi.pure_capacitance);
   CHECK(result.ceff == tight(0.034));
   CHECK(result.steps == 1);
-  CHECK(result.sinks.at(0).delay == tight(table_value(delay, 0.06, 0.034, "check")));
-  CHECK(result.sinks.at(0).slew == tight(result.driver_slew));
+  CHECK(result.driver_delay == tight(table_value(delay, 0.06, 0.034, "check")));
+  CHECK(std::abs(result.sinks.at(0).wire) < 1e-3 * result.driver_delay);
+  CHECK(result.sinks.at(0).slew == Approx(result.driver_slew).epsilon(2e-3));
+}
+
+TEST_CASE("the driver's shape and its integral", "[ceff][driver]") {
+  // flat up to the knee, then 2y - y^2 down to zero at the rail
+  CHECK(driver_shape(0.4, 0.3) == 1.0);
+  CHECK(driver_shape(0.4, 0.4) == 1.0);
+  CHECK(driver_shape(0.4, 0.7) == tight(0.75));
+  CHECK(driver_shape(0.4, 1.0) == 0.0);
+
+  // the closed form against a midpoint sum
+  for (double knee : {0.0, 0.35, 0.6})
+    for (double level : {0.2, 0.5, 0.8, 0.95}) {
+      double sum = 0.0;
+      int parts = 200000;
+      for (int k = 0; k < parts; ++k) sum += (level / parts) / driver_shape(knee, (k + 0.5) * level / parts);
+      CHECK(shape_integral(knee, level) == Approx(sum).epsilon(1e-6));
+    }
+  CHECK_THROWS_AS(shape_integral(0.4, 1.0), CeffError);
+}
+
+TEST_CASE("a constant current into one RC section against the closed form", "[ceff][driver]") {
+  // I into C1 at d, R to C2 at x: v_x = (I/Ct)(t - tau (1 - exp(-t/tau))), tau = R C1 C2 / Ct, and
+  // v_d = v_x + I R C2/Ct (1 - exp(-t/tau)); the root stays below the knee, so the current is held
+  RcTree tree;
+  tree.net = "n_section";
+  tree.root = "d";
+  tree.capacitance = {{"d", 0.01}, {"x", 0.03}};
+  tree.resistors = {{"d", "x", 2.0}};
+  DriverModel model;
+  model.imax = 0.1;
+  model.knee = 0.98;
+  model.start = 0.05;
+  double ct = 0.04, tau = 2.0 * 0.01 * 0.03 / ct, lift = 0.1 * 2.0 * 0.03 / ct;
+  auto far = [&](double t) { return (0.1 / ct) * (t - tau * -std::expm1(-t / tau)); };
+  auto near = [&](double t) { return far(t) + lift * -std::expm1(-t / tau); };
+  auto cross = [](const std::function<double(double)> &v, double level) {
+    double low = 0.0, high = 10.0;
+    for (int k = 0; k < 200; ++k) (v(0.5 * (low + high)) < level ? low : high) = 0.5 * (low + high);
+    return 0.5 * (low + high);
+  };
+  auto seen = drive_tree(tree, model, {"x", "d"}, kLower, kUpper, 1e-4);
+  CHECK(seen.at("x").lower == Approx(0.05 + cross(far, kLower)).epsilon(1e-4));
+  CHECK(seen.at("x").half == Approx(0.05 + cross(far, 0.5)).epsilon(1e-4));
+  CHECK(seen.at("x").upper == Approx(0.05 + cross(far, kUpper)).epsilon(1e-4));
+  CHECK(seen.at("d").half == Approx(0.05 + cross(near, 0.5)).epsilon(1e-4));
+
+  // the lumped run of the same current into the total: a straight line
+  auto lumped = drive_lumped(model, ct, kLower, kUpper, 1e-4, "n_section");
+  CHECK(lumped.half == Approx(0.05 + 0.5 * ct / 0.1).epsilon(1e-6));
+}
+
+TEST_CASE("the fitted driver gives back the table into a lumped load", "[ceff][driver]") {
+  sm::table::Table delay = driver_table(0.015, 1.8, 0.3, 0.2);
+  sm::table::Table slew = driver_table(0.010, 2.9, 0.2, 0.2);
+  for (double load : {0.004, 0.03, 0.15})
+    for (double input_slew : {0.02, 0.25}) {
+      DriverModel model = fit_driver(delay, slew, input_slew, load, kLower, kUpper, "n_fit");
+      CHECK(model.knee > 0.0);
+      CHECK(model.knee < kUpper);
+      Crossings seen = drive_lumped(model, load, kLower, kUpper, table_value(slew, input_slew, load, "check") / 400.0, "n_fit");
+      CHECK(seen.half == Approx(table_value(delay, input_slew, load, "check")).epsilon(1e-9));
+      CHECK(seen.upper - seen.lower == Approx(table_value(slew, input_slew, load, "check")).epsilon(1e-3));
+    }
+}
+
+TEST_CASE("a slope ratio just outside the driver's shapes fails", "[ceff][driver][errors]") {
+  // 20% to 80%: the ratio of the slopes runs from 1.2 (a current source) to ln 6 / ln 3 = 1.6309
+  sm::table::Table delay = driver_table(0.015, 1.0, 0.3, 0.2);
+  for (auto [per_pf, fails] : {std::pair{1.19, true}, {1.21, false}, {1.63, false}, {1.64, true}}) {
+    // the slew's slope over the last loads of the first row is per_pf plus the 2 slew load term
+    sm::table::Table slew = driver_table(0.010, per_pf * (1.0 + 2.0 * 0.02) - 2.0 * 0.02, 0.2, 0.2);
+    if (fails)
+      CHECK_THROWS_WITH(fit_driver(delay, slew, 0.06, 0.03, kLower, kUpper, "n_ratio"),
+                        ContainsSubstring("n_ratio") && ContainsSubstring("slope ratio"));
+    else
+      CHECK_NOTHROW(fit_driver(delay, slew, 0.06, 0.03, kLower, kUpper, "n_ratio"));
+  }
+}
+
+TEST_CASE("the tree run: step halving, zero resistance and bad nodes", "[ceff][driver]") {
+  RcTree tree = branched_tree();
+  sm::table::Table delay = driver_table(0.015, 1.8, 0.3, 0.2);
+  sm::table::Table slew = driver_table(0.010, 2.9, 0.2, 0.2);
+  DriverModel model = fit_driver(delay, slew, 0.06, 0.05, kLower, kUpper, "n_branch");
+  double step = model.rise / 200.0;
+  auto coarse = drive_tree(tree, model, {"a", "b"}, kLower, kUpper, step);
+  auto fine = drive_tree(tree, model, {"a", "b"}, kLower, kUpper, step / 2.0);
+  for (const char *node : {"a", "b"}) {
+    CHECK(coarse.at(node).half == Approx(fine.at(node).half).epsilon(5e-3));
+    CHECK(coarse.at(node).upper - coarse.at(node).lower ==
+          Approx(fine.at(node).upper - fine.at(node).lower).epsilon(5e-3));
+  }
+
+  // a resistor of zero joins two nodes into one
+  RcTree joined = tree;
+  joined.capacitance["e"] = 0.002;
+  joined.resistors.emplace_back("a", "e", 0.0);
+  auto seen = drive_tree(joined, model, {"a", "e"}, kLower, kUpper, step);
+  CHECK(seen.at("e").half == seen.at("a").half);
+
+  RcTree floating = tree;
+  floating.capacitance["m"] = 0.0;
+  CHECK_THROWS_WITH(drive_tree(floating, model, {"a"}, kLower, kUpper, step),
+                    ContainsSubstring("net n_branch") && ContainsSubstring("node m"));
+  CHECK_THROWS_WITH(drive_tree(tree, model, {"z"}, kLower, kUpper, step), ContainsSubstring("node z"));
+  CHECK_THROWS_AS(drive_tree(tree, model, {"a"}, kLower, kUpper, 0.0), CeffError);
 }
