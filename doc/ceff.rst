@@ -72,7 +72,7 @@ Engine
    * - Sink slew
      - The sink's 20% to 80% time in the same run.
 
-Both runs stop on a count of steps, and a sink that has not crossed the upper threshold by then fails the net. The driver model replaces two rules of the first engine, which the sizing sweep showed to miss. One was Elmore's delay as the wire term. The other was the sink slew as the root of the sum of squares of the table slew and ln 4 times the Elmore delay. On the shielded route that rule lies 47.6% to 57.2% below ngspice at the far end, because the wire's step response leaves out the driver's share (the review's replay, in the design review under "Ceff driver model, second plan"). The driver pin of a shielded net is not a sink, and its own crossing in the model can be 35% early. Only sinks are claimed.
+Both runs stop on a count of steps, and a sink that has not crossed the upper threshold by then fails the net. The driver model replaces two rules of the first engine, which the sizing sweep showed to miss. One was Elmore's delay as the wire term. The other was the sink slew as the root of the sum of squares of the table slew and ln 4 times the Elmore delay. Over the sweep's candidates that rule lies 9.6% to 58.2% below ngspice at the far end, and 18.6% to 54.2% on the chosen route, because the wire's step response leaves out the driver's share (``make sizing`` at the commit that adds its column ``slew_rss_ns``). The driver model's sink slews lie within −0.6% to +13.8% over the candidates. The driver pin of a shielded net is not a sink, and its own crossing in the model can be 35% early. Only sinks are claimed.
 
 ``smceff`` writes ``build/ceff/CORNER.csv`` with one row for each routed net, combinational timing group of its driver, edge, grid input slew and sink. Each row gives the total capacitance, Ceff, the pi model, the number of Ceff values, the driver delay at Ceff, the wire term, the Elmore delay, the stage delay and slew, the total-C delay (the table at the total plus the same wire term) and the four parameters of the driver model. ``make ceff`` writes the SPEF, the CSV and OpenSTA's report at each corner, and ``make check`` runs it. No external load is placed on Y yet (``miss:ceff:y_load``).
 

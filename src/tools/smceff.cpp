@@ -172,7 +172,7 @@ struct SweepPoint {
   std::size_t group = 0;  // a candidate of the shielded route, or a routed net after them
   std::string edge;
   double slew = 0, load = 0;
-  double total = 0, ceff = 0, d_driver = 0;
+  double total = 0, ceff = 0, d_driver = 0, driver_slew = 0;
   std::vector<std::string> sinks;
   std::vector<sm::ceff::StageSink> stage;
   std::vector<std::optional<double>> d_total;
@@ -398,6 +398,7 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
     point.total = stage.total;
     point.ceff = stage.ceff;
     point.d_driver = stage.driver_delay;
+    point.driver_slew = stage.driver_slew;
     point.stage = stage.sinks;
     for (const auto &sink : stage.sinks)
       point.d_total.push_back(point.total <= delay.index_2.back()
@@ -497,7 +498,7 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
   // every point, up to the first load of its candidate, edge and slew whose far end reaches the limit
   std::string csv = "corner,group,r_kohm,edge,input_slew_ns,y_load_pf,sink,total_pf,ceff_pf,wire_ns,slew_ceff_ns,slew_ngspice_ns,"
                     "d_ngspice_ns,d_ceff_ns,d_total_ns,error_ceff,error_total,separation,error_slew,near_ngspice_ns,"
-                    "near_ceff_ns,wire_ngspice_ns\n";
+                    "near_ceff_ns,wire_ngspice_ns,slew_rss_ns,error_slew_rss\n";
   struct Worst {
     double ceff = 0, total = 0, slew = 0, separation = 1e9, limit = 0;
     int count = 0, failures = 0;
@@ -511,7 +512,7 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
   for (const auto &point : points) {
     if (!point.failure.empty()) {
       ++worst[point.group].failures;
-      csv += head(point) + "," + sm::deck::format_number(point.total) + ",,,,,,,,,,,,,\n";
+      csv += head(point) + "," + sm::deck::format_number(point.total) + ",,,,,,,,,,,,,,,,\n";
       std::cout << "sweep: " << corner << " " << group_names[point.group] << " " << point.edge << " slew " << point.slew
                 << " ns load " << point.load << " pF: " << point.failure << "\n";
       continue;
@@ -534,6 +535,9 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
       double d_ngspice = (line.at("t_s" + id) - line.at("t_in")) * 1e9;
       const auto &sink = point.stage.at(k);
       double error_ceff = (sink.delay - d_ngspice) / d_ngspice, error_slew = (sink.slew - sink_slew) / sink_slew;
+
+      // the first engine's slew rule, kept beside the driver model's for comparison
+      double rss = sm::ceff::sink_slew(point.driver_slew, sink.elmore, setup.lower, setup.upper);
       auto &w = worst[point.group];
       w.ceff = std::max(w.ceff, std::fabs(error_ceff));
       w.slew = std::max(w.slew, std::fabs(error_slew));
@@ -555,7 +559,8 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
              sm::deck::format_number(error_slew) + "," +
              sm::deck::format_number((line.at("t_near") - line.at("t_in")) * 1e9) + "," +
              sm::deck::format_number(point.d_driver) + "," +
-             sm::deck::format_number((line.at("t_s" + id) - line.at("t_near")) * 1e9) + "\n";
+             sm::deck::format_number((line.at("t_s" + id) - line.at("t_near")) * 1e9) + "," +
+             sm::deck::format_number(rss) + "," + sm::deck::format_number((rss - sink_slew) / sink_slew) + "\n";
     }
   }
   fs::create_directories(fs::path(out).parent_path());

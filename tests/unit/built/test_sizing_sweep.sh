@@ -18,8 +18,13 @@ awk -F, 'NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
     error = (own - ng) / ng; separation = (total - own) / ng
     d1 = error - $column["error_ceff"]; d2 = separation - $column["separation"]
     d3 = $column["near_ngspice_ns"] + $column["wire_ngspice_ns"] - ng
-    if (d1 < 0) d1 = -d1; if (d2 < 0) d2 = -d2; if (d3 < 0) d3 = -d3
-    if (!(ng > 0) || d1 > 1e-5 || d2 > 1e-5 || d3 > 1e-5 * ng) { print "sizing_sweep: row " NR " does not add up: " $0; bad = 1 }
+    slew = $column["slew_ngspice_ns"]
+    d4 = ($column["slew_ceff_ns"] - slew) / slew - $column["error_slew"]
+    d5 = ($column["slew_rss_ns"] - slew) / slew - $column["error_slew_rss"]
+    if (d1 < 0) d1 = -d1; if (d2 < 0) d2 = -d2; if (d3 < 0) d3 = -d3; if (d4 < 0) d4 = -d4; if (d5 < 0) d5 = -d5
+    if (!(ng > 0) || !(slew > 0) || d1 > 1e-5 || d2 > 1e-5 || d3 > 1e-5 * ng || d4 > 1e-5 || d5 > 1e-5) {
+      print "sizing_sweep: row " NR " does not add up: " $0; bad = 1
+    }
   }
   $column["group"] == "net an" { net_rows++ }
   END {
