@@ -1,4 +1,5 @@
 #include "ceff/ceff.hpp"
+#include "ceff/number.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,13 +12,6 @@
 namespace sm::ceff {
 
 namespace {
-
-std::string number(double value) {
-  std::ostringstream text;
-  text.precision(9);
-  text << value;
-  return text.str();
-}
 
 // the nodes from the root outwards, each after its parent, with the resistor in front of it
 struct Walk {

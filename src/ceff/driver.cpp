@@ -6,17 +6,11 @@
 #include <sstream>
 
 #include "ceff/ceff.hpp"
+#include "ceff/number.hpp"
 
 namespace sm::ceff {
 
 namespace {
-
-std::string number(double value) {
-  std::ostringstream text;
-  text.precision(9);
-  text << value;
-  return text.str();
-}
 
 // every run and search stops on a count
 constexpr long kMaxSteps = 5000000;
