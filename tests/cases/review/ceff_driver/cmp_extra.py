@@ -3,8 +3,8 @@ for l in open('extra.list'):
     name, corner, kohm, far, yl, edge, si = l.split()
     ng = dict(kv.split('=') for kv in re.search(r'RESULT (.*)', open(f'runs/{name}.sp.log').read()).group(1).split())
     ng = {k: float(v) * 1e9 for k, v in ng.items()}
-    out = subprocess.run(['./nl2', f'/tmp/review2/tab_{corner}.txt', f'st_{name}.net', 'ceff', '0.0002'], capture_output=True, text=True).stdout
-    outw = subprocess.run(['./nl2w', f'/tmp/review2/tab_{corner}.txt', f'st_{name}.net', 'ceff', '0.0002'], capture_output=True, text=True).stdout
+    out = subprocess.run(['./nl2', f'inputs/tab_{corner}.txt', f'st_{name}.net', 'ceff', '0.0002'], capture_output=True, text=True).stdout
+    outw = subprocess.run(['./nl2w', f'inputs/tab_{corner}.txt', f'st_{name}.net', 'ceff', '0.0002'], capture_output=True, text=True).stdout
     head, tail = out.split('|'); h = head.split(); d = {h[i]: h[i + 1] for i in range(1, len(h) - 1, 2)}
     t = tail.split(); tw = outw.split('|')[1].split()
     dn = ng['far'] - ng['in']; sn = abs(ng['high'] - ng['low']); nn = ng['near'] - ng['in']

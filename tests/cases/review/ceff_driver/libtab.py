@@ -1,6 +1,6 @@
 import re, numpy as np, math
 def cell_text(corner, cell):
-    text = open(f'/work/main/build/lib/sm_cells__{corner}.lib').read()
+    text = open(f'../lib/sm_cells__{corner}.lib').read()
     s = text.find(f'cell ("{cell}")'); e = text.find('cell (', s + 10)
     return text[s:e if e > 0 else None]
 def pin_cap(corner, cell, pin):

@@ -1,5 +1,5 @@
 # sm_buf_8 on the shielded route at points outside the sweep
-import os, sys; sys.path.insert(0, '.'); sys.path.insert(0, '/tmp/review2')
+import os, sys; sys.path.insert(0, '.'); sys.path.insert(0, 'inputs')
 from nets import *
 from plan import tree as sweep_tree
 COR = {'tt_025C_1v80': ('tt', 1.8, 25), 'ss_100C_1v60': ('ss', 1.6, 100), 'ff_n40C_1v95': ('ff', 1.95, -40)}
@@ -12,7 +12,7 @@ def deck(corner, kohm, far, load, edge, slew):
     stop = 0.05 + ramp + 8.0
     return f"""* review sm_buf_8 {kohm} kohm {far} fF {edge} slew {slew} load {load} {corner}
 .lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {sec}
-.include /work/main/cells/sm_buf_8.spice
+.include ../../cells/sm_buf_8.spice
 .temp {temp}
 .option method=gear reltol=1e-4 num_threads=1
 vpwr vpwr 0 {vdd}

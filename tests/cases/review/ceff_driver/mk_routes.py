@@ -16,7 +16,7 @@ def deck(corner, net, edge, slew, cap, res, outs):
     stop = 0.05 + ramp + 2.0
     return f"""* review {cell} net {net} {corner} {edge} slew {slew}
 .lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {sec}
-.include /work/main/cells/{cell}.spice
+.include ../../cells/{cell}.spice
 .temp {temp}
 .option method=gear reltol=1e-4 num_threads=1
 vpwr vpwr 0 {vdd}

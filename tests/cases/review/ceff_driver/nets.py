@@ -1,7 +1,7 @@
 import json, sys
-sys.path.insert(0, '/tmp/review2')
+sys.path.insert(0, 'inputs')
 from plan import tree as sweep_tree
-CAPS = json.load(open('/work/main/build/review_ceff2/pincaps.json'))
+CAPS = json.load(open('pincaps.json'))
 RS = {'tt_025C_1v80': {'met1': .125, 'met2': .125, 'li1': 12.8}, 'ss_100C_1v60': {'met1': .145, 'met2': .145, 'li1': 17.0}, 'ff_n40C_1v95': {'met1': .105, 'met2': .105, 'li1': 9.2}}
 CA = {'met1': (25.7784e-6, 40.567e-6), 'met2': (16.9423e-6, 37.759e-6), 'li1': (36.9866e-6, 40.697e-6)}
 def stage_text(edge, slew, cap, res, outs):
