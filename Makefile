@@ -208,8 +208,9 @@ build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv: macro/r
 build/ceff/%.csv: build/views/sampledmacro__%.spef build/lib/$(OWN_LIBRARY)__%.lib $(SMCEFF)
 	$(SMCEFF) stages --spef $< --verilog macro/sampledmacro.v --liberty build/lib/$(OWN_LIBRARY)__$*.lib --corner $* --out $@
 
-build/ceff/sta_%.txt: build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv build/lib/$(OWN_LIBRARY)__%.lib src/tools/sta_spef.sh
-	src/tools/sta_spef.sh $* $< build/views/sampledmacro__$*.totals.csv $@ build/lib/$(OWN_LIBRARY)__$*.lib
+build/ceff/sta_%.txt: build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv build/ceff/%.csv \
+  build/lib/$(OWN_LIBRARY)__%.lib src/tools/sta_spef.sh
+	src/tools/sta_spef.sh $* $< build/views/sampledmacro__$*.totals.csv build/ceff/$*.csv $@ build/lib/$(OWN_LIBRARY)__$*.lib
 
 ceff: $(CEFF)
 

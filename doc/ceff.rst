@@ -42,7 +42,7 @@ The shielded route is the candidate that the sizing sweep below chose, about 0.7
 SPEF
 ----
 
-``smviews spef`` writes ``build/views/sampledmacro__CORNER.spef`` (IEEE 1481, fF, Ω and ns) with a ``*D_NET`` of ``*CONN``, ``*CAP`` and ``*RES`` for each routed net, a comment that names them and states every other net ideal, and no date, so that the file is reproducible. It then reads the file back with the project's own reader, checks every ``*CONN`` pin against the structural Verilog, and compares each net's total capacitance and resistance with the routes within 1%. ``src/tools/sta_spef.sh`` has OpenSTA read the Verilog, the corner's ``sm_cells`` library and the SPEF, fails on any warning or error, and compares the wire capacitance that ``report_net`` gives for each routed net with the routes within 1%. OpenSTA's ``report_net`` states no resistance, so resistance is compared through the project's reader alone. The ctest ``spef_sta`` shows that a file whose unit reads PF where FF was meant fails that comparison.
+``smviews spef`` writes ``build/views/sampledmacro__CORNER.spef`` (IEEE 1481, fF, Ω and ns) with a ``*D_NET`` of ``*CONN``, ``*CAP`` and ``*RES`` for each routed net, a comment that names them and states every other net ideal, and no date, so that the file is reproducible. It then reads the file back with the project's own reader, checks every ``*CONN`` pin against the structural Verilog, and compares each net's total capacitance and resistance with the routes within 1%. ``src/tools/sta_spef.sh`` has OpenSTA read the Verilog, the corner's ``sm_cells`` library and the SPEF, and fails on any warning or error. It compares the wire capacitance that ``report_net`` gives for each routed net with the routes within 1%. OpenSTA's ``report_net`` states no resistance, so the resistance is held through the Elmore delay that OpenSTA's reduction gives each sink on each edge (``sta::find_elmore`` under the ``dmp_ceff_elmore`` calculator), against the engine's Elmore delay from the same SPEF and pin capacitances, within 1%. The two agree to six digits at every corner (``make ceff`` at the commit that adds the comparison). The ctest ``spef_sta`` shows that a file whose capacitance unit reads PF where FF was meant, or whose resistance unit reads KOHM where OHM was meant, fails.
 
 Engine
 ------
