@@ -394,7 +394,7 @@ The five findings of the architecture's third round, on a fixed sample in CI and
 Ceff driver model
 -----------------
 
-The sizing sweep showed that the ramp model of the driver misses the rising edge of the shielded route by 18% to 33% (see the Effective capacitance chapter). A plan to replace it was reviewed before any of it was built, against the issue's requirements and the sweep's results, with a replay of the plan in Python over every row of the three sweeps and three short ngspice runs. The scripts are in ``tests/cases/review/ceff/``. The review replayed the sweep as it stood before its loads were extended from 1024 to 4096 times the first index, so its figures stop at 512 fF. The plan takes the driver as a Thevenin source, a saturated ramp behind Rd = a1/ln 2 from the two-point model of the table's delay. It takes Ceff as the capacitance whose table delay equals the near end's 50% time, and it replaces Elmore by the difference of the 50% crossings of the sink and the near end in the tree's response to that source. The review found that the plan fails the 9% bound at every corner on both edges, even with an exact wire term. The plan is not adopted, and the route stays unfixed (``unbuilt:ceff:sizing_sweep``).
+The sizing sweep showed that the ramp model of the driver misses the rising edge of the shielded route by 18% to 33% (see the Effective capacitance chapter). A plan to replace it was reviewed before any of it was built, against the issue's requirements and the sweep's results, with a replay of the plan in Python over every row of the three sweeps and three short ngspice runs. The scripts are in ``tests/cases/review/ceff/``. The review replayed the sweep as it stood before its loads were extended from 1024 to 4096 times the first index, so its figures stop at 512 fF. The plan takes the driver as a Thevenin source, a saturated ramp behind Rd = a1/ln 2 from the two-point model of the table's delay. It takes Ceff as the capacitance whose table delay equals the near end's 50% time, and it replaces Elmore by the difference of the 50% crossings of the sink and the near end in the tree's response to that source. The review found that the plan fails the 9% bound at every corner on both edges, even with an exact wire term. The plan was not adopted, and the route stayed unfixed until the second plan below.
 
 .. list-table::
    :header-rows: 1
