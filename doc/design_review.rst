@@ -21,7 +21,7 @@ Findings
      - high
      - A shielded route sized from a single tt probe (a 1.5 kΩ line with 30 fF of wire and 60 fF at the far end, driven by the kit's buf_8) exceeds the 10% Ceff bound at ff on the falling edge. The error is +11.9% to +14.2% for driver slews from 30 to 150 ps, and all of it lies in the Elmore term. At ss the same route puts total-C and Ceff only 18% apart.
      - The route is chosen by a sweep over wire resistance and far-end capacitance at all three corners and on both edges, at the slews that u_mux drives onto net m, before ``macro/routes.toml`` is fixed. The chosen route must stay within 9% in the sweep. The first candidate is 0.75 kΩ with 120 fF.
-     - The sizing sweep, kept as a test case under ``tests/cases/`` with its report, and the Ceff stage check at all three corners. Not built yet (``unbuilt:ceff:sizing_sweep`` and ``unbuilt:ceff:shielded``).
+     - The sizing sweep, kept as a test case under ``tests/cases/ceff/sizing/`` with its report (``make sizing``, which chose 0.75 kΩ with 240 fF), and the Ceff stage check at all three corners, which is not built yet (``unbuilt:ceff:shielded``).
    * - R2
      - high
      - The total-C and the Ceff predictions carry the same Elmore term, so an error of total-C taken against ngspice counts the method's own bias as separation. At ff on the falling edge with a 75 ps slew, total-C is 29.7% above ngspice while the two predictions differ by 17.0%.
