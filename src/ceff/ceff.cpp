@@ -314,10 +314,10 @@ Stage stage(const RcTree &tree, const std::vector<std::string> &sinks, const tab
   result.driver_delay = table_value(delay, input_slew, result.ceff, delay_where);
   result.driver_slew = table_value(slew, input_slew, result.ceff, slew_where);
 
-  // the wire term: the fitted driver into the whole tree, against the same driver into the lumped Ceff
+  // the wire term: the fitted driver into the whole tree, against the same driver into the lumped Ceff, whose
+  // 50% crossing the fit has set to the table delay there
   result.driver = fit_driver(delay, slew, input_slew, result.ceff, lower, upper, label);
   double step = std::min(result.driver_slew, result.driver.rise > 0.0 ? result.driver.rise : result.driver_slew) / 200.0;
-  double lumped = drive_lumped(result.driver, result.ceff, lower, upper, result.driver_slew / 400.0, label).half;
   auto response = drive_tree(tree, result.driver, sinks, lower, upper, step);
 
   for (const std::string &sink : sinks) {
@@ -325,7 +325,7 @@ Stage stage(const RcTree &tree, const std::vector<std::string> &sinks, const tab
     entry.node = sink;
     entry.elmore = wire.at(sink);
     const Crossings &seen = response.at(sink);
-    entry.wire = seen.half - lumped;
+    entry.wire = seen.half - result.driver_delay;
     entry.delay = result.driver_delay + entry.wire;
     entry.slew = seen.upper - seen.lower;
     result.sinks.push_back(entry);

@@ -14,20 +14,15 @@ namespace sm::character {
 
 namespace {
 
-std::string text_of(const liberty::Group &group, const std::string &name) {
-  auto attribute = group.attribute(name);
-  return attribute && !attribute->values.empty() ? attribute->values[0] : std::string();
-}
-
 // (output, related pin, table) -> the disable table
 std::map<std::vector<std::string>, table::Table> disable_tables(const liberty::Group &cell) {
   std::map<std::vector<std::string>, table::Table> out;
   for (const auto *pin : cell.groups_of("pin"))
     for (const auto *timing : pin->groups_of("timing")) {
-      if (text_of(*timing, "timing_type") != "three_state_disable") continue;
+      if (liberty::text_of(*timing, "timing_type") != "three_state_disable") continue;
       for (const char *name : {"cell_rise", "cell_fall"})
         if (const auto *group = timing->group(name))
-          out[{pin->args.at(0), text_of(*timing, "related_pin"), name}] = liberty::read_table(*group);
+          out[{pin->args.at(0), liberty::text_of(*timing, "related_pin"), name}] = liberty::read_table(*group);
     }
   return out;
 }

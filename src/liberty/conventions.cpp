@@ -81,6 +81,13 @@ table::Grid twin_grid(const Group &library, const std::string &twin) {
 
 }  // namespace
 
+std::string text_of(const Group &group, const std::string &name) {
+  const Attribute *attribute = group.attribute(name);
+  return attribute && !attribute->values.empty() ? attribute->values[0] : std::string();
+}
+
+double number_of(const Group &group, const std::string &name) { return number(group, name); }
+
 Conventions read_conventions(const Group &kit_library, const std::string &kit, const std::string &corner,
                              const std::vector<std::string> &twins) {
   const Group &library = kit_library;

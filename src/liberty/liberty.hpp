@@ -41,6 +41,11 @@ struct Group {
 Group parse_text(const std::string &text, const std::string &source);  // throws LibertyError with source:line
 Group parse_file(const std::string &path);
 
+// a simple attribute's text, or an empty string where the group has none
+std::string text_of(const Group &group, const std::string &name);
+// a simple attribute that holds one number; anything else throws naming the source and line
+double number_of(const Group &group, const std::string &name);
+
 // "0.01, 0.02" -> {0.01, 0.02}; throws on a garbled number
 std::vector<double> parse_numbers(const std::string &list);
 table::Table read_table(const Group &table_group);  // index_1, index_2, values

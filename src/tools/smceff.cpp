@@ -22,22 +22,21 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string text_of(const sm::liberty::Group &group, const std::string &key) {
-  auto attribute = group.attribute(key);
-  return attribute && !attribute->values.empty() ? attribute->values[0] : std::string();
+using sm::liberty::number_of;
+using sm::liberty::text_of;
+
+// an instance pin u_inv:Y as (u_inv, Y), a port as ("", Y)
+std::pair<std::string, std::string> split_pin(const std::string &node) {
+  auto colon = node.find(':');
+  return colon == std::string::npos ? std::make_pair(std::string(), node)
+                                    : std::make_pair(node.substr(0, colon), node.substr(colon + 1));
 }
 
-double number_of(const sm::liberty::Group &group, const std::string &key, const std::string &where) {
-  auto text = text_of(group, key);
-  std::size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception &) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size()) throw std::runtime_error(where + " has no number " + key);
-  return value;
+// the cell of an instance of the block
+std::string cell_name_of(const sm::parasitics::VerilogModule &design, const std::string &instance) {
+  auto found = design.instances.find(instance);
+  if (found == design.instances.end()) throw std::runtime_error("instance " + instance + " is not in " + design.source);
+  return found->second.first;
 }
 
 // the stage of every routed net, for each timing group of its driver, each edge and each input slew of the
@@ -53,8 +52,8 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
   for (const auto &path : liberty_paths) {
     auto library = sm::liberty::parse_file(path);
     for (const char *edge : {"rise", "fall"}) {
-      double low = number_of(library, std::string("slew_lower_threshold_pct_") + edge, path) / 100;
-      double high = number_of(library, std::string("slew_upper_threshold_pct_") + edge, path) / 100;
+      double low = number_of(library, std::string("slew_lower_threshold_pct_") + edge) / 100;
+      double high = number_of(library, std::string("slew_upper_threshold_pct_") + edge) / 100;
       if (lower < 0) lower = low, upper = high;
       if (low != lower || high != upper) throw std::runtime_error(path + ": the slew thresholds differ by edge or library");
     }
@@ -63,16 +62,10 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
   if (lower < 0) throw std::runtime_error("smceff needs a written library");
 
   auto cell_of = [&](const std::string &instance) -> const sm::liberty::Group & {
-    auto found = design.instances.find(instance);
-    if (found == design.instances.end()) throw std::runtime_error("instance " + instance + " is not in " + verilog_path);
-    auto cell = cells.find(found->second.first);
-    if (cell == cells.end()) throw std::runtime_error("cell " + found->second.first + " is in no library given");
+    auto name = cell_name_of(design, instance);
+    auto cell = cells.find(name);
+    if (cell == cells.end()) throw std::runtime_error("cell " + name + " is in no library given");
     return cell->second;
-  };
-  auto split = [](const std::string &node) {
-    auto colon = node.find(':');
-    return colon == std::string::npos ? std::make_pair(std::string(), node)
-                                      : std::make_pair(node.substr(0, colon), node.substr(colon + 1));
   };
 
   std::string csv =
@@ -80,7 +73,7 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
       "driver_delay_ns,wire_ns,elmore_ns,delay_ns,slew_ns,delay_total_c_ns,knee,imax_pf_per_ns,start_ns,rise_ns\n";
   int rows = 0;
   for (const auto &net : nets) {
-    auto [driver_instance, driver_pin] = split(net.driver);
+    auto [driver_instance, driver_pin] = split_pin(net.driver);
     if (driver_instance.empty()) throw std::runtime_error("net " + net.name + " is driven by a port");
     const auto *pin = cell_of(driver_instance).group("pin", driver_pin);
     if (!pin) throw std::runtime_error("net " + net.name + ": the driver's cell has no pin " + driver_pin);
@@ -93,11 +86,11 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
       // the sinks' pin capacitance for the edge at their nodes
       sm::ceff::RcTree tree{net.name, net.driver, net.capacitance, net.resistors};
       for (const auto &sink : sinks) {
-        auto [instance, sink_pin] = split(sink);
+        auto [instance, sink_pin] = split_pin(sink);
         if (instance.empty()) continue;
         const auto *input = cell_of(instance).group("pin", sink_pin);
         if (!input) throw std::runtime_error("net " + net.name + ": no pin " + sink);
-        tree.capacitance[sink] += number_of(*input, std::string(edge) + "_capacitance", "pin " + sink);
+        tree.capacitance[sink] += number_of(*input, std::string(edge) + "_capacitance");
       }
 
       for (const auto *timing : pin->groups_of("timing")) {
@@ -310,13 +303,13 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
   auto library = sm::liberty::parse_file(liberty_path);
   SweepSetup setup;
   setup.corner = corner;
-  setup.lower = number_of(library, "slew_lower_threshold_pct_rise", liberty_path) / 100;
-  setup.upper = number_of(library, "slew_upper_threshold_pct_rise", liberty_path) / 100;
-  double max_transition = number_of(library, "default_max_transition", liberty_path);
+  setup.lower = number_of(library, "slew_lower_threshold_pct_rise") / 100;
+  setup.upper = number_of(library, "slew_upper_threshold_pct_rise") / 100;
+  double max_transition = number_of(library, "default_max_transition");
   const auto *conditions = library.groups_of("operating_conditions").empty() ? nullptr : library.groups_of("operating_conditions")[0];
   if (!conditions) throw std::runtime_error(liberty_path + " has no operating_conditions");
-  setup.vdd = number_of(*conditions, "voltage", liberty_path);
-  setup.temperature = number_of(*conditions, "temperature", liberty_path);
+  setup.vdd = number_of(*conditions, "voltage");
+  setup.temperature = number_of(*conditions, "temperature");
   auto timing_of = [&](const std::string &cell_name, const std::string &pin_name,
                        const std::string &related) -> const sm::liberty::Group & {
     const auto *cell = library.group("cell", cell_name);
@@ -335,30 +328,21 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
     const auto *cell = library.group("cell", cell_name);
     const auto *pin = cell ? cell->group("pin", pin_name) : nullptr;
     if (!pin) throw std::runtime_error(liberty_path + " has no pin " + pin_name + " of " + cell_name);
-    return number_of(*pin, key, cell_name + " " + pin_name);
+    return number_of(*pin, key);
   };
 
   auto routes = sm::parasitics::read_routes(routes_path);
   auto design = sm::parasitics::read_structural_verilog(verilog_path);
   auto technology = sm::parasitics::read_technology_lef(sm::deck::expand_environment(routes.technology.at("tt_025C_1v80")));
   auto routed = sm::parasitics::build_nets(routes, corner);
-  auto cell_of = [&](const std::string &instance) {
-    auto found = design.instances.find(instance);
-    if (found == design.instances.end()) throw std::runtime_error("instance " + instance + " is not in " + verilog_path);
-    return found->second.first;
-  };
-  auto split = [](const std::string &node) {
-    auto colon = node.find(':');
-    return colon == std::string::npos ? std::make_pair(std::string(), node)
-                                      : std::make_pair(node.substr(0, colon), node.substr(colon + 1));
-  };
+  auto cell_of = [&](const std::string &instance) { return cell_name_of(design, instance); };
   double m_load = 0;
   for (const auto &net : routed)
     if (net.name == "m") {
       m_load = net.total_pf;
       for (const auto &[node, direction] : net.pins)
         if (node != net.driver) {
-          auto [instance, pin] = split(node);
+          auto [instance, pin] = split_pin(node);
           m_load += pin_capacitance(cell_of(instance), pin, "capacitance");
         }
     }
@@ -451,7 +435,7 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
     auto found = std::find_if(routed.begin(), routed.end(), [&](const auto &net) { return net.name == sweep_net.name; });
     if (found == routed.end()) throw std::runtime_error(candidates_path + ": net " + sweep_net.name + " is not in " + routes_path);
     const auto &net = *found;
-    auto [instance, output] = split(net.driver);
+    auto [instance, output] = split_pin(net.driver);
     if (instance.empty()) throw std::runtime_error("net " + net.name + " is driven by a port");
     auto cell = cell_of(instance);
     auto driver = driver_of(cell, sweep_net.input, output, sweep_net.low, sweep_net.high);
@@ -468,7 +452,7 @@ int sweep(const std::string &candidates_path, const std::string &routes_path, co
       std::vector<std::string> sinks;
       for (const auto &[node, direction] : net.pins)
         if (node != net.driver) {
-          auto [sink_instance, pin] = split(node);
+          auto [sink_instance, pin] = split_pin(node);
           if (sink_instance.empty()) throw std::runtime_error("net " + net.name + " reaches the port " + node);
           tree.capacitance[node] += pin_capacitance(cell_of(sink_instance), pin, edge + "_capacitance");
           sinks.push_back(node);

@@ -36,11 +36,6 @@ double time_scale(const liberty::Group &library) {
   throw SpecError("library " + library.args.at(0) + " has the time_unit " + unit->values[0] + ", which is not read");
 }
 
-std::string text_of(const liberty::Group &group, const std::string &name) {
-  auto attribute = group.attribute(name);
-  return attribute && !attribute->values.empty() ? attribute->values[0] : std::string();
-}
-
 }  // namespace
 
 std::string own_origin(const std::string &library_path) {
@@ -137,10 +132,10 @@ std::vector<PathDelay> path_delays(const character::CellSpec &cell, const libert
                    (arc.type == arcs::TimingType::Combinational ? std::string() : " " + type);
       const liberty::Group *timing = nullptr;
       for (const auto *candidate : pin->groups_of("timing")) {
-        auto stated = text_of(*candidate, "timing_type");
-        if (text_of(*candidate, "related_pin") == arc.related_pin &&
-            text_of(*candidate, "timing_sense") == arcs::liberty_name(arc.sense) &&
-            text_of(*candidate, "when") == arc.when && (stated.empty() ? "combinational" : stated) == type)
+        auto stated = liberty::text_of(*candidate, "timing_type");
+        if (liberty::text_of(*candidate, "related_pin") == arc.related_pin &&
+            liberty::text_of(*candidate, "timing_sense") == arcs::liberty_name(arc.sense) &&
+            liberty::text_of(*candidate, "when") == arc.when && (stated.empty() ? "combinational" : stated) == type)
           timing = candidate;
       }
       // a library may leave a disable arc out (the pull gate), and the path then keeps its enable delays

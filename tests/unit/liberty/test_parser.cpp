@@ -78,3 +78,14 @@ TEST_CASE("a missing input file fails", "[liberty][parser]") {
   CHECK_THROWS_WITH(kit_liberty_path("sky130hd", "tt_025C_1v80", case_path("no_such_pdk")),
                     ContainsSubstring("no_such_pdk"));
 }
+
+TEST_CASE("text_of and number_of on simple attributes", "[liberty][parser]") {
+  Group library = parse_text("library (probe) {\n  voltage : 1.8;\n  label : \"x\";\n  garbled : 1.8v;\n"
+                             "  pair : 1.8, 2.0;\n}\n", "probe.lib");
+  CHECK(text_of(library, "label") == "x");
+  CHECK(text_of(library, "absent").empty());
+  CHECK(number_of(library, "voltage") == 1.8);
+  CHECK_THROWS_WITH(number_of(library, "absent"), ContainsSubstring("probe.lib") && ContainsSubstring("absent"));
+  CHECK_THROWS_WITH(number_of(library, "garbled"), ContainsSubstring("garbled") && ContainsSubstring("line 4"));
+  CHECK_THROWS_AS(number_of(library, "pair"), LibertyError);
+}
