@@ -501,6 +501,30 @@ The rising edge gives rise_capacitance, the falling edge gives fall_capacitance,
    * - Input slew
      - the middle slew of the twin's grid
 
+Receiver capacitance
+--------------------
+
+A settled-charge pin capacitance holds the Miller charge that arrives after the input's own delay threshold, so a driver loaded with it crosses late. Every input pin of an own cell therefore also carries Liberty's CCS receiver capacitance, measured per input slew by ``decks/receiver.sp``. The input is driven by the ramp of each slew of the twin's index, and the current of its source is integrated over two windows, each divided by its share of the swing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Table
+     - Window
+   * - receiver_capacitance1_rise, _fall
+     - from the start of the ramp to the input's delay threshold (input_threshold_pct_rise or _fall)
+   * - receiver_capacitance2_rise, _fall
+     - from the delay threshold to the end of the ramp
+
+The header states the windows as ``receiver_capacitance_rise_threshold_pct ("0, 50, 100")`` and ``receiver_capacitance_fall_threshold_pct ("100, 50, 0")`` with the corner's delay thresholds in the middle. The ramp has a corner at the threshold, so that a time point falls on the edge of the windows. Each edge starts from the steady state of its first level, as every arc deck does, because a receiver in a design sees an input that has been still. The step is capped as in the pin-capacitance deck, and the run goes on to the settling stop, so that the same deck also gives the settled charge over swing at each slew, with the part that arrives after the ramp. The output is loaded with the first load of the twin's index (the external load of a three-state output), the lightest load that the tables hold, at which the output moves fastest. The tables are one-dimensional, with a template ``recv_1_N`` whose variable_1 is input_net_transition.
+
+A receiver's charge depends on whether its output switches. The pin-level ``receiver_capacitance`` group holds a state in which no output moves: the first assignment of the other inputs, counted up with their names in order, under which the output does not depend on the pin (B=0 for A of sm_nand2_1, A1=1 and A2=1 for B1 of sm_a21oi_1). An inverter or a buffer has no such state, so its pin-level group holds its switching value, and the fragment's rows say so. Each timing group holds the receiver capacitance of its related pin in its own side state, with the output switching: the state of its when condition, or the slowest state of a default arc. A three-state output is held by a resistor of ``pull_kohm`` to ground in every receiver deck, so the output stays low while its driver is off. The enable pin's holding state is then the data input low, and its enable and disable groups take the data input high, where the output rises on enable and falls through the pull on disable. The output's level at the settling stop must lie within 1% of the supply of its rail, or within 5% for a three-state output driven against the pull, as in its disable arcs.
+
+rise_capacitance and fall_capacitance stay the settled charge of the pin-capacitance deck. The twins carry no receiver capacitance, because the kit ships none to compare with. Every value of a receiver deck is written to the fragment's CSV as a ``receiver`` row naming the group, the state and the slew, with the settled charge of the same run beside it.
+
+Two built tests hold the measurement (``tests/unit/built/test_receiver.cpp``, on the merged tt library). The first integrates the current of ``tests/cases/receiver/inv_2_window.sp`` by hand at the middle slew of sm_inv_2 and finds both written windows within 1%, and the two windows with the charge after the ramp within 1% of the settled rise_capacitance and fall_capacitance, which were measured at that slew, state and load. The second is a second simulation (``tests/cases/receiver/inv_2_drives.sp``): sm_inv_2 driven by a 53.1 ps ramp drives a real sm_inv_2 input, whose output carries the deck's load, and a copy drives a capacitor of receiver_capacitance1 at the slew that the real input sees. The driver's 50% crossings agree within 2% on both edges. The settled capacitance in its place, or the other edge's value, misses by more than 2%, so the test catches either.
+
 max_capacitance
 ---------------
 

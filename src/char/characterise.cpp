@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cmath>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <optional>
 #include <set>
@@ -648,6 +649,190 @@ table::Table kit_table(const liberty::Group &kit_cell, const std::string &output
                            related_pin + " to " + output);
 }
 
+// a written timing group whose receiver capacitance is measured in its own side state, switching
+struct ReceiverArc {
+  std::string related_pin, output;
+  std::map<std::string, bool> levels;  // the other inputs
+  double load = 0;                     // pF, external
+  double index_load = 0;               // pF, the load index, which holds a three-state output's own capacitance
+  std::size_t output_index = 0, timing_index = 0;
+};
+
+}  // namespace
+
+bool output_level(const CellSpec &cell, const std::string &output, const std::map<std::string, bool> &inputs) {
+  auto three_state = cell.three_states.find(output);
+  if (three_state != cell.three_states.end() && arcs::evaluate(arcs::parse(three_state->second), inputs)) return false;
+  return arcs::evaluate(arcs::parse(cell.functions.at(output)), inputs);
+}
+
+bool output_switches(const CellSpec &cell, const std::string &output, const std::string &input,
+                     std::map<std::string, bool> levels) {
+  levels[input] = false;
+  bool low = output_level(cell, output, levels);
+  levels[input] = true;
+  return low != output_level(cell, output, levels);
+}
+
+std::optional<std::map<std::string, bool>> holding_state(const CellSpec &cell, const std::string &input) {
+  std::vector<std::string> others;
+  for (const auto &pin : cell.inputs)
+    if (pin != input) others.push_back(pin);
+  std::sort(others.begin(), others.end());
+  for (unsigned count = 0; count < (1u << others.size()); ++count) {
+    std::map<std::string, bool> levels;
+    for (std::size_t k = 0; k < others.size(); ++k) levels[others[k]] = (count >> (others.size() - 1 - k)) & 1u;
+    bool moves = false;
+    for (const auto &[output, function] : cell.functions) moves |= output_switches(cell, output, input, levels);
+    if (!moves) return levels;
+  }
+  return std::nullopt;
+}
+
+namespace {
+
+std::string levels_label(const std::map<std::string, bool> &levels) {
+  std::string label;
+  for (const auto &[pin, high] : levels) label += (label.empty() ? "" : " ") + pin + "=" + (high ? "1" : "0");
+  return label.empty() ? "no side input" : label;
+}
+
+// One deck for each input and side state, at every slew of the index: the state that holds the outputs for the
+// pin-level group, and each written timing group's own state. An input with no holding state takes the state
+// of its first timing group at pin level as well, and its rows say so.
+void receiver_capacitance(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
+                          const pool::Options &options, const std::vector<double> &slews,
+                          const std::vector<ReceiverArc> &switching, Outcome &outcome,
+                          const std::function<void(std::vector<std::string>)> &row) {
+  if (cell.functions.empty()) throw std::runtime_error("cell " + cell.name + " has no output");
+  auto subckt = deck::find_subckt(cell.netlist, cell.name);
+  auto wiring = connections(cell, subckt);
+  auto thresholds_now = thresholds(setup.conventions);
+
+  struct Request {
+    std::string input, output;
+    std::map<std::string, bool> levels;
+    double load = 0, index_load = 0;
+  };
+  std::vector<Request> requests;
+  auto request = [&](const Request &wanted) {
+    for (std::size_t k = 0; k < requests.size(); ++k)
+      if (requests[k].input == wanted.input && requests[k].levels == wanted.levels && requests[k].output == wanted.output &&
+          requests[k].load == wanted.load)
+        return k;
+    requests.push_back(wanted);
+    return requests.size() - 1;
+  };
+
+  // pin level: the holding state, else the first timing group's
+  std::vector<std::pair<std::size_t, std::string>> pin_requests;
+  for (const auto &input : cell.inputs) {
+    auto first = std::find_if(switching.begin(), switching.end(), [&](const ReceiverArc &arc) { return arc.related_pin == input; });
+    if (first == switching.end()) throw std::runtime_error("cell " + cell.name + ": input " + input + " has no written arc");
+    auto holding = holding_state(cell, input);
+    auto levels = holding ? *holding : first->levels;
+    pin_requests.emplace_back(request({input, first->output, levels, first->load, first->index_load}),
+                              holding ? "holding" : "switching, no state holds the output");
+  }
+  std::vector<std::size_t> arc_requests;
+  for (const auto &arc : switching) {
+    if (!output_switches(cell, arc.output, arc.related_pin, arc.levels))
+      throw std::runtime_error("cell " + cell.name + ": the state " + levels_label(arc.levels) + " of " + arc.related_pin +
+                               " to " + arc.output + " does not switch the output");
+    arc_requests.push_back(request({arc.related_pin, arc.output, arc.levels, arc.load, arc.index_load}));
+  }
+
+  std::vector<pool::Job> jobs;
+  for (const auto &wanted : requests) {
+    auto held = drive;
+    std::string pull;
+    for (const auto &[output, expression] : cell.three_states) {
+      pull += "rpull_" + output + " " + node(output) + " 0 " + format_number(cell.pull_kohm * 1e3) + "\n";
+      held.settle_kohm = std::max(held.settle_kohm, cell.pull_kohm);
+    }
+    arcs::SideState state;
+    state.others = wanted.levels;
+    Nodes nodes{node(wanted.input), node(wanted.output), true};
+    std::string points;
+    for (std::size_t k = 0; k < slews.size(); ++k)
+      points += receiver_point(static_cast<int>(k), thresholds_now, slews[k], wanted.index_load, held, setup.vdd, nodes);
+    pool::Job job;
+    job.name = job_tag(cell.name + "_" + wanted.input + "_receiver_" + levels_label(wanted.levels));
+    job.deck = deck::fill(setup.receiver_template,
+                          {{"title", cell.name + " " + wanted.input + " " + levels_label(wanted.levels) + " " + setup.corner},
+                           {"models", setup.models},
+                           {"netlist", cell.netlist},
+                           {"temp", format_number(setup.temperature)},
+                           {"reltol", format_number(kReltol)},
+                           {"vdd", format_number(setup.vdd)},
+                           {"side_sources", side_sources(state, setup.vdd)},
+                           {"pin", node(wanted.input)},
+                           {"connections", wiring},
+                           {"subckt", subckt.name},
+                           {"output", node(wanted.output)},
+                           {"load", format_number(wanted.load * 1e-12)},
+                           {"pull", pull},
+                           {"points", points}});
+    job.expect.points = static_cast<int>(slews.size());
+    job.expect.keys = {"rise_1", "rise_2", "fall_1", "fall_2", "rise_settled", "fall_settled", "end_a", "end_b",
+                       "steps_a", "steps_b"};
+    job.expect.positive_keys = {"rise_1", "rise_2", "fall_1", "fall_2", "rise_settled", "fall_settled"};
+    // a driven three-state output sags toward the pull, as in its disable arcs
+    auto levels = wanted.levels;
+    double share = cell.three_states.empty() ? kSettledShare : kDisableSag;
+    for (auto [key, high] : {std::make_pair("end_a", false), std::make_pair("end_b", true)}) {
+      levels[wanted.input] = high;
+      double rail = output_level(cell, wanted.output, levels) ? setup.vdd : 0.0;
+      job.expect.ranges[key] = {rail - setup.vdd * share, rail + setup.vdd * share};
+    }
+    jobs.push_back(job);
+  }
+
+  auto results = pool::run(jobs, options);
+  std::vector<liberty::ReceiverModel> models;
+  for (std::size_t j = 0; j < results.size(); ++j) {
+    tally(outcome.counts, results[j], static_cast<int>(slews.size()));
+    liberty::ReceiverModel model;
+    model.slews = slews;
+    for (const auto &line : results[j].points) {
+      model.rise_1.push_back(line.at("rise_1") * 1e12);
+      model.rise_2.push_back(line.at("rise_2") * 1e12);
+      model.fall_1.push_back(line.at("fall_1") * 1e12);
+      model.fall_2.push_back(line.at("fall_2") * 1e12);
+    }
+    models.push_back(model);
+  }
+
+  auto rows = [&](std::size_t j, const std::string &output, const std::string &group, const std::string &state) {
+    const auto &wanted = requests[j];
+    for (std::size_t k = 0; k < slews.size(); ++k) {
+      const auto &line = results[j].points[k];
+      auto note = group + " state " + levels_label(wanted.levels) + " " + state + " slew " + format_number(slews[k]) +
+                  " ns load " + format_number(wanted.load) + " pF";
+      for (const char *key : {"rise_1", "rise_2", "fall_1", "fall_2", "rise_settled", "fall_settled"}) {
+        std::string name(key);
+        auto figure = name.find("settled") != std::string::npos
+                          ? "settled_" + name.substr(0, 4)
+                          : "receiver_capacitance" + name.substr(5) + "_" + name.substr(0, 4);
+        row({"receiver", cell.name, output, wanted.input, figure, format_number(line.at(key) * 1e12), "pF", note});
+      }
+    }
+  };
+  for (std::size_t p = 0; p < cell.inputs.size(); ++p) {
+    auto &input = outcome.model.inputs.at(p);
+    if (input.name != cell.inputs[p]) throw std::runtime_error("cell " + cell.name + ": pins out of order");
+    input.receiver = models[pin_requests[p].first];
+    rows(pin_requests[p].first, "", "pin", pin_requests[p].second);
+  }
+  for (std::size_t a = 0; a < switching.size(); ++a) {
+    const auto &arc = switching[a];
+    auto &timing = outcome.model.outputs.at(arc.output_index).timing.at(arc.timing_index);
+    timing.receiver = models[arc_requests[a]];
+    auto when = timing.when.empty() ? std::string() : " when " + timing.when;
+    rows(arc_requests[a], arc.output, timing.timing_type + when, "switching");
+  }
+}
+
 }  // namespace
 
 Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
@@ -673,6 +858,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     arcs::TimingType type;
     double load_offset;
     double first_load;
+    std::size_t output_index, timing_index;  // of its timing group in the model
   };
   std::vector<Done> done;
   std::optional<liberty::Group> kit_library;
@@ -836,7 +1022,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       pin.timing.push_back(timing);
 
       done.push_back({arc.related_pin, output, result, families[f].states[slowest_state(context, indices, grid)],
-                      arc.type, offset, grid.loads.front()});
+                      arc.type, offset, grid.loads.front(), outcome.model.outputs.size(), pin.timing.size() - 1});
     }
 
     // every arc must allow the limit, so the output keeps the smallest; a disable arc has no slew
@@ -931,6 +1117,17 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
          note});
     row({"capacitance", cell.name, "", input.name, "fall_capacitance", format_number(input.fall_capacitance), "pF",
          note});
+  }
+
+  // receiver capacitance of the own cells, whose twins in the kit carry none to compare with
+  if (!cell.is_twin) {
+    std::vector<ReceiverArc> switching;
+    for (const auto &item : done) {
+      bool three_state = item.type != arcs::TimingType::Combinational;
+      switching.push_back({item.related_pin, item.output, three_state ? item.slowest.others_high : item.slowest.others,
+                           item.first_load - item.load_offset, item.first_load, item.output_index, item.timing_index});
+    }
+    receiver_capacitance(cell, setup, drive, options, start.slews, switching, outcome, row);
   }
 
   outcome.written = true;

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -23,6 +25,7 @@ struct CornerSetup {
   std::string pincap_template;
   std::string tristate_template;
   std::string outcap_template;
+  std::string receiver_template;
 };
 
 
@@ -131,6 +134,15 @@ Sample playback(const CellSpec &cell, const CornerSetup &setup, const DriveBound
 std::array<table::Table, 4> three_state_grid(const CellSpec &cell, const CornerSetup &setup, const DriveBounds &drive,
                                              const pool::Options &options, const std::string &output,
                                              arcs::TimingType type, Counts &counts);
+
+// The output's level with every input given. A three-state output's deck holds it low through the pull while
+// its driver is off, so that level is 0.
+bool output_level(const CellSpec &cell, const std::string &output, const std::map<std::string, bool> &inputs);
+
+// the first assignment of the other inputs, counting up with their names in order and the first name the
+// highest bit, under which no output moves when the input does; none for a cell whose every state passes the
+// input on, such as an inverter
+std::optional<std::map<std::string, bool>> holding_state(const CellSpec &cell, const std::string &input);
 
 std::string csv_header();
 

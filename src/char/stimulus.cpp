@@ -379,4 +379,51 @@ std::string pincap_point(const Thresholds &thresholds, double slew, double load,
   return out.str();
 }
 
+std::string receiver_point(int index, const Thresholds &thresholds, double slew, double load, const DriveBounds &drive,
+                           double vdd, const Nodes &nodes) {
+  std::ostringstream out;
+  std::string keys;
+  for (bool input_rises : {false, true}) {
+    auto run = plan_settle(thresholds, input_rises, slew, load, drive);
+    auto fastest = std::max(kFastestOutputEdge + drive.edge_kohm * 1e3 * load * 1e-12, run.ramp / drive.edge_gain);
+    auto cap = format_number(std::min(run.ramp, fastest) / kStepsPerEdge);
+    auto end = run.stop * kRunPast;
+    auto share = input_share(thresholds, input_rises);
+    auto threshold = kLead + run.ramp * share;
+    auto tag = std::string(input_rises ? "b" : "a");
+    auto direction = std::string(input_rises ? "rise" : "fall");
+    auto first = input_rises ? 0.0 : vdd, second = input_rises ? vdd : 0.0;
+
+    // the threshold is a corner of the source, so that a time point falls on the window's edge
+    out << clear("first_" + tag + " second_" + tag + " charge_" + tag + " end_" + tag + " steps_" + tag);
+    out << "alter @vin[pwl] = [ 0 " << format_number(first) << " " << format_number(kLead) << " "
+        << format_number(first) << " " << format_number(threshold) << " "
+        << format_number(first + (second - first) * share) << " " << format_number(kLead + run.ramp) << " "
+        << format_number(second) << " " << format_number(end) << " " << format_number(second) << " ]\n";
+    out << "tran " << cap << " " << format_number(end) << " 0 " << cap << "\n";
+    out << "meas tran first_" << tag << " integ i(vin) from=" << format_number(kLead) << " to=" << format_number(threshold)
+        << "\n";
+    out << "meas tran second_" << tag << " integ i(vin) from=" << format_number(threshold)
+        << " to=" << format_number(kLead + run.ramp) << "\n";
+    out << "meas tran charge_" << tag << " integ i(vin) from=" << format_number(kLead) << " to=" << format_number(run.stop)
+        << "\n";
+    out << "meas tran end_" << tag << " find v(" << nodes.output << ") at=" << format_number(run.stop) << "\n";
+    out << "let steps_" << tag << " = length(time)\n";
+    out << keep("first_" + tag) << keep("second_" + tag) << keep("charge_" + tag) << keep("end_" + tag)
+        << keep("steps_" + tag);
+    out << "destroy all\n";
+
+    // the source delivers negative current into a rising input
+    auto sign = input_rises ? "-1 * " : "";
+    out << "let " << direction << "_1 = " << sign << "($first_" << tag << ") / " << format_number(vdd * share) << "\n";
+    out << "let " << direction << "_2 = " << sign << "($second_" << tag << ") / " << format_number(vdd * (1 - share))
+        << "\n";
+    out << "let " << direction << "_settled = " << sign << "($charge_" << tag << ") / " << format_number(vdd) << "\n";
+    keys += " " + direction + "_1=$&" + direction + "_1 " + direction + "_2=$&" + direction + "_2 " + direction +
+            "_settled=$&" + direction + "_settled end_" + tag + "=$end_" + tag + " steps_" + tag + "=$steps_" + tag;
+  }
+  out << "echo \"SM point=" << index << keys << "\"\n";
+  return out.str();
+}
+
 }  // namespace sm::character

@@ -165,4 +165,13 @@ double estimate_cost(const SettleRun &falling, const SettleRun &rising, double l
 std::string pincap_point(const Thresholds &thresholds, double slew, double load, const DriveBounds &drive, double vdd,
                          const Nodes &nodes);
 
+// .control lines of one point of a receiver-capacitance deck, whose input ramp has a corner at its delay
+// threshold. For the input's falling edge (a) and then its rising edge (b), each from the steady state of its
+// first level, the input source's charge is integrated from the start of the ramp to the threshold, from there
+// to the end of the ramp, and to the settling stop. Keys, with P the input's direction: P_1 and P_2 (farads, the
+// two windows' charges over their shares of the swing), P_settled (the settled charge over the swing), end_a and
+// end_b (the output's volts at each settling stop), steps_a and steps_b.
+std::string receiver_point(int index, const Thresholds &thresholds, double slew, double load, const DriveBounds &drive,
+                           double vdd, const Nodes &nodes);
+
 }  // namespace sm::character

@@ -49,6 +49,8 @@ double number_of(const Group &group, const std::string &name);
 // "0.01, 0.02" -> {0.01, 0.02}; throws on a garbled number
 std::vector<double> parse_numbers(const std::string &list);
 table::Table read_table(const Group &table_group);  // index_1, index_2, values
+// a table of index_1 alone: its index and values; an index_2 or a count that differs throws
+std::pair<std::vector<double>, std::vector<double>> read_vector_table(const Group &table_group);
 
 // the corner's conventions, read from the kit's Liberty header, and the twins' index grids
 struct Conventions {
@@ -91,6 +93,19 @@ Conventions read_conventions(const Group &kit_library, const std::string &kit, c
                              const std::vector<std::string> &twins);
 
 // written models, times in ns and capacitances in pF; the writer converts to the library's units
+
+// CCS receiver capacitance at each input slew: 1 from the start of the input's transition to its delay
+// threshold, 2 from there to its end, for the input's rising and falling edge
+struct ReceiverModel {
+  std::vector<double> slews;
+  std::vector<double> rise_1, rise_2, fall_1, fall_2;
+  bool empty() const { return slews.empty(); }
+};
+
+// the four receiver tables of a pin-level receiver_capacitance group or a timing group, in the library's
+// units; a missing table, a garbled one, another slew index or a value of zero or less throws naming where
+ReceiverModel read_receiver(const Group &holder, const std::string &where);
+
 struct TimingModel {
   std::string related_pin;
   std::string timing_sense;  // positive_unate, negative_unate, non_unate
@@ -98,11 +113,13 @@ struct TimingModel {
   std::string when;      // optional
   std::string sdf_cond;  // optional
   table::Table cell_rise, cell_fall, rise_transition, fall_transition;
+  ReceiverModel receiver;  // of the related pin while this arc's output switches; optional
 };
 
 struct InputPinModel {
   std::string name;
   double rise_capacitance = 0, fall_capacitance = 0;  // pF; capacitance is their mean
+  ReceiverModel receiver;  // in a state that holds the cell's outputs; optional
 };
 
 struct OutputPinModel {
@@ -125,6 +142,7 @@ struct CellModel {
 std::string write_cell(const CellModel &cell, const Conventions &conventions);
 
 // header from the conventions, one lu_table_template for each shape the cells use, then the cells;
+// a library with receiver capacitance states the thresholds that bound its two windows;
 // a library that holds a three_state pin names the pull resistance (kOhm, above zero) in its header
 std::string merge_library(const std::string &library_name, const Conventions &conventions,
                           const std::vector<std::string> &cell_fragments, double pull_kohm = 0);

@@ -359,4 +359,49 @@ table::Table read_table(const Group &table_group) {
   return table;
 }
 
+
+std::pair<std::vector<double>, std::vector<double>> read_vector_table(const Group &table_group) {
+  auto where = [&](const std::string &what) {
+    std::string label = table_group.type;
+    if (!table_group.args.empty()) label += " (" + table_group.args[0] + ")";
+    return label + " at line " + std::to_string(table_group.line) + ": " + what;
+  };
+  auto joined = [&](const std::string &name) {
+    const Attribute *attribute = table_group.attribute(name);
+    if (!attribute) throw LibertyError(where("no " + name));
+    std::string list;
+    for (const auto &value : attribute->values) list += (list.empty() ? "" : ",") + value;
+    try {
+      return parse_numbers(list);
+    } catch (const LibertyError &error) {
+      throw LibertyError(where(error.what()));
+    }
+  };
+  if (table_group.attribute("index_2")) throw LibertyError(where("a table of one index has an index_2"));
+  auto index = joined("index_1");
+  auto values = joined("values");
+  if (index.empty()) throw LibertyError(where("empty index"));
+  if (values.size() != index.size())
+    throw LibertyError(where(std::to_string(values.size()) + " values for " + std::to_string(index.size()) + " slews"));
+  return {index, values};
+}
+
+ReceiverModel read_receiver(const Group &holder, const std::string &where) {
+  ReceiverModel receiver;
+  const std::pair<const char *, std::vector<double> *> tables[] = {
+      {"receiver_capacitance1_rise", &receiver.rise_1}, {"receiver_capacitance1_fall", &receiver.fall_1},
+      {"receiver_capacitance2_rise", &receiver.rise_2}, {"receiver_capacitance2_fall", &receiver.fall_2}};
+  for (const auto &[name, values] : tables) {
+    const Group *table = holder.group(name);
+    if (!table) throw LibertyError(where + " has no " + name);
+    auto [slews, read] = read_vector_table(*table);
+    if (receiver.slews.empty()) receiver.slews = slews;
+    if (slews != receiver.slews) throw LibertyError(where + ": " + name + " has another slew index");
+    for (double value : read)
+      if (!(value > 0)) throw LibertyError(where + ": " + name + " holds a value of zero or less");
+    *values = read;
+  }
+  return receiver;
+}
+
 }  // namespace sm::liberty

@@ -94,6 +94,31 @@ void write_table(std::ostream &out, const std::string &type, const table::Table 
 
 std::string quoted(const std::string &text) { return "\"" + text + "\""; }
 
+std::string receiver_template(std::size_t slews) { return "recv_1_" + std::to_string(slews); }
+
+void write_receiver(std::ostream &out, const std::string &indent, const ReceiverModel &receiver, double time,
+                    double capacitance, const std::string &where) {
+  std::size_t count = receiver.slews.size();
+  if (!std::is_sorted(receiver.slews.begin(), receiver.slews.end()) ||
+      std::adjacent_find(receiver.slews.begin(), receiver.slews.end()) != receiver.slews.end() ||
+      !(receiver.slews.front() > 0))
+    throw LibertyError(where + " receiver capacitance needs rising slews above zero");
+  const std::pair<const char *, const std::vector<double> *> tables[] = {
+      {"receiver_capacitance1_rise", &receiver.rise_1}, {"receiver_capacitance1_fall", &receiver.fall_1},
+      {"receiver_capacitance2_rise", &receiver.rise_2}, {"receiver_capacitance2_fall", &receiver.fall_2}};
+  for (const auto &[name, values] : tables) {
+    if (values->size() != count)
+      throw LibertyError(where + " " + name + " has " + std::to_string(values->size()) + " values for " +
+                         std::to_string(count) + " slews");
+    for (double value : *values)
+      if (!(value > 0)) throw LibertyError(where + " " + name + " holds " + format(value));
+    out << indent << name << " (" << quoted(receiver_template(count)) << ") {\n";
+    out << indent << "    index_1(\"" << list(receiver.slews, time) << "\");\n";
+    out << indent << "    values(\"" << list(*values, capacitance) << "\");\n";
+    out << indent << "}\n";
+  }
+}
+
 }  // namespace
 
 std::string write_cell(const CellModel &cell, const Conventions &conventions) {
@@ -124,6 +149,11 @@ std::string write_cell(const CellModel &cell, const Conventions &conventions) {
     out << "            capacitance : " << format(mean * capacitance) << ";\n";
     out << "            rise_capacitance : " << format(input.rise_capacitance * capacitance) << ";\n";
     out << "            fall_capacitance : " << format(input.fall_capacitance * capacitance) << ";\n";
+    if (!input.receiver.empty()) {
+      out << "            receiver_capacitance () {\n";
+      write_receiver(out, "                ", input.receiver, time, capacitance, "cell " + cell.name + " pin " + input.name);
+      out << "            }\n";
+    }
     out << "            related_power_pin : \"VPWR\";\n";
     out << "            related_ground_pin : \"VGND\";\n";
     out << "        }\n";
@@ -179,6 +209,7 @@ std::string write_cell(const CellModel &cell, const Conventions &conventions) {
         for (const char *name : {"rise_transition", "fall_transition"})
           out << "                " << name << " (\"scalar\") {\n                    values(\"0\");\n                }\n";
       }
+      if (!timing.receiver.empty()) write_receiver(out, "                ", timing.receiver, time, capacitance, where);
       out << "            }\n";
     }
     out << "        }\n";
@@ -192,15 +223,24 @@ namespace {
 
 struct Shapes {
   std::set<std::pair<std::size_t, std::size_t>> templates;
+  std::set<std::size_t> receivers;
   std::set<double> slews;
 };
 
-// every table that names a del_1_R_C template, at any depth
+// every table that names a del_1_R_C or recv_1_N template, at any depth
 void scan(const Group &group, const std::string &source, Shapes &shapes) {
   static const std::regex pattern("del_1_([0-9]+)_([0-9]+)");
+  static const std::regex receiver_pattern("recv_1_([0-9]+)");
   for (const auto &child : group.groups) {
     std::smatch match;
-    if (!child.args.empty() && std::regex_match(child.args[0], match, pattern)) {
+    if (!child.args.empty() && std::regex_match(child.args[0], match, receiver_pattern)) {
+      std::size_t count = std::stoul(match[1]);
+      auto table = read_vector_table(child);
+      if (table.first.size() != count)
+        throw LibertyError(source + ":" + std::to_string(child.line) + ": " + child.type + " names " + child.args[0] +
+                           " but has " + std::to_string(table.first.size()) + " slews");
+      shapes.receivers.insert(count);
+    } else if (!child.args.empty() && std::regex_match(child.args[0], match, pattern)) {
       std::size_t rows = std::stoul(match[1]), columns = std::stoul(match[2]);
       table::Table table = read_table(child);
       if (table.index_1.size() != rows || table.index_2.size() != columns) {
@@ -289,6 +329,14 @@ std::string merge_library(const std::string &library_name, const Conventions &co
   };
   for (const auto &[name, value] : thresholds) out << "    " << name << " : " << format(value) << ";\n";
 
+  // receiver capacitance 1 runs from the start of the input's transition to its delay threshold
+  if (!shapes.receivers.empty()) {
+    out << "    receiver_capacitance_rise_threshold_pct (\"0, " << format(conventions.input_threshold_pct_rise)
+        << ", 100\");\n";
+    out << "    receiver_capacitance_fall_threshold_pct (\"100, " << format(conventions.input_threshold_pct_fall)
+        << ", 0\");\n";
+  }
+
   // operating conditions
   out << "    operating_conditions (" << quoted(conventions.operating_conditions) << ") {\n";
   out << "        process : " << format(conventions.oc_process) << ";\n";
@@ -321,6 +369,13 @@ std::string merge_library(const std::string &library_name, const Conventions &co
     out << "        variable_2 : \"total_output_net_capacitance\";\n";
     out << "        index_1(\"" << placeholders(rows) << "\");\n";
     out << "        index_2(\"" << placeholders(columns) << "\");\n";
+    out << "    }\n";
+  }
+
+  for (std::size_t count : shapes.receivers) {
+    out << "    lu_table_template (" << quoted(receiver_template(count)) << ") {\n";
+    out << "        variable_1 : \"input_net_transition\";\n";
+    out << "        index_1(\"" << placeholders(count) << "\");\n";
     out << "    }\n";
   }
 

@@ -63,6 +63,7 @@ sm::character::CornerSetup corner_setup(const std::string &corner, const json &d
   setup.pincap_template = sm::deck::read_text(decks + "/pincap.sp");
   setup.tristate_template = sm::deck::read_text(decks + "/tristate.sp");
   setup.outcap_template = sm::deck::read_text(decks + "/outcap.sp");
+  setup.receiver_template = sm::deck::read_text(decks + "/receiver.sp");
   return setup;
 }
 

@@ -49,7 +49,7 @@ TEST_CASE("the input ramp states the slew through thresholds and derate") {
 }
 
 TEST_CASE("every deck runs ngspice on one thread") {
-  for (const auto *name : {"arc.sp", "pincap.sp"}) {
+  for (const auto *name : {"arc.sp", "pincap.sp", "receiver.sp"}) {
     auto text = sm::deck::read_text(std::string(SM_SOURCE_DIR) + "/decks/" + name);
     CHECK_THAT(text, ContainsSubstring("num_threads=1"));
   }

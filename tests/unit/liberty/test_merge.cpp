@@ -32,7 +32,7 @@ CellModel make_cell(const std::string &name, double offset) {
   CellModel cell;
   cell.name = name;
   cell.area = 3.7536 + offset;
-  cell.inputs.push_back({"A", 0.004642 + offset / 10, 0.004276 + offset / 10});
+  cell.inputs.push_back({"A", 0.004642 + offset / 10, 0.004276 + offset / 10, {}});
   OutputPinModel output;
   output.name = "Y";
   output.function = "(!A)";

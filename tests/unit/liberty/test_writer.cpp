@@ -46,7 +46,7 @@ CellModel make_cell(const std::string &name, const std::vector<double> &slews, c
   CellModel cell;
   cell.name = name;
   cell.area = 3.7536;
-  cell.inputs.push_back({"A", 0.004642, 0.004276});
+  cell.inputs.push_back({"A", 0.004642, 0.004276, {}});
   OutputPinModel output;
   output.name = "Y";
   output.function = "(!A)";
