@@ -198,9 +198,10 @@ build/models/summary.csv: $(LIBRARIES) $(PLAYBACK) $(SMCHAR)
 models: build/models/summary.csv
 
 # the routed nets of the block as SPEF, OpenSTA's reading of it, and the stage of every routed net by
-# effective capacitance at every input slew of its driver's grid
+# effective capacitance at every input slew of its driver's grid, its sinks loaded with their receiver capacitance;
+# OpenSTA is compared with the stages whose sinks take their settled pin capacitance, as its own do
 SPEFS := $(foreach corner,$(CORNERS),build/views/sampledmacro__$(corner).spef)
-CEFF := $(foreach corner,$(CORNERS),build/ceff/$(corner).csv build/ceff/sta_$(corner).txt)
+CEFF := $(foreach corner,$(CORNERS),build/ceff/$(corner).csv build/ceff/settled_$(corner).csv build/ceff/sta_$(corner).txt)
 build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv: macro/routes.toml macro/sampledmacro.v $(SMVIEWS)
 	@mkdir -p build/views
 	$(SMVIEWS) spef --routes macro/routes.toml --verilog macro/sampledmacro.v --corner $* --out build/views/sampledmacro__$*.spef
@@ -208,9 +209,13 @@ build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv: macro/r
 build/ceff/%.csv: build/views/sampledmacro__%.spef build/lib/$(OWN_LIBRARY)__%.lib $(SMCEFF)
 	$(SMCEFF) stages --spef $< --verilog macro/sampledmacro.v --liberty build/lib/$(OWN_LIBRARY)__$*.lib --corner $* --out $@
 
-build/ceff/sta_%.txt: build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv build/ceff/%.csv \
+build/ceff/settled_%.csv: build/views/sampledmacro__%.spef build/lib/$(OWN_LIBRARY)__%.lib $(SMCEFF)
+	$(SMCEFF) stages --spef $< --verilog macro/sampledmacro.v --liberty build/lib/$(OWN_LIBRARY)__$*.lib --corner $* \
+	  --sink-load settled --out $@
+
+build/ceff/sta_%.txt: build/views/sampledmacro__%.spef build/views/sampledmacro__%.totals.csv build/ceff/settled_%.csv \
   build/lib/$(OWN_LIBRARY)__%.lib src/tools/sta_spef.sh
-	src/tools/sta_spef.sh $* $< build/views/sampledmacro__$*.totals.csv build/ceff/$*.csv $@ build/lib/$(OWN_LIBRARY)__$*.lib
+	src/tools/sta_spef.sh $* $< build/views/sampledmacro__$*.totals.csv build/ceff/settled_$*.csv $@ build/lib/$(OWN_LIBRARY)__$*.lib
 
 ceff: $(CEFF)
 

@@ -47,7 +47,7 @@ SPEF
 Engine
 ------
 
-``src/ceff`` takes an RC tree, with each sink's Liberty rise or fall capacitance added at its node for the edge.
+``src/ceff`` takes an RC tree, with each sink's load added at its node for the edge (see the sink loads below).
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,13 @@ Engine
 
 Both runs stop on a count of steps, and a sink that has not crossed the upper threshold by then fails the net. The driver model replaces two rules of the first engine, which the sizing sweep showed to miss. One was Elmore's delay as the wire term. The other was the sink slew as the root of the sum of squares of the table slew and ln 4 times the Elmore delay. Over the sweep's candidates that rule lies 9.6% to 58.2% below ngspice at the far end, and 18.6% to 54.2% on the chosen route, because the wire's step response leaves out the driver's share (``make sizing`` at the commit that adds its column ``slew_rss_ns``). The driver model's sink slews lie within −0.6% to +13.8% over the candidates. The driver pin of a shielded net is not a sink, and its own crossing in the model can be 35% early. Only sinks are claimed.
 
-``smceff`` writes ``build/ceff/CORNER.csv`` with one row for each routed net, combinational timing group of its driver, edge, grid input slew and sink. Each row gives the total capacitance, Ceff, the pi model, the number of Ceff values, the driver delay at Ceff, the wire term, the Elmore delay, the stage delay and slew, the total-C delay (the table at the total plus the same wire term) and the four parameters of the driver model. ``make ceff`` writes the SPEF, the CSV and OpenSTA's report at each corner, and ``make check`` runs it. No external load is placed on Y yet (``miss:ceff:y_load``).
+``smceff stages`` loads each sink pin with its Liberty receiver capacitance (``--sink-load receiver``, the default): receiver_capacitance1_rise on a rising net and receiver_capacitance1_fall on a falling one, the capacitance that the pin shows up to its 50% crossing, interpolated linearly in the one-dimensional table at the sink's own slew. That slew is the sink's time between the slew thresholds in the stage solve over slew_derate_from_library, which is how the table's index is defined. The library must state receiver_capacitance_rise_threshold_pct and receiver_capacitance_fall_threshold_pct with its input threshold, 50%, as the middle point. The first pass loads each sink with its settled pin capacitance (rise_capacitance or fall_capacitance), and each later pass with its receiver capacitance at its slew in the pass before. The passes stop when no sink's capacitance changes by 0.1% or more from one pass to the next, and the net fails after 10 passes. A sink slew outside the table's index fails the net, naming the cell, pin, slew and index range. A missing table, a count of values unlike the index, a garbled number or a value of zero or less fails, naming the cell and pin. A port sink takes no load.
+
+The table follows the state of the sink's cell, which the levels of its other inputs set; each level is given as ``--side INSTANCE:PIN=0`` or ``--side INSTANCE:PIN=1``. With every other input given, the function of each output pin is evaluated with the sink pin at 0 and at 1. An output that changes, and whose three_state expression leaves it enabled at both levels, switches, and the sink takes the combinational timing group of that output related to the sink pin whose ``when`` holds under the side levels, or else the group without ``when``. With no output switching, the sink takes the pin's own receiver_capacitance group. A sink whose instance has none of its other inputs given takes the switching value of the group without ``when``. A sink whose instance has some of its other inputs given and not others fails. ``make ceff`` gives no side levels.
+
+OpenSTA's ``dmp_ceff_elmore`` calculator loads each sink with its pin capacitance. Every comparison with OpenSTA (the Elmore delays of ``src/tools/sta_spef.sh`` and the ctest ``spef_sta``, and the pi model, Ceff, driver delay and stage delay of the ctest ``ceff_sta``) therefore runs the engine with ``--sink-load settled``, which loads each sink with its settled pin capacitance in a single pass, so that both solve the same net. ``sta_spef.sh`` refuses stages loaded otherwise.
+
+``smceff`` writes ``build/ceff/CORNER.csv`` with one row for each routed net, combinational timing group of its driver, edge, grid input slew and sink. Each row gives the total capacitance, Ceff, the pi model, the number of Ceff values, the driver delay at Ceff, the wire term, the Elmore delay, the stage delay and slew, the total-C delay (the table at the total plus the same wire term) and the four parameters of the driver model. It then gives the sink's load (``sink_load``, receiver or settled), its state (``receiver_state``: switching, holding, switching_no_side_state, or port for a port sink), the receiver capacitance used (``receiver_pf``) beside the settled pin capacitance (``pin_pf``), and the number of passes (``receiver_passes``); a settled run leaves the receiver columns empty. ``make ceff`` writes the SPEF, the CSV with receiver loads, the same stages with settled loads in ``build/ceff/settled_CORNER.csv`` and OpenSTA's report at each corner, and ``make check`` runs it. No external load is placed on Y yet (``miss:ceff:y_load``).
 
 .. list-table:: One input slew of each net per corner, the middle of the driver's slew index (``make ceff`` at the commit that adopts the driver model); A to Y of u_inv, A0 to X of u_mux, A to X of u_drv
    :header-rows: 1

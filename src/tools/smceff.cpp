@@ -13,6 +13,7 @@
 #include <toml++/toml.hpp>
 
 #include "ceff/ceff.hpp"
+#include "ceff/receiver.hpp"
 #include "deck/deck.hpp"
 #include "liberty/liberty.hpp"
 #include "parasitics/parasitics.hpp"
@@ -39,15 +40,37 @@ std::string cell_name_of(const sm::parasitics::VerilogModule &design, const std:
   return found->second.first;
 }
 
+// side levels as INSTANCE:PIN=0 or INSTANCE:PIN=1, by instance and pin
+std::map<std::string, std::map<std::string, bool>> read_sides(const std::vector<std::string> &texts,
+                                                              const sm::parasitics::VerilogModule &design) {
+  std::map<std::string, std::map<std::string, bool>> sides;
+  for (const auto &text : texts) {
+    auto equals = text.rfind('=');
+    auto [instance, pin] = split_pin(equals == std::string::npos ? text : text.substr(0, equals));
+    std::string level = equals == std::string::npos ? std::string() : text.substr(equals + 1);
+    if (instance.empty() || pin.empty() || (level != "0" && level != "1"))
+      throw std::runtime_error("side level " + text + " is not INSTANCE:PIN=0 or INSTANCE:PIN=1");
+    cell_name_of(design, instance);
+    if (sides[instance].count(pin)) throw std::runtime_error("side level " + instance + ":" + pin + " is given twice");
+    sides[instance][pin] = level == "1";
+  }
+  return sides;
+}
+
 // the stage of every routed net, for each timing group of its driver, each edge and each input slew of the
-// grid or each one given
+// grid or each one given; each sink loaded with its receiver capacitance, or with its settled pin capacitance
 int run(const std::string &spef_path, const std::string &verilog_path, const std::vector<std::string> &liberty_paths,
-        const std::string &corner, const std::string &out, const std::vector<double> &given_slews) {
+        const std::string &corner, const std::string &out, const std::vector<double> &given_slews,
+        const std::string &sink_load, const std::vector<std::string> &side_texts) {
   auto nets = sm::parasitics::read_spef(spef_path);
   auto design = sm::parasitics::read_structural_verilog(verilog_path);
   sm::parasitics::check_pins(nets, design);
+  bool receivers = sink_load == "receiver";
+  if (!receivers && !side_texts.empty()) throw std::runtime_error("side levels serve only the receiver loads");
+  auto sides = read_sides(side_texts, design);
 
-  std::map<std::string, sm::liberty::Group> cells;
+  std::vector<sm::liberty::Group> libraries;
+  std::map<std::string, std::pair<sm::liberty::Group, std::size_t>> cells;
   double lower = -1, upper = -1;
   for (const auto &path : liberty_paths) {
     auto library = sm::liberty::parse_file(path);
@@ -57,7 +80,8 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
       if (lower < 0) lower = low, upper = high;
       if (low != lower || high != upper) throw std::runtime_error(path + ": the slew thresholds differ by edge or library");
     }
-    for (const auto *cell : library.groups_of("cell")) cells[cell->args.at(0)] = *cell;
+    for (const auto *cell : library.groups_of("cell")) cells[cell->args.at(0)] = {*cell, libraries.size()};
+    libraries.push_back(std::move(library));
   }
   if (lower < 0) throw std::runtime_error("smceff needs a written library");
 
@@ -65,12 +89,28 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
     auto name = cell_name_of(design, instance);
     auto cell = cells.find(name);
     if (cell == cells.end()) throw std::runtime_error("cell " + name + " is in no library given");
-    return cell->second;
+    return cell->second.first;
   };
+  auto derate_of = [&](const std::string &instance) {
+    return sm::ceff::receiver_derate(libraries.at(cells.at(cell_name_of(design, instance)).second));
+  };
+
+  // every level names an input of its cell
+  for (const auto &[instance, levels] : sides)
+    for (const auto &[side, level] : levels) {
+      const auto *input = cell_of(instance).group("pin", side);
+      if (!input || text_of(*input, "direction") != "input")
+        throw std::runtime_error("side level " + instance + ":" + side + " names no input of " + cell_name_of(design, instance));
+    }
 
   std::string csv =
       "corner,net,driver,related_pin,when,edge,input_slew_ns,total_pf,ceff_pf,c1_pf,r_kohm,c2_pf,steps,sink,"
-      "driver_delay_ns,wire_ns,elmore_ns,delay_ns,slew_ns,delay_total_c_ns,knee,imax_pf_per_ns,start_ns,rise_ns\n";
+      "driver_delay_ns,wire_ns,elmore_ns,delay_ns,slew_ns,delay_total_c_ns,knee,imax_pf_per_ns,start_ns,rise_ns,"
+      "sink_load,receiver_state,receiver_pf,pin_pf,receiver_passes\n";
+  auto value = [](const std::map<std::string, double> &values, const std::string &node) {
+    auto found = values.find(node);
+    return found == values.end() ? std::string() : sm::deck::format_number(found->second);
+  };
   int rows = 0;
   for (const auto &net : nets) {
     auto [driver_instance, driver_pin] = split_pin(net.driver);
@@ -83,14 +123,33 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
       if (node != net.driver) sinks.push_back(node);
 
     for (const char *edge : {"rise", "fall"}) {
-      // the sinks' pin capacitance for the edge at their nodes
-      sm::ceff::RcTree tree{net.name, net.driver, net.capacitance, net.resistors};
+      // a rising net gives each sink a rising input; a port takes no load
+      sm::ceff::RcTree wire{net.name, net.driver, net.capacitance, net.resistors};
+      sm::ceff::RcTree settled = wire;
+      std::vector<sm::ceff::Receiver> loads;
+      std::map<std::string, std::string> state_of;
+      std::map<std::string, double> pin_of;
       for (const auto &sink : sinks) {
         auto [instance, sink_pin] = split_pin(sink);
-        if (instance.empty()) continue;
-        const auto *input = cell_of(instance).group("pin", sink_pin);
+        if (instance.empty()) {
+          state_of[sink] = receivers ? "port" : "";
+          continue;
+        }
+        const auto &cell = cell_of(instance);
+        const auto *input = cell.group("pin", sink_pin);
         if (!input) throw std::runtime_error("net " + net.name + ": no pin " + sink);
-        tree.capacitance[sink] += number_of(*input, std::string(edge) + "_capacitance");
+        pin_of[sink] = number_of(*input, std::string(edge) + "_capacitance");
+        settled.capacitance[sink] += pin_of[sink];
+        if (!receivers) continue;
+        auto found = sides.find(instance);
+        try {
+          auto choice = sm::ceff::choose_receiver(cell, instance, sink_pin, std::string(edge) == "rise",
+                                                  found == sides.end() ? std::map<std::string, bool>() : found->second);
+          state_of[sink] = choice.state;
+          loads.push_back({sink, choice.table, pin_of[sink], derate_of(instance)});
+        } catch (const sm::ceff::CeffError &error) {
+          throw std::runtime_error("net " + net.name + ", " + edge + ": " + error.what());
+        }
       }
 
       for (const auto *timing : pin->groups_of("timing")) {
@@ -102,7 +161,17 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
         auto delay = sm::liberty::read_table(*delay_group);
         auto slew = sm::liberty::read_table(*slew_group);
         for (double input_slew : given_slews.empty() ? delay.index_1 : given_slews) {
-          auto stage = sm::ceff::stage(tree, sinks, delay, slew, input_slew, lower, upper);
+          sm::ceff::Stage stage;
+          std::map<std::string, double> receiver_pf;
+          int passes = 0;
+          if (receivers) {
+            auto solved = sm::ceff::receiver_stage(wire, sinks, loads, delay, slew, input_slew, lower, upper);
+            stage = solved.stage;
+            receiver_pf = solved.load;
+            passes = solved.passes;
+          } else {
+            stage = sm::ceff::stage(settled, sinks, delay, slew, input_slew, lower, upper);
+          }
           auto where = "net " + net.name + " at total capacitance";
           double total_delay = sm::ceff::table_value(delay, input_slew, stage.total, where);
           for (const auto &sink : stage.sinks) {
@@ -115,7 +184,9 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
                    sm::deck::format_number(sink.elmore) + "," + sm::deck::format_number(sink.delay) + "," +
                    sm::deck::format_number(sink.slew) + "," + sm::deck::format_number(total_delay + sink.wire) + "," +
                    sm::deck::format_number(stage.driver.knee) + "," + sm::deck::format_number(stage.driver.imax) + "," +
-                   sm::deck::format_number(stage.driver.start) + "," + sm::deck::format_number(stage.driver.rise) + "\n";
+                   sm::deck::format_number(stage.driver.start) + "," + sm::deck::format_number(stage.driver.rise) + "," +
+                   sink_load + "," + state_of[sink.node] + "," + value(receiver_pf, sink.node) + "," +
+                   value(pin_of, sink.node) + "," + (receivers ? std::to_string(passes) : std::string()) + "\n";
             ++rows;
           }
         }
@@ -124,7 +195,8 @@ int run(const std::string &spef_path, const std::string &verilog_path, const std
   }
   fs::create_directories(fs::path(out).parent_path());
   sm::deck::write_text(out, csv);
-  std::cout << "smceff: " << corner << ": " << nets.size() << " routed nets, " << rows << " sink rows in " << out << "\n";
+  std::cout << "smceff: " << corner << ": " << nets.size() << " routed nets, " << rows << " sink rows with " << sink_load
+            << " sink loads in " << out << "\n";
   return 0;
 }
 
@@ -577,6 +649,11 @@ int main(int argc, char **argv) {
   stages_command->add_option("--out", out)->required();
   std::vector<double> slews;
   stages_command->add_option("--slew", slews, "an input slew of the drivers in ns, in place of their grids");
+  std::string sink_load = "receiver";
+  std::vector<std::string> sides;
+  stages_command->add_option("--sink-load", sink_load, "receiver: receiver capacitance; settled: settled pin capacitance")
+      ->check(CLI::IsMember({"receiver", "settled"}));
+  stages_command->add_option("--side", sides, "the level of an input of a sink's cell, INSTANCE:PIN=0 or INSTANCE:PIN=1");
 
   std::string candidates = "tests/cases/ceff/sizing/candidates.toml", routes = "macro/routes.toml", liberty;
   sm::pool::Options options;
@@ -593,7 +670,7 @@ int main(int argc, char **argv) {
 
   CLI11_PARSE(app, argc, argv);
   try {
-    if (*stages_command) return run(spef, verilog, liberty_paths, corner, out, slews);
+    if (*stages_command) return run(spef, verilog, liberty_paths, corner, out, slews, sink_load, sides);
     if (*sweep_command) {
       options.spiceinit = sm::deck::pdk_root() + "/sky130A/libs.tech/ngspice/spinit";
       return sweep(candidates, routes, verilog, liberty, corner, out, options);

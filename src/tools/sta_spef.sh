@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # OpenSTA reads the block's structural Verilog, a corner's written libraries and its SPEF with no warning,
 # reports each routed net's wire capacitance within 1% of the routes, and gives the Elmore delay of each sink
-# and edge within 1% of the engine's on the same SPEF, which holds its resistance; usage:
+# and edge within 1% of the engine's on the same SPEF, which holds its resistance. OpenSTA loads each sink with its
+# pin capacitance, so STAGES must come from smceff stages --sink-load settled; usage:
 #   sta_spef.sh CORNER SPEF TOTALS STAGES OUT LIBERTY...
 set -euo pipefail
 corner=$1 spef=$2 totals=$3 stages=$4 out=$5
@@ -14,8 +15,11 @@ command -v sta > /dev/null || { echo "sta_spef: sta is not on PATH" >&2; exit 1;
 
 # the engine's Elmore delay of each net, driver, edge and sink, once
 elmore=${out%.txt}.elmore.csv
-awk -F, '
-  NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
+awk -F, -v stages="$stages" '
+  NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i
+            if (!("sink_load" in column)) { printf "sta_spef: %s has no column sink_load\n", stages > "/dev/stderr"; exit 1 }
+            next }
+  $column["sink_load"] != "settled" { printf "sta_spef: %s loads sink %s with %s, not its pin capacitance\n", stages, $column["sink"], $column["sink_load"] > "/dev/stderr"; exit 1 }
   { key = $column["net"] "," $column["driver"] "," $column["edge"] "," $column["sink"]
     if (!(key in seen)) { seen[key] = 1; print key "," $column["elmore_ns"] } }
 ' "$stages" > "$elmore"

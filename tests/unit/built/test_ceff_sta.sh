@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # the pi model of each routed net against OpenSTA's reduction of the same SPEF at every corner, within 0.5%, and the
 # engine's Ceff, driver delay and stage delay to each sink printed beside OpenSTA's at the input slew that OpenSTA's
-# path gives
+# path gives; OpenSTA loads each sink with its pin capacitance, so the engine runs with the settled pin capacitance
 set -euo pipefail
 smceff=$1
 work=$2
@@ -64,15 +64,23 @@ for corner in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95; do
 
   while read -r tag cell edge near r far ceff slew delay; do
     case $cell in sm_inv_2) net=an pin=A ;; sm_mux2_1) net=m pin=A0 ;; sm_buf_8) net=y_drv pin=A ;; *) exit 1 ;; esac
-    "$smceff" stages --spef "$spef" --liberty "$library" --corner "$corner" --slew "$slew" --out "$work/$corner.$net.$edge.csv" > /dev/null
-    rows=$(awk -F, -v net="$net" -v pin="$pin" -v edge="$edge" '$2 == net && $4 == pin && $5 == "" && $6 == edge' "$work/$corner.$net.$edge.csv")
+    csv=$work/$corner.$net.$edge.csv
+    "$smceff" stages --spef "$spef" --liberty "$library" --corner "$corner" --slew "$slew" --sink-load settled --out "$csv" > /dev/null
+    header=$(head -n 1 "$csv")
+    rows=$(awk -F, -v net="$net" -v pin="$pin" -v edge="$edge" '
+      NR == 1 { for (i = 1; i <= NF; i++) c[$i] = i; next }
+      $c["net"] == net && $c["related_pin"] == pin && $c["when"] == "" && $c["edge"] == edge' "$csv")
     [ -n "$rows" ] || { echo "ceff_sta: the engine wrote no row of $net $pin $edge" >&2; exit 1; }
     paths=$(awk -v net="$net" -v edge="$edge" '$1 == "PATH" && $2 == net && $3 == edge { print $4, $5, $6 }' "$work/$corner.sta")
-    awk -v rows="$rows" -v paths="$paths" -v near="$near" -v r="$r" -v far="$far" -v ceff="$ceff" -v delay="$delay" \
-        -v net="$net" -v edge="$edge" -v corner="$corner" 'BEGIN {
+    awk -v header="$header" -v rows="$rows" -v paths="$paths" -v near="$near" -v r="$r" -v far="$far" -v ceff="$ceff" \
+        -v delay="$delay" -v net="$net" -v edge="$edge" -v corner="$corner" 'BEGIN {
+      columns = split(header, name, ",")
+      for (i = 1; i <= columns; i++) c[name[i]] = i
+      for (i = split("total_pf ceff_pf c1_pf r_kohm c2_pf sink driver_delay_ns wire_ns elmore_ns delay_ns sink_load", want, " "); i > 0; i--)
+        if (!(want[i] in c)) { printf "ceff_sta: the engine wrote no column %s\n", want[i]; exit 1 }
       count = split(rows, line, "\n")
       split(line[1], f, ",")
-      c1 = f[10]; rr = f[11]; c2 = f[12]; own = f[9]; total = f[8]; d = f[15]
+      c1 = f[c["c1_pf"]]; rr = f[c["r_kohm"]]; c2 = f[c["c2_pf"]]; own = f[c["ceff_pf"]]; total = f[c["total_pf"]]; d = f[c["driver_delay_ns"]]
       bad = 0
       if (c1 - near > 0.005 * c1 + 1e-7 || near - c1 > 0.005 * c1 + 1e-7) bad = 1
       if (rr - r > 0.005 * rr + 1e-7 || r - rr > 0.005 * rr + 1e-7) bad = 1
@@ -82,13 +90,15 @@ for corner in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95; do
       found = split(paths, p, "\n")
       for (k = 1; k <= count; k++) {
         split(line[k], g, ",")
-        pin = g[14]
+        sink = g[c["sink"]]
+        if (g[c["sink_load"]] != "settled") { printf "ceff_sta: %s %s %s: sink %s is loaded with %s, not its pin capacitance\n", corner, net, edge, sink, g[c["sink_load"]]; bad = 1; continue }
+        pin = sink
         gsub(":", "/", pin)
         sta_stage = ""
         for (j = 1; j <= found; j++) { split(p[j], q, " "); if (q[1] == pin && q[2] != "") sta_stage = (q[2] + q[3]) * 1e3 }
-        if (sta_stage == "") { printf "ceff_sta: %s %s %s: no OpenSTA path through %s\n", corner, net, edge, g[14]; bad = 1; continue }
+        if (sta_stage == "") { printf "ceff_sta: %s %s %s: no OpenSTA path through %s\n", corner, net, edge, sink; bad = 1; continue }
         printf "ceff_sta: %s %s %s: sink %s: stage delay %.4g ps (wire %.4g ps, Elmore %.4g ps) against OpenSTA %.4g ps\n",
-          corner, net, edge, g[14], g[18] * 1e3, g[16] * 1e3, g[17] * 1e3, sta_stage
+          corner, net, edge, sink, g[c["delay_ns"]] * 1e3, g[c["wire_ns"]] * 1e3, g[c["elmore_ns"]] * 1e3, sta_stage
       }
       exit bad
     }' || status=1

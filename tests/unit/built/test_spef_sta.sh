@@ -9,7 +9,7 @@ mkdir -p "$work"
 corner=tt_025C_1v80
 spef=build/views/sampledmacro__$corner.spef
 totals=build/views/sampledmacro__$corner.totals.csv
-stages=build/ceff/$corner.csv
+stages=build/ceff/settled_$corner.csv
 library=build/lib/sm_cells__$corner.lib
 for file in "$spef" "$totals" "$stages" "$library"; do
   [ -s "$file" ] || { echo "spef_sta: no $file; run make ceff first" >&2; exit 1; }

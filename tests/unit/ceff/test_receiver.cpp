@@ -4,7 +4,11 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -17,6 +21,7 @@
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 using namespace sm::ceff;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -100,6 +105,53 @@ std::string rise_table(const std::string &index, const std::string &values) {
 }
 
 const sm::liberty::Group &only_cell(const sm::liberty::Group &parsed) { return *parsed.group("cell"); }
+
+// a CSV by column name
+std::vector<std::map<std::string, std::string>> read_csv(const std::string &path) {
+  std::ifstream in(path);
+  std::string line;
+  std::vector<std::string> header;
+  std::vector<std::map<std::string, std::string>> rows;
+  auto split = [](const std::string &text) {
+    std::vector<std::string> fields;
+    std::string field;
+    std::istringstream stream(text);
+    while (std::getline(stream, field, ',')) fields.push_back(field);
+    if (!text.empty() && text.back() == ',') fields.push_back("");
+    return fields;
+  };
+  if (!std::getline(in, line)) return rows;
+  header = split(line);
+  while (std::getline(in, line)) {
+    auto fields = split(line);
+    REQUIRE(fields.size() == header.size());
+    std::map<std::string, std::string> row;
+    for (std::size_t k = 0; k < header.size(); ++k) row[header[k]] = fields[k];
+    rows.push_back(row);
+  }
+  return rows;
+}
+
+// smceff stages on nets an and m of the tt SPEF with the test library at one input slew
+int run_smceff(const std::string &name, const std::string &options) {
+  fs::path folder = fs::path(SM_BINARY_DIR) / "ceff_receiver_test";
+  fs::create_directories(folder);
+  fs::path smceff = fs::path(SM_BINARY_DIR) / "bin" / "smceff";
+  REQUIRE(fs::exists(smceff));
+  std::string command = "'" + smceff.string() + "' stages --spef '" + kCases + "an_m.spef' --verilog '" +
+                        SM_SOURCE_DIR + "/macro/sampledmacro.v' --liberty '" + kCases +
+                        "receiver.lib' --corner tt_025C_1v80 --slew 0.2 --out '" + (folder / (name + ".csv")).string() +
+                        "' " + options + " > '" + (folder / (name + ".out")).string() + "' 2>&1";
+  fs::remove(folder / (name + ".csv"));
+  return std::system(command.c_str());
+}
+
+std::string smceff_output(const std::string &name) {
+  std::ifstream in(fs::path(SM_BINARY_DIR) / "ceff_receiver_test" / (name + ".out"));
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
 
 }  // namespace
 
@@ -307,4 +359,69 @@ TEST_CASE("without side levels a sink takes the default group's switching value"
   // the default group of sm_a21oi_1 is the one without when, not one of the three with
   auto conditional = choose_receiver(cell("sm_a21oi_1"), "u_aoi", "B1", false, {{"A1", true}, {"A2", false}});
   CHECK(receiver_value(aoi.table, 0.1) != Approx(receiver_value(conditional.table, 0.1)).epsilon(1e-3));
+}
+
+TEST_CASE("smceff writes the receiver state, loads and passes of every sink row", "[ceff][receiver][smceff]") {
+  SECTION("no side levels") {
+    REQUIRE(run_smceff("none", "") == 0);
+    auto rows = read_csv(std::string(SM_BINARY_DIR) + "/ceff_receiver_test/none.csv");
+    REQUIRE(rows.size() == 8);
+    std::map<std::string, std::string> state = {{"u_nand:A", kNoSideState}, {"u_aoi:B1", kNoSideState},
+                                                {"u_drv:A", kSwitching}, {"u_tbuf:A", kNoSideState}};
+    std::map<std::string, std::pair<std::string, std::string>> pin = {
+        {"u_nand:A", {"sm_nand2_1", "A"}}, {"u_aoi:B1", {"sm_a21oi_1", "B1"}},
+        {"u_drv:A", {"sm_buf_8", "A"}}, {"u_tbuf:A", {"sm_tbuf_4", "A"}}};
+    for (const auto &row : rows) {
+      INFO(row.at("net") << " " << row.at("edge") << " " << row.at("sink"));
+      const auto &[cell_name, pin_name] = pin.at(row.at("sink"));
+      auto instance = row.at("sink").substr(0, row.at("sink").find(':'));
+      bool rising = row.at("edge") == "rise";
+      CHECK(row.at("sink_load") == "receiver");
+      CHECK(row.at("receiver_state") == state.at(row.at("sink")));
+      CHECK(std::stod(row.at("pin_pf")) ==
+            Approx(sm::liberty::number_of(*cell(cell_name).group("pin", pin_name),
+                                          rising ? "rise_capacitance" : "fall_capacitance")));
+      auto table = choose_receiver(cell(cell_name), instance, pin_name, rising, {}).table;
+      CHECK(std::stod(row.at("receiver_pf")) == Approx(receiver_value(table, std::stod(row.at("slew_ns")))).epsilon(1e-3));
+      CHECK(std::stoi(row.at("receiver_passes")) >= 2);
+    }
+  }
+
+  SECTION("side levels that hold every sink") {
+    REQUIRE(run_smceff("held", "--side u_nand:B=0 --side u_aoi:A1=1 --side u_aoi:A2=1 --side u_tbuf:EN=0") == 0);
+    auto rows = read_csv(std::string(SM_BINARY_DIR) + "/ceff_receiver_test/held.csv");
+    REQUIRE(rows.size() == 8);
+    for (const auto &row : rows)
+      CHECK(row.at("receiver_state") == (row.at("sink") == "u_drv:A" ? kSwitching : kHolding));
+  }
+
+  SECTION("settled pin capacitance") {
+    REQUIRE(run_smceff("settled", "--sink-load settled") == 0);
+    auto rows = read_csv(std::string(SM_BINARY_DIR) + "/ceff_receiver_test/settled.csv");
+    REQUIRE(rows.size() == 8);
+    for (const auto &row : rows) {
+      CHECK(row.at("sink_load") == "settled");
+      CHECK(row.at("receiver_state").empty());
+      CHECK(row.at("receiver_pf").empty());
+      CHECK(row.at("receiver_passes").empty());
+      CHECK(!row.at("pin_pf").empty());
+    }
+  }
+
+  SECTION("refused command lines") {
+    CHECK(run_smceff("partial", "--side u_aoi:A1=1") != 0);
+    CHECK_THAT(smceff_output("partial"), ContainsSubstring("u_aoi (sm_a21oi_1) pin B1") &&
+                                             ContainsSubstring("given for A1 but not for A2"));
+    CHECK(run_smceff("settled_side", "--sink-load settled --side u_nand:B=1") != 0);
+    CHECK_THAT(smceff_output("settled_side"), ContainsSubstring("side levels serve only the receiver loads"));
+    CHECK(run_smceff("level", "--side u_nand:B=2") != 0);
+    CHECK_THAT(smceff_output("level"), ContainsSubstring("u_nand:B=2 is not INSTANCE:PIN=0 or INSTANCE:PIN=1"));
+    CHECK(run_smceff("twice", "--side u_nand:B=1 --side u_nand:B=0") != 0);
+    CHECK_THAT(smceff_output("twice"), ContainsSubstring("u_nand:B is given twice"));
+    CHECK(run_smceff("nopin", "--side u_nand:Q=1") != 0);
+    CHECK_THAT(smceff_output("nopin"), ContainsSubstring("u_nand:Q names no input of sm_nand2_1"));
+    CHECK(run_smceff("noinstance", "--side u_none:A=1") != 0);
+    CHECK_THAT(smceff_output("noinstance"), ContainsSubstring("instance u_none"));
+    CHECK(run_smceff("mode", "--sink-load lumped") != 0);
+  }
 }
