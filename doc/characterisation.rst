@@ -517,7 +517,7 @@ A settled-charge pin capacitance holds the Miller charge that arrives after the 
    * - receiver_capacitance2_rise, _fall
      - from the delay threshold to the end of the ramp
 
-The header states the windows as ``receiver_capacitance_rise_threshold_pct ("0, 50, 100")`` and ``receiver_capacitance_fall_threshold_pct ("100, 50, 0")`` with the corner's delay thresholds in the middle. The ramp has a corner at the threshold, so that a time point falls on the edge of the windows. Each edge starts from the steady state of its first level, as every arc deck does, because a receiver in a design sees an input that has been still. The step is capped as in the pin-capacitance deck, and the run goes on to the settling stop, so that the same deck also gives the settled charge over swing at each slew, with the part that arrives after the ramp. The output is loaded with the first load of the twin's index (the external load of a three-state output), the lightest load that the tables hold, at which the output moves fastest. The tables are one-dimensional, with a template ``recv_1_N`` whose variable_1 is input_net_transition.
+The header states the windows as ``receiver_capacitance_rise_threshold_pct ("0, 50, 100")`` and ``receiver_capacitance_fall_threshold_pct ("100, 50, 0")`` with the corner's delay thresholds in the middle. The ramp has a corner at the threshold, so that a time point falls on the edge of the windows. Each edge starts from the steady state of its first level, as every arc deck does, because a receiver in a design sees an input that has been still. The step is capped as in the pin-capacitance deck, and the run goes on to the settling stop, so that the same deck also gives the settled charge over swing at each slew, with the part that arrives after the ramp. The output is loaded with the first load of the twin's index (the external load of a three-state output), the lightest load that the tables hold, at which the output moves fastest. The tables are one-dimensional, with a template ``recv_1_N`` whose variable_1 is input_net_transition. Their index is the twin's slew index with a point at a quarter of its first slew ahead of it, because a driver on a short net gives its sinks a slew below the kit's least input slew (8.7 ps at the sinks of the block's net an at ff, against 10 ps), and the effective-capacitance engine reads no value outside an index.
 
 A receiver's charge depends on whether its output switches. The pin-level ``receiver_capacitance`` group holds a state in which no output moves: the first assignment of the other inputs, counted up with their names in order, under which the output does not depend on the pin (B=0 for A of sm_nand2_1, A1=1 and A2=1 for B1 of sm_a21oi_1). An inverter or a buffer has no such state, so its pin-level group holds its switching value, and the fragment's rows say so. Each timing group holds the receiver capacitance of its related pin in its own side state, with the output switching: the state of its when condition, or the slowest state of a default arc. A three-state output is held by a resistor of ``pull_kohm`` to ground in every receiver deck, so the output stays low while its driver is off. The enable pin's holding state is then the data input low, and its enable and disable groups take the data input high, where the output rises on enable and falls through the pull on disable. The output's level at the settling stop must lie within 1% of the supply of its rail, or within 5% for a three-state output driven against the pull, as in its disable arcs.
 

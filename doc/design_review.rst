@@ -514,3 +514,38 @@ After the first plan was left aside, a second one was reviewed before it was bui
      - ``tests/cases/ceff/sizing/result.txt``.
 
 Also run in the review and found to hold: the secant steps settle every swept point in 4 to 9 steps, within 0.04% of a tight bisection; no table of the three drivers at any slew and load reaches the rise-time failure; the far-end delay has kinks and no jumps in input slew and in the load on Y; and the prototype's 243 stages of one corner take 2.8 s of one core.
+
+The macro, its stage check and its budget
+-----------------------------------------
+
+The architecture's fourth round read the Effective capacitance section as built, the macro's characterisation, the fault table and the budget against the requirements, with a copy of the macro built from the cell netlists and the tt routes and short ngspice cases. Its four findings were fixed in the design before the macro was built. Each is covered as follows, or stands in ``signoff/pending`` while its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - high
+     - The stage check and the composed paths were to run at Y's input slews, buf_8's index, which reaches 5 ns at tt and ff, past the 1.5 ns that the small cells' tables end at, so two of seven slews fail the engine at tt and ff.
+     - Y and Z share the input slew index of the small cells' twins at the corner.
+     - The stage check and the timed paths (``unbuilt:ceff:short``, ``branched``, ``shielded``, ``unbuilt:macro:timed_paths``).
+   * - M2
+     - high
+     - Net an's sinks loaded with their settled pin capacitance, which holds the Miller charge that arrives after their own crossing, put the stage up to 19.7% late at tt with a 0.224 ns ramp on A, and up to 36.8% at ff.
+     - Every input pin of the own cells carries CCS receiver capacitance, at pin level for a receiver whose output holds and per timing group for one whose output switches, and the engine loads each sink with receiver_capacitance1 for its edge and state. The stage bound is 10% or 2 ps where that is larger.
+     - The second simulation and the hand integration of ``test_receiver.cpp`` (built tests), the ctest ``net_an`` at tt with a 0.224 ns ramp in both states and on both edges, and the stage check on every net, corner, state and edge (``unbuilt:ceff:short``).
+   * - M3
+     - high
+     - Y's and Z's slew indices share only 0.01 ns at tt and ff, so each data side state needs separate Y and Z grids, and two cores come to about 55 minutes.
+     - The shared slew index of M1, Y's and Z's load indices paired by position with refinement inserting into both, the sample without sm_tbuf_4 and sm_nand2_1 at tt once the macro joins it, and four slews at ss and ff in the stage conditions.
+     - ``.ci/run`` under ``taskset -c 0,1`` in the issue that adds the macro to the sample.
+   * - M4
+     - medium
+     - The macro netlist inlines sm_inv_2, so an inverter fault whose build follows that netlist either re-characterises the macro inside signoff's fault stage or leaves its claim false.
+     - The fault's build names its targets (sm_cells at tt) and rewrites neither the macro netlist nor the macro's fragment, and the fault is caught by ``[[rebuilt]]``.
+     - The inverter fault's entry in ``signoff/sampledmacro.toml``, whose build re-characterises sm_inv_2 at tt alone.

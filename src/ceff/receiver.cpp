@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <sstream>
+#include <tuple>
 
 #include "arcs/arcs.hpp"
 
@@ -61,11 +62,11 @@ ReceiverTable read_receiver_table(const liberty::Group &parent, const std::strin
   if (!group) throw CeffError(where + ": no " + name);
   ReceiverTable table;
   table.where = where + ", " + name + " at line " + std::to_string(group->line);
-  if (group->attribute("index_2")) throw CeffError(table.where + ": a second index in a table of one");
-  for (const char *key : {"index_1", "values"})
-    if (!group->attribute(key)) throw CeffError(table.where + ": no " + key);
-  table.index = numbers_of(*group->attribute("index_1"), table.where);
-  table.values = numbers_of(*group->attribute("values"), table.where);
+  try {
+    std::tie(table.index, table.values) = liberty::read_vector_table(*group);
+  } catch (const liberty::LibertyError &error) {
+    throw CeffError(table.where + ": " + error.what());
+  }
 
   if (table.index.size() < 2)
     throw CeffError(table.where + ": an index of " + std::to_string(table.index.size()) + " slews, fewer than two");
@@ -73,9 +74,6 @@ ReceiverTable read_receiver_table(const liberty::Group &parent, const std::strin
   for (std::size_t i = 1; i < table.index.size(); ++i)
     if (!(table.index[i] > table.index[i - 1]))
       throw CeffError(table.where + ": the index does not rise at " + number(table.index[i]) + " ns");
-  if (table.values.size() != table.index.size())
-    throw CeffError(table.where + ": " + std::to_string(table.values.size()) + " values for an index of " +
-                    std::to_string(table.index.size()) + " slews");
   for (double value : table.values)
     if (!(value > 0.0)) throw CeffError(table.where + ": a capacitance of " + number(value) + " pF");
   return table;

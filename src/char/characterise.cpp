@@ -538,6 +538,13 @@ bool fragment_written(const std::string &csv_path) {
   return stats["written"].get<bool>();
 }
 
+std::vector<double> receiver_slews(const std::vector<double> &slews) {
+  if (slews.empty() || !(slews.front() > 0)) throw std::runtime_error("a receiver index needs slews above zero");
+  std::vector<double> index{slews.front() * kReceiverFirstShare};
+  index.insert(index.end(), slews.begin(), slews.end());
+  return index;
+}
+
 std::string csv_header() { return "record,cell,corner,output,related_pin,name,value,unit,note"; }
 
 namespace {
@@ -1127,7 +1134,7 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
       switching.push_back({item.related_pin, item.output, three_state ? item.slowest.others_high : item.slowest.others,
                            item.first_load - item.load_offset, item.first_load, item.output_index, item.timing_index});
     }
-    receiver_capacitance(cell, setup, drive, options, start.slews, switching, outcome, row);
+    receiver_capacitance(cell, setup, drive, options, receiver_slews(start.slews), switching, outcome, row);
   }
 
   outcome.written = true;

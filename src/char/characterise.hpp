@@ -144,6 +144,12 @@ bool output_level(const CellSpec &cell, const std::string &output, const std::ma
 // input on, such as an inverter
 std::optional<std::map<std::string, bool>> holding_state(const CellSpec &cell, const std::string &input);
 
+// The receiver tables' slews: the twin's index with a point at kReceiverFirstShare of its first slew ahead of
+// it, because a driver on a short net gives its sinks a slew below the kit's least input slew (8.7 ps at the
+// sinks of the block's net an at ff, against 10 ps). Throws on an empty index or a first slew of zero or less.
+constexpr double kReceiverFirstShare = 0.25;
+std::vector<double> receiver_slews(const std::vector<double> &slews);
+
 std::string csv_header();
 
 // whether the run behind a fragment's CSV wrote its cell, read from the CELL.stats.json beside it;

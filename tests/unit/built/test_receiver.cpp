@@ -1,12 +1,15 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <string>
 #include <vector>
+
+#include <nlohmann/json.hpp>
 
 #include "char/stimulus.hpp"
 #include "deck/deck.hpp"
@@ -95,7 +98,14 @@ TEST_CASE("the receiver windows add up to the settled charge of sm_inv_2 at tt")
   auto library = sm::liberty::parse_file(kLibrary);
   auto receiver = pin_receiver(library);
   auto *pin = library.group("cell", "sm_inv_2")->group("pin", "A");
-  auto slew = receiver.slews.at(receiver.slews.size() / 2);
+  // the middle slew of the twin's index, at which the pin capacitance was measured
+  auto grid = nlohmann::json::parse(sm::deck::read_text(built::kSourceDir + "/build/conventions/tt_025C_1v80.json"));
+  auto twin = grid.at("conventions").at("grids").at("sky130_fd_sc_hd__inv_2").at("slews").get<std::vector<double>>();
+  auto slew = twin.at(twin.size() / 2);
+  auto k = static_cast<std::size_t>(std::find_if(receiver.slews.begin(), receiver.slews.end(),
+                                                  [&](double value) { return std::fabs(value / slew - 1) < 1e-6; }) -
+                                     receiver.slews.begin());
+  REQUIRE(k < receiver.slews.size());
   double vdd = 1.8, share = sm::liberty::number_of(library, "input_threshold_pct_rise") / 100;
 
   for (bool rising : {true, false}) {
@@ -119,7 +129,6 @@ TEST_CASE("the receiver windows add up to the settled charge of sm_inv_2 at tt")
     double settled = sm::liberty::number_of(*pin, rising ? "rise_capacitance" : "fall_capacitance");
     const auto &written_first = rising ? receiver.rise_1 : receiver.fall_1;
     const auto &written_second = rising ? receiver.rise_2 : receiver.fall_2;
-    auto k = receiver.slews.size() / 2;
     CAPTURE(first, second, after, settled, written_first[k], written_second[k]);
     CHECK(written_first[k] == Approx(first).epsilon(0.01));
     CHECK(written_second[k] == Approx(second).epsilon(0.01));

@@ -256,8 +256,8 @@ TEST_CASE("a missing or garbled receiver table fails naming the cell and pin", "
     std::string index, values, why;
   };
   std::vector<Garbled> garbled = {
-      {good_index, "0.002, 0.0021", "2 values for an index of 3 slews"},
-      {good_index, "0.002, 0.0021, 0.0023, 0.0024", "4 values for an index of 3 slews"},
+      {good_index, "0.002, 0.0021", "2 values for 3 slews"},
+      {good_index, "0.002, 0.0021, 0.0023, 0.0024", "4 values for 3 slews"},
       {good_index, "0.002, 0.00x1, 0.0023", "garbled number"},
       {"0.01, 0.1q, 1.0", good_values, "garbled number"},
       {good_index, "0.002, 0, 0.0023", "a capacitance of 0 pF"},
@@ -275,7 +275,7 @@ TEST_CASE("a missing or garbled receiver table fails naming the cell and pin", "
   auto two_indices = "receiver_capacitance1_rise (\"recv_1_3\") { index_1(\"" + good_index + "\"); index_2(\"" +
                      good_index + "\"); values(\"" + good_values + "\"); }\n";
   CHECK_THROWS_WITH(choose(parse(nand_text(two_indices, good)), true),
-                    ContainsSubstring("sm_nand2_1") && ContainsSubstring("a second index"));
+                    ContainsSubstring("sm_nand2_1") && ContainsSubstring("has an index_2"));
 }
 
 TEST_CASE("a sink slew outside the receiver index fails naming the cell, pin, slew and range", "[ceff][receiver][errors]") {

@@ -105,3 +105,13 @@ TEST_CASE("the holding state is the first assignment under which no output moves
   CHECK(output_level(tbuf, "Y", {{"A", true}, {"EN", true}}));
   CHECK_THROWS(output_level(tbuf, "Y", {{"A", true}}));
 }
+
+TEST_CASE("the receiver index adds a quarter of the first slew ahead of the twin's") {
+  auto index = receiver_slews({0.01, 0.023, 1.5});
+  REQUIRE(index.size() == 4);
+  CHECK(index[0] == Approx(0.0025));
+  CHECK(index[1] == Approx(0.01));
+  CHECK(index[3] == Approx(1.5));
+  CHECK_THROWS(receiver_slews({}));
+  CHECK_THROWS(receiver_slews({0.0, 0.1}));
+}
