@@ -30,7 +30,9 @@ for corner in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95; do
     # shellcheck disable=SC2086
     "$smceff" stages --spef "$spef" --verilog macro/sampledmacro.v --liberty "$library" --corner "$corner" \
       --out "$work/$state.$corner.csv" $slews $options > /dev/null
-    if [ -s "$work/$state.csv" ]; then tail -n +2 "$work/$state.$corner.csv"; else cat "$work/$state.$corner.csv"; fi >> "$work/$state.csv"
+    # the rows of net an, under one header
+    awk -F, -v header="$([ -s "$work/$state.csv" ] && echo 0 || echo 1)" '(NR == 1 && header) || (NR > 1 && $2 == "an")' \
+      "$work/$state.$corner.csv" >> "$work/$state.csv"
   done
 done
 
