@@ -328,28 +328,35 @@ std::vector<double> parse_numbers(const std::string &list) {
   return numbers;
 }
 
-table::Table read_table(const Group &table_group) {
-  auto where = [&](const std::string &what) {
-    std::string label = table_group.type;
-    if (!table_group.args.empty()) label += " (" + table_group.args[0] + ")";
-    return label + " at line " + std::to_string(table_group.line) + ": " + what;
-  };
-  auto joined = [&](const std::string &name) {
-    const Attribute *attribute = table_group.attribute(name);
-    if (!attribute) throw LibertyError(where("no " + name));
-    std::string list;
-    for (const auto &value : attribute->values) list += (list.empty() ? "" : ",") + value;
-    try {
-      return parse_numbers(list);
-    } catch (const LibertyError &error) {
-      throw LibertyError(where(error.what()));
-    }
-  };
+namespace {
 
+// a table group's type, template and line before what went wrong
+std::string table_where(const Group &table_group, const std::string &what) {
+  std::string label = table_group.type;
+  if (!table_group.args.empty()) label += " (" + table_group.args[0] + ")";
+  return label + " at line " + std::to_string(table_group.line) + ": " + what;
+}
+
+std::vector<double> table_numbers(const Group &table_group, const std::string &name) {
+  const Attribute *attribute = table_group.attribute(name);
+  if (!attribute) throw LibertyError(table_where(table_group, "no " + name));
+  std::string list;
+  for (const auto &value : attribute->values) list += (list.empty() ? "" : ",") + value;
+  try {
+    return parse_numbers(list);
+  } catch (const LibertyError &error) {
+    throw LibertyError(table_where(table_group, error.what()));
+  }
+}
+
+}  // namespace
+
+table::Table read_table(const Group &table_group) {
+  auto where = [&](const std::string &what) { return table_where(table_group, what); };
   table::Table table;
-  table.index_1 = joined("index_1");
-  table.index_2 = joined("index_2");
-  table.values = joined("values");
+  table.index_1 = table_numbers(table_group, "index_1");
+  table.index_2 = table_numbers(table_group, "index_2");
+  table.values = table_numbers(table_group, "values");
   if (table.index_1.empty() || table.index_2.empty()) throw LibertyError(where("empty index"));
   if (table.values.size() != table.index_1.size() * table.index_2.size()) {
     throw LibertyError(where(std::to_string(table.values.size()) + " values for a " +
@@ -359,27 +366,11 @@ table::Table read_table(const Group &table_group) {
   return table;
 }
 
-
 std::pair<std::vector<double>, std::vector<double>> read_vector_table(const Group &table_group) {
-  auto where = [&](const std::string &what) {
-    std::string label = table_group.type;
-    if (!table_group.args.empty()) label += " (" + table_group.args[0] + ")";
-    return label + " at line " + std::to_string(table_group.line) + ": " + what;
-  };
-  auto joined = [&](const std::string &name) {
-    const Attribute *attribute = table_group.attribute(name);
-    if (!attribute) throw LibertyError(where("no " + name));
-    std::string list;
-    for (const auto &value : attribute->values) list += (list.empty() ? "" : ",") + value;
-    try {
-      return parse_numbers(list);
-    } catch (const LibertyError &error) {
-      throw LibertyError(where(error.what()));
-    }
-  };
+  auto where = [&](const std::string &what) { return table_where(table_group, what); };
   if (table_group.attribute("index_2")) throw LibertyError(where("a table of one index has an index_2"));
-  auto index = joined("index_1");
-  auto values = joined("values");
+  auto index = table_numbers(table_group, "index_1");
+  auto values = table_numbers(table_group, "values");
   if (index.empty()) throw LibertyError(where("empty index"));
   if (values.size() != index.size())
     throw LibertyError(where(std::to_string(values.size()) + " values for " + std::to_string(index.size()) + " slews"));
