@@ -525,6 +525,8 @@ rise_capacitance and fall_capacitance stay the settled charge of the pin-capacit
 
 Two built tests hold the measurement (``tests/unit/built/test_receiver.cpp``, on the merged tt library). The first integrates the current of ``tests/cases/receiver/inv_2_window.sp`` by hand at the middle slew of sm_inv_2 and finds both written windows within 1%, and the two windows with the charge after the ramp within 1% of the settled rise_capacitance and fall_capacitance, which were measured at that slew, state and load. The second is a second simulation (``tests/cases/receiver/inv_2_drives.sp``): sm_inv_2 driven by a 53.1 ps ramp drives a real sm_inv_2 input, whose output carries the deck's load, and a copy drives a capacitor of receiver_capacitance1 at the slew that the real input sees. The driver's 50% crossings agree within 2% on both edges. The settled capacitance in its place, or the other edge's value, misses by more than 2%, so the test catches either.
 
+The receiver decks are not part of the convergence check. A study under ``tests/cases/receiver/convergence/`` ran every receiver deck of the own cells again at three corners with a quarter of the step cap and reltol ten times tighter, and every table value moved by at most 0.42% (sm_a21oi_1 at ff, the first slew of the index), under the check's 0.5% (``result.txt`` there, on the sources of commit cdc536a).
+
 max_capacitance
 ---------------
 
@@ -925,6 +927,23 @@ The release and the sample were timed at commit bac512a. The release was made fr
      - 34.7 s
 
 The two-core CI run holds the whole of ``make check``: the provenance check, the sample's characterisation, ctest (the built tests 96.5 s and ``old_step_rule`` 187.7 s of it), the convergence check, the three-state check, the pull gate, the Yosys mapping and signoff, whose checks took 130 s by its report (the fault's build and run 26.0 s of it). The libraries that it merged from the sample's fresh cells, whose decks were packed for two slots, are byte for byte equal to the committed ones. The release's diff at bac512a adds the ss and ff libraries, ``lib/provenance.csv`` (497 rows, 78 kB) and ``report/`` (2,520 convergence rows, 237 kB), and leaves the tt libraries as they were. ``lib/`` holds 1.04 MB. A change of a source that leaves the decks as they were changes one row of ``lib/provenance.csv``.
+
+``make release`` at commit 3a4dc97, from the cache of the tables, ran only the receiver-capacitance decks, 69 of them, in 66.7 s of wall on eight slots. Their ngspice CPU per corner is given in the table below, and sm_tbuf_4 takes more than half of it at every corner, because the pull to ground lengthens its settling stop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - receiver decks, ngspice CPU
+     - 119.1 s
+     - 116.0 s
+     - 121.8 s
+
+At commit cdc536a ``make bench`` characterised the twelve cells at three corners from a cold cache with six slots under ``taskset -c 2-7``: 718 decks, 40,688 points, 930.5 s of wall and 4,985.2 s of ngspice CPU (0.1225 s a point), with 220.9 s for the convergence reference. At the same time ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 0,1`` took 1,384.0 s of wall (23 min 4 s), within the 45 minutes. The built tests took 251.2 s of it and ``old_step_rule`` 225.5 s.
 
 Results
 -------
