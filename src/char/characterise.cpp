@@ -69,6 +69,23 @@ std::string side_sources(const arcs::SideState &state, double vdd) {
   return out;
 }
 
+// the fields that every deck of a cell fills, from its title to its subckt; the caller adds the rest
+std::map<std::string, std::string> deck_fields(const CornerSetup &setup, const std::string &title,
+                                               const std::string &netlist, double reltol, const arcs::SideState &state,
+                                               const std::string &pin, const std::string &connections,
+                                               const std::string &subckt) {
+  return {{"title", title},
+          {"models", setup.models},
+          {"netlist", netlist},
+          {"temp", format_number(setup.temperature)},
+          {"reltol", format_number(reltol)},
+          {"vdd", format_number(setup.vdd)},
+          {"side_sources", side_sources(state, setup.vdd)},
+          {"pin", pin},
+          {"connections", connections},
+          {"subckt", subckt}};
+}
+
 // deck lines that set the side inputs before one edge of a three-state point
 std::string side_levels(const std::map<std::string, bool> &levels, double vdd) {
   std::string out;
@@ -145,18 +162,10 @@ pool::Job arc_job(const ArcContext &context, std::size_t state, const std::strin
   pool::Job job;
   job.name = job_tag(context.cell->name + "_" + arc.related_pin + "_" + arc.output + "_s" + std::to_string(state) +
                      "_p" + std::to_string(context.batch) + "_" + tag);
-  std::map<std::string, std::string> fields = {{"title", title},
-                                               {"models", setup.models},
-                                               {"netlist", context.cell->netlist},
-                                               {"temp", format_number(setup.temperature)},
-                                               {"reltol", format_number(reltol)},
-                                               {"vdd", format_number(setup.vdd)},
-                                               {"side_sources", side_sources(arc.states[state], setup.vdd)},
-                                               {"pin", node(arc.related_pin)},
-                                               {"connections", context.connections},
-                                               {"subckt", context.subckt},
-                                               {"output", node(arc.output)},
-                                               {"points", body}};
+  auto fields = deck_fields(setup, title, context.cell->netlist, reltol, arc.states[state], node(arc.related_pin),
+                            context.connections, context.subckt);
+  fields["output"] = node(arc.output);
+  fields["points"] = body;
   if (arc.type == arcs::TimingType::Combinational) {
     job.deck = deck::fill(setup.arc_template, fields);
   } else {
@@ -586,19 +595,10 @@ OutputCapacitance output_capacitance(const CellSpec &cell, const std::string &ou
 
   pool::Job job;
   job.name = job_tag(cell.name + "_" + output + "_outcap_" + (data_high ? "high" : "low"));
-  job.deck = deck::fill(setup.outcap_template,
-                        {{"title", cell.name + " " + output + " " + state.label() + " " + setup.corner},
-                         {"models", setup.models},
-                         {"netlist", cell.netlist},
-                         {"temp", format_number(setup.temperature)},
-                         {"reltol", format_number(kReltol)},
-                         {"vdd", format_number(setup.vdd)},
-                         {"side_sources", side_sources(state, setup.vdd)},
-                         {"pin", node(output)},
-                         {"connections", connections(cell, subckt)},
-                         {"subckt", subckt.name},
-                         {"points", output_capacitance_point(thresholds(setup.conventions), slew,
-                                                             kOutputCapacitanceWindow, setup.vdd)}});
+  auto fields = deck_fields(setup, cell.name + " " + output + " " + state.label() + " " + setup.corner, cell.netlist,
+                            kReltol, state, node(output), connections(cell, subckt), subckt.name);
+  fields["points"] = output_capacitance_point(thresholds(setup.conventions), slew, kOutputCapacitanceWindow, setup.vdd);
+  job.deck = deck::fill(setup.outcap_template, fields);
   job.expect.points = 1;
   job.expect.keys = {"rise_capacitance", "fall_capacitance", "steps_a", "steps_b"};
   job.expect.positive_keys = {"rise_capacitance", "fall_capacitance"};
@@ -765,21 +765,13 @@ void receiver_capacitance(const CellSpec &cell, const CornerSetup &setup, const 
       points += receiver_point(static_cast<int>(k), thresholds_now, slews[k], wanted.index_load, held, setup.vdd, nodes);
     pool::Job job;
     job.name = job_tag(cell.name + "_" + wanted.input + "_receiver_" + levels_label(wanted.levels));
-    job.deck = deck::fill(setup.receiver_template,
-                          {{"title", cell.name + " " + wanted.input + " " + levels_label(wanted.levels) + " " + setup.corner},
-                           {"models", setup.models},
-                           {"netlist", cell.netlist},
-                           {"temp", format_number(setup.temperature)},
-                           {"reltol", format_number(kReltol)},
-                           {"vdd", format_number(setup.vdd)},
-                           {"side_sources", side_sources(state, setup.vdd)},
-                           {"pin", node(wanted.input)},
-                           {"connections", wiring},
-                           {"subckt", subckt.name},
-                           {"output", node(wanted.output)},
-                           {"load", format_number(wanted.load * 1e-12)},
-                           {"pull", pull},
-                           {"points", points}});
+    auto fields = deck_fields(setup, cell.name + " " + wanted.input + " " + levels_label(wanted.levels) + " " + setup.corner,
+                              cell.netlist, kReltol, state, node(wanted.input), wiring, subckt.name);
+    fields["output"] = node(wanted.output);
+    fields["load"] = format_number(wanted.load * 1e-12);
+    fields["pull"] = pull;
+    fields["points"] = points;
+    job.deck = deck::fill(setup.receiver_template, fields);
     job.expect.points = static_cast<int>(slews.size());
     job.expect.keys = {"rise_1", "rise_2", "fall_1", "fall_2", "rise_settled", "fall_settled", "end_a", "end_b",
                        "steps_a", "steps_b"};
@@ -1071,18 +1063,9 @@ Outcome characterise(const CellSpec &cell, const CornerSetup &setup, const Drive
     const auto &state = slowest->slowest;
     double load = slowest->first_load - slowest->load_offset;
     Nodes nodes{node(input), node(slowest->output), state.output_follows_input};
-    std::map<std::string, std::string> fields = {
-        {"title", cell.name + " " + input + " " + state.label() + " " + setup.corner},
-        {"models", setup.models},
-        {"netlist", cell.netlist},
-        {"temp", format_number(setup.temperature)},
-        {"reltol", format_number(kReltol)},
-        {"vdd", format_number(setup.vdd)},
-        {"side_sources", side_sources(state, setup.vdd)},
-        {"pin", node(input)},
-        {"connections", wiring},
-        {"subckt", subckt.name},
-        {"output", node(slowest->output)}};
+    auto fields = deck_fields(setup, cell.name + " " + input + " " + state.label() + " " + setup.corner, cell.netlist,
+                              kReltol, state, node(input), wiring, subckt.name);
+    fields["output"] = node(slowest->output);
     pool::Job job;
     job.name = job_tag(cell.name + "_" + input + "_pincap");
     job.expect.points = 1;
