@@ -975,7 +975,7 @@ The step rule of the edge run (see Stimulus) was characterised in ``make check``
 
 The worst arcs item is taken as the largest difference between table and ngspice over the bound of 5% or 2 ps, for a delay against the slowest state and for a slew against the nearest end of the range of the states' slews, as signoff judges them. The three-state check judged 216 values at each corner and found none past its bound, the worst at 0.50 of it (sm_tbuf_4 A to Z cell_rise at ff). Yosys maps the comparator with every written library at every corner, sm_cells at ss_100C_1v60 among them.
 
-The figures below come from ``signoff run signoff/sampledmacro.toml`` in ``make check`` at commit 7b55995 with eight job slots. OpenSTA reads each library with no complaint and Yosys reads it, the logic of every cell agrees with its transistors at every corner, and all 549 items of signoff's arcs check pass (496 delay and slew items at grid points and between them, and the pin capacitances). The senses of every arc fit the function. sm_inv_2 at ss_100C_1v60 is left out, because its A to Y cell_fall misses the refinement bound by 1.0107 ps against 1 ps at one centre of its final grid (slew 2.984 ns, load 2.41 fF, 34.7 ps simulated), and it stands in ``signoff/pending``.
+The figures below come from ``signoff run signoff/sampledmacro.toml`` in ``make check`` at commit 7b55995 with eight job slots. OpenSTA reads each library with no complaint and Yosys reads it, the logic of every cell agrees with its transistors at every corner, and all 549 items of signoff's arcs check pass (496 delay and slew items at grid points and between them, and the pin capacitances). The senses of every arc fit the function. sm_inv_2 at ss_100C_1v60 was left out in that build, because its A to Y cell_fall missed the refinement bound by 1.0107 ps against 1 ps at one centre of its final grid (slew 2.984 ns, load 2.41 fF, 34.7 ps simulated), and is written since the step rule of commit a399f57.
 
 .. list-table::
    :header-rows: 1
@@ -1063,7 +1063,7 @@ The convergence check misses at one point of the B1 arc of both a21oi cells at t
 The x8 driver and the three-state buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures in this section come from ``make check`` at commit 9625840 with eight job slots. The kit median over all six twins is 10.23% at tt_025C_1v80, 18.19% at ss_100C_1v60 and 12.16% at ff_n40C_1v95, against 25%. ebufn_4 is the furthest twin at tt (20.4%) and at ss (28.8%), and nand2_1 at ff (14.1%).
+The figures in this section come from ``make check`` at commit 9625840 with eight job slots. sm_tbuf_4 was left out at ss_100C_1v60 in that build, and is written at ss since the step rule of commit a399f57, with its ss refinement given in Results. The kit median over all six twins is 10.23% at tt_025C_1v80, 18.19% at ss_100C_1v60 and 12.16% at ff_n40C_1v95, against 25%. ebufn_4 is the furthest twin at tt (20.4%) and at ss (28.8%), and nand2_1 at ff (14.1%).
 
 .. list-table:: signoff on the new cells
    :header-rows: 1

@@ -3,7 +3,7 @@ sampledmacro
 
 sampledmacro writes Liberty timing models for the sky130 cells of its own library ``sm_cells`` from ngspice runs on the kit's device models. Every delay, slew and capacitance in a written library comes from a deck of the project's own, run by the characteriser ``smchar``. Each own cell has a kit cell that it is modelled on (its twin). The twins are characterised by the same code from the kit's SPICE netlists, written to the library ``sm_twins`` and compared with the kit's own tables, which calibrates the method. ``signoff`` simulates every written library again before it is accepted.
 
-The cells ``sm_inv_2``, ``sm_nand2_1``, ``sm_a21oi_1``, ``sm_mux2_1``, ``sm_buf_8`` and ``sm_tbuf_4`` and their twins are characterised at three corners, and every cell has a Verilog model. The disable arcs of the three-state twin are left out at every corner, because no pull brings them within 25% of the kit's (see the manual's Pull gate). ``sm_inv_2`` is left out at ss_100C_1v60, where one centre of its final grid misses the refinement bound by 0.0107 ps (see the manual's Results).
+The cells ``sm_inv_2``, ``sm_nand2_1``, ``sm_a21oi_1``, ``sm_mux2_1``, ``sm_buf_8`` and ``sm_tbuf_4`` and their twins are characterised and written at all three corners, and every cell has a Verilog model. The disable arcs of the three-state twin are left out at every corner, because no pull brings them within 25% of the kit's (see the manual's Pull gate).
 
 .. list-table::
    :header-rows: 1
